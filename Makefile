@@ -1,0 +1,42 @@
+PYTHON ?= python3.11
+VENV := .venv
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CELLS := tinsel_cmp tinsel_dac tinsel_qdac
+CONFIG := signoff/photodiode_400m.toml
+
+.PHONY: demo check layout signoff venv clean runtime
+
+demo: venv layout signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -e '.[test]'
+	touch $@
+
+check: venv
+	$(VENV)/bin/python -m pytest -q
+
+layout: build/gds/.built
+
+build/gds/.built: $(CELLS:%=cells/%.spice) $(wildcard src/tinsel/layout/*.py)
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r src/tinsel/layout/generate.py
+	touch $@
+
+signoff: layout
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
+
+# Run-time probe of design review R5: one microsecond of the extracted tinsel_qdac per maximum step
+runtime: layout
+	signoff extract $(CONFIG) tinsel_qdac
+	@mkdir -p build/runtime
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runtime/
+	for step in 25p 100p; do \
+	  sed -e "s|@MAXSTEP@|$$step|" -e "s|@NETLIST@|$(CURDIR)/build/extracted/tinsel_qdac.spice|" benches/runtime.sp > build/runtime/runtime_$$step.sp; \
+	  (cd build/runtime && PDK=ihp-sg13g2 /usr/bin/time -f "runtime $$step: %U s user, %e s wall" ngspice -b runtime_$$step.sp > runtime_$$step.out 2>&1; tail -1 runtime_$$step.out); \
+	done

@@ -1,0 +1,137 @@
+Design review
+=============
+
+The architecture was read by three reviewers before any cell was drawn (findings R1 to R12), and a
+second reading of the plan and the specification added S1 to S3. Each finding is kept here with the
+test or run that covers it and its state in the tree. A finding whose part is not built yet stays
+open, and the part's own pending row in signoff/pending keeps it visible.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 28 18 12
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+     - State
+   * - R1
+     - An emitter follower in front of a pair whose collector can reach vcc puts two Vbe across the
+       off transistor, 1.57 V to 1.79 V over corners, above the 1.5 V row and the model's vce_max.
+     - high
+     - CML levels inside tinsel_cmp. Latch and preamplifier pairs take their bases from the
+       collectors above them, only the clock pairs are shifted down, and followers drive only the
+       DAC pairs, whose collectors are held by cascodes.
+     - vce_delay row at tt, slow and fast on the extracted tinsel_qdac; VCE table of
+       doc/sizing_qdac.md
+     - fixed in tinsel_cmp and tinsel_dac
+   * - R2
+     - An input past MSA holds one bit for tens of cycles, an integrator node rails to vcc and the
+       off DAC transistor sees about 1.7 V at -40 C.
+     - high
+     - sg13_hv_nmos cascodes between the DAC collectors and the integrator nodes, clamps on both
+       integrators, an overload testbench at +3 dBFS for 400 cycles.
+     - vce_overload row (not built); the delay testbench holds the DAC outputs at the integrator
+       common mode
+     - cascodes built; clamps and overload testbench not built yet
+   * - R3
+     - One 4096-point SNDR has a spread of about 1.3 dB, and the budget put the mean on the limit,
+       so a third of single runs would miss 52 dB.
+     - high
+     - Spread NTF zeros, a design target of mean minus three standard deviations, tighter noise,
+       jitter and distortion allowances, sign-off at a fixed -4 dBFS.
+     - DT model statistics in doc/budget.md, the sndr row
+     - not built yet
+   * - R4
+     - Two accurate runs with different time steps give different bitstreams after a few hundred
+       samples, so comparing SNDR cannot accept a time step.
+     - medium
+     - Integrator waveforms over the first 100 cycles, driven by a recorded bit pattern, are
+       compared with a reference run.
+     - time-step study in doc/budget.md
+     - not built yet
+   * - R5
+     - The plan's CI took 85 to 147 minutes on two cores.
+     - high
+     - .ci/run planned at 50 minutes, at most 8 core-minutes per sndr run, no separate MSA run,
+       ``minutes`` set per testbench, a run-time estimate on tinsel_qdac.
+     - CI time printed by .ci/run; the estimate in doc/budget.md
+     - estimate made on the extracted tinsel_qdac
+   * - R6
+     - The hrz branch was solved with DAC1's delay, although its edges come from another path.
+     - high
+     - The delay testbench measures both edges of every DAC branch; ``solve`` and ``tune`` take one
+       pulse per branch; the dump pair is clocked from a replica of the latch path.
+     - per-branch edges printed by the delay testbench (dac1, dac2, rise and fall); a solve test
+       with unequal delays (not built)
+     - testbench built; solve not built yet
+   * - R7
+     - Table III loses every digit near s = 0 and for nearly repeated poles.
+     - high
+     - Merge close poles, snap to z = 1, Taylor series for small s_k, tests against 50-digit mpmath.
+     - those tests (not built)
+     - not built yet
+   * - R8
+     - With the clock held, the noise testbench rails the integrators.
+     - high
+     - Open-loop noise testbench with the DAC data held by testbench sources in each state.
+     - noise testbench (not built)
+     - not built yet
+   * - R9
+     - Eq. (19) minus eq. (20) vanishes at delay 1 as well as at 0.
+     - low
+     - The test asserts a difference for 0 < delay < 1 and agreement at 0 and 1.
+     - that test (not built)
+     - not built yet
+   * - R10
+     - Equal bitstreams over 2000 cycles cannot be asked of two correct models.
+     - medium
+     - Open-loop comparison with a recorded bit pattern and closed-loop statistics.
+     - Verilog-A test (not built)
+     - not built yet
+   * - R11
+     - The first issue needed a router, and the Monte Carlo needed hours of two cores.
+     - medium
+     - A simple channel router in the first issue, the A* router later, the Monte Carlo in its own
+       issue on eight cores.
+     - signoff drc and lvs of the three central cells
+     - simple router built
+   * - R12
+     - Eq. (38) of the ELD paper does not return eq. (7).
+     - information
+     - Printed and recomputed coefficients side by side.
+     - doc/eld_study.md (not built)
+     - not built yet
+   * - S1
+     - An hrz slice starts its pulse half a period after the sampling edge, so the loop-delay row,
+       which takes the latest edge of every slice, reads 50 % plus the circuit delay.
+     - high
+     - Every DAC slice of the block must start its pulse at the sampling edge (nrz or rz). The
+       pulse-set study may not choose an hrz slice; delay compensation uses an nrz branch.
+     - the loop_delay row, which measures every branch of tinsel_qdac
+     - rule written; the present cells have nrz slices only
+   * - S2
+     - The bitstream outputs are the slave latch outputs, which also drive the DAC followers, so a
+       user's load on them adds loop delay that no testbench sees.
+     - high
+     - See the state column.
+     - the delay testbench
+     - open, see below
+   * - S3
+     - 0 dBFS as "the DAC1 full-scale current" can be read as +-50 uA or +-100 uA on each input.
+     - medium
+     - 0 dBFS is defined as a peak differential input current, peak (i_inp - i_inn) = I_FS =
+       100 uA, so each input carries +-50 uA. An nrz DAC1 then has a tail of I_FS, and an rz DAC1,
+       which is on for half the period, a tail of 2 I_FS.
+     - the specification file and the sndr testbench (not built)
+     - rule written; not built yet
+
+Also found
+----------
+
+A PCell fault list was misquoted in the plan. The layout generator refuses the parameters that
+``signoff help drawn`` lists as PCell faults before it draws anything.

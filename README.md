@@ -1,0 +1,42 @@
+# tinsel
+
+tinsel sizes continuous-time delta-sigma front ends on IHP SG13G2. A sensor specification becomes a
+loop filter (the impulse-invariant CT/DT mapping with excess loop delay), a sized npn13G2 and
+sg13_hv transistor netlist, a KLayout layout generated from that netlist, and a block that the
+sign-off command passes. The first block is photodiode_400m, a second-order modulator clocked at
+400 MHz with an oversampling ratio of 32 on a 3.3 V supply.
+
+## What is built
+
+| cell | contents |
+|---|---|
+| tinsel_cmp | ECL latched comparator at CML levels: preamplifier, master and slave latches, clock buffer, DAC drive followers |
+| tinsel_dac | one 50 uA DAC slice: npn13G2 pair on an sg13_hv_nmos tail, sg13_hv_nmos cascodes |
+| tinsel_qdac | the bias reference, tinsel_cmp, DAC1 (two slices) and DAC2 (three slices) |
+
+The loop filter, the integrators and the top cell tinsel_pd400 come in later issues. What is not
+met or not built yet is listed in signoff/pending, which CI prints.
+
+## Use on a fresh machine
+
+```
+make demo     # generates the layouts and runs the sign-off whole
+make check    # runs the tests
+```
+
+Both need the machine's EDA tools on PATH (ngspice, KLayout, Magic, Netgen), the IHP kit under
+PDK_ROOT, Python 3.11, and `signoff`, the project's sign-off command, installed on the machine.
+`make check` creates a virtual environment in .venv. Only a last line `SIGNOFF PASS` from
+`signoff run` means the block is signed off; `SIGNOFF OPEN` means that every failing item is on the
+pending list.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | SPICE subcircuits of the cells |
+| benches | ngspice testbenches and their drivers |
+| src/tinsel | Python package: netlist reading, bench drivers, the layout generator |
+| signoff | the configuration, the locked limits and the pending list |
+| doc | sizing notes, budget, design review |
+| tests | pytest, with own inputs in tests/cases and outside files in tests/fixtures |
