@@ -19,6 +19,9 @@ Vvcc vcc 0 {vdd}
 Vvss vss 0 0
 Vref ref 0 {vdd}
 Iref ref ibias 50u
+* The operating point of the HBT mismatch samples diverges (NaN in the self-heating node)
+* unless the bias node starts near its value.
+.nodeset v(ibias)=1.0
 
 * CML CLOCK, CLKP RISING IS THE SAMPLING EDGE
 Vclkp clkp 0 PULSE({vdd-vswing} {vdd} {tclk-15p} 30p 30p {0.5*period-30p} {period})
@@ -36,12 +39,17 @@ Vi2n i2n 0 {vdac}
 
 XDUT vcc vss ibias inp inn clkp clkn outp outn i1p i1n i2p i2n tinsel_qdac
 
+* LARGEST OUTPUT LOAD OF THE DATASHEET
+Cloadp outp 0 1p
+Cloadn outn 0 1p
+
 * VCE OF EVERY NPN13G2
 .include "@VCE@"
 
-.options reltol=1e-4
+.options reltol=1e-4 @OPTIONS@
 .control
 set noaskquit
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 let tread = @TREAD@

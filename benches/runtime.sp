@@ -26,6 +26,7 @@ Vi2n i2n 0 {vdd-0.9}
 XDUT vcc vss ibias inp inn clkp clkn outp outn i1p i1n i2p i2n tinsel_qdac
 
 .control
+set num_threads=1
 tran 2p 1u 0 @MAXSTEP@
 rusage totaltime
 quit

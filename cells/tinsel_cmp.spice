@@ -27,22 +27,30 @@ XQMH mhold ckp mtail vss npn13G2 Nx=1
 XMMT mtail vbn vss vss sg13_hv_nmos w=64u l=1u ng=16 m=1
 
 * SLAVE LATCH
-XRSA vcc outn vss rppd w=2u l=2.6u b=0 m=1
-XRSB vcc outp vss rppd w=2u l=2.6u b=0 m=1
-XQSA outn map strack vss npn13G2 Nx=1
-XQSB outp man strack vss npn13G2 Nx=1
-XQSC outn outp shold vss npn13G2 Nx=1
-XQSD outp outn shold vss npn13G2 Nx=1
+XRSA vcc sln vss rppd w=2u l=2.6u b=0 m=1
+XRSB vcc slp vss rppd w=2u l=2.6u b=0 m=1
+XQSA sln map strack vss npn13G2 Nx=1
+XQSB slp man strack vss npn13G2 Nx=1
+XQSC sln slp shold vss npn13G2 Nx=1
+XQSD slp sln shold vss npn13G2 Nx=1
 XQST strack ckp stail vss npn13G2 Nx=1
 XQSH shold ckn stail vss npn13G2 Nx=1
 XMST stail vbn vss vss sg13_hv_nmos w=64u l=1u ng=16 m=1
 
 * DAC DRIVE
 * The series resistors drop the drive a further 0.2 V, because the DAC cascodes (gates at vcc) hold the collectors about 1.1 V below vcc.
-XQDP vcc outp dfp vss npn13G2 Nx=1
-XQDN vcc outn dfn vss npn13G2 Nx=1
+XQDP vcc slp dfp vss npn13G2 Nx=1
+XQDN vcc sln dfn vss npn13G2 Nx=1
 XRDP dfp drvp vss rppd w=2u l=4.8u b=0 m=1
 XRDN dfn drvn vss rppd w=2u l=4.8u b=0 m=1
 XMDP drvp vbn vss vss sg13_hv_nmos w=24u l=1u ng=6 m=1
 XMDN drvn vbn vss vss sg13_hv_nmos w=24u l=1u ng=6 m=1
+
+* OUTPUT BUFFER
+* The bitstream leaves through this pair, so a load on outp and outn adds no loop delay.
+XRBA vcc outn vss rppd w=2u l=2.6u b=0 m=1
+XRBB vcc outp vss rppd w=2u l=2.6u b=0 m=1
+XQBA outn slp btail vss npn13G2 Nx=1
+XQBB outp sln btail vss npn13G2 Nx=1
+XMBT btail vbn vss vss sg13_hv_nmos w=64u l=1u ng=16 m=1
 .ends tinsel_cmp

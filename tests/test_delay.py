@@ -7,15 +7,15 @@ EDGE = delay.Timing().edge
 PERIOD = delay.PERIOD
 
 
-def waveforms(step_delays, direction="up", full_scale=100e-6):
+def waveforms(step_delays, direction="up", full_scale=100e-6, lag=0.0):
+    """Synthetic bench columns; the n output of each branch steps lag seconds after the p output."""
     time = np.linspace(EDGE - PERIOD, EDGE + PERIOD, 4001)
     clock = 0.3 * np.tanh((time - EDGE) / 10e-12)
     sign = 1 if direction == "up" else -1
     columns = {"clk": clock, "out": sign * 0.3 * np.tanh((time - EDGE - 100e-12) / 20e-12), "ivcc": -4e-3 * np.ones_like(time)}
     for (p, n), key in zip((("i1p", "i1n"), ("i2p", "i2n")), ("dac1", "dac2")):
-        step = 0.5 * full_scale * np.tanh((time - EDGE - step_delays[key]) / 15e-12)
-        columns[p] = sign * step
-        columns[n] = -sign * step
+        columns[p] = sign * 0.5 * full_scale * np.tanh((time - EDGE - step_delays[key]) / 15e-12)
+        columns[n] = -sign * 0.5 * full_scale * np.tanh((time - EDGE - step_delays[key] - lag) / 15e-12)
     return time, columns
 
 
@@ -133,3 +133,9 @@ def test_garbled_edge_file_fails(tmp_path):
     log = search_log(bisect(0.0, True), bisect(0.0, True)) + "\nvce_xdut_xq1 = 1.0\n"
     with pytest.raises(delay.BenchError, match="garbled"):
         delay.figures(tmp_path, log, [spice.Probe("xdut.xq1", "a", "b")])
+
+
+@pytest.mark.parametrize("lag", [30e-12, -30e-12])
+def test_the_later_output_of_a_branch_counts_in_either_order(lag):
+    time, columns = waveforms({"dac1": 200e-12, "dac2": 200e-12}, lag=lag)
+    assert delay.edge_delays(time, columns)["dac1"] == pytest.approx(200e-12 + max(lag, 0.0), abs=1e-12)

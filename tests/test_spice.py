@@ -80,3 +80,11 @@ def test_read_vce_failed_measure_fails():
 def test_read_vce_empty_log_fails():
     with pytest.raises(spice.NetlistError):
         spice.read_vce("", [spice.Probe("xdut.xq1", "a", "b")])
+
+
+def test_extracted_netlist_probes():
+    subcircuits = spice.read_netlist((CASES / "dac_extracted.spice").read_text())
+    probes = {p.path: p for p in spice.hbt_probes(subcircuits, "tinsel_dac")}
+    assert sorted(probes) == ["xdut.xqa", "xdut.xqb"]
+    assert (probes["xdut.xqa"].collector, probes["xdut.xqa"].emitter) == ("xdut.colp", "xdut.tail")
+    assert len(subcircuits["tinsel_dac"].instances) == 40

@@ -16,10 +16,13 @@ TEST_EDGE = 3  # settling edges before the one under test
 OVERDRIVES = (0.001, 0.01)
 WINDOW = 0.02  # threshold search range, V either side of zero
 STEPS = 13
-MAX_STEP = "5p"
+# The npn13G2 followers stop some runs with a time step too small at a clock edge, depending on
+# corner, sample and integration settings. The deck is run again with the next set until one ends.
+ATTEMPTS = (("chgtol=1e-16", "5p"), ("xmu=0.4", "5p"), ("", "2p"))
+ABORTED = ("Timestep too small", "simulation(s) aborted", "could not be simulated")
 BRANCHES = ("dac1", "dac2")
 INPUT_BELOW_VCC = 0.6  # comparator input common mode
-DAC_BELOW_VCC = 0.9  # integrator common mode at the DAC outputs
+DAC_BELOW_VCC = 0.6  # integrator common mode at the DAC outputs
 COLUMNS = ("clk", "out", "i1p", "i1n", "i2p", "i2n", "ivcc")
 FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -45,7 +48,7 @@ class Timing:
         return self.edge + PERIOD
 
 
-def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes):
+def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, attempt=ATTEMPTS[0]):
     timing = Timing()
     vce = Path(folder) / "vce.inc"
     vce.write_text("\n".join(spice.vce_measures(probes)) + "\n")
@@ -53,7 +56,7 @@ def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes):
         "HEADER": header, "NETLIST": netlist, "VCE": str(vce.resolve()), "VDD": f"{vdd:g}",
         "TCLK": f"{FIRST_EDGE:g}", "TSTEP": f"{timing.step:g}", "TSTOP": f"{timing.stop:g}",
         "TREAD": f"{timing.read:g}", "VCM_IN": f"{vcm_in:g}", "VDAC": f"{vdac:g}",
-        "WINDOW": f"{WINDOW:g}", "STEPS": str(STEPS), "MAXSTEP": MAX_STEP,
+        "WINDOW": f"{WINDOW:g}", "STEPS": str(STEPS), "OPTIONS": attempt[0], "MAXSTEP": attempt[1],
         "OVERDRIVES": " ".join(f"{o:g}" for o in OVERDRIVES),
     }
     deck = template
@@ -108,24 +111,33 @@ def read_edge_file(path):
     return data[:, 0], dict(zip(COLUMNS, data[:, 1:].T))
 
 
+def step_time(time, signal, clock_edge, start_after=None):
+    """50 % point of a step that starts after the clock edge, between the settled levels either side."""
+    before_window = (time > clock_edge - 0.4 * PERIOD) & (time < clock_edge)
+    after_window = (time > clock_edge + 0.6 * PERIOD) & (time < clock_edge + 0.95 * PERIOD)
+    if not before_window.any() or not after_window.any():
+        raise BenchError("the run is too short to hold both current levels")
+    before = signal[before_window].mean()
+    after = signal[after_window].mean()
+    return crossing(time, signal, 0.5 * (before + after), clock_edge), after - before
+
+
 def edge_delays(time, columns, timing=Timing(), full_scale=None):
-    """Delay of each branch's differential current step after the sampling edge, in seconds."""
+    """Delay of each branch's current step after the sampling edge, in seconds.
+
+    Each output of a branch is timed on its own, and the later one counts, because the output that
+    turns on waits for its cascode source to fall.
+    """
     period_start = timing.edge - 0.5 * PERIOD
     clock_edge = crossing(time, columns["clk"], 0.0, period_start)
     if abs(clock_edge - timing.edge) > 0.1 * PERIOD:
         raise BenchError(f"sampling edge found at {clock_edge:.4g} s, {timing.edge:.4g} s expected")
     delays = {}
     for branch, (p, n) in zip(BRANCHES, (("i1p", "i1n"), ("i2p", "i2n"))):
-        current = columns[p] - columns[n]
-        before_window = (time > clock_edge - 0.4 * PERIOD) & (time < clock_edge)
-        after_window = (time > clock_edge + 0.6 * PERIOD) & (time < clock_edge + 0.95 * PERIOD)
-        if not before_window.any() or not after_window.any():
-            raise BenchError("the run is too short to hold both current levels")
-        before = current[before_window].mean()
-        after = current[after_window].mean()
-        if full_scale is not None and abs(after - before) < 0.5 * full_scale:
-            raise BenchError(f"{branch} stepped by {abs(after - before):.3g} A, less than half of {full_scale:.3g} A")
-        delays[branch] = crossing(time, current, 0.5 * (before + after), clock_edge) - clock_edge
+        _, step = step_time(time, columns[p] - columns[n], clock_edge)
+        if full_scale is not None and abs(step) < 0.5 * full_scale:
+            raise BenchError(f"{branch} stepped by {abs(step):.3g} A, less than half of {full_scale:.3g} A")
+        delays[branch] = max(step_time(time, columns[side], clock_edge)[0] for side in (p, n)) - clock_edge
     return delays
 
 
@@ -161,6 +173,16 @@ def figures(folder, log_text, probes):
     return results, where, path
 
 
+def run_deck(deck):
+    log = deck.with_suffix(".out")
+    with log.open("w") as stream:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
+                             timeout=1500, env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+    if run.returncode != 0:
+        raise BenchError(f"ngspice exited with {run.returncode}; see {log.name}")
+    return log.read_text()
+
+
 def main(argv=None):
     environment = os.environ
     try:
@@ -175,15 +197,16 @@ def main(argv=None):
     template = (root / "benches" / "delay.sp").read_text()
     try:
         probes = spice.hbt_probes(spice.read_netlist(Path(netlist).read_text()), "tinsel_qdac")
-        deck = write_deck(template, folder, header, netlist, vdd, vdd - INPUT_BELOW_VCC, vdd - DAC_BELOW_VCC, probes)
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(kit, folder / ".spiceinit")
-        run = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                             timeout=1500, env={**environment, "PDK": "ihp-sg13g2"})
-        log_text = run.stdout + run.stderr
-        (folder / "delay_run.out").write_text(log_text)
-        if run.returncode != 0:
-            raise BenchError(f"ngspice exited with {run.returncode}")
+        for attempt in ATTEMPTS:
+            deck = write_deck(template, folder, header, netlist, vdd, vdd - INPUT_BELOW_VCC, vdd - DAC_BELOW_VCC,
+                              probes, attempt)
+            log_text = run_deck(deck)
+            if not any(mark in log_text for mark in ABORTED):
+                break
+        else:
+            raise BenchError(f"every run stopped early ({len(ATTEMPTS)} option sets); see {deck.name} and its log")
         results, where, hottest = figures(folder, log_text, probes)
     except (BenchError, spice.NetlistError, subprocess.TimeoutExpired, OSError) as error:
         print(f"delay: {error}", file=sys.stderr)
@@ -191,6 +214,7 @@ def main(argv=None):
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     print(f"* latest edge: overdrive {where[0]:g} V, {where[1]}, {where[2]}; largest VCE at {hottest}")
+    print(f"* options: {' '.join(attempt) or 'none'}")
     return 0
 
 
