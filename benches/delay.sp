@@ -69,7 +69,7 @@ foreach direction up down
     let mid = 0.5*(lo+hi)
     alterparam vtest = $&mid
     reset
-    tran 2p @TSTOP@ 0 @MAXSTEP@
+    tran 2p @TSEARCH@ 0 @MAXSTEP@
     let out = v(outp) - v(outn)
     meas tran decision find out at=$&tread
     set last = $curplot

@@ -118,9 +118,13 @@ Findings
      - The bitstream outputs are the slave latch outputs, which also drive the DAC followers, so a
        user's load on them adds loop delay that no testbench sees.
      - high
-     - See the state column.
-     - the delay testbench
-     - open, see below
+     - A CML output buffer in tinsel_cmp (800 uA) drives outp and outn, so the slave latch drives
+       only the DAC followers and the buffer's input. The largest output load is 1 pF on each
+       output, and the delay testbench applies it. The sndr and overload testbenches must apply it
+       too.
+     - loop_delay and vce_delay rows with the 1 pF load; the sndr and overload testbenches (not
+       built)
+     - fixed in tinsel_cmp and the delay testbench
    * - S3
      - 0 dBFS as "the DAC1 full-scale current" can be read as +-50 uA or +-100 uA on each input.
      - medium

@@ -12,10 +12,10 @@ from tinsel import spice
 
 PERIOD = 2.5e-9
 FIRST_EDGE = 0.5e-9
-TEST_EDGE = 3  # settling edges before the one under test
+TEST_EDGE = 2  # settling edges before the one under test
 OVERDRIVES = (0.001, 0.01)
-WINDOW = 0.02  # threshold search range, V either side of zero
-STEPS = 13
+WINDOW = 0.016  # threshold search range, V either side of zero
+STEPS = 10
 # The npn13G2 followers stop some runs with a time step too small at a clock edge, depending on
 # corner, sample and integration settings. The deck is run again with the next set until one ends.
 ATTEMPTS = (("chgtol=1e-16", "5p"), ("xmu=0.4", "5p"), ("", "2p"))
@@ -55,6 +55,7 @@ def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, att
     fields = {
         "HEADER": header, "NETLIST": netlist, "VCE": str(vce.resolve()), "VDD": f"{vdd:g}",
         "TCLK": f"{FIRST_EDGE:g}", "TSTEP": f"{timing.step:g}", "TSTOP": f"{timing.stop:g}",
+        "TSEARCH": f"{timing.read + 0.05 * PERIOD:g}",
         "TREAD": f"{timing.read:g}", "VCM_IN": f"{vcm_in:g}", "VDAC": f"{vdac:g}",
         "WINDOW": f"{WINDOW:g}", "STEPS": str(STEPS), "OPTIONS": attempt[0], "MAXSTEP": attempt[1],
         "OVERDRIVES": " ".join(f"{o:g}" for o in OVERDRIVES),
