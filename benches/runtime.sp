@@ -5,7 +5,7 @@
 .lib cornerHBT.lib hbt_typ
 .include "@NETLIST@"
 .temp 27
-.options reltol=1e-4
+.options reltol=1e-4 chgtol=1e-16
 
 .param vdd=3.3
 .param period=2.5n

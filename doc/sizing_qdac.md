@@ -31,8 +31,10 @@ becomes transparent, so the slave output (outp, outn) changes once per period (n
   outside the loop. The outputs may carry at most 1 pF each, and the delay testbench applies that load.
 - A DAC slice is an npn13G2 pair on a 50 uA sg13_hv_nmos tail. Both collectors are held by
   sg13_hv_nmos cascodes whose gates are tied to vcc, and the cascode drains are the current outputs.
-- All tails are sg13_hv_nmos with l = 1 um and 4 um fingers, mirrored from the diode-connected
-  reference (w = 4 um, l = 1 um) that carries ibias in tinsel_qdac. Every HBT is npn13G2 with Nx = 1.
+- All tails are sg13_hv_nmos with l = 1 um, mirrored from the diode-connected reference
+  (w = 4 um, l = 1 um) that carries ibias in tinsel_qdac. The DAC tails have one 4 um finger like the
+  reference, and the larger tails use fingers of 10 um to 16 um, which keeps the extracted netlist
+  small. The mirror ratio of the wide fingers is about 3 % below the drawn width ratio. Every HBT is npn13G2 with Nx = 1.
 
 The DAC drive is lower than the planned one Vbe on purpose. With its body at vss, the cascode
 source sits about 2 V above the body, and the body effect raises its Vgs at 50 uA to 1.03 V to
@@ -48,25 +50,25 @@ loop delay at tt and fast.
 | branch | devices | design | mirror |
 |---|---|---|---|
 | reference | XMREF | 50 uA from ibias | w = 4 um, ng = 1 |
-| clock buffer | XQCP, XQCN | 2 x 400 uA | w = 32 um, ng = 8 |
-| preamplifier | XQPA, XQPB | 500 uA | w = 40 um, ng = 10 |
-| master latch | XQMA to XQMH | 800 uA | w = 64 um, ng = 16 |
-| slave latch | XQSA to XQSH | 800 uA | w = 64 um, ng = 16 |
-| DAC drive followers | XQDP, XQDN | 2 x 300 uA | w = 24 um, ng = 6 |
-| output buffer | XQBA, XQBB | 800 uA | w = 64 um, ng = 16 |
+| clock buffer | XQCP, XQCN | 2 x 400 uA | w = 32 um, ng = 2 |
+| preamplifier | XQPA, XQPB | 500 uA | w = 40 um, ng = 4 |
+| master latch | XQMA to XQMH | 800 uA | w = 64 um, ng = 4 |
+| slave latch | XQSA to XQSH | 800 uA | w = 64 um, ng = 4 |
+| DAC drive followers | XQDP, XQDN | 2 x 300 uA | w = 24 um, ng = 2 |
+| output buffer | XQBA, XQBB | 800 uA | w = 64 um, ng = 4 |
 | DAC1 | 2 slices | 2 x 50 uA | w = 4 um, ng = 1 each |
 | DAC2 | 3 slices | 3 x 50 uA | w = 4 um, ng = 1 each |
 
 The design sum from vcc is 4.55 mA (ibias itself comes from the testbench source). The rppd loads
 are 375 ohm for the latches (w = 2 um, l = 2.6 um), 600 ohm for the preamplifier (l = 4.4 um),
 400 ohm common (l = 2.8 um) and 670 ohm in the drive followers (l = 4.8 um). The simulated latch
-swing is 0.30 V at tt, 0.32 V at slow and 0.28 V at fast.
+swing is 0.30 V at tt, 0.33 V at slow and 0.27 V at fast.
 
 | corner | vcc current, static | vcc current, clocked | DAC1 on current | DAC2 on current |
 |---|---|---|---|---|
-| tt | 4.46 mA | 4.46 mA | 101.7 uA | 152.6 uA |
-| slow | 4.39 mA | 4.39 mA | 100.0 uA | 150.0 uA |
-| fast | 4.55 mA | 4.56 mA | 103.5 uA | 155.3 uA |
+| tt | 4.33 mA | 4.33 mA | 101.7 uA | 152.6 uA |
+| slow | 4.34 mA | 4.35 mA | 100.0 uA | 150.0 uA |
+| fast | 4.27 mA | 4.27 mA | 103.6 uA | 155.3 uA |
 
 Static figures are from op_CORNER_p_ckh.sp, clocked figures are the average over the 10 mV transient
 (tran_CORNER_od10mV.sp). The output of a branch that is off leaks 0.2 nA to 7 nA.
@@ -83,29 +85,29 @@ decision, in volts.
 | device | role | tt + | tt - | slow + | slow - | fast + | fast - |
 |---|---|---|---|---|---|---|---|
 | XQCP, XQCN | clock followers | 1.14 | 1.14 | 1.10 | 1.10 | 1.18 | 1.18 |
-| XQPA | preamplifier, inp | 1.01 | 1.10 | 0.95 | 1.03 | 1.08 | 1.19 |
-| XQPB | preamplifier, inn | 1.10 | 1.01 | 1.03 | 0.95 | 1.19 | 1.08 |
-| XQMA | master track | 0.90 | 1.16 | 0.90 | 1.13 | 0.91 | 1.18 |
-| XQMB | master track | 1.16 | 0.90 | 1.13 | 0.90 | 1.18 | 0.91 |
-| XQMC | master hold | 0.57 | 0.87 | 0.51 | 0.84 | 0.63 | 0.91 |
-| XQMD | master hold | 0.87 | 0.57 | 0.84 | 0.51 | 0.91 | 0.63 |
-| XQMT | master clock, track side | 0.82 | 0.82 | 0.75 | 0.75 | 0.90 | 0.90 |
+| XQPA | preamplifier, inp | 1.02 | 1.11 | 0.95 | 1.03 | 1.10 | 1.20 |
+| XQPB | preamplifier, inn | 1.11 | 1.02 | 1.03 | 0.95 | 1.20 | 1.10 |
+| XQMA | master track | 0.90 | 1.15 | 0.90 | 1.13 | 0.91 | 1.16 |
+| XQMB | master track | 1.15 | 0.90 | 1.13 | 0.90 | 1.16 | 0.91 |
+| XQMC | master hold | 0.57 | 0.87 | 0.52 | 0.84 | 0.64 | 0.91 |
+| XQMD | master hold | 0.87 | 0.57 | 0.84 | 0.52 | 0.91 | 0.64 |
+| XQMT | master clock, track side | 0.83 | 0.83 | 0.75 | 0.75 | 0.92 | 0.92 |
 | XQMH | master clock, hold side | 1.11 | 1.11 | 1.05 | 1.05 | 1.18 | 1.18 |
-| XQSA | slave track | 0.57 | 0.87 | 0.51 | 0.84 | 0.63 | 0.91 |
-| XQSB | slave track | 0.87 | 0.57 | 0.84 | 0.51 | 0.91 | 0.63 |
-| XQSC | slave hold | 0.57 | 0.87 | 0.51 | 0.84 | 0.63 | 0.91 |
-| XQSD | slave hold | 0.87 | 0.57 | 0.84 | 0.51 | 0.91 | 0.63 |
+| XQSA | slave track | 0.57 | 0.87 | 0.52 | 0.84 | 0.64 | 0.91 |
+| XQSB | slave track | 0.87 | 0.57 | 0.84 | 0.52 | 0.91 | 0.64 |
+| XQSC | slave hold | 0.57 | 0.87 | 0.52 | 0.84 | 0.64 | 0.91 |
+| XQSD | slave hold | 0.87 | 0.57 | 0.84 | 0.52 | 0.91 | 0.64 |
 | XQST | slave clock, track side | 1.11 | 1.11 | 1.05 | 1.05 | 1.18 | 1.18 |
-| XQSH | slave clock, hold side | 1.14 | 1.14 | 1.10 | 1.10 | 1.18 | 1.18 |
-| XQDP | DAC drive follower | 0.83 | 1.13 | 0.79 | 1.11 | 0.88 | 1.16 |
-| XQDN | DAC drive follower | 1.13 | 0.83 | 1.11 | 0.79 | 1.16 | 0.88 |
-| XQBA | output buffer, outn | 0.56 | 0.87 | 0.51 | 0.84 | 0.62 | 0.91 |
-| XQBB | output buffer, outp | 0.87 | 0.56 | 0.84 | 0.51 | 0.91 | 0.62 |
-| XQA, every slice | DAC pair, drvp | 0.65 | 1.05 | 0.54 | 0.97 | 0.78 | 1.15 |
-| XQB, every slice | DAC pair, drvn | 1.05 | 0.65 | 0.97 | 0.54 | 1.15 | 0.78 |
+| XQSH | slave clock, hold side | 1.13 | 1.13 | 1.10 | 1.10 | 1.18 | 1.18 |
+| XQDP | DAC drive follower | 0.83 | 1.12 | 0.79 | 1.11 | 0.88 | 1.14 |
+| XQDN | DAC drive follower | 1.12 | 0.83 | 1.11 | 0.79 | 1.14 | 0.88 |
+| XQBA | output buffer, outn | 0.57 | 0.87 | 0.51 | 0.84 | 0.64 | 0.91 |
+| XQBB | output buffer, outp | 0.87 | 0.57 | 0.84 | 0.51 | 0.91 | 0.64 |
+| XQA, every slice | DAC pair, drvp | 0.63 | 1.02 | 0.53 | 0.96 | 0.75 | 1.12 |
+| XQB, every slice | DAC pair, drvn | 1.02 | 0.63 | 0.96 | 0.53 | 1.12 | 0.75 |
 
-The largest static VCE is 1.19 V (fast, preamplifier). Devices that carry current keep at least
-0.53 V (tt), 0.46 V (slow) and 0.61 V (fast) of VCE. The lowest is always XQMT, the track-side clock
+The largest static VCE is 1.20 V (fast, preamplifier). Devices that carry current keep at least
+0.53 V (tt), 0.46 V (slow) and 0.62 V (fast) of VCE. The lowest is always XQMT, the track-side clock
 transistor of the master, whose collector follows the lowered preamplifier level. At slow its
 base-collector junction is forward biased by 0.48 V at most (85 C). We accept this because the
 slow delay shows no penalty. A smaller preamplifier shift would ease it, at the cost of preamplifier
@@ -113,7 +115,7 @@ VCE at fast. Lower VCE values in the decks
 (0.21 V to 0.34 V) belong to the data pair whose clock transistor is off, which carries no current.
 
 We also solved the operating point with all four DAC outputs at vcc (an integrator railed by
-overload) and at vcc - 0.9 V. The DAC pair VCE then spans 0.56 V to 1.17 V and 0.53 V to 1.00 V over
+overload) and at vcc - 0.9 V. The DAC pair VCE then spans 0.55 V to 1.13 V and 0.52 V to 0.99 V over
 the corners, and the slice currents stay within 0.1 % of the values above, so the cascodes hold the
 HBT collectors. Below about vcc - 0.9 V the cascode leaves saturation and the on HBT loses VCE, so the
 integrator clamps must keep the DAC outputs above that level.
@@ -129,8 +131,8 @@ the last four edges are measured. The delay runs from the 50 % point of the risi
 falling.
 
 The threshold is the smallest alternating amplitude at which every measured decision flips, found
-by eight bisection steps from 0 to 5 mV (tran_CORNER_bisect.sp). It is 1.17 mV at tt, 1.35 mV at
-slow and 1.00 mV at fast. The schematic has no mismatch, so this is hysteresis. It comes from the
+by eight bisection steps from 0 to 5 mV (tran_CORNER_bisect.sp). It is 1.09 mV at tt, 1.23 mV at
+slow and 0.94 mV at fast. The schematic has no mismatch, so this is hysteresis. It comes from the
 self-heating of the latch transistors, which favours the last decision (a static input had to be
 about 1.5 mV past zero to flip a decision held since the start). Against the 125 mV quantizer
 step at the comparator input (see C2 below) it is about 1 %.
@@ -140,12 +142,12 @@ threshold plus the overdrive:
 
 | corner | overdrive | DAC1 to + | DAC1 to - | DAC2 to + | DAC2 to - | worst, % of Ts |
 |---|---|---|---|---|---|---|
-| tt | 1 mV | 88.6 | 88.8 | 88.6 | 88.8 | 3.6 |
-| tt | 10 mV | 87.4 | 87.4 | 87.4 | 87.4 | 3.5 |
-| slow | 1 mV | 111.7 | 112.7 | 111.7 | 112.7 | 4.5 |
-| slow | 10 mV | 108.4 | 108.4 | 108.4 | 108.4 | 4.3 |
-| fast | 1 mV | 69.9 | 70.2 | 69.9 | 70.2 | 2.8 |
-| fast | 10 mV | 69.9 | 69.9 | 69.9 | 69.9 | 2.8 |
+| tt | 1 mV | 95.1 | 95.8 | 95.1 | 95.8 | 3.8 |
+| tt | 10 mV | 93.2 | 93.2 | 93.2 | 93.2 | 3.7 |
+| slow | 1 mV | 117.2 | 118.2 | 117.2 | 118.2 | 4.7 |
+| slow | 10 mV | 113.6 | 113.6 | 113.6 | 113.6 | 4.5 |
+| fast | 1 mV | 75.8 | 76.1 | 75.8 | 76.1 | 3.0 |
+| fast | 10 mV | 75.7 | 75.7 | 75.7 | 75.7 | 3.0 |
 
 The earlier output of each pair (the one turning off) settles 25 ps to 40 ps sooner. The output
 turning on is later, because its cascode source must fall about 0.4 V before the cascode conducts.
@@ -156,8 +158,8 @@ The largest VCE over the whole transient, any HBT, either overdrive:
 
 | corner | largest VCE | device |
 |---|---|---|
-| tt | 1.25 V | XQMB (master track) |
-| slow | 1.25 V | XQMB (master track) |
+| tt | 1.24 V | XQMA (master track) |
+| slow | 1.25 V | XQMA (master track) |
 | fast | 1.31 V | XQMH (master clock, hold side) |
 
 The transient peaks sit 0.09 V to 0.12 V above the static values. They occur at the clock edges,
@@ -245,19 +247,23 @@ previous decision with a 50 mV input for three periods, steps the input one peri
 under test, searches the threshold of each direction by bisection inside the run, and loads each
 bitstream output with 1 pF. Each DAC output is timed on its own and the later output of a branch
 counts. On the schematic (`signoff sim signoff/photodiode_400m.toml delay --schematic`, commit
-2e20c50, 2026-12-19) it gives:
+64f9c9c with the tables of this note, 2026-12-19) it gives:
 
 | corner | latest edge, 1 mV | latest edge, 10 mV | loop delay | largest VCE | vcc current |
 |---|---|---|---|---|---|
-| tt | 94.5 ps | 92.0 ps | 3.78 % | 1.29 V | 4.48 mA |
-| slow | 130.8 ps | 126.2 ps | 5.23 % | 1.28 V | 4.39 mA |
-| fast | 73.4 ps | 72.5 ps | 2.94 % | 1.33 V | 4.57 mA |
-| tt, 10 mismatch samples | 91.6 to 106.9 ps | 89.3 to 104.5 ps | 3.79 to 4.28 % | 1.28 to 1.31 V | 4.36 to 4.56 mA |
+| tt | 99.6 ps | 96.8 ps | 3.98 % | 1.28 V | 4.35 mA |
+| slow | 137.8 ps | 133.0 ps | 5.51 % | 1.28 V | 4.34 mA |
+| fast | 80.0 ps | 78.9 ps | 3.20 % | 1.33 V | 4.29 mA |
+| tt, 10 mismatch samples | 94.7 to 115.3 ps | 92.3 to 112.3 ps | 4.00 to 4.61 % | 1.27 to 1.30 V | 4.23 to 4.43 mA |
 
-Against the alternating-input decks above, the testbench reads 6 ps later at tt and 18 ps later at
-slow. The two differ in the input history (a held 50 mV input makes the self-heating of the latch
+Against the alternating-input decks above, the testbench reads 4 ps later at tt and fast and 20 ps
+later at slow. The two differ in the input history (a held 50 mV input makes the self-heating of the latch
 transistors favour the previous decision, so the testbench threshold lies 4 mV to 5 mV from zero
 instead of about 1 mV) and in the 1 pF output load, which the design decks leave out. We have not
 separated the two causes. Both methods find every edge within 20 % of the other, so neither the
 clock edge nor the current step is misread by a factor of two. The extracted figures are signoff's and are
 given in the closing note of the issue and in doc/budget.md.
+
+At slow the testbench times the DAC output that turns on at 122 ps for a rising decision and at
+138 ps for a falling one, although the schematic is symmetric and both thresholds lie 4.05 mV from
+zero. The cause has not been found. The testbench reports the later direction, as the row asks.
