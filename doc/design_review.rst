@@ -60,7 +60,9 @@ Findings
      - .ci/run planned at 50 minutes, at most 8 core-minutes per sndr run, no separate MSA run,
        ``minutes`` set per testbench, a run-time estimate on tinsel_qdac.
      - CI time printed by .ci/run; the estimate in doc/budget.md
-     - estimate made on the extracted tinsel_qdac
+     - estimate made on the extracted tinsel_qdac: 20 to 27 core-minutes for the comparator and
+       DAC slices alone at reltol 1e-4, so the 8 core-minute sndr run is not reachable without
+       the tolerance study of R4 or a smaller comparator; still open
    * - R6
      - The hrz branch was solved with DAC1's delay, although its edges come from another path.
      - high

@@ -21,6 +21,7 @@ STEPS = 10
 ATTEMPTS = (("chgtol=1e-16", "5p"), ("xmu=0.4", "5p"), ("", "2p"))
 ABORTED = ("Timestep too small", "simulation(s) aborted", "could not be simulated")
 BRANCHES = ("dac1", "dac2")
+SMALLEST_STEP = 100e-6  # DAC1's full scale; each branch must step by at least half of it
 INPUT_BELOW_VCC = 0.6  # comparator input common mode
 DAC_BELOW_VCC = 0.6  # integrator common mode at the DAC outputs
 COLUMNS = ("clk", "out", "i1p", "i1n", "i2p", "i2n", "ivcc")
@@ -159,7 +160,7 @@ def figures(folder, log_text, probes):
             swing = np.ptp(columns["out"][time > Timing().edge])
             if swing < 0.1:
                 raise BenchError(f"comparator output moved {swing:.3g} V after the {direction} edge at {overdrive:g} V")
-            for branch, value in edge_delays(time, columns).items():
+            for branch, value in edge_delays(time, columns, full_scale=SMALLEST_STEP).items():
                 edges[(overdrive, branch, direction)] = value
             supply.append(-columns["ivcc"].mean())
     for (overdrive, branch, direction), value in sorted(edges.items()):
