@@ -38,5 +38,5 @@ runtime: layout
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runtime/
 	for step in 25p 100p; do \
 	  sed -e "s|@MAXSTEP@|$$step|" -e "s|@NETLIST@|$(CURDIR)/build/extracted/tinsel_qdac.spice|" benches/runtime.sp > build/runtime/runtime_$$step.sp; \
-	  (cd build/runtime && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 /usr/bin/time -f "runtime $$step: %U s user, %e s wall" ngspice -b runtime_$$step.sp > runtime_$$step.out 2>&1; tail -1 runtime_$$step.out); \
+	  (cd build/runtime && PDK=ihp-sg13g2 /usr/bin/time -f "runtime $$step: %U s user, %e s wall" ngspice -b runtime_$$step.sp > runtime_$$step.out 2>&1; tail -1 runtime_$$step.out); \
 	done

@@ -113,7 +113,7 @@ def read_edge_file(path):
     return data[:, 0], dict(zip(COLUMNS, data[:, 1:].T))
 
 
-def step_time(time, signal, clock_edge, start_after=None):
+def step_time(time, signal, clock_edge):
     """50 % point of a step that starts after the clock edge, between the settled levels either side."""
     before_window = (time > clock_edge - 0.4 * PERIOD) & (time < clock_edge)
     after_window = (time > clock_edge + 0.6 * PERIOD) & (time < clock_edge + 0.95 * PERIOD)
@@ -179,7 +179,7 @@ def run_deck(deck):
     log = deck.with_suffix(".out")
     with log.open("w") as stream:
         run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
-                             timeout=1500, env={**os.environ, "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
+                             timeout=1500, env={**os.environ, "PDK": "ihp-sg13g2"})
     if run.returncode != 0:
         raise BenchError(f"ngspice exited with {run.returncode}; see {log.name}")
     return log.read_text()
