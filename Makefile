@@ -20,7 +20,7 @@ check: venv
 
 layout: build/gds/.built
 
-build/gds/.built: $(CELLS:%=cells/%.spice) $(wildcard src/tinsel/layout/*.py)
+build/gds/.built: $(CELLS:%=cells/%.spice) $(wildcard src/tinsel/layout/*.py) src/tinsel/spice.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r src/tinsel/layout/generate.py
 	touch $@

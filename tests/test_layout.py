@@ -6,9 +6,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "src"))
 
 from tinsel.layout.devices import LayoutError, pcell_parameters  # noqa: E402
-from tinsel.layout.netlist import NetlistError, expand_multipliers, parse_text  # noqa: E402
 from tinsel.layout.place import Footprint, Pin, build_units, matched_groups, place_rows, row_width  # noqa: E402
 from tinsel.layout.route import COLUMN_PITCH, Trunk, assign_tracks, route  # noqa: E402
+from tinsel.spice import NetlistError, expand_multipliers, read_netlist  # noqa: E402
 
 LATCH = """\
 * latch
@@ -23,7 +23,7 @@ XMT tail vbias vss vss sg13_hv_nmos w=4u l=1u ng=2 m=1
 
 
 def latch():
-    return parse_text(LATCH, "latch.spice")["latch"]
+    return read_netlist(LATCH, "latch.spice", strict=True)["latch"]
 
 
 def footprint(device):
@@ -52,8 +52,8 @@ def test_parse_latch():
 
 def test_instances_of_cells():
     text = LATCH + ".subckt top a b c d e vcc vss\nX1 a b c d e vcc vss latch\n.ends\n"
-    circuits = parse_text(text, "top.spice")
-    assert circuits["top"].instances[0].cell == "latch"
+    circuits = read_netlist(text, "top.spice", strict=True)
+    assert circuits["top"].calls[0].model == "latch"
 
 
 @pytest.mark.parametrize("line", [
@@ -66,25 +66,25 @@ def test_instances_of_cells():
 ])
 def test_garbled_line(line):
     with pytest.raises(NetlistError):
-        parse_text(f".subckt bad a b\n{line}\n.ends\n", "bad.spice")
+        read_netlist(f".subckt bad a b\n{line}\n.ends\n", "bad.spice", strict=True)
 
 
 def test_unknown_device():
     with pytest.raises(NetlistError, match="unknown"):
-        parse_text(".subckt bad a b\nXD1 a b diodevdd_2kv\n.ends\n", "bad.spice")
+        read_netlist(".subckt bad a b\nXD1 a b diodevdd_2kv\n.ends\n", "bad.spice", strict=True)
     with pytest.raises(NetlistError, match="unknown"):
-        parse_text(".subckt bad a b\nXM1 a b a b sg13_lv_nmos w=1u l=0.13u\n.ends\n", "bad.spice")
+        read_netlist(".subckt bad a b\nXM1 a b a b sg13_lv_nmos w=1u l=0.13u\n.ends\n", "bad.spice", strict=True)
 
 
 def test_multiplier_expands():
-    circuit = parse_text(".subckt x a vss\nXM1 a a vss vss sg13_hv_nmos w=1u l=1u ng=1 m=3\n.ends\n")["x"]
+    circuit = read_netlist(".subckt x a vss\nXM1 a a vss vss sg13_hv_nmos w=1u l=1u ng=1 m=3\n.ends\n", strict=True)["x"]
     assert [device.name for device in expand_multipliers(circuit.devices)] == ["XM1_0", "XM1_1", "XM1_2"]
 
 
 # PCELL FAULTS
 
 def test_finger_fault_refused():
-    circuit = parse_text(".subckt x a vss\nXM1 a a vss vss sg13_hv_nmos w=0.51u l=1u ng=2\n.ends\n")["x"]
+    circuit = read_netlist(".subckt x a vss\nXM1 a a vss vss sg13_hv_nmos w=0.51u l=1u ng=2\n.ends\n", strict=True)["x"]
     with pytest.raises(LayoutError, match="10 nm"):
         pcell_parameters(circuit.devices[0])
 

@@ -88,3 +88,95 @@ def test_extracted_netlist_probes():
     assert sorted(probes) == ["xdut.xqa", "xdut.xqb"]
     assert (probes["xdut.xqa"].collector, probes["xdut.xqa"].emitter) == ("xdut.colp", "xdut.tail")
     assert len(subcircuits["tinsel_dac"].instances) == 40
+
+
+# STRICT READING
+
+CELL = """\
+.subckt cell a b vss
+XQ1 a b e vss npn13G2 Nx=1
+XR1 a e vss rppd w=0.5u l=1u b=0 m=1
+.ends cell
+"""
+
+
+def strict(text, where="cell.spice", cells=()):
+    return spice.read_netlist(text, where, strict=True, cells=cells)
+
+
+def test_strict_keeps_case_and_checks_parameters():
+    cell = strict(CELL)["cell"]
+    assert [device.name for device in cell.devices] == ["XQ1", "XR1"]
+    assert cell.devices[0].nets == {"c": "a", "b": "b", "e": "e", "bn": "vss"}
+    assert cell.devices[0].params == {"m": 1, "Nx": 1.0}
+    assert cell.devices[1].params["l"] == pytest.approx(1e-6)
+
+
+def test_lenient_keeps_parameters_as_text():
+    item = spice.read_netlist(CELL)["cell"].instances[1]
+    assert (item.name, item.model, item.kind) == ("xr1", "rppd", "rppd")
+    assert item.params == {"w": "0.5u", "l": "1u", "b": "0", "m": "1"}
+
+
+def test_strict_takes_continuation_and_inline_comments():
+    split = CELL.replace("XQ1 a b e vss npn13G2 Nx=1", "XQ1 a b $ base\n* comment\n+ e vss npn13G2 ; kit HBT\n+ Nx=1")
+    joined = strict(split)["cell"].instances
+    assert [(item.name, item.nodes, item.model, item.params) for item in joined] == \
+           [(item.name, item.nodes, item.model, item.params) for item in strict(CELL)["cell"].instances]
+    assert [item.line for item in joined] == [2, 6]
+
+
+def test_strict_and_lenient_read_the_cells_alike():
+    folder = Path(__file__).resolve().parents[1] / "cells"
+    names = ("tinsel_cmp", "tinsel_dac", "tinsel_qdac")
+    for name in names:
+        cell = spice.read_cell(name, folder, names)
+        lenient = spice.read_netlist((folder / f"{name}.spice").read_text())[name]
+        assert [(item.name.lower(), item.nodes, item.model.lower()) for item in cell.instances] == \
+               [(item.name, item.nodes, item.model) for item in lenient.instances]
+        assert cell.ports == lenient.ports
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt bad a b\nR1 a b 1k\n.ends\n", "cell.spice:2: unsupported element R1"),
+    (".subckt bad a b\nXQ1 a b e vss x npn13G2 Nx=1\n.ends\n", "cell.spice:2: .* has 5 nodes, expected 4"),
+    (".subckt bad a b\nXQ1 a b e vss npn13G2 Nx=1 m\n.ends\n", "cell.spice:2: garbled parameter 'm'"),
+    (".subckt bad a b\nX1 a b other\n.ends\n", "cell.spice:2: unknown device or cell 'other'"),
+    ("XQ1 a b e vss npn13G2 Nx=1\n", "cell.spice:1: element outside a .subckt"),
+    (".subckt bad a b w=1u\n.ends\n", "cell.spice:1: subcircuit parameters"),
+    (".subckt bad a b params:\n.ends\n", "cell.spice:1: subcircuit parameters"),
+    (".subckt bad a b\n.subckt inner a\n.ends\n.ends\n", "cell.spice:2: nested .subckt"),
+    (".subckt bad a b\n.param w=1u\n.ends\n", "cell.spice:2: unsupported control line .param"),
+    (".ends\n", "cell.spice:1: .ends without .subckt"),
+    (".subckt bad a b\nXR1 a b vss rppd w=1u l=1u\n", "cell.spice: .subckt bad has no .ends"),
+    ("+ a b\n", "cell.spice:1: continuation with nothing before it"),
+])
+def test_strict_refuses_with_file_and_line(text, message):
+    with pytest.raises(spice.NetlistError, match=message):
+        strict(text)
+
+
+def test_read_cell_refuses_calls_of_other_cells(tmp_path):
+    (tmp_path / "top.spice").write_text(CELL + ".subckt top a b vss\nX1 a b vss cell\n.ends\n")
+    assert spice.read_cell("top", tmp_path, ("top", "cell")).calls[0].model == "cell"
+    with pytest.raises(spice.NetlistError, match="top.spice:6: cell is not a cell of the library"):
+        spice.read_cell("top", tmp_path, ("top",))
+
+
+def test_read_cell_missing_file_or_subcircuit_fails(tmp_path):
+    with pytest.raises(spice.NetlistError, match="nothere.spice"):
+        spice.read_cell("nothere", tmp_path, ("nothere",))
+    (tmp_path / "empty.spice").write_text(CELL)
+    with pytest.raises(spice.NetlistError, match="no .subckt empty"):
+        spice.read_cell("empty", tmp_path, ("empty",))
+
+
+@pytest.mark.parametrize("text, value", [("4u", 4e-6), ("1MEG", 1e6), ("-2.5e-3", -2.5e-3), (".5p", 0.5e-12), ("3", 3.0)])
+def test_parse_number(text, value):
+    assert spice.parse_number(text) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["", "2q", "u", "4um", "1e"])
+def test_parse_number_refuses_garbled(text):
+    with pytest.raises(spice.NetlistError, match="not a number"):
+        spice.parse_number(text)

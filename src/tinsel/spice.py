@@ -1,9 +1,28 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 import re
 
-HBT_MODELS = ("npn13g2",)
-TWO_NODE = {"r": 2, "c": 2, "l": 2, "v": 2, "i": 2, "d": 2}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SCALED = re.compile(rf"^({NUMBER})(meg|[fpnumkg])?$", re.IGNORECASE)
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+# KIT DEVICES
+KINDS = {"npn13g2": "npn", "sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "rppd": "rppd"}
+TERMINALS = {
+    "npn": ("c", "b", "e", "bn"),
+    "nmos": ("d", "g", "s", "b"),
+    "pmos": ("d", "g", "s", "b"),
+    "rppd": ("a", "b", "bn"),
+}
+PARAMETERS = {
+    "npn": {"Nx", "m"},
+    "nmos": {"w", "l", "ng", "m"},
+    "pmos": {"w", "l", "ng", "m"},
+    "rppd": {"w", "l", "b", "m"},
+}
+DEFAULTS = {"m": 1, "b": 0, "ng": 1, "Nx": 1}
+
+TWO_NODE = "rclvid"  # element letters with two nodes and an optional value
 
 
 class NetlistError(ValueError):
@@ -15,7 +34,16 @@ class Instance:
     name: str
     nodes: list
     model: str
-    line: int
+    line: int = 0
+    params: dict = field(default_factory=dict)  # numbers once checked against a kit model, text otherwise
+
+    @property
+    def kind(self):
+        return KINDS.get(self.model.lower()) if self.name[:1].lower() == "x" else None
+
+    @property
+    def nets(self):
+        return dict(zip(TERMINALS[self.kind], self.nodes))
 
 
 @dataclass
@@ -23,6 +51,14 @@ class Subcircuit:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+
+    @property
+    def devices(self):
+        return [item for item in self.instances if item.kind]
+
+    @property
+    def calls(self):
+        return [item for item in self.instances if item.name[:1].lower() == "x" and not item.kind]
 
 
 @dataclass
@@ -36,66 +72,180 @@ class Probe:
         return "vce_" + re.sub(r"[^a-z0-9]", "_", self.path)
 
 
-def logical_lines(text):
+# TOKENS
+
+def location(where, number):
+    return f"{where}:{number}" if where else f"line {number}"
+
+
+def logical_lines(text, where=""):
     """Join continuation lines and drop comments, keeping the first line number."""
     lines = []
     for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("$")[0].split(";")[0].rstrip() if not raw.lstrip().startswith("*") else ""
-        if not line.strip():
+        line = "" if raw.lstrip().startswith("*") else re.split(r"[$;]", raw)[0].strip()
+        if not line:
             continue
-        if line.lstrip().startswith("+"):
+        if line.startswith("+"):
             if not lines:
-                raise NetlistError(f"line {number}: continuation with nothing before it")
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line.lstrip()[1:])
+                raise NetlistError(f"{location(where, number)}: continuation with nothing before it")
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].lstrip())
             continue
-        lines.append((number, line.strip()))
+        lines.append((number, line))
     return lines
 
 
-def read_netlist(text):
-    """Subcircuits of a netlist by lower-case name, with the top-level lines under ''."""
-    subcircuits = {"": Subcircuit("", [])}
-    current = subcircuits[""]
-    for number, line in logical_lines(text):
-        tokens = line.lower().split()
-        head = tokens[0]
+def parse_number(text):
+    match = SCALED.match(text.strip())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
+
+
+# READER
+
+def read_netlist(text, where="", strict=False, cells=()):
+    """Subcircuits by name, lower-cased with the top-level lines under ''.
+
+    The strict reading is for the layout cells. It keeps the case and takes only X lines, either kit
+    devices with checked parameters or calls of the given cells and of subcircuits defined above.
+    """
+    subcircuits = {} if strict else {"": Subcircuit("", [])}
+    current = None if strict else subcircuits[""]
+    for number, line in logical_lines(text, where):
+        at = location(where, number)
+        words = line.split() if strict else line.lower().split()
+        head = words[0].lower()
         if head == ".subckt":
-            if len(tokens) < 2:
-                raise NetlistError(f"line {number}: .subckt without a name")
-            ports = [t for t in tokens[2:] if "=" not in t and t != "params:"]
-            current = Subcircuit(tokens[1], ports)
-            subcircuits[current.name] = current
+            if len(words) < 2:
+                raise NetlistError(f"{at}: .subckt without a name")
+            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+            if strict and current is not None:
+                raise NetlistError(f"{at}: nested .subckt")
+            if strict and len(ports) < len(words) - 2:
+                raise NetlistError(f"{at}: subcircuit parameters are not supported")
+            current = Subcircuit(words[1], ports)
+            if not strict:
+                subcircuits[current.name] = current
         elif head == ".ends":
-            current = subcircuits[""]
+            if current is None:
+                raise NetlistError(f"{at}: .ends without .subckt")
+            subcircuits[current.name] = current
+            current = None if strict else subcircuits[""]
         elif head.startswith("."):
-            continue
+            if strict and head not in (".end", ".global"):
+                raise NetlistError(f"{at}: unsupported control line {words[0]}")
+        elif current is None:
+            raise NetlistError(f"{at}: element outside a .subckt")
+        elif strict:
+            current.instances.append(strict_instance(words, at, number, set(cells) | set(subcircuits)))
         else:
-            current.instances.append(parse_instance(number, tokens))
+            current.instances.append(parse_instance(words, at, number))
+    if strict and current is not None:
+        raise NetlistError(f"{where or 'netlist'}: .subckt {current.name} has no .ends")
     return subcircuits
 
 
-def parse_instance(number, tokens):
-    name = tokens[0]
-    kind = name[0]
-    positional = [t for t in tokens[1:] if "=" not in t]
+def parse_instance(words, at, number):
+    name = words[0]
+    kind = name[0].lower()
+    positional = [word for word in words[1:] if "=" not in word]
+    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
     if kind == "x":
         if len(positional) < 2:
-            raise NetlistError(f"line {number}: subcircuit call {name} needs nodes and a model")
-        return Instance(name, positional[:-1], positional[-1], number)
+            raise NetlistError(f"{at}: subcircuit call {name} needs nodes and a model")
+        return Instance(name, positional[:-1], positional[-1], number, params)
     if kind in TWO_NODE:
         if len(positional) < 2:
-            raise NetlistError(f"line {number}: {name} needs two nodes")
-        return Instance(name, positional[:2], positional[2] if len(positional) > 2 else "", number)
+            raise NetlistError(f"{at}: {name} needs two nodes")
+        return Instance(name, positional[:2], positional[2] if len(positional) > 2 else "", number, params)
     if kind == "m":
         if len(positional) < 5:
-            raise NetlistError(f"line {number}: {name} needs four nodes and a model")
-        return Instance(name, positional[:4], positional[4], number)
+            raise NetlistError(f"{at}: {name} needs four nodes and a model")
+        return Instance(name, positional[:4], positional[4], number, params)
     if kind == "q":
         if len(positional) < 4:
-            raise NetlistError(f"line {number}: {name} needs nodes and a model")
-        return Instance(name, positional[:-1], positional[-1], number)
-    raise NetlistError(f"line {number}: element {name} is not a kind this reader knows")
+            raise NetlistError(f"{at}: {name} needs nodes and a model")
+        return Instance(name, positional[:-1], positional[-1], number, params)
+    raise NetlistError(f"{at}: element {name} is not a kind this reader knows")
 
+
+def strict_instance(words, at, number, known):
+    name = words[0]
+    if not name.lower().startswith("x"):
+        raise NetlistError(f"{at}: unsupported element {name} (only X lines)")
+    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if first < 3:
+        raise NetlistError(f"{at}: garbled line {' '.join(words)!r}")
+    for word in words[first:]:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise NetlistError(f"{at}: garbled parameter {word!r} in {name}")
+    params = dict(word.split("=", 1) for word in words[first:])
+    item = Instance(name, words[1:first - 1], words[first - 1], number, params)
+    if item.kind:
+        return check_device(item, at)
+    if params:
+        raise NetlistError(f"{at}: unknown device model {item.model!r} in {name}")
+    if item.model not in known:
+        raise NetlistError(f"{at}: unknown device or cell {item.model!r} in {name}")
+    return item
+
+
+def check_device(item, at):
+    terminals = TERMINALS[item.kind]
+    if len(item.nodes) != len(terminals):
+        raise NetlistError(f"{at}: {item.name} ({item.model}) has {len(item.nodes)} nodes, expected {len(terminals)}")
+    allowed = PARAMETERS[item.kind]
+    values = {}
+    for key, text in item.params.items():
+        if key not in allowed:
+            raise NetlistError(f"{at}: unexpected parameter {key!r} for {item.model} in {item.name}")
+        try:
+            values[key] = parse_number(text)
+        except NetlistError as error:
+            raise NetlistError(f"{at}: {error} in {item.name}") from None
+    missing = allowed - set(values) - set(DEFAULTS)
+    if missing:
+        raise NetlistError(f"{at}: {item.name} lacks {', '.join(sorted(missing))}")
+    item.params = {**{key: value for key, value in DEFAULTS.items() if key in allowed}, **values}
+    return item
+
+
+# LAYOUT CELLS
+
+def read_cell(cell, folder, cells):
+    """One library cell from folder/cell.spice, read strictly; it may call only cells of the library."""
+    path = Path(folder) / f"{cell}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: {error.strerror or error}") from None
+    subcircuits = read_netlist(text, str(path), strict=True, cells=cells)
+    if cell not in subcircuits:
+        raise NetlistError(f"{path}: no .subckt {cell}")
+    circuit = subcircuits[cell]
+    for call in circuit.calls:
+        if call.model not in cells:
+            raise NetlistError(f"{path}:{call.line}: {call.model} is not a cell of the library")
+    return circuit
+
+
+def expand_multipliers(devices):
+    expanded = []
+    for device in devices:
+        count = device.params.get("m", 1)
+        if count != int(count) or count < 1:
+            raise NetlistError(f"{device.name}: m={count} must be a positive integer")
+        if count == 1:
+            expanded.append(device)
+            continue
+        for index in range(int(count)):
+            expanded.append(replace(device, name=f"{device.name}_{index}", nodes=list(device.nodes),
+                                    params=dict(device.params, m=1)))
+    return expanded
+
+
+# HBT PROBES
 
 def hbt_probes(subcircuits, top, instance="xdut", nets=None):
     """Every npn13G2 under one instance of top, with ngspice's names for its collector and emitter."""
@@ -112,7 +262,7 @@ def hbt_probes(subcircuits, top, instance="xdut", nets=None):
         return nets.get(name, f"{instance}.{name}")
 
     for item in cell.instances:
-        if item.name[0] == "x" and item.model in HBT_MODELS:
+        if item.kind == "npn":
             if len(item.nodes) < 3:
                 raise NetlistError(f"line {item.line}: {item.name} has fewer than three nodes")
             probes.append(Probe(f"{instance}.{item.name}", node(item.nodes[0]), node(item.nodes[2])))

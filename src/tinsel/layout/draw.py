@@ -1,7 +1,7 @@
 from pathlib import Path
 
+from ..spice import expand_multipliers, read_cell
 from .devices import LayoutError, PCELLS, pcell_parameters, snap
-from .netlist import expand_multipliers, load
 from .place import RING_WIDTH, ROW_ASPECT, Footprint, Pin, build_units, place_rows, row_box, row_width
 from .route import route
 
@@ -12,9 +12,9 @@ LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "M1": (8, 0), "V1": (19, 0), "M2": (10, 0), "V2": (29, 0), "M3": (30, 0),
     "V3": (49, 0), "M4": (50, 0), "ThickGateOx": (44, 0),
+    "M1.pin": (8, 2), "M2.pin": (10, 2), "M3.pin": (30, 2), "M4.pin": (50, 2),
+    "M1.text": (8, 25), "M2.text": (10, 25), "M3.text": (30, 25), "M4.text": (50, 25),
 }
-PIN_LAYERS = {"M1": (8, 2), "M2": (10, 2), "M3": (30, 2), "M4": (50, 2)}
-TEXT_LAYERS = {"M1": (8, 25), "M2": (10, 25), "M3": (30, 25), "M4": (50, 25)}
 CUT = 0.19
 
 GATE_BAR = 0.42        # poly strip under the fingers, holding one contact per finger
@@ -39,11 +39,10 @@ class Drawing:
         if pya.Library.library_by_name(LIBRARY) is None:
             raise LayoutError(f"library {LIBRARY} is not loaded (is KLAYOUT_PATH set to the kit's klayout folder?)")
 
-    def layer(self, key):
-        if key not in self.layers:
-            number, purpose = key
-            self.layers[key] = self.layout.layer(number, purpose)
-        return self.layers[key]
+    def layer(self, name):
+        if name not in self.layers:
+            self.layers[name] = self.layout.layer(*LAYERS[name])
+        return self.layers[name]
 
     def pcell(self, name, params):
         key = (name, tuple(sorted(params.items())))
@@ -54,9 +53,9 @@ class Drawing:
             self.pcells[key] = cell
         return self.pcells[key]
 
-    def boxes(self, cell, key):
+    def boxes(self, cell, name):
         found = []
-        index = self.layout.find_layer(*key)
+        index = self.layout.find_layer(*LAYERS[name])
         if index is None:
             return found
         iterator = cell.begin_shapes_rec(index)
@@ -73,9 +72,8 @@ class Drawing:
         return (snap(b.left), snap(b.bottom), snap(b.right), snap(b.top))
 
     def rect(self, cell, name, b):
-        key = LAYERS.get(name, name)
         dbu = self.layout.dbu
-        cell.shapes(self.layer(key)).insert(self.pya.Box(
+        cell.shapes(self.layer(name)).insert(self.pya.Box(
             round(b[0] / dbu), round(b[1] / dbu), round(b[2] / dbu), round(b[3] / dbu)))
 
     def via(self, cell, name, x, y):
@@ -84,11 +82,11 @@ class Drawing:
 
     def label(self, cell, net, metal, b):
         dbu = self.layout.dbu
-        self.rect(cell, PIN_LAYERS[metal], b)
+        self.rect(cell, f"{metal}.pin", b)
         x = round((b[0] + b[2]) / 2 / dbu)
         y = round((b[1] + b[3]) / 2 / dbu)
-        for key in (TEXT_LAYERS[metal], PIN_LAYERS[metal]):
-            cell.shapes(self.layer(key)).insert(self.pya.Text(net, self.pya.Trans(x, y)))
+        for name in (f"{metal}.text", f"{metal}.pin"):
+            cell.shapes(self.layer(name)).insert(self.pya.Text(net, self.pya.Trans(x, y)))
 
     def place(self, parent, child, x, y):
         dbu = self.layout.dbu
@@ -104,8 +102,8 @@ def union(*boxes):
 # DEVICE FOOTPRINTS
 
 def npn_footprint(drawing, cell, device):
-    metal1 = drawing.boxes(cell, (8, 2))
-    metal2 = drawing.boxes(cell, (10, 2))
+    metal1 = drawing.boxes(cell, "M1.pin")
+    metal2 = drawing.boxes(cell, "M2.pin")
     if len(metal1) != 2 or len(metal2) != 1:
         raise LayoutError(f"{device.name}: unexpected npn13G2 pins")
     base, collector = sorted(metal1, key=lambda b: b[1])
@@ -119,8 +117,8 @@ def npn_footprint(drawing, cell, device):
 
 
 def mos_footprint(drawing, cell, device):
-    strips = sorted(drawing.boxes(cell, (8, 0)))
-    fingers = sorted(b for b in drawing.boxes(cell, (5, 0)))
+    strips = sorted(drawing.boxes(cell, "M1"))
+    fingers = sorted(b for b in drawing.boxes(cell, "GatPoly"))
     if len(strips) < 2 or not fingers:
         raise LayoutError(f"{device.name}: unexpected {device.model} geometry")
     pins = []
@@ -147,18 +145,18 @@ def mos_footprint(drawing, cell, device):
 
     box = union(drawing.bbox(cell), bar, metal)
     if device.kind == "pmos":
-        activ = union(*drawing.boxes(cell, (1, 0)))
+        activ = union(*drawing.boxes(cell, "Activ"))
         tap = drawing.pcell("ntap1", {"w": "1u", "l": "1u"})
         tx, ty = snap(activ[2] + NTAP_GAP), activ[1]
         extras.append(("cell", (tap, tx, ty)))
         tap_activ = (tx, ty, snap(tx + NTAP), snap(ty + NTAP))
         # The deck grows its own buried layer 1 um inside a wide NWell (nBuLayGen) and merges it with the
         # ntap1's nBuLay; the ntap1 therefore sits NTAP_WELL deep, so that its nBuLay lies inside (NBL.a).
-        well = union(*drawing.boxes(cell, (31, 0)), (snap(tx - NTAP_WELL), snap(ty - NTAP_WELL),
+        well = union(*drawing.boxes(cell, "NWell"), (snap(tx - NTAP_WELL), snap(ty - NTAP_WELL),
                                                     snap(tap_activ[2] + NTAP_WELL), snap(tap_activ[3] + NTAP_WELL)))
         extras.append(("NWell", well))
         # The ntap1 would sit within 0.27 um of the transistor's ThickGateOx edge (TGO.b), so the oxide covers it.
-        oxide = drawing.boxes(cell, (44, 0))
+        oxide = drawing.boxes(cell, "ThickGateOx")
         extras.append(("ThickGateOx", union(*oxide, (snap(tap_activ[0] - 0.3), snap(tap_activ[1] - 0.3),
                                                      snap(tap_activ[2] + 0.3), snap(tap_activ[3] + 0.3)))))
         tb = drawing.bbox(tap)
@@ -168,7 +166,7 @@ def mos_footprint(drawing, cell, device):
 
 
 def rppd_footprint(drawing, cell, device):
-    heads = sorted(drawing.boxes(cell, (8, 2)), key=lambda b: (b[1], b[0]))
+    heads = sorted(drawing.boxes(cell, "M1.pin"), key=lambda b: (b[1], b[0]))
     if len(heads) != 2:
         raise LayoutError(f"{device.name}: unexpected rppd geometry")
     box = drawing.bbox(cell)
@@ -201,7 +199,7 @@ def check_circuit(circuit, devices):
 
 def tie_footprint(drawing):
     cell = drawing.pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
-    metal = drawing.boxes(cell, (8, 2))[0]
+    metal = drawing.boxes(cell, "M1.pin")[0]
 
     def make(net):
         return Footprint(drawing.bbox(cell), [Pin(net, snap((metal[0] + metal[2]) / 2),
@@ -238,9 +236,9 @@ def make_cell(drawing, circuit, generated, aspect=ROW_ASPECT):
         footprints[device.name], extras[device.name] = FOOTPRINTS[device.kind](drawing, cell, device)
         pcells[device.name] = cell
     children = {}
-    for instance in circuit.instances:
-        child, box, ports, names = generated[instance.cell]
-        mapping = dict(zip(names, instance.nets))
+    for instance in circuit.calls:
+        child, box, ports, names = generated[instance.model]
+        mapping = dict(zip(names, instance.nodes))
         pins = [Pin(mapping[net], x, y, "up", "M4") for net, x, y in ports]
         footprints[instance.name] = Footprint(box, pins)
         children[instance.name] = child
@@ -293,8 +291,8 @@ def dependency_order(circuits):
             return
         if name in path:
             raise LayoutError(f"cell {name} instantiates itself")
-        for instance in circuits[name].instances:
-            visit(instance.cell, path + (name,))
+        for instance in circuits[name].calls:
+            visit(instance.model, path + (name,))
         order.append(name)
 
     for name in circuits:
@@ -305,14 +303,14 @@ def dependency_order(circuits):
 def build(names, cells_folder, out_folder, aspect=ROW_ASPECT):
     import pya
 
-    circuits = {name: load(name, cells_folder, names) for name in names}
+    circuits = {name: read_cell(name, cells_folder, names) for name in names}
     for circuit in circuits.values():
         check_circuit(circuit, expand_multipliers(circuit.devices))
-        for instance in circuit.instances:
-            ports = circuits[instance.cell].ports
-            if len(instance.nets) != len(ports):
-                raise LayoutError(f"{circuit.name}: {instance.name} has {len(instance.nets)} nets, "
-                                  f"{instance.cell} has {len(ports)} ports")
+        for instance in circuit.calls:
+            ports = circuits[instance.model].ports
+            if len(instance.nodes) != len(ports):
+                raise LayoutError(f"{circuit.name}: {instance.name} has {len(instance.nodes)} nets, "
+                                  f"{instance.model} has {len(ports)} ports")
 
     drawing = Drawing(pya)
     generated = {}

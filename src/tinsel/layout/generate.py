@@ -5,8 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from tinsel.layout.devices import LayoutError  # noqa: E402
 from tinsel.layout.draw import build  # noqa: E402
-from tinsel.layout.netlist import NetlistError  # noqa: E402
 from tinsel.layout.place import ROW_ASPECT  # noqa: E402
+from tinsel.spice import NetlistError  # noqa: E402
 
 CELLS = "tinsel_cmp,tinsel_dac,tinsel_qdac"
 

@@ -106,7 +106,7 @@ def build_units(circuit, devices, footprints, tie, tie_net="vss"):
         units.append(Unit(device.name, "device", [(device.name, 0.0, 0.0)], footprints[device.name]))
         done.add(device.name)
 
-    for instance in circuit.instances:
+    for instance in circuit.calls:
         units.append(Unit(instance.name, "cell", [(instance.name, 0.0, 0.0)], footprints[instance.name]))
 
     if not any(unit.kind in ("tie", "pair") for unit in units) and any(
