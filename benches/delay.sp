@@ -23,9 +23,15 @@ Iref ref ibias 50u
 * unless the bias node starts near its value.
 .nodeset v(ibias)=1.0
 
-* CML CLOCK, CLKP RISING IS THE SAMPLING EDGE
-Vclkp clkp 0 PULSE({vdd-vswing} {vdd} {tclk-15p} 30p 30p {0.5*period-30p} {period})
-Vclkn clkn 0 PULSE({vdd} {vdd-vswing} {tclk-15p} 30p 30p {0.5*period-30p} {period})
+* PREVIOUS DECISION HELD SINCE LONG BEFORE THE RUN
+* The operating point is solved with the master latch holding (clkp high), its outputs set from vpre.
+* Both directions then start from the settled state of a long run of equal bits, where the cascode
+* source of the off DAC output has floated to its highest level.
+.ic v(@MASTER_P@)={vdd-0.15+3*vpre} v(@MASTER_N@)={vdd-0.15-3*vpre}
+
+* CML CLOCK, CLKP RISING IS THE SAMPLING EDGE, FIRST RISING EDGE AT TCLK + PERIOD
+Vclkp clkp 0 PULSE({vdd} {vdd-vswing} {tclk+0.5*period-15p} 30p 30p {0.5*period-30p} {period})
+Vclkn clkn 0 PULSE({vdd-vswing} {vdd} {tclk+0.5*period-15p} 30p 30p {0.5*period-30p} {period})
 
 * INPUT STEP ONE PERIOD BEFORE THE SAMPLING EDGE UNDER TEST
 Vinp inp 0 PWL(0 {vcm_in+vpre/2} {tstep} {vcm_in+vpre/2} {tstep+20p} {vcm_in+vtest/2})

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -139,3 +141,44 @@ def test_garbled_edge_file_fails(tmp_path):
 def test_the_later_output_of_a_branch_counts_in_either_order(lag):
     time, columns = waveforms({"dac1": 200e-12, "dac2": 200e-12}, lag=lag)
     assert delay.edge_delays(time, columns)["dac1"] == pytest.approx(200e-12 + max(lag, 0.0), abs=1e-12)
+
+
+# MASTER LATCH NODES
+
+HIERARCHICAL = """\
+.subckt tinsel_cmp vcc vss map man
+XQ1 man map e vss npn13G2 Nx=1
+.ends
+.subckt tinsel_qdac vcc vss
+XCMP vcc vss a b tinsel_cmp
+.ends
+"""
+
+
+def test_master_nodes_in_a_schematic():
+    subcircuits = spice.read_netlist(HIERARCHICAL)
+    assert delay.master_nodes(subcircuits, "tinsel_qdac") == ("xdut.xcmp.map", "xdut.xcmp.man")
+
+
+def test_master_nodes_in_a_flat_extraction():
+    text = ".subckt tinsel_qdac vcc vss\nX0 xcmp_man xcmp_map e vss npn13G2\nC1 xcmp_map 0 1f\n.ends\n"
+    assert delay.master_nodes(spice.read_netlist(text), "tinsel_qdac") == ("xdut.xcmp_map", "xdut.xcmp_man")
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt tinsel_qdac vcc vss\nX0 xcmp_map b e vss npn13G2\n.ends\n",
+    HIERARCHICAL.replace("map", "mbp"),
+    ".subckt other vcc vss\n.ends\n",
+])
+def test_missing_master_nodes_fail(text):
+    with pytest.raises(spice.NetlistError):
+        delay.master_nodes(spice.read_netlist(text), "tinsel_qdac")
+
+
+def test_deck_sets_the_master_from_the_previous_decision(tmp_path):
+    template = (Path(__file__).resolve().parents[1] / "benches" / "delay.sp").read_text()
+    probes = [spice.Probe("xdut.xq1", "a", "b")]
+    deck = delay.write_deck(template, tmp_path, "h.spice", "n.spice", 3.3, 2.7, 2.7, probes,
+                            ("xdut.xcmp.map", "xdut.xcmp.man")).read_text()
+    assert ".ic v(xdut.xcmp.map)={vdd-0.15+3*vpre} v(xdut.xcmp.man)={vdd-0.15-3*vpre}" in deck
+    assert deck.splitlines()[0].startswith("* tinsel delay testbench")

@@ -25,6 +25,7 @@ SMALLEST_STEP = 100e-6  # DAC1's full scale; each branch must step by at least h
 INPUT_BELOW_VCC = 0.6  # comparator input common mode
 DAC_BELOW_VCC = 0.6  # integrator common mode at the DAC outputs
 COLUMNS = ("clk", "out", "i1p", "i1n", "i2p", "i2n", "ivcc")
+MASTER = ("xcmp", "map", "man")  # comparator instance and its master latch outputs
 FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -49,7 +50,26 @@ class Timing:
         return self.edge + PERIOD
 
 
-def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, attempt=ATTEMPTS[0]):
+def master_nodes(subcircuits, top, instance="xdut"):
+    """ngspice names of the master latch outputs, in a hierarchical schematic or a flat extraction."""
+    if top not in subcircuits:
+        raise spice.NetlistError(f"subcircuit {top} is not in the netlist")
+    cell = subcircuits[top]
+    comparator, positive, negative = MASTER
+    calls = {item.name.lower(): item.model.lower() for item in cell.calls}
+    if comparator in calls:
+        inner = subcircuits.get(calls[comparator])
+        nets = {node for item in inner.instances for node in item.nodes} if inner else set()
+        if {positive, negative} <= nets:
+            return f"{instance}.{comparator}.{positive}", f"{instance}.{comparator}.{negative}"
+    nets = {node.lower() for item in cell.instances for node in item.nodes}
+    flat = (f"{comparator}_{positive}", f"{comparator}_{negative}")
+    if set(flat) <= nets:
+        return f"{instance}.{flat[0]}", f"{instance}.{flat[1]}"
+    raise spice.NetlistError(f"the master latch outputs {positive} and {negative} of {comparator} are not in {top}")
+
+
+def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, masters, attempt=ATTEMPTS[0]):
     timing = Timing()
     vce = Path(folder) / "vce.inc"
     vce.write_text("\n".join(spice.vce_measures(probes)) + "\n")
@@ -60,6 +80,7 @@ def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, att
         "TREAD": f"{timing.read:g}", "VCM_IN": f"{vcm_in:g}", "VDAC": f"{vdac:g}",
         "WINDOW": f"{WINDOW:g}", "STEPS": str(STEPS), "OPTIONS": attempt[0], "MAXSTEP": attempt[1],
         "OVERDRIVES": " ".join(f"{o:g}" for o in OVERDRIVES),
+        "MASTER_P": masters[0], "MASTER_N": masters[1],
     }
     deck = template
     for key, value in fields.items():
@@ -130,7 +151,7 @@ def edge_delays(time, columns, timing=Timing(), full_scale=None):
     Each output of a branch is timed on its own, and the later one counts, because the output that
     turns on waits for its cascode source to fall.
     """
-    period_start = timing.edge - 0.5 * PERIOD
+    period_start = timing.edge - 0.25 * PERIOD
     clock_edge = crossing(time, columns["clk"], 0.0, period_start)
     if abs(clock_edge - timing.edge) > 0.1 * PERIOD:
         raise BenchError(f"sampling edge found at {clock_edge:.4g} s, {timing.edge:.4g} s expected")
@@ -198,12 +219,14 @@ def main(argv=None):
     root = Path(__file__).resolve().parents[2]
     template = (root / "benches" / "delay.sp").read_text()
     try:
-        probes = spice.hbt_probes(spice.read_netlist(Path(netlist).read_text()), "tinsel_qdac")
+        subcircuits = spice.read_netlist(Path(netlist).read_text())
+        probes = spice.hbt_probes(subcircuits, "tinsel_qdac")
+        masters = master_nodes(subcircuits, "tinsel_qdac")
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(kit, folder / ".spiceinit")
         for attempt in ATTEMPTS:
             deck = write_deck(template, folder, header, netlist, vdd, vdd - INPUT_BELOW_VCC, vdd - DAC_BELOW_VCC,
-                              probes, attempt)
+                              probes, masters, attempt)
             log_text = run_deck(deck)
             if not any(mark in log_text for mark in ABORTED):
                 break
