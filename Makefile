@@ -4,7 +4,10 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := tinsel_cmp tinsel_dac tinsel_qdac
 CONFIG := signoff/photodiode_400m.toml
 
-.PHONY: demo check layout signoff venv clean runtime
+DESIGN_CORNERS ?= tt,slow,fast
+JOBS ?= 2
+
+.PHONY: demo check layout signoff venv clean runtime design
 
 demo: venv layout signoff
 
@@ -30,6 +33,10 @@ signoff: layout
 
 clean:
 	rm -rf build
+
+# Design decks of tinsel_qdac on the schematic: writes build/design/CORNER/RUN/ and build/design/report.md
+design: venv
+	$(VENV)/bin/python -m tinsel.design --corners $(DESIGN_CORNERS) -j $(JOBS) --out build/design
 
 # Run-time probe of design review R5: one microsecond of the extracted tinsel_qdac per maximum step
 runtime: layout

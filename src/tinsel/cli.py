@@ -1,0 +1,39 @@
+import argparse
+import sys
+
+# Steps of the flow that are not built yet, with their pending rows
+NOT_BUILT = {
+    "loop": ("H(s), H(z), NTF, STF, IBN, MSA and DR of a loop", "brief:loop-cli"),
+    "size": ("cells/*.spice and the sizing table from a specification", "brief:size"),
+    "delay": ("clock-to-DAC-current edges at each corner, for tune", "brief:delay"),
+    "tune": ("coefficients for the measured pulses", "brief:tune"),
+    "layout": ("the block's layout from its netlist and sizing", "brief:layout"),
+}
+
+
+def parser():
+    top = argparse.ArgumentParser(
+        prog="tinsel", description="Continuous-time delta-sigma front ends on IHP SG13G2.",
+        epilog="not built yet: " + ", ".join(NOT_BUILT) + " (see signoff/pending)")
+    commands = top.add_subparsers(dest="command", metavar="COMMAND")
+    commands.add_parser("design", help="run the design decks of tinsel_qdac on the schematic", add_help=False)
+    for name, (what, _) in NOT_BUILT.items():
+        commands.add_parser(name, help=f"not built yet: {what}", add_help=False)
+    return top
+
+
+def main(argv=None):
+    options, arguments = parser().parse_known_args(argv)
+    if options.command is None:
+        parser().print_help()
+        return 2
+    if options.command == "design":
+        from tinsel import design
+        return design.main(arguments)
+    what, row = NOT_BUILT[options.command]  # its arguments are not read
+    print(f"tinsel {options.command}: not built yet ({what}); pending row {row}", file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
