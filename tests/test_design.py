@@ -171,6 +171,15 @@ def test_garbled_or_missing_raw_file_fails(tmp_path, text):
 
 def test_wave_file_with_a_missing_column_fails(tmp_path):
     path = tmp_path / "wave.txt"
-    np.savetxt(path, np.ones((200, len(delay.COLUMNS))), header="x", comments="")
+    np.savetxt(path, np.ones((200, len(design.WAVE_COLUMNS))), header="x", comments="")
     with pytest.raises(design.DesignError, match="columns"):
         design.read_wave(path)
+
+
+def test_cascode_source_of_the_output_turning_on_is_read():
+    bits, indices = design.alternating(0.002)
+    time, columns = waveforms(bits, 150e-12, 90e-12)
+    columns["colp"] = np.full_like(time, 2.1)
+    columns["coln"] = np.full_like(time, 1.8)
+    found = design.edges(time, columns, bits, indices)
+    assert [row["dac1_source_v"] for row in found] == pytest.approx([2.1, 1.8, 2.1, 1.8])

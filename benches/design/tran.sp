@@ -46,7 +46,7 @@ set wr_vecnames
 tran 2p @TSTOP@ 0 @MAXSTEP@
 let clk = v(clkp) - v(clkn)
 let out = v(outp) - v(outn)
-wrdata wave.txt clk out i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vvcc)
+wrdata wave.txt clk out i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vvcc) v(xdut.xdac1a.colp) v(xdut.xdac1a.coln)
 quit
 .endc
 .end

@@ -39,6 +39,8 @@ HISTORY_SETTLE_BITS = 4
 HISTORY_AMPLITUDE = 0.02
 LOADS = {"no load": None, "1 pF": "1p"}
 BRANCHES = {"dac1": ("i1p", "i1n"), "dac2": ("i2p", "i2n")}
+SOURCES = {"i1p": "colp", "i1n": "coln"}  # cascode sources of the first DAC1 slice
+WAVE_COLUMNS = delay.COLUMNS + tuple(SOURCES.values())
 
 
 class DesignError(RuntimeError):
@@ -273,9 +275,9 @@ def read_wave(path):
         data = np.loadtxt(path, skiprows=1)
     except ValueError as error:
         raise DesignError(f"{Path(path).name} is garbled: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(delay.COLUMNS) + 1 or data.shape[0] < 100:
-        raise DesignError(f"{Path(path).name} has {data.shape} values, {len(delay.COLUMNS) + 1} columns expected")
-    return data[:, 0], dict(zip(delay.COLUMNS, data[:, 1:].T))
+    if data.ndim != 2 or data.shape[1] != len(WAVE_COLUMNS) + 1 or data.shape[0] < 100:
+        raise DesignError(f"{Path(path).name} has {data.shape} values, {len(WAVE_COLUMNS) + 1} columns expected")
+    return data[:, 0], dict(zip(WAVE_COLUMNS, data[:, 1:].T))
 
 
 def decisions_follow(time, columns, bits, indices):
@@ -305,7 +307,11 @@ def edge(time, columns, expected):
         timed = {}
         for output in outputs:
             when, _ = delay.step_time(time, columns[output], clock)
-            timed["on" if turning_on(time, columns[output], clock) else "off"] = when - clock
+            state = "on" if turning_on(time, columns[output], clock) else "off"
+            timed[state] = when - clock
+            if state == "on" and SOURCES.get(output) in columns:
+                before = (time > clock - 0.1 * PERIOD) & (time < clock)
+                row[f"{branch}_source_v"] = float(columns[SOURCES[output]][before].mean())
         if set(timed) != {"on", "off"}:
             raise DesignError(f"edge at {expected:.4g} s: {branch} did not switch one output on and one off")
         row[f"{branch}_on_ps"] = 1e12 * timed["on"]
@@ -457,13 +463,15 @@ def alternating_table(results):
 
 def history_table(results):
     lines = ["## Decisions held before a flip, 20 mV input, 1 pF (ps after the sampling edge)", "",
-              "| corner | equal decisions before | DAC1 turning on, to + | to - | DAC1 turning off, to + | to - |",
-              "|---|---|---|---|---|---|"]
+              "| corner | equal decisions before | DAC1 turning on, to + | to - | DAC1 turning off, to + | to - "
+              "| its cascode source before the edge |",
+              "|---|---|---|---|---|---|---|"]
     for row in results["history"]:
         up = next(e for e in row["edges"] if e["direction"] == "up")
         down = next(e for e in row["edges"] if e["direction"] == "down")
         lines.append(f"| {row['corner']} | {row['count']} | {up['dac1_on_ps']:.1f} | {down['dac1_on_ps']:.1f} "
-                     f"| {up['dac1_off_ps']:.1f} | {down['dac1_off_ps']:.1f} |")
+                     f"| {up['dac1_off_ps']:.1f} | {down['dac1_off_ps']:.1f} "
+                     f"| {up['dac1_source_v']:.3f} V, {down['dac1_source_v']:.3f} V |")
     return "\n".join(lines) + "\n"
 
 
