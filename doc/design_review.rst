@@ -2,9 +2,12 @@ Design review
 =============
 
 The architecture was read by three reviewers before any cell was drawn (findings R1 to R12), and a
-second reading of the plan and the specification added S1 to S3. Each finding is kept here with the
-test or run that covers it and its state in the tree. A finding whose part is not built yet stays
-open, and the part's own pending row in signoff/pending keeps it visible.
+second reading of the plan and the specification added S1 to S3. The review of the changed plan
+added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
+while the delay figures were traced to their causes, and B5 by the wire resistance study. Each
+finding is kept here with the test or run that covers it and its state in the tree. A finding whose
+part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
+visible.
 
 Findings
 --------
@@ -135,6 +138,88 @@ Findings
        which is on for half the period, a tail of 2 I_FS.
      - the specification file and the sndr testbench (not built)
      - rule written; not built yet
+   * - C1
+     - The CI table did not match the measured run times. The comparator and DACs alone take 691 to
+       1069 core-seconds per sndr run, so three corners, two rounds and the inner-DAC fault exceed
+       the table before the integrators are added.
+     - high
+     - The sndr run is held to 10 core-minutes by the tolerance study of R4, and each testbench's
+       ``minutes`` comes from a measured run of the whole block.
+     - CI time printed by .ci/run; the time-step study (not built)
+     - not built yet
+   * - C2
+     - At 62.5 mV per unit per side the second state reaches about 7.6 units at fast and the C2
+       node comes within 0.06 V of vcc, where an uncascoded Gm2 collector sees about 1.7 V.
+     - high
+     - The volts per unit at the C2 node are set from the largest state at the worst corner times
+       the clamp margin, and Gm2's collectors are cascoded.
+     - vce_sndr and vce_overload rows (not built)
+     - not built yet
+   * - C3
+     - k1 and k0 both scale with the RC product, which moves from 0.80 (fast) to 1.22 (slow), so
+       exact coefficients at tt lose 3.8 dB at fast.
+     - high
+     - ``tune`` maximises the least DR over the RC spread, which centres the design near 1.15; a
+       capacitor trim is added if the worst corner still misses.
+     - the sndr row at three corners (not built)
+     - not built yet
+   * - C4
+     - Both Rz branches share tz, so k1 and k0 are bilinear in the coefficients and a linear
+       ``solve`` at a fixed Rz reports "not controllable".
+     - medium
+     - ``solve`` takes tz as the small root of t^2 - k1 t + k0 = 0.
+     - solve tests at d = 0.0864 and d = 0.25 (not built)
+     - not built yet
+   * - B1
+     - The loop_delay row has mismatch samples, and a row with samples is judged at the typical
+       corner alone, so the slow corner's delay was simulated but never held against the limit.
+     - medium
+     - A second locked row, loop_delay_corners, holds the same figure to the same limit at tt,
+       slow and fast without mismatch.
+     - loop_delay_corners row of ``signoff run`` on the extracted tinsel_qdac
+     - fixed; figures in doc/budget.md
+   * - B2
+     - Extraction more than doubled the delay of tinsel_qdac (95 ps to 216 ps at tt, 871 fF of
+       wiring), and at 9 % of uncompensated delay the ideal loop's mean SNDR falls to about 52 dB.
+     - high
+     - Compensation from the measured edges is required (k0 through Rz), and the layout aims at an
+       extracted delay within 1.5 times the schematic's.
+     - the loop_delay rows; ``tune`` and the sndr row (not built)
+     - compensation and A* router not built yet
+   * - B3
+     - The delay testbench started both directions from an operating point whose slave latch state
+       was arbitrary. At slow it held one decision, so the two directions saw different histories
+       (122 ps rising against 138 ps falling on the symmetric schematic). At tt it sat on the
+       metastable point, so neither direction saw a long hold and the delay read 15 ps low.
+     - medium
+     - The operating point is solved with the master latch holding, its outputs set by ``.ic`` from
+       the previous decision, so both directions start from a long run of equal decisions.
+     - tests/test_delay.py (deck and latch node names); rise and fall agree at every corner in the
+       delay testbench
+     - fixed in benches/delay.sp
+   * - B4
+     - The DAC output that turns on waits for its floating cascode source to fall, and that node
+       rises for as long as the output is off. The turn-on edge is therefore 10 ps to 25 ps later
+       after a long run of equal decisions than after one period, while the turn-off edge does not
+       move. The DAC pulse then depends on the data history, which the loop sees as an error at
+       the input that is not shaped.
+     - high
+     - Not fixed. The loop_delay rows now read the slowest case. A bleed current or a clamp on each
+       cascode source would hold the off node, and the DT model must put a price on the error
+       before the DAC slice is changed.
+     - history table of doc/sizing_qdac.md (``make design``); the sndr row (not built)
+     - open
+   * - B5
+     - Sign-off extracts wiring capacitance only. With wire resistance the vss wiring between the
+       bias reference and the comparator tails drops about 25 mV at tt, so every comparator tail
+       carries 12 % to 15 % less current, the vcc current falls from 4.31 mA to 3.73 mA, the DAC
+       full scale falls by 1.0 % (DAC1) and 1.4 % (DAC2), and the loop delay grows by 19 ps.
+     - medium
+     - Sign-off stays with "c", because the loop delay moves by 0.77 % of Ts, under the 2 % that
+       would call for "rc", at a fifth of the run time. The vss and vcc distribution moves to
+       TopMetal1 and TopMetal2 with the A* router, and the study is repeated then.
+     - wire resistance study in doc/budget.md (signoff/study_rc.toml)
+     - open
 
 Also found
 ----------

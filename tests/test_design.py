@@ -183,3 +183,16 @@ def test_cascode_source_of_the_output_turning_on_is_read():
     columns["coln"] = np.full_like(time, 1.8)
     found = design.edges(time, columns, bits, indices)
     assert [row["dac1_source_v"] for row in found] == pytest.approx([2.1, 1.8, 2.1, 1.8])
+
+
+# WIRE RESISTANCE STUDY
+
+def test_rc_study_differs_from_the_sign_off_only_in_parasitics():
+    import tomllib
+
+    folder = design.ROOT / "signoff"
+    signoff = tomllib.loads((folder / "photodiode_400m.toml").read_text())
+    study = tomllib.loads((folder / "study_rc.toml").read_text())
+    assert study["include"] == signoff["include"]
+    assert study["bench"] == signoff["bench"]
+    assert study["library"] == dict(signoff["library"], parasitics="rc")

@@ -30,6 +30,11 @@ PDK_ROOT, Python 3.11, and `signoff`, the project's sign-off command, installed 
 `signoff run` means the block is signed off; `SIGNOFF OPEN` means that every failing item is on the
 pending list.
 
+`make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
+25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of
+the tables in doc/sizing_qdac.md. The `tinsel` command (in .venv/bin) runs the same decks as
+`tinsel design` and names the steps of the flow that are not built yet.
+
 ## Layout of the repository
 
 | folder | contents |

@@ -7,25 +7,61 @@ corner drift of the coefficients) are added with those parts.
 ## Loop delay
 
 The loop delay row allows 25 % of Ts (625 ps). The delay testbench on the extracted tinsel_qdac
-gives the figures below (`signoff run signoff/photodiode_400m.toml`, commit 64f9c9c, 2026-12-19).
-The latest edge is the later output of either DAC branch, either direction, 1 mV beyond the
-comparator's own threshold, with 1 pF on each bitstream output.
+gives the figures below (`signoff run signoff/photodiode_400m.toml`, commit 60b8726 with only
+documents and a test changed in the work tree, 2026-12-19). The latest edge is the later output of either DAC
+branch, either direction, 1 mV beyond the comparator's own threshold, with 1 pF on each bitstream
+output, after a long run of equal decisions.
 
 | corner | latest edge | loop delay | at 10 mV |
 |---|---|---|---|
-| tt | 216.0 ps | 8.64 % | 8.37 % |
-| slow | 255.3 ps | 10.21 % | 9.79 % |
-| fast | 179.4 ps | 7.17 % | 7.04 % |
-| tt, 10 mismatch samples | 209.6 to 249.0 ps | 8.52 % to 9.96 % | 8.28 % to 9.68 % |
+| tt | 245.2 ps | 9.81 % | 9.53 % |
+| slow | 284.9 ps | 11.40 % | 10.98 % |
+| fast | 208.6 ps | 8.34 % | 8.21 % |
+| tt, 10 mismatch samples | 237.5 to 249.3 ps | 9.50 % to 9.97 % | 9.26 % to 9.69 % |
 
-Extraction adds about 120 ps at tt to the schematic's 94.5 ps (doc/sizing_qdac.md). The extracted
-tinsel_qdac carries 871 fF of wiring capacitance (signoff's pex figure of the same run). The margin
-to the row is left to the compensation study, which solves the coefficients for the measured edges.
+The testbench before commit 3b84f31 read 216.0 ps, 255.3 ps and 179.4 ps, because its operating
+point left the output that turns on with a short off time (doc/sizing_qdac.md, The two delay
+questions). The present figures are the slowest case, and after one period off the turn-on edge
+comes 19 ps to 25 ps sooner on the schematic. Extraction adds about 130 ps at tt to the schematic's
+114.8 ps. The extracted tinsel_qdac carries 871 fF of wiring capacitance (signoff's pex figure of
+the same run). The margin to the row is left to the compensation study, which solves the
+coefficients for the measured edges.
 
 ## Supply current
 
-tinsel_qdac draws 4.36 mA at tt, 4.34 mA at slow and 4.30 mA at fast (same runs, mean over the
-edge transients). The block's limit is 8 mA, and the plan's target is 6 mA.
+tinsel_qdac draws 4.31 mA at tt, 4.32 mA at slow and 4.25 mA at fast, and 4.20 mA to 4.32 mA over the
+mismatch samples (same runs, mean over the edge transients). The block's limit is 8 mA, and the
+plan's target is 6 mA.
+
+## Wire resistance
+
+The sign-off configuration extracts wiring capacitance only (parasitics "c"). We measured once what
+wire resistance adds, with the delay testbench on the extracted tinsel_qdac at tt. The study
+configuration signoff/study_rc.toml includes the locked limits and the same delay bench and sets
+parasitics "rc". It also raises patience, because the rc run takes about 11 minutes, longer than
+the bench's 10.
+
+| parasitics | loop delay at tt | worst edge | largest VCE | vcc current | ngspice CPU | devices | nets |
+|---|---|---|---|---|---|---|---|
+| c | 9.81 % (245.2 ps) | DAC2 falling, 245.2 ps | 1.275 V | 4.31 mA | 129 s | 81 | 60 |
+| rc | 10.58 % (264.4 ps) | DAC1 falling, 264.4 ps | 1.257 V | 3.73 mA | 646 s | 81 | 259 |
+
+Runs: `signoff sim signoff/photodiode_400m.toml delay --corner tt --samples 0` and the same command
+on signoff/study_rc.toml, commit 3b84f31, 2026-12-19, one ngspice thread. The CPU time is the
+ngspice span read from the run folder's file times.
+
+Both netlists hold the same 81 devices and 871 fF of wiring capacitance. The rc netlist adds 1503
+resistors, and its extraction takes 5 s instead of 3 s. Wire resistance delays the falling edges by
+17 ps to 20 ps and the rising edges by at most 3 ps.
+
+Most of the shift is a bias error rather than RC delay. In a probe of the rc netlist (not committed)
+the vss wiring dropped 24 mV to 27 mV between the bias reference and the comparator tails, which
+then carried 12 % to 15 % less current. The DAC full scale fell by 1.0 % (DAC1) and 1.4 % (DAC2).
+
+We sign off with "c", because the loop delay moves by 0.77 % of Ts, below the 2 % (50 ps) that would
+call for "rc", and the rc netlist costs five times the simulation time, which neither the loop delay
+rows nor the sndr runs of tinsel_pd400 can afford in CI. The bias error is open in the design
+review (B5), and the study is repeated when the vss and vcc distribution changes.
 
 ## Run time
 
