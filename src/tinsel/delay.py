@@ -121,7 +121,7 @@ def crossing(time, signal, level, start):
     return t[i] - s[i] * (t[i + 1] - t[i]) / (s[i + 1] - s[i])
 
 
-def read_edge_file(path):
+def read_edge_file(path, columns=COLUMNS):
     path = Path(path)
     if not path.exists():
         raise BenchError(f"{path.name} was not written")
@@ -129,9 +129,9 @@ def read_edge_file(path):
         data = np.loadtxt(path, skiprows=1)
     except ValueError as error:
         raise BenchError(f"{path.name} is garbled: {error}") from error
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 100:
-        raise BenchError(f"{path.name} has {data.shape} values, {len(COLUMNS) + 1} columns expected")
-    return data[:, 0], dict(zip(COLUMNS, data[:, 1:].T))
+    if data.ndim != 2 or data.shape[1] != len(columns) + 1 or data.shape[0] < 100:
+        raise BenchError(f"{path.name} has {data.shape} values, {len(columns) + 1} columns expected")
+    return data[:, 0], dict(zip(columns, data[:, 1:].T))
 
 
 def step_time(time, signal, clock_edge):

@@ -269,15 +269,10 @@ def load_lines(value):
 
 
 def read_wave(path):
-    if not Path(path).is_file():
-        raise DesignError(f"{Path(path).name} was not written")
     try:
-        data = np.loadtxt(path, skiprows=1)
-    except ValueError as error:
-        raise DesignError(f"{Path(path).name} is garbled: {error}") from None
-    if data.ndim != 2 or data.shape[1] != len(WAVE_COLUMNS) + 1 or data.shape[0] < 100:
-        raise DesignError(f"{Path(path).name} has {data.shape} values, {len(WAVE_COLUMNS) + 1} columns expected")
-    return data[:, 0], dict(zip(WAVE_COLUMNS, data[:, 1:].T))
+        return delay.read_edge_file(path, WAVE_COLUMNS)
+    except delay.BenchError as error:
+        raise DesignError(str(error)) from None
 
 
 def decisions_follow(time, columns, bits, indices):
