@@ -199,9 +199,9 @@ Findings
      - fixed in benches/delay.sp
    * - B4
      - The DAC output that turns on waits for its floating cascode source to fall, and that node
-       rises for as long as the output is off. The turn-on edge is therefore 10 ps to 25 ps later
-       after a long run of equal decisions than after one period, while the turn-off edge does not
-       move. The DAC pulse then depends on the data history, which the loop sees as an error at
+       rises for as long as the output is off. The turn-on edge is therefore 9 ps to 14 ps later
+       after 16 equal decisions than after one, and about 19 ps later after a long hold, while the
+       turn-off edge does not move. The DAC pulse then depends on the data history, which the loop sees as an error at
        the input that is not shaped.
      - high
      - Not fixed. The loop_delay rows now read the slowest case. A bleed current or a clamp on each

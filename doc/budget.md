@@ -22,7 +22,7 @@ output, after a long run of equal decisions.
 The testbench before commit 3b84f31 read 216.0 ps, 255.3 ps and 179.4 ps, because its operating
 point left the output that turns on with a short off time (doc/sizing_qdac.md, The two delay
 questions). The present figures are the slowest case, and after one period off the turn-on edge
-comes 19 ps to 25 ps sooner on the schematic. Extraction adds about 130 ps at tt to the schematic's
+comes about 19 ps sooner on the schematic. Extraction adds about 130 ps at tt to the schematic's
 114.8 ps. The extracted tinsel_qdac carries 871 fF of wiring capacitance (signoff's pex figure of
 the same run). The margin to the row is left to the compensation study, which solves the
 coefficients for the measured edges.

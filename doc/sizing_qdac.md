@@ -204,10 +204,11 @@ Run: `make design JOBS=6` on a clean clone of commit 60b8726, 2026-12-19.
 Each doubling of the off time raises the node by about 20 mV and delays the turn-on edge by 2 ps to
 4 ps, and the node is still rising after 16 periods.
 
-After a hold that is long against the leakage time constant (the delay testbench below), the turn-on
-edge reaches 114.8 ps at tt, 137.5 ps at slow and 95.8 ps at fast, 19 ps to 25 ps after the edge that
-follows a single period. The turn-off edge does not move. The DAC1 pulse therefore depends on the
-data history, by up to about 1 % of Ts, and the loop sees the difference as an error at its input
+After a hold that is long against the leakage time constant (the delay testbench below, at 1 mV), the
+turn-on edge reaches 114.8 ps at tt, 137.5 ps at slow and 95.8 ps at fast. It then lags the turn-off
+edge by 19 ps more than after a single period off, at every corner. The turn-off edge does not move
+with the history. The DAC1 pulse therefore depends on the
+data history, by up to 0.8 % of Ts, and the loop sees the difference as an error at its input
 that noise shaping does not suppress. The loop_delay rows read the slowest case. The cost in SNDR
 and a fix (a bleed current or a clamp on each cascode source) are open in the design review (B4).
 
@@ -304,8 +305,8 @@ Runs: `signoff sim signoff/photodiode_400m.toml delay --schematic --samples 0` f
 `signoff sim signoff/photodiode_400m.toml delay --schematic --corner tt --samples 10` for the
 mismatch samples, commit 3b84f31, 2026-12-19. The thresholds are 3.64 mV at tt, 3.36 mV at slow and
 4.08 mV at fast, and the mismatch samples move them by 4.6 mV (one sigma). Rise and fall agree to
-0.01 ps at every corner. The testbench reads the long-hold case, 19 ps to 25 ps later than the
-alternating input of the decks. The extracted figures are signoff's and are given in doc/budget.md.
+0.01 ps at every corner. The testbench reads the long-hold case, 19 ps to 20 ps later than the
+alternating input of the decks with the same load. The extracted figures are signoff's and are given in doc/budget.md.
 
 ## The two delay questions
 
