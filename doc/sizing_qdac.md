@@ -9,7 +9,8 @@ src/tinsel/design.py writes and runs on the schematic with ngspice-45 and the IH
 libraries (one ngspice thread and one run folder per run). `make design` runs them at tt, slow and
 fast and writes the tables to build/design/report.md, and `make design DESIGN_CORNERS=tt` runs one
 corner. Every table of the decks was made in one run, named under the table. It took 5.5 minutes on
-six cores (23 core-minutes), and the work tree at the same commit gave the same tables.
+six cores (23 core-minutes). Earlier runs at commit 3acf811, on a clean clone and in the work tree,
+gave the same tables apart from the held decisions, whose input pattern was corrected after them.
 
 ## Design
 
