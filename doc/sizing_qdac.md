@@ -44,7 +44,9 @@ the HBT collector therefore sits at least 1.03 V below vcc. With the DAC emitter
 vcc, the on transistor had 0.44 V of VCE at tt and less at slow (first version of the decks). The 0.2 V
 drop in the follower emitter moves the whole slice down and leaves room for the off collector, whose
 cascode floats up by about 0.4 V when its current stops. The resistor added 10 ps to 12 ps to the
-loop delay at tt and fast.
+loop delay at tt and fast. The mirror error, the cascode Vgs, the first VCE and the delay cost of the resistor
+in this section come from the first version of the decks, which was not kept, and `make design` does
+not repeat them.
 
 ## Branch currents
 
