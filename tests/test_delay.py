@@ -182,3 +182,20 @@ def test_deck_sets_the_master_from_the_previous_decision(tmp_path):
                             ("xdut.xcmp.map", "xdut.xcmp.man")).read_text()
     assert ".ic v(xdut.xcmp.map)={vdd-0.15+3*vpre} v(xdut.xcmp.man)={vdd-0.15-3*vpre}" in deck
     assert deck.splitlines()[0].startswith("* tinsel delay testbench")
+
+
+# OPTION SETS
+
+def test_a_stopped_run_is_repeated_with_the_next_option_set(tmp_path, monkeypatch):
+    logs = iter(["Timestep too small\n", "done\n"])
+    monkeypatch.setattr(delay, "run_deck", lambda deck: next(logs))
+    written = []
+    attempt, log = delay.run_attempts(lambda attempt: written.append(attempt) or tmp_path / "deck.sp")
+    assert attempt == delay.ATTEMPTS[1] and log == "done\n"
+    assert written == list(delay.ATTEMPTS[:2])
+
+
+def test_every_option_set_stopping_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(delay, "run_deck", lambda deck: "simulation(s) aborted\n")
+    with pytest.raises(delay.BenchError, match="every run stopped early"):
+        delay.run_attempts(lambda attempt: tmp_path / "deck.sp")

@@ -82,15 +82,19 @@ def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, mas
         "OVERDRIVES": " ".join(f"{o:g}" for o in OVERDRIVES),
         "MASTER_P": masters[0], "MASTER_N": masters[1],
     }
+    path = Path(folder) / "delay_run.sp"
+    path.write_text(fill(template, fields))
+    return path
+
+
+def fill(template, fields):
     deck = template
     for key, value in fields.items():
-        deck = deck.replace(f"@{key}@", value)
+        deck = deck.replace(f"@{key}@", str(value))
     left = re.findall(r"@[A-Z_]+@", deck)
     if left:
         raise BenchError(f"deck template field {left[0]} has no value")
-    path = Path(folder) / "delay_run.sp"
-    path.write_text(deck)
-    return path
+    return deck
 
 
 def read_thresholds(log_text):
@@ -145,16 +149,21 @@ def step_time(time, signal, clock_edge):
     return crossing(time, signal, 0.5 * (before + after), clock_edge), after - before
 
 
+def sampling_edge(time, columns, expected):
+    """Zero crossing of the differential clock nearest after a quarter period before the expected edge."""
+    clock_edge = crossing(time, columns["clk"], 0.0, expected - 0.25 * PERIOD)
+    if abs(clock_edge - expected) > 0.1 * PERIOD:
+        raise BenchError(f"sampling edge found at {clock_edge:.4g} s, {expected:.4g} s expected")
+    return clock_edge
+
+
 def edge_delays(time, columns, timing=Timing(), full_scale=None):
     """Delay of each branch's current step after the sampling edge, in seconds.
 
     Each output of a branch is timed on its own, and the later one counts, because the output that
     turns on waits for its cascode source to fall.
     """
-    period_start = timing.edge - 0.25 * PERIOD
-    clock_edge = crossing(time, columns["clk"], 0.0, period_start)
-    if abs(clock_edge - timing.edge) > 0.1 * PERIOD:
-        raise BenchError(f"sampling edge found at {clock_edge:.4g} s, {timing.edge:.4g} s expected")
+    clock_edge = sampling_edge(time, columns, timing.edge)
     delays = {}
     for branch, (p, n) in zip(BRANCHES, (("i1p", "i1n"), ("i2p", "i2n"))):
         _, step = step_time(time, columns[p] - columns[n], clock_edge)
@@ -206,6 +215,16 @@ def run_deck(deck):
     return log.read_text()
 
 
+def run_attempts(write):
+    """Runs the deck that write(attempt) returns with each option set in turn, until a run ends."""
+    for attempt in ATTEMPTS:
+        deck = write(attempt)
+        log_text = run_deck(deck)
+        if not any(mark in log_text for mark in ABORTED):
+            return attempt, log_text
+    raise BenchError(f"every run stopped early ({len(ATTEMPTS)} option sets); see {deck.name} and its log")
+
+
 def main(argv=None):
     environment = os.environ
     try:
@@ -224,14 +243,9 @@ def main(argv=None):
         masters = master_nodes(subcircuits, "tinsel_qdac")
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(kit, folder / ".spiceinit")
-        for attempt in ATTEMPTS:
-            deck = write_deck(template, folder, header, netlist, vdd, vdd - INPUT_BELOW_VCC, vdd - DAC_BELOW_VCC,
-                              probes, masters, attempt)
-            log_text = run_deck(deck)
-            if not any(mark in log_text for mark in ABORTED):
-                break
-        else:
-            raise BenchError(f"every run stopped early ({len(ATTEMPTS)} option sets); see {deck.name} and its log")
+        attempt, log_text = run_attempts(lambda attempt: write_deck(
+            template, folder, header, netlist, vdd, vdd - INPUT_BELOW_VCC, vdd - DAC_BELOW_VCC, probes, masters,
+            attempt))
         results, where, hottest = figures(folder, log_text, probes)
     except (BenchError, spice.NetlistError, subprocess.TimeoutExpired, OSError) as error:
         print(f"delay: {error}", file=sys.stderr)

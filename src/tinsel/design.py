@@ -24,7 +24,7 @@ FIRST_EDGE = delay.FIRST_EDGE
 INPUT_CHANGE = 0.2e-9  # after each sampling edge
 INPUT_SLEW = 20e-12
 INPUT_BELOW_VCC = delay.INPUT_BELOW_VCC
-DAC_LEVELS = {"common": 0.6, "railed": 0.0, "low": 0.9}  # DAC outputs below vcc
+DAC_LEVELS = {"common": delay.DAC_BELOW_VCC, "railed": 0.0, "low": 0.9}  # DAC outputs below vcc
 PHASES = {"master tracks": ("{vdd-0.3}", "{vdd}"), "master holds": ("{vdd}", "{vdd-0.3}")}
 LATCH_OUTPUTS = ("xdut.xcmp.map", "xdut.xcmp.man", "xdut.xcmp.slp", "xdut.xcmp.sln")
 SETTLE = "tran 10p 10n 9.9n 100p"
@@ -76,13 +76,10 @@ def header(corner, models):
 
 
 def fill(template, fields):
-    deck = template
-    for key, value in fields.items():
-        deck = deck.replace(f"@{key}@", str(value))
-    left = re.findall(r"@[A-Z_]+@", deck)
-    if left:
-        raise DesignError(f"deck template field {left[0]} has no value")
-    return deck
+    try:
+        return delay.fill(template, fields)
+    except delay.BenchError as error:
+        raise DesignError(str(error)) from None
 
 
 @dataclass
@@ -245,19 +242,18 @@ def clocked(setup, tag, bits, load, probes):
     vce.write_text("\n".join(spice.vce_measures(probes)) + "\n")
     vcm = setup.vdd - INPUT_BELOW_VCC
     template = (TEMPLATES / "tran.sp").read_text()
-    for attempt in delay.ATTEMPTS:
-        deck = folder / "tran.sp"
+    deck = folder / "tran.sp"
+
+    def write(attempt):
         deck.write_text(fill(template, {
             "HEADER": setup.header, "CELLS": setup.cells, "VDD": f"{setup.vdd:g}", "TCLK": f"{FIRST_EDGE:g}",
             "VDAC": f"{setup.vdd - DAC_LEVELS['common']:g}", "INP": pattern_pwl(bits, vcm, 1),
             "INN": pattern_pwl(bits, vcm, -1), "LOAD": load_lines(LOADS[load]), "VCE": vce,
             "TSTOP": f"{edge_time(len(bits) - 1) + PERIOD:g}", "OPTIONS": attempt[0], "MAXSTEP": attempt[1],
         }))
-        log = delay.run_deck(deck)
-        if not any(mark in log for mark in delay.ABORTED):
-            break
-    else:
-        raise DesignError(f"{deck}: every run stopped early ({len(delay.ATTEMPTS)} option sets)")
+        return deck
+
+    _, log = delay.run_attempts(write)
     time, columns = read_wave(folder / "wave.txt")
     return time, columns, log
 
@@ -294,9 +290,7 @@ def edges(time, columns, bits, indices):
 
 
 def edge(time, columns, expected):
-    clock = delay.crossing(time, columns["clk"], 0.0, expected - 0.25 * PERIOD)
-    if abs(clock - expected) > 0.1 * PERIOD:
-        raise DesignError(f"sampling edge found at {clock:.4g} s, {expected:.4g} s expected")
+    clock = delay.sampling_edge(time, columns, expected)
     row = {}
     for branch, outputs in BRANCHES.items():
         timed = {}
