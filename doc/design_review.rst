@@ -77,9 +77,15 @@ Findings
    * - R7
      - Table III loses every digit near s = 0 and for nearly repeated poles.
      - high
-     - Merge close poles, snap to z = 1, Taylor series for small s_k, tests against 50-digit mpmath.
-     - those tests (not built)
-     - not built yet
+     - Roots that a root finder splits are merged when their spread fits the multiplicity
+       (100 eps^(1/m)), and a z-domain pole within 1e-9 of z = 1 is snapped onto it. The entries are
+       summed as power series in s_k for |s_k| < 1 rather than 1e-2, because the closed form of a
+       third-order entry is still off by 2.6e-9 at |s_k| = 1e-2 against 50-digit mpmath
+       (src/tinsel/loop.py). Poles closer than the merge tolerance that are truly distinct are
+       merged too, a listed miss in tests/test_loop.py.
+     - tests/test_loop_tables.py: 50-digit mpmath for s_k from 1e-10 to 1e-2, numpy's roots of
+       (z - 1)^3, continuity across the series switch
+     - fixed in loop.py
    * - R8
      - With the clock held, the noise testbench rails the integrators.
      - high
@@ -89,9 +95,11 @@ Findings
    * - R9
      - Eq. (19) minus eq. (20) vanishes at delay 1 as well as at 0.
      - low
-     - The test asserts a difference for 0 < delay < 1 and agreement at 0 and 1.
-     - that test (not built)
-     - not built yet
+     - The test asserts a difference of delay (1 - delay) / (2 z) for 0 < delay < 1 and agreement
+       at 0 and 1.
+     - tests/test_loop.py (test_delayed_pulse_differs_from_the_modified_z_transform and
+       test_delayed_pulse_and_modified_z_agree_at_whole_periods); fault modified_z
+     - fixed in the tests
    * - R10
      - Equal bitstreams over 2000 cycles cannot be asked of two correct models.
      - medium
@@ -108,9 +116,12 @@ Findings
    * - R12
      - Eq. (38) of the ELD paper does not return eq. (7).
      - information
-     - Printed and recomputed coefficients side by side.
-     - doc/eld_study.md (not built)
-     - not built yet
+     - Printed and recomputed coefficients side by side. The recomputed set is k_n2 = -1,
+       k_n1 = -(3 + 1.5 delay), k_h1 = 3 + delay, and the printed one leaves a numerator other than
+       that of eq. (7) at every delay shown.
+     - doc/eld_study.md; tests/test_loop.py (test_eq_38_recomputed_returns_the_ideal_loop and
+       test_printed_eq_38_does_not_return_the_ideal_loop)
+     - confirmed; the pulse-set study weighs the inner coefficients
    * - S1
      - An hrz slice starts its pulse half a period after the sampling edge, so the loop-delay row,
        which takes the latest edge of every slice, reads 50 % plus the circuit delay.

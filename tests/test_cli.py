@@ -12,7 +12,7 @@ PENDING = Path(__file__).resolve().parents[1] / "signoff" / "pending"
 def test_usage_names_the_steps_not_built(capsys):
     assert cli.main([]) == 2
     text = capsys.readouterr().out
-    assert "usage: tinsel" in text and "not built yet: loop, size, delay, tune, layout" in text
+    assert "usage: tinsel" in text and "not built yet: size, delay, tune, layout" in text
 
 
 @pytest.mark.parametrize("command", sorted(cli.NOT_BUILT))
@@ -35,3 +35,30 @@ def test_unknown_command_fails():
 def test_design_passes_its_arguments_on(capsys):
     assert cli.main(["design", "--corners", "hot", "--parts", "op"]) == 1
     assert "corner hot" in capsys.readouterr().err
+
+
+def test_loop_prints_the_delayed_loop(capsys):
+    assert cli.main(["loop", "--order", "2", "--ntf", "double-integration", "--dac", "nrz", "--delay", "0.35"]) == 0
+    text = capsys.readouterr().out
+    assert "H(s) for the pulse  (-1.5 s - 1) / s^2" in text
+    assert "H(z), delayed       (-1.18625 z^2 - 0.2775 z + 0.46375) / (z (z - 1)^2)" in text
+    assert "pulse from 0.35 to 1.35" in text and "NTF(z), delayed" in text and "STF, delayed" in text
+    assert "IBN, MSA, DR        not computed" in text and "brief:loop-cli" in text
+
+
+def test_loop_takes_a_pair_of_edges(capsys):
+    assert cli.main(["loop", "--ntf", "spread", "--dac", "0", "0.5", "--delay", "0.1"]) == 0
+    assert "DAC pulse from 0 to 0.5" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["--dac", "0.5", "0.2"], "not before beta"),
+    (["--dac", "wide"], "unknown pulse 'wide'"),
+    (["--dac", "0", "half"], "a name or two numbers"),
+    (["--order", "4"], "order 4"),
+    (["--ntf", "spread", "--order", "1"], "orders 2 and 3"),
+    (["--delay", "-0.2"], "delay"),
+])
+def test_loop_refuses_bad_input(arguments, message, capsys):
+    assert cli.main(["loop", *arguments]) == 2
+    assert message in capsys.readouterr().err

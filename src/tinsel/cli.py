@@ -3,7 +3,6 @@ import sys
 
 # Steps of the flow that are not built yet, with their pending rows
 NOT_BUILT = {
-    "loop": ("H(s), H(z), NTF, STF, IBN, MSA and DR of a loop", "brief:loop-cli"),
     "size": ("cells/*.spice and the sizing table from a specification", "brief:size"),
     "delay": ("clock-to-DAC-current edges at each corner, for tune", "brief:delay"),
     "tune": ("coefficients for the measured pulses", "brief:tune"),
@@ -16,6 +15,7 @@ def parser():
         prog="tinsel", description="Continuous-time delta-sigma front ends on IHP SG13G2.",
         epilog="not built yet: " + ", ".join(NOT_BUILT) + " (see signoff/pending)")
     commands = top.add_subparsers(dest="command", metavar="COMMAND")
+    commands.add_parser("loop", help="H(s), H(z) for the delayed pulse, NTF and STF of a loop", add_help=False)
     commands.add_parser("design", help="run the design decks of tinsel_qdac on the schematic", add_help=False)
     for name, (what, _) in NOT_BUILT.items():
         commands.add_parser(name, help=f"not built yet: {what}", add_help=False)
@@ -27,6 +27,9 @@ def main(argv=None):
     if options.command is None:
         parser().print_help()
         return 2
+    if options.command == "loop":
+        from tinsel import loop
+        return loop.main(arguments)
     if options.command == "design":
         from tinsel import design
         return design.main(arguments)

@@ -1,0 +1,663 @@
+import math
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+import scipy.linalg
+import scipy.signal
+
+# The closed forms lose eps / |s_k|**order, still 2e-10 at |s_k| = 1e-2 for a triple pole, so the
+# series is used up to |s_k| = 1, where its terms cannot cancel by more than a factor e.
+TAYLOR_LIMIT = 1.0
+SERIES_TERMS = 30
+MAX_ORDER = 3
+EPSILON = np.finfo(float).eps
+MERGE_MARGIN = 100.0  # times the root finder's spread for a pole of that multiplicity
+SAME_POLE = 1e-12
+SNAP_LIMIT = 1e-9  # a merged pole's centre is far more exact than its split roots
+IMAGINARY_LIMIT = 1e-9
+RESIDUAL_LIMIT = 1e-8
+
+
+class LoopError(ValueError):
+    pass
+
+
+class NotControllable(LoopError):
+    def __init__(self, residual):
+        super().__init__(f"not controllable: the branches leave a residual of {residual:.3g}")
+        self.residual = residual
+
+
+# PULSES
+
+@dataclass(frozen=True)
+class Pulse:
+    alpha: float
+    beta: float
+
+    def __post_init__(self):
+        if not (math.isfinite(self.alpha) and math.isfinite(self.beta)):
+            raise LoopError(f"pulse edges must be finite numbers, not {self.alpha}, {self.beta}")
+        if self.alpha < 0:
+            raise LoopError(f"pulse alpha {self.alpha} is before the sampling edge (alpha >= 0)")
+        if self.beta > 1:
+            raise LoopError(f"pulse beta {self.beta} is past one period (beta <= 1); give a delay instead")
+        if self.alpha >= self.beta:
+            raise LoopError(f"pulse alpha {self.alpha} is not before beta {self.beta}")
+
+    def __str__(self):
+        return f"{self.alpha:g} to {self.beta:g}"
+
+
+PULSES = {"nrz": Pulse(0.0, 1.0), "rz": Pulse(0.0, 0.5), "hrz": Pulse(0.5, 1.0)}
+
+
+def pulse(spec):
+    """A Pulse from a name (nrz, rz, hrz), a pair of edges or a Pulse."""
+    if isinstance(spec, Pulse):
+        return spec
+    if isinstance(spec, str):
+        if spec.lower() not in PULSES:
+            raise LoopError(f"unknown pulse '{spec}'; known: {', '.join(PULSES)} or a pair of edges")
+        return PULSES[spec.lower()]
+    try:
+        alpha, beta = (float(edge) for edge in spec)
+    except (TypeError, ValueError):
+        raise LoopError(f"a pulse is a name or a pair of edges, not {spec!r}") from None
+    return Pulse(alpha, beta)
+
+
+def pieces(shape, delay):
+    """The pulse delayed by `delay` periods, cut at whole periods as in eq. (15): (periods, alpha, beta)."""
+    if not math.isfinite(delay) or delay < 0:
+        raise LoopError(f"delay must be a finite number >= 0, not {delay}")
+    start, stop = shape.alpha + delay, shape.beta + delay
+    cut = []
+    for period in range(math.floor(start), math.ceil(stop)):
+        alpha, beta = max(start - period, 0.0), min(stop - period, 1.0)
+        if beta - alpha > 1e-15:
+            cut.append((period, alpha, beta))
+    return cut
+
+
+# RATIONAL FUNCTIONS
+
+def _same(first, second):
+    return abs(first - second) <= SAME_POLE * max(1.0, abs(first))
+
+
+def _merge_tolerance(multiplicity, pole):
+    if multiplicity == 1:
+        return 0.0
+    return MERGE_MARGIN * EPSILON ** (1.0 / multiplicity) * max(1.0, abs(pole))
+
+
+def _clusters(roots):
+    """Roots grouped where a root finder has split a repeated pole, with a tolerance for each multiplicity."""
+    reach = _merge_tolerance(MAX_ORDER + 1, max((abs(root) for root in roots), default=0.0))
+    unused = list(roots)
+    groups = []
+    while unused:
+        group = [unused.pop(0)]
+        grown = True
+        while grown:
+            grown = False
+            for root in list(unused):
+                if min(abs(root - member) for member in group) <= reach:
+                    group.append(root)
+                    unused.remove(root)
+                    grown = True
+        centre = complex(np.mean(group))
+        spread = max(abs(member - centre) for member in group)
+        if len(group) > 1 and spread <= _merge_tolerance(len(group), centre):
+            groups.append((centre, len(group)))
+        else:
+            groups.extend((complex(member), 1) for member in group)
+    return groups
+
+
+def _tidy_poles(groups, snap):
+    """Snap poles near z = 1 onto it, make near-real poles real and conjugate pairs exact."""
+    tidy = []
+    for pole, multiplicity in groups:
+        tolerance = SNAP_LIMIT * max(1.0, abs(pole))
+        if snap is not None and abs(pole - snap) <= tolerance:
+            pole = complex(snap)
+        elif abs(pole.imag) <= tolerance:
+            pole = complex(pole.real)
+        tidy.append((pole, multiplicity))
+    upper = [pole for pole, _ in tidy if pole.imag > 0]
+    for index, (pole, multiplicity) in enumerate(tidy):
+        if pole.imag < 0 and upper:
+            partner = min(upper, key=lambda candidate: abs(candidate - pole.conjugate()))
+            if abs(partner - pole.conjugate()) <= 1e-6 * max(1.0, abs(pole)):
+                tidy[index] = (partner.conjugate(), multiplicity)
+    return tuple(sorted(tidy, key=lambda item: (item[0].real, item[0].imag)))
+
+
+def _poly(poles):
+    product = np.array([1.0 + 0j])
+    for pole, multiplicity in poles:
+        for _ in range(multiplicity):
+            product = np.convolve(product, [1.0, -pole])
+    return product
+
+
+def _trim(coefficients):
+    coefficients = np.atleast_1d(np.asarray(coefficients, dtype=complex))
+    scale = np.max(np.abs(coefficients), initial=0.0)
+    if not np.isfinite(scale) or scale == 0:
+        return coefficients[-1:] if not np.isfinite(scale) else np.zeros(1, dtype=complex)
+    nonzero = np.flatnonzero(np.abs(coefficients) > 1e-14 * scale)
+    return coefficients[nonzero[0]:]
+
+
+@dataclass(frozen=True)
+class Term:
+    """coefficient / (x - pole)**order"""
+
+    coefficient: complex
+    pole: complex
+    order: int
+
+
+@dataclass(frozen=True, eq=False)
+class Rational:
+    """numerator(x) / prod((x - pole)**multiplicity), the denominator kept in factors."""
+
+    numerator: np.ndarray
+    poles: tuple = ()
+    variable: str = "z"
+
+    def __post_init__(self):
+        numerator = np.atleast_1d(np.asarray(self.numerator, dtype=complex))
+        if not np.all(np.isfinite(numerator)):
+            raise LoopError(f"{self.variable}-domain numerator has a coefficient that is not finite")
+        for pole, multiplicity in self.poles:
+            if not np.isfinite(pole) or int(multiplicity) < 1:
+                raise LoopError(f"{self.variable}-domain pole {pole} of multiplicity {multiplicity}")
+        object.__setattr__(self, "numerator", _trim(numerator))
+        object.__setattr__(self, "poles", tuple((complex(p), int(m)) for p, m in self.poles))
+
+    @classmethod
+    def from_polynomials(cls, numerator, denominator, variable="z"):
+        """numerator / denominator in descending powers; repeated poles split by the root finder are merged."""
+        numerator = np.atleast_1d(np.asarray(numerator, dtype=complex))
+        denominator = np.atleast_1d(np.asarray(denominator, dtype=complex))
+        if not (np.all(np.isfinite(numerator)) and np.all(np.isfinite(denominator))):
+            raise LoopError(f"{variable}-domain filter has a coefficient that is not finite")
+        if numerator.size == 0 or denominator.size == 0:
+            raise LoopError(f"{variable}-domain filter is empty")
+        denominator = _trim(denominator)
+        if not np.any(denominator):
+            raise LoopError(f"{variable}-domain filter has a zero denominator")
+        poles = _tidy_poles(_clusters(np.roots(denominator)), 1.0 if variable == "z" else None)
+        return cls(numerator / denominator[0], poles, variable)
+
+    @classmethod
+    def from_terms(cls, terms, variable="z"):
+        total = cls(np.zeros(1), (), variable)
+        for term in terms:
+            total = total + cls([term.coefficient], ((term.pole, term.order),), variable)
+        return total
+
+    def denominator(self):
+        return _poly(self.poles)
+
+    def order(self):
+        return sum(multiplicity for _, multiplicity in self.poles)
+
+    def __call__(self, x):
+        x = np.asarray(x, dtype=complex)
+        value = np.polyval(self.numerator, x)
+        for pole, multiplicity in self.poles:
+            value = value / (x - pole) ** multiplicity
+        return value
+
+    def __add__(self, other):
+        if other.variable != self.variable:
+            raise LoopError("an s-domain and a z-domain filter cannot be added")
+        poles = list(self.poles)
+        for pole, multiplicity in other.poles:
+            for index, (known, count) in enumerate(poles):
+                if _same(known, pole):
+                    poles[index] = (known, max(count, multiplicity))
+                    break
+            else:
+                poles.append((pole, multiplicity))
+        return Rational(np.polyadd(self._lifted(poles), other._lifted(poles)), tuple(poles), self.variable)
+
+    def _lifted(self, poles):
+        numerator = self.numerator
+        for pole, multiplicity in poles:
+            have = next((count for known, count in self.poles if _same(known, pole)), 0)
+            for _ in range(multiplicity - have):
+                numerator = np.convolve(numerator, [1.0, -pole])
+        return numerator
+
+    def __mul__(self, gain):
+        return Rational(self.numerator * gain, self.poles, self.variable)
+
+    __rmul__ = __mul__
+
+    def __neg__(self):
+        return self * -1.0
+
+    def __sub__(self, other):
+        return self + (-other)
+
+    def delayed(self, periods):
+        """The filter times z**-periods."""
+        if periods == 0:
+            return self
+        poles = list(self.poles)
+        for index, (known, count) in enumerate(poles):
+            if _same(known, 0):
+                poles[index] = (known, count + periods)
+                break
+        else:
+            poles.append((0j, periods))
+        return Rational(self.numerator, tuple(poles), self.variable)
+
+    def partial_fractions(self):
+        """Terms over the known poles and the polynomial part, by a linear solve on the coefficients."""
+        denominator = self.denominator()
+        degree = len(denominator) - 1
+        quotient, remainder = np.zeros(1, dtype=complex), self.numerator
+        if len(self.numerator) > degree:
+            quotient, remainder = np.polydiv(self.numerator, denominator)
+        if degree == 0:
+            return [], _trim(quotient)
+        columns, labels = [], []
+        for pole, multiplicity in self.poles:
+            others = [(p, m) for p, m in self.poles if p != pole]
+            for order in range(1, multiplicity + 1):
+                column = _poly(others + [(pole, multiplicity - order)])
+                columns.append(np.pad(column, (degree - len(column), 0)))
+                labels.append((pole, order))
+        remainder = np.pad(remainder, (max(degree - len(remainder), 0), 0))[-degree:]
+        coefficients = scipy.linalg.solve(np.array(columns).T, remainder)
+        terms = [Term(complex(c), pole, order) for c, (pole, order) in zip(coefficients, labels)]
+        return terms, _trim(quotient)
+
+    def coefficients(self):
+        """Real numerator and denominator in descending powers."""
+        numerator, denominator = self.numerator, self.denominator()
+        for polynomial in (numerator, denominator):
+            scale = max(np.max(np.abs(polynomial)), 1e-300)
+            if np.max(np.abs(polynomial.imag)) > IMAGINARY_LIMIT * scale:
+                raise LoopError(f"{self.variable}-domain filter is not real")
+        return numerator.real.copy(), denominator.real.copy()
+
+    def impulse(self, count):
+        """h(0) to h(count - 1) of a proper z-domain filter."""
+        if self.variable != "z" or len(self.numerator) - 1 > self.order():
+            raise LoopError("an impulse response needs a proper z-domain filter")
+        numerator, denominator = self.coefficients()
+        numerator = np.pad(numerator, (len(denominator) - len(numerator), 0))
+        stimulus = np.zeros(count)
+        stimulus[0] = 1.0
+        return scipy.signal.lfilter(numerator, denominator, stimulus)
+
+    def __str__(self):
+        return format_rational(self)
+
+
+# TABLE III AND ITS SERIES
+
+def _moments(s, alpha, beta, count):
+    """Integrals of tau**m exp(-s tau) from alpha to beta, m = 0 .. count - 1, as power series in s."""
+    moments = []
+    for power in range(count):
+        total, factor = 0j, 1.0 + 0j
+        for index in range(SERIES_TERMS):
+            exponent = power + index + 1
+            total += factor * (beta ** exponent - alpha ** exponent) / exponent
+            factor *= -s / (index + 1)
+        moments.append(total)
+    return moments
+
+
+def table3(order, s, alpha, beta):
+    """Numerator in descending powers of z, over (z - exp(s))**order, for 1/(x - s)**order and a pulse
+    from alpha to beta: Table III of the ELD paper."""
+    if order not in (1, 2, 3):
+        raise LoopError(f"s-domain pole of multiplicity {order}; the tables cover 1 to {MAX_ORDER}")
+    s = complex(s)
+    z = np.exp(s)
+    if abs(s) < TAYLOR_LIMIT:
+        m = _moments(s, alpha, beta, order)
+        if order == 1:
+            return np.array([z * m[0]])
+        if order == 2:
+            return np.array([z * (m[0] - m[1]), z ** 2 * m[1]])
+        return np.array([z * (m[2] - 2 * m[1] + m[0]) / 2, z ** 2 * (m[0] + 2 * m[1] - 2 * m[2]) / 2,
+                         z ** 3 * m[2] / 2])
+    za, zb = np.exp(s * (1 - alpha)), np.exp(s * (1 - beta))
+    if order == 1:
+        return np.array([za - zb]) / s
+    if order == 2:
+        y1 = zb * (1 - s * (1 - beta)) - za * (1 - s * (1 - alpha))
+        y0 = z * za * (1 + s * alpha) - z * zb * (1 + s * beta)
+        return np.array([y1, y0]) / s ** 2
+
+    # The text of Table III drops the s**2/2 factor in y1 and the sign of the s**2 term in y2.
+    def bracket2(edge, z_edge):
+        return z_edge * (-1 + s * (1 - edge) - s ** 2 / 2 * (1 - edge) ** 2)
+
+    def bracket1(edge, z_edge):
+        return z * z_edge * (2 - s * (1 - 2 * edge) + s ** 2 / 2 * (-1 - 2 * edge + 2 * edge ** 2))
+
+    def bracket0(edge, z_edge):
+        return z ** 2 * z_edge * (1 + s * edge + s ** 2 / 2 * edge ** 2)
+
+    y2 = bracket2(beta, zb) - bracket2(alpha, za)
+    y1 = bracket1(beta, zb) - bracket1(alpha, za)
+    y0 = bracket0(alpha, za) - bracket0(beta, zb)
+    return np.array([y2, y1, y0]) / s ** 3
+
+
+# TRANSFORMS
+
+def s_to_z(filter_s, shape="nrz", delay=0.0):
+    """The z-domain equivalent of an s-domain loop filter for a DAC pulse delayed by `delay` periods.
+
+    A delayed pulse that crosses t = 1 is split as in eq. (15), and a piece wholly past it is a plain delay.
+    """
+    if filter_s.variable != "s":
+        raise LoopError("s_to_z takes an s-domain filter")
+    shape = pulse(shape)
+    cut = pieces(shape, delay)
+    terms, direct = filter_s.partial_fractions()
+    if np.any(direct):
+        raise LoopError("the s-domain loop filter must be strictly proper")
+    total = Rational(np.zeros(1), (), "z")
+    for term in terms:
+        if term.order > MAX_ORDER:
+            raise LoopError(f"s-domain pole of multiplicity {term.order}; the tables cover 1 to {MAX_ORDER}")
+        z_pole = complex(np.exp(term.pole))
+        for periods, alpha, beta in cut:
+            entry = term.coefficient * table3(term.order, term.pole, alpha, beta)
+            total = total + Rational(entry, ((z_pole, term.order),), "z").delayed(periods)
+    return total
+
+
+def z_to_s(filter_z, shape="nrz"):
+    """The s-domain loop filter whose sampled pulse response is `filter_z`: Table II of the ELD paper.
+
+    Table II inverts Table III, so each z-domain pole is solved from the Table III entries of its
+    s-domain pole, which keeps the series near z = 1.
+    """
+    if filter_z.variable != "z":
+        raise LoopError("z_to_s takes a z-domain filter")
+    shape = pulse(shape)
+    terms, direct = filter_z.partial_fractions()
+    if np.any(direct):
+        raise LoopError("the z-domain loop filter must be strictly proper (h(0) = 0)")
+    by_pole = {}
+    for term in terms:
+        if term.order > MAX_ORDER:
+            raise LoopError(f"z-domain pole of multiplicity {term.order}; the tables cover 1 to {MAX_ORDER}")
+        if abs(term.pole) < SAME_POLE:
+            raise LoopError("a z-domain pole at z = 0 has no s-domain equivalent")
+        by_pole.setdefault(term.pole, {})[term.order] = term.coefficient
+    result = []
+    for z_pole, coefficients in by_pole.items():
+        s_pole = 0j if z_pole == 1 else complex(np.log(z_pole))
+        size = max(coefficients)
+        matrix = np.zeros((size, size), dtype=complex)
+        for s_order in range(1, size + 1):
+            entry = np.poly1d(table3(s_order, s_pole, shape.alpha, shape.beta))
+            about_pole = entry(np.poly1d([1.0, z_pole])).coeffs[::-1]
+            for power, value in enumerate(about_pole[:s_order]):
+                matrix[s_order - power - 1, s_order - 1] = value
+        target = np.array([coefficients.get(order, 0j) for order in range(1, size + 1)])
+        solution = scipy.linalg.solve_triangular(matrix, target)
+        result.extend(Term(complex(c), s_pole, order) for order, c in enumerate(solution, start=1))
+    return Rational.from_terms(result, "s")
+
+
+# NOISE AND SIGNAL TRANSFER FUNCTIONS
+
+def ntf(filter_z):
+    """NTF = 1 / (1 - H) for X = G U + H Y."""
+    numerator, denominator = filter_z.coefficients()
+    return Rational.from_polynomials(denominator, np.polysub(denominator, numerator), "z")
+
+
+def stf(input_filter, filter_z, frequency):
+    """STF = G / (1 - H) at frequencies in units of fs. G is z-domain, or s-domain for a CT input path."""
+    frequency = np.asarray(frequency, dtype=float)
+    z = np.exp(2j * np.pi * frequency)
+    gain = input_filter(z) if input_filter.variable == "z" else input_filter(2j * np.pi * frequency)
+    return gain * ntf(filter_z)(z)
+
+
+# BRANCHES AND SOLVE
+
+@dataclass(frozen=True)
+class Branch:
+    """A feedback branch: the s-domain path from its DAC to the quantizer input, its pulse and its delay."""
+
+    path: Rational
+    shape: Pulse = PULSES["nrz"]
+    delay: float = 0.0
+    name: str = ""
+
+    def z(self):
+        return s_to_z(self.path, self.shape, self.delay)
+
+
+def solve(target, branches):
+    """Coefficients k with sum(k_i H_i(z)) = target, H_i(z) being each branch's equivalent.
+
+    The sides are matched by their impulse responses over more samples than their joint order, which is
+    the condition of eq. (2). A rank-deficient system with no residual gives its least-norm solution.
+    """
+    if not branches:
+        raise LoopError("solve needs at least one branch")
+    equivalents = [branch.z() for branch in branches]
+    count = 2 * (target.order() + sum(item.order() for item in equivalents)) + 8
+    matrix = np.column_stack([item.impulse(count) for item in equivalents])
+    wanted = target.impulse(count)
+    weight = 1.0 / np.maximum(np.abs(wanted), 1.0)
+    solution = scipy.linalg.lstsq(matrix * weight[:, None], wanted * weight)[0]
+    residual = np.linalg.norm(matrix @ solution - wanted) / max(np.linalg.norm(wanted), 1e-300)
+    if residual > RESIDUAL_LIMIT:
+        raise NotControllable(residual)
+    return solution
+
+
+def branch_paths(filter_s):
+    """H(s) = (k_n + k_(n-1) s + ... + k_1 s**(n-1)) / D(s) as its branches: (name, k, s**(n-i) / D(s))."""
+    numerator, _ = filter_s.coefficients()
+    order = filter_s.order()
+    numerator = np.pad(numerator, (order - len(numerator), 0))
+    branches = []
+    for power, value in enumerate(numerator[::-1]):
+        path = Rational(np.eye(1, power + 1, 0)[0], filter_s.poles, "s")
+        branches.append((f"k{order - power}", float(value), path))
+    return branches
+
+
+# NTF PROTOTYPES
+
+def spread_angles(order, osr):
+    """NTF zero angles that minimise the in-band noise for orders two and three."""
+    if order == 2:
+        return [np.pi / osr / math.sqrt(3.0)]
+    if order == 3:
+        return [0.0, np.pi / osr * math.sqrt(3.0 / 5.0)]
+    raise LoopError(f"spread zeros are given for orders 2 and 3, not {order}")
+
+
+def prototype(order, kind="double-integration", osr=32):
+    """NTF(z) with every pole at z = 0 and its zeros at dc, or spread for the OSR."""
+    if order not in (1, 2, 3):
+        raise LoopError(f"loop order {order}; orders 1 to {MAX_ORDER} are covered")
+    if kind == "double-integration":
+        zeros = [(1.0, order)]
+    elif kind == "spread":
+        zeros = []
+        for angle in spread_angles(order, osr):
+            zeros += [(1.0, 1)] if angle == 0 else [(np.exp(1j * angle), 1), (np.exp(-1j * angle), 1)]
+    else:
+        raise LoopError(f"unknown NTF '{kind}'; known: double-integration, spread")
+    return Rational.from_polynomials(_poly(zeros).real, np.eye(1, order + 1, 0)[0], "z")
+
+
+def loop_filter(noise_transfer):
+    """H(z) = 1 - 1/NTF(z)."""
+    numerator, denominator = noise_transfer.coefficients()
+    return Rational.from_polynomials(np.polysub(numerator, denominator), numerator, "z")
+
+
+# PRINTING
+
+def _number(value):
+    return f"{value:.6g}"
+
+
+def format_polynomial(coefficients, variable):
+    coefficients = np.asarray(coefficients, dtype=float)
+    degree = len(coefficients) - 1
+    scale = max(np.max(np.abs(coefficients)), 1e-300)
+    words = []
+    for index, value in enumerate(coefficients):
+        power = degree - index
+        if abs(value) < 1e-12 * scale:
+            continue
+        magnitude = abs(value)
+        if power == 0:
+            body = _number(magnitude)
+        else:
+            factor = variable if power == 1 else f"{variable}^{power}"
+            body = factor if abs(magnitude - 1) < 1e-12 else f"{_number(magnitude)} {factor}"
+        words.append(("-" if value < 0 else "+", body))
+    if not words:
+        return "0"
+    text = ("-" if words[0][0] == "-" else "") + words[0][1]
+    for sign, body in words[1:]:
+        text += f" {sign} {body}"
+    return text
+
+
+def format_factors(poles, variable):
+    factors = []
+    for pole, multiplicity in sorted(poles, key=lambda item: (item[0] != 0, item[0].real, item[0].imag)):
+        if pole.imag < 0:
+            continue
+        if pole.imag > 0:
+            base = f"({format_polynomial([1, -2 * pole.real, abs(pole) ** 2], variable)})"
+        elif pole == 0:
+            base = variable
+        else:
+            base = f"({format_polynomial([1, -pole.real], variable)})"
+        factors.append(base if multiplicity == 1 else f"{base}^{multiplicity}")
+    return " ".join(factors) if factors else "1"
+
+
+def format_rational(value):
+    numerator, _ = value.coefficients()
+    top = format_polynomial(numerator, value.variable)
+    if not value.poles:
+        return top
+    bottom = format_factors(value.poles, value.variable)
+    if any(sign in top.lstrip("-") for sign in " +-"):
+        top = f"({top})"
+    if len(value.poles) - sum(pole.imag < 0 for pole, _ in value.poles) > 1:
+        bottom = f"({bottom})"
+    return f"{top} / {bottom}"
+
+
+# COMMAND
+
+def parser():
+    import argparse
+
+    command = argparse.ArgumentParser(
+        prog="tinsel loop",
+        description="Loop filter of a CT delta-sigma modulator: H(s) for a DAC pulse, and H(z), NTF and STF "
+                    "with that pulse delayed.")
+    command.add_argument("--order", type=int, default=2, help="loop order, 1 to 3 (default 2)")
+    command.add_argument("--ntf", default="double-integration", choices=("double-integration", "spread"),
+                         help="NTF zeros at dc, or spread for the OSR (orders 2 and 3)")
+    command.add_argument("--dac", nargs="+", default=["nrz"], metavar="PULSE",
+                         help="nrz, rz, hrz, or the pulse's edges alpha and beta in periods")
+    command.add_argument("--delay", type=float, default=0.0, help="excess loop delay in periods (default 0)")
+    command.add_argument("--osr", type=int, default=32, help="oversampling ratio (default 32)")
+    return command
+
+
+def _dac(words):
+    if len(words) == 1:
+        return pulse(words[0])
+    if len(words) == 2:
+        try:
+            edges = [float(word) for word in words]
+        except ValueError:
+            raise LoopError(f"--dac takes a name or two numbers, not {' '.join(words)}") from None
+        return pulse(edges)
+    raise LoopError(f"--dac takes a name or two numbers, not {' '.join(words)}")
+
+
+def report(order, kind, shape, delay, osr):
+    """The lines that `tinsel loop` prints."""
+    noise_transfer = prototype(order, kind, osr)
+    designed = loop_filter(noise_transfer)
+    filter_s = z_to_s(designed, shape)
+    lines = [
+        f"loop: order {order}, {kind} NTF, OSR {osr}, DAC pulse from {shape}, excess delay {delay:g} Ts",
+        "",
+        f"NTF(z), designed    {noise_transfer}",
+        f"H(z), designed      {designed}",
+        f"H(s) for the pulse  {filter_s}",
+        "",
+        f"branch  coefficient  path        H(z) of the path for the pulse from {shape.alpha + delay:g} "
+        f"to {shape.beta + delay:g}",
+    ]
+    delayed = Rational(np.zeros(1), (), "z")
+    input_gain = 0.0
+    for name, value, path in branch_paths(filter_s):
+        equivalent = s_to_z(path, shape, delay)
+        delayed = delayed + value * equivalent
+        if name == f"k{order}":
+            input_gain = -value * (shape.beta - shape.alpha)
+        lines.append(f"{name:<7} {_number(value):<12} {str(path):<11} {equivalent}")
+    noise_delayed = ntf(delayed)
+    largest = max(abs(pole) for pole, _ in noise_delayed.poles)
+    edge = 0.5 / osr
+    frequencies = np.linspace(0.0, 0.5, 2001)
+    input_filter = Rational([input_gain], filter_s.poles, "s")
+    response = np.abs(stf(input_filter, delayed, np.concatenate(([1e-4, edge], frequencies[1:]))))
+    peak = int(np.argmax(response[2:]))
+    lines += [
+        "",
+        f"H(z), delayed       {delayed}",
+        f"NTF(z), delayed     {noise_delayed}",
+        f"                    largest pole magnitude {largest:.4f}"
+        + ("" if largest < 1 else ", outside the unit circle: the linear loop is unstable"),
+        f"STF, delayed        input into the first integrator at the DAC's mean gain, G(s) = {input_filter}",
+        f"                    |STF| {20 * np.log10(response[0]):.2f} dB near dc (1e-4 fs), "
+        f"{20 * np.log10(response[1]):.2f} dB at the band edge ({edge:g} fs), "
+        f"peak {20 * np.log10(response[2 + peak]):.2f} dB at {frequencies[1 + peak]:.4g} fs",
+        "IBN, MSA, DR        not computed: they need the discrete-time simulator, which is not built yet "
+        "(pending row brief:loop-cli)",
+    ]
+    return lines
+
+
+def main(argv=None):
+    options = parser().parse_args(argv)
+    try:
+        lines = report(options.order, options.ntf, _dac(options.dac), options.delay, options.osr)
+    except LoopError as error:
+        print(f"tinsel loop: {error}", file=sys.stderr)
+        return 2
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,288 @@
+import math
+
+import numpy as np
+import pytest
+
+from tinsel import loop, paper
+
+OMEGA = math.pi / 2
+POINTS = np.array([1.7, -2.3 + 0.4j, 0.3 + 1.9j, 3.1j])
+
+
+def integrator(order):
+    return loop.Rational([1.0], ((0j, order),), "s")
+
+
+def resonator():
+    return loop.Rational([OMEGA, 0.0], ((1j * OMEGA, 1), (-1j * OMEGA, 1)), "s")
+
+
+def double_resonator():
+    return loop.Rational([OMEGA ** 2, 0.0, 0.0], ((1j * OMEGA, 2), (-1j * OMEGA, 2)), "s")
+
+
+def over(numerator, poles):
+    return loop.Rational(numerator, poles, "z")
+
+
+def same(first, second, tolerance=1e-9):
+    return np.allclose(first(POINTS), second(POINTS), rtol=tolerance, atol=tolerance)
+
+
+def bandpass():
+    """H_BP(z) of eq. (25) in positive powers of z."""
+    return loop.Rational.from_polynomials([2.0, 0.0, 1.0], [1.0, 0.0, 2.0, 0.0, 1.0], "z")
+
+
+# DOUBLE INTEGRATION
+
+def test_double_integration_returns_to_the_ideal_loop():
+    filter_s = loop.Rational.from_polynomials([-1.5, -1.0], [1.0, 0.0, 0.0], "s")
+    assert same(loop.s_to_z(filter_s, "nrz", 0.0), paper.double_integration())
+
+
+def test_ideal_loop_maps_to_candy_filter():
+    filter_s = loop.z_to_s(paper.double_integration(), "nrz")
+    numerator, denominator = filter_s.coefficients()
+    assert np.allclose(numerator, [-1.5, -1.0]) and np.allclose(denominator, [1.0, 0.0, 0.0])
+
+
+def test_ideal_noise_transfer_is_a_double_zero_at_dc():
+    noise = loop.ntf(paper.double_integration())
+    assert same(noise, over([1.0, -2.0, 1.0], ((0j, 2),)))
+
+
+@pytest.mark.parametrize("delay", [0.1, 0.35, 0.6])
+def test_branches_follow_eqs_17_and_18(delay):
+    first = loop.s_to_z(-1.5 * integrator(1), "nrz", delay)
+    second = loop.s_to_z(-1.0 * integrator(2), "nrz", delay)
+    expected_first = over([-1.5 * (1 - delay)], ((1.0, 1),)) + over([-1.5 * delay], ((1.0, 1), (0j, 1)))
+    expected_second = (over([-0.5 + delay - 0.5 * delay ** 2, 0.5 * (-1 + delay ** 2)], ((1.0, 2),))
+                       + over([delay * (-1 + 0.5 * delay), -0.5 * delay ** 2], ((1.0, 2), (0j, 1))))
+    assert same(first, expected_first) and same(second, expected_second)
+
+
+# DELAYED PULSE AGAINST THE MODIFIED Z-TRANSFORM
+
+def candy():
+    return loop.Rational.from_polynomials([-1.5, -1.0], [1.0, 0.0, 0.0], "s")
+
+
+@pytest.mark.parametrize("delay", [0.0, 0.1, 0.35, 0.5, 0.9, 1.0])
+def test_delayed_pulse_gives_eq_19(delay):
+    assert same(loop.s_to_z(candy(), "nrz", delay), over(paper.eq19(delay), ((0j, 1), (1.0, 2))))
+
+
+@pytest.mark.parametrize("delay", [0.1, 0.35, 0.5, 0.9])
+def test_delayed_pulse_differs_from_the_modified_z_transform(delay):
+    delayed = loop.s_to_z(candy(), "nrz", delay)
+    modified = over(paper.eq20(delay), ((0j, 1), (1.0, 2)))
+    difference = over([delay * (1 - delay) / 2], ((0j, 1),))
+    assert not same(delayed, modified, 1e-6)
+    assert same(delayed - modified, difference)
+
+
+@pytest.mark.parametrize("delay", [0.0, 1.0])
+def test_delayed_pulse_and_modified_z_agree_at_whole_periods(delay):
+    assert same(loop.s_to_z(candy(), "nrz", delay), over(paper.eq20(delay), ((0j, 1), (1.0, 2))))
+
+
+# FS/4 BANDPASS
+
+def test_bandpass_nrz_filter_is_eq_26():
+    numerator, denominator = loop.z_to_s(bandpass(), "nrz").coefficients()
+    assert np.allclose(numerator, paper.EQ26, atol=1e-4)
+    assert np.allclose(denominator, np.polymul([1, 0, OMEGA ** 2], [1, 0, OMEGA ** 2]))
+
+
+@pytest.mark.parametrize("name", ["nrz", "rz", "hrz"])
+def test_bandpass_resonator_responses_are_eqs_6_and_8(name):
+    second = loop.s_to_z(resonator(), name)
+    fourth = loop.s_to_z(double_resonator(), name)
+    assert same(second, over(paper.EQ6[name], ((1j, 1), (-1j, 1))), 1e-6)
+    assert same(fourth, over(paper.EQ8[name], ((1j, 2), (-1j, 2))), 1e-5)
+
+
+def bandpass_branches(first, second, delay):
+    return [loop.Branch(double_resonator(), loop.pulse(first), delay),
+            loop.Branch(resonator(), loop.pulse(first), delay),
+            loop.Branch(double_resonator(), loop.pulse(second), delay),
+            loop.Branch(resonator(), loop.pulse(second), delay)]
+
+
+@pytest.mark.parametrize("delay, printed", [(0.0, paper.EQ27), (1.0, paper.EQ35_ONE_DELAY)])
+def test_bandpass_rz_hrz_coefficients_are_eqs_27_and_35(delay, printed):
+    k = loop.solve(bandpass(), bandpass_branches("rz", "hrz", delay))
+    expected = [printed[name] for name in ("kr4", "kr2", "kh4", "kh2")]
+    assert np.allclose(k, expected, atol=1e-4)
+
+
+@pytest.mark.parametrize("scheme, pulses", sorted(paper.TABLE1))
+def test_second_order_bandpass_coefficients_are_table_1(scheme, pulses):
+    target = loop.Rational.from_polynomials([1.0], [1.0, 0.0, 1.0], "z")
+    delay = 1.0 if scheme == "one" else 0.0
+    k = loop.solve(target, [loop.Branch(resonator(), loop.pulse(name), delay) for name in pulses])
+    assert np.allclose(k, paper.TABLE1[scheme, pulses], atol=1e-4)
+
+
+@pytest.mark.parametrize("pulses", sorted(paper.TABLE2))
+def test_fourth_order_bandpass_coefficients_are_table_2(pulses):
+    k = loop.solve(bandpass(), bandpass_branches(*pulses, 1.0))
+    fourth, second = paper.TABLE2[pulses]
+    assert np.allclose(k, [fourth[0], second[0], fourth[1], second[1]], atol=1e-4)
+
+
+# SOLVE
+
+@pytest.mark.parametrize("delay", [0.1, 0.25, 0.35])
+def test_eq_38_recomputed_returns_the_ideal_loop(delay):
+    branches = paper.eq38_branches(delay)
+    k = loop.solve(paper.double_integration(), branches)
+    total = sum((value * branch.z() for value, branch in zip(k, branches)), loop.Rational([0.0]))
+    assert same(total, paper.double_integration())
+    assert np.allclose(k, [-1.0, -(3 + 1.5 * delay), 3 + delay])
+
+
+@pytest.mark.parametrize("delay", [0.1, 0.25, 0.35])
+def test_printed_eq_38_does_not_return_the_ideal_loop(delay):
+    numerator = paper.eq38_rows([delay])[0][3]
+    assert not np.allclose(numerator, [-2.0, 1.0, 0.0], atol=1e-3)
+
+
+def test_unequal_branch_delays_move_the_solution_and_keep_the_target():
+    equal = paper.eq38_branches(0.2)
+    unequal = [loop.Branch(branch.path, branch.shape, delay, branch.name)
+               for branch, delay in zip(equal, (0.1, 0.3, 0.2))]
+    k_equal = loop.solve(paper.double_integration(), equal)
+    k_unequal = loop.solve(paper.double_integration(), unequal)
+    total = sum((value * branch.z() for value, branch in zip(k_unequal, unequal)), loop.Rational([0.0]))
+    assert same(total, paper.double_integration())
+    assert np.max(np.abs(k_unequal - k_equal)) > 0.05
+
+
+def test_singular_system_at_zero_delay_returns_a_consistent_solution():
+    branches = paper.eq38_branches(0.0)
+    k = loop.solve(paper.double_integration(), branches)
+    total = sum((value * branch.z() for value, branch in zip(k, branches)), loop.Rational([0.0]))
+    assert same(total, paper.double_integration())
+    assert math.isclose(k[1] + 0.5 * k[2], -1.5, abs_tol=1e-9)
+
+
+def test_two_delayed_branches_are_not_controllable():
+    branches = [loop.Branch(integrator(2), loop.pulse("nrz"), 0.3), loop.Branch(integrator(1), loop.pulse("nrz"), 0.3)]
+    with pytest.raises(loop.NotControllable, match="not controllable") as caught:
+        loop.solve(paper.double_integration(), branches)
+    assert caught.value.residual > 1e-3
+
+
+def test_rz_double_integration_follows_eq_32():
+    delay = 0.3
+    branches = [loop.Branch(integrator(2), loop.pulse("rz"), delay), loop.Branch(integrator(1), loop.pulse("rz"), delay)]
+    assert np.allclose(loop.solve(paper.double_integration(), branches), [-2.0, -2.5 - 2 * delay])
+
+
+# PROTOTYPES
+
+def test_spread_zeros_give_the_resonator_of_the_plan():
+    filter_s = loop.z_to_s(loop.loop_filter(loop.prototype(2, "spread", 32)), "nrz")
+    _, denominator = filter_s.coefficients()
+    assert math.isclose(denominator[2], (math.pi / 32 / math.sqrt(3)) ** 2, rel_tol=1e-9)
+    assert 3e-3 < denominator[2] < 3.5e-3
+
+
+# BAD INPUT
+
+@pytest.mark.parametrize("edges, message", [
+    ((0.5, 0.5), "not before"),
+    ((0.6, 0.2), "not before"),
+    ((-0.1, 0.5), "alpha"),
+    ((0.2, 1.1), "beta"),
+    ((math.nan, 0.5), "finite"),
+])
+def test_bad_pulse_edges_fail(edges, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.pulse(edges)
+
+
+def test_unknown_pulse_name_fails():
+    with pytest.raises(loop.LoopError, match="unknown pulse 'trz'"):
+        loop.pulse("trz")
+
+
+def test_garbled_pulse_fails():
+    with pytest.raises(loop.LoopError, match="name or a pair"):
+        loop.pulse(("0", "half"))
+
+
+def test_multiplicity_four_fails_both_ways():
+    with pytest.raises(loop.LoopError, match="multiplicity 4"):
+        loop.s_to_z(integrator(4), "nrz")
+    with pytest.raises(loop.LoopError, match="multiplicity 4"):
+        loop.z_to_s(loop.Rational.from_polynomials([1.0], np.poly([1.0] * 4), "z"), "nrz")
+
+
+@pytest.mark.parametrize("numerator, denominator", [([math.nan, 1.0], [1.0, 0.0, 0.0]),
+                                                    ([1.0], [1.0, math.inf, 0.0]),
+                                                    ([1.0], [])])
+def test_nan_or_empty_coefficients_fail(numerator, denominator):
+    with pytest.raises(loop.LoopError):
+        loop.Rational.from_polynomials(numerator, denominator, "s")
+
+
+@pytest.mark.parametrize("delay", [-0.1, math.nan, math.inf])
+def test_bad_delay_fails(delay):
+    with pytest.raises(loop.LoopError, match="delay"):
+        loop.s_to_z(integrator(1), "nrz", delay)
+
+
+def test_improper_filters_fail():
+    with pytest.raises(loop.LoopError, match="strictly proper"):
+        loop.s_to_z(loop.Rational([1.0, 0.0], ((0j, 1),), "s"), "nrz")
+    with pytest.raises(loop.LoopError, match="strictly proper"):
+        loop.z_to_s(loop.Rational([1.0, 0.0], ((1.0, 1),), "z"), "nrz")
+
+
+def test_pole_at_zero_has_no_s_domain_equivalent():
+    with pytest.raises(loop.LoopError, match="z = 0"):
+        loop.z_to_s(over([1.0], ((0j, 1),)), "nrz")
+
+
+# PRINTED TABLES
+
+EDGES = [(0.0, 1.0), (0.0, 0.5), (0.5, 1.0), (0.2, 0.7)]
+
+
+def differing_entries(recomputed, printed):
+    return {index for index, (mine, theirs) in enumerate(zip(recomputed, printed))
+            if not np.isclose(mine, theirs, rtol=1e-9, atol=1e-12)}
+
+
+@pytest.mark.parametrize("order, point, differing", [
+    (1, -0.43 + 0.3j, set()), (2, -0.43 + 0.3j, set()), (3, -0.43 + 0.3j, {0, 1}),
+    (1, 0.0, set()), (2, 0.0, set()), (3, 0.0, {1}),
+])
+def test_printed_table_3_differs_only_where_the_study_says(order, point, differing):
+    for alpha, beta in EDGES:
+        recomputed = loop.table3(order, point, alpha, beta)
+        assert differing_entries(recomputed, paper.table3_printed(order, point, alpha, beta)) == differing
+
+
+@pytest.mark.parametrize("order, pole, differing", [
+    (1, 0.5 + 0.4j, set()), (2, 0.5 + 0.4j, {1}), (3, 0.5 + 0.4j, set()),
+    (1, 1.0, set()), (2, 1.0, set()), (3, 1.0, set()),
+])
+def test_printed_table_2_differs_only_where_the_study_says(order, pole, differing):
+    for alpha, beta in EDGES:
+        recomputed = loop.z_to_s(over([1.0], ((pole, order),)), (alpha, beta)).numerator
+        recomputed = np.pad(recomputed, (order - len(recomputed), 0))
+        assert differing_entries(recomputed, paper.table2_printed(order, pole, alpha, beta)) == differing
+
+
+# LISTED MISSES
+
+@pytest.mark.xfail(strict=True, reason="listed miss: three distinct poles within the triple-pole merge "
+                                       "tolerance (6e-4) are merged into one repeated pole")
+def test_close_distinct_poles_stay_distinct():
+    poles = [0.0, 3e-4j, -3e-4j]
+    filter_s = loop.Rational.from_polynomials([1.0], np.poly(poles), "s")
+    assert len(filter_s.poles) == 3

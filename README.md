@@ -30,6 +30,14 @@ PDK_ROOT, Python 3.11, and `signoff`, the project's sign-off command, installed 
 `signoff run` means the block is signed off; `SIGNOFF OPEN` means that every failing item is on the
 pending list.
 
+`tinsel loop` designs a loop filter in z, maps it to s for a DAC pulse with Table II of the ELD
+paper and back to z with the pulse delayed (Table III and the split of its eq. (15)), and prints
+H(s), the H(z) of each branch, the NTF and the STF, for example
+`tinsel loop --order 2 --ntf double-integration --dac nrz --delay 0.35`. The same functions are
+`from tinsel.loop import s_to_z, z_to_s, solve`. IBN, MSA and DR come with the discrete-time
+simulator. `python -m tinsel.paper` prints the ELD paper's eq. (38) beside the recomputed values
+(doc/eld_study.md).
+
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of
 the tables in doc/sizing_qdac.md. The `tinsel` command (in .venv/bin) runs the same decks as
@@ -41,7 +49,7 @@ the tables in doc/sizing_qdac.md. The `tinsel` command (in .venv/bin) runs the s
 |---|---|
 | cells | SPICE subcircuits of the cells |
 | benches | ngspice testbenches and their drivers |
-| src/tinsel | Python package: netlist reading, bench drivers, the layout generator |
+| src/tinsel | Python package: loop mathematics, printed values of the papers, netlist reading, bench drivers, the layout generator |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | sizing notes, budget, design review |
-| tests | pytest, with own inputs in tests/cases and outside files in tests/fixtures |
+| tests | pytest, with own inputs in tests/cases, outside files in tests/fixtures and planted faults in tests/faults |
