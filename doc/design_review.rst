@@ -118,9 +118,11 @@ Findings
      - information
      - Printed and recomputed coefficients side by side. The recomputed set is k_n2 = -1,
        k_n1 = -(3 + 1.5 delay), k_h1 = 3 + delay, and the printed one leaves a numerator other than
-       that of eq. (7) at every delay shown.
-     - doc/eld_study.md; tests/test_loop.py (test_eq_38_recomputed_returns_the_ideal_loop and
-       test_printed_eq_38_does_not_return_the_ideal_loop)
+       that of eq. (7) at every delay shown. An rz branch in place of the hrz one also returns
+       eq. (7), which the paper's text denies, and is left to the pulse-set study.
+     - doc/eld_study.md; tests/test_loop.py (test_eq_38_recomputed_returns_the_ideal_loop,
+       test_printed_eq_38_does_not_return_the_ideal_loop, test_eq_38_recomputed_in_closed_form,
+       test_rz_beside_the_nrz_pair_also_returns_the_ideal_loop)
      - confirmed; the pulse-set study weighs the inner coefficients
    * - S1
      - An hrz slice starts its pulse half a period after the sampling edge, so the loop-delay row,

@@ -2,6 +2,8 @@ import math
 
 import numpy as np
 import pytest
+import scipy.integrate
+import sympy
 
 from tinsel import loop, paper
 
@@ -50,6 +52,12 @@ def test_ideal_loop_maps_to_candy_filter():
 def test_ideal_noise_transfer_is_a_double_zero_at_dc():
     noise = loop.ntf(paper.double_integration())
     assert same(noise, over([1.0, -2.0, 1.0], ((0j, 2),)))
+
+
+def test_stf_of_the_ideal_loop_is_a_squared_sinc():
+    frequency = np.array([1 / 64, 0.1, 0.3])
+    response = loop.stf(integrator(2), paper.double_integration(), frequency)
+    assert np.allclose(np.abs(response), np.sinc(frequency) ** 2, rtol=1e-9)
 
 
 @pytest.mark.parametrize("delay", [0.1, 0.35, 0.6])
@@ -147,6 +155,38 @@ def test_eq_38_recomputed_returns_the_ideal_loop(delay):
 def test_printed_eq_38_does_not_return_the_ideal_loop(delay):
     numerator = paper.eq38_rows([delay])[0][3]
     assert not np.allclose(numerator, [-2.0, 1.0, 0.0], atol=1e-3)
+
+
+@pytest.mark.parametrize("delay", [0.1, 0.25, 0.35, 0.5])
+def test_rz_beside_the_nrz_pair_also_returns_the_ideal_loop(delay):
+    second, first = paper.integrators()
+    branches = [loop.Branch(second, loop.pulse("nrz"), delay), loop.Branch(first, loop.pulse("nrz"), delay),
+                loop.Branch(first, loop.pulse("rz"), delay)]
+    k = loop.solve(paper.double_integration(), branches)
+    assert np.allclose(k, [-1.0, -delay / 2, -(3 + delay)])
+
+    def response(n):
+        ramp = scipy.integrate.quad(lambda tau: n - tau, delay, min(1 + delay, n))[0] if n > delay else 0.0
+        step = max(min(1 + delay, n) - delay, 0.0)
+        short = max(min(0.5 + delay, n) - delay, 0.0)
+        return k[0] * ramp + k[1] * step + k[2] * short
+
+    assert np.allclose([response(n) for n in range(8)], [0.0] + [-(n + 1) for n in range(1, 8)])
+
+
+def test_eq_38_recomputed_in_closed_form():
+    delay, z = sympy.symbols("delay z")
+    k_n2, k_n1, k_h1 = sympy.symbols("k_n2 k_n1 k_h1")
+    first = (1 - delay) / (z - 1) + delay / (z * (z - 1))
+    second = ((sympy.Rational(1, 2) - delay + delay ** 2 / 2) * z + (1 - delay ** 2) / 2) / (z - 1) ** 2 \
+        + (delay * (1 - delay / 2) * z + delay ** 2 / 2) / (z * (z - 1) ** 2)
+    half = (sympy.Rational(1, 2) - delay) / (z - 1) + delay / (z * (z - 1))
+    numerator = sympy.expand(sympy.cancel((k_n2 * second + k_n1 * first + k_h1 * half) * z * (z - 1) ** 2))
+    equations = sympy.Poly(numerator - (-2 * z ** 2 + z), z).all_coeffs()
+    solution = sympy.solve(equations, [k_n2, k_n1, k_h1])
+    assert sympy.simplify(solution[k_n2] + 1) == 0
+    assert sympy.simplify(solution[k_n1] + 3 + sympy.Rational(3, 2) * delay) == 0
+    assert sympy.simplify(solution[k_h1] - 3 - delay) == 0
 
 
 def test_unequal_branch_delays_move_the_solution_and_keep_the_target():
