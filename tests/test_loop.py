@@ -318,6 +318,11 @@ def test_printed_table_2_differs_only_where_the_study_says(order, pole, differin
         assert differing_entries(recomputed, paper.table2_printed(order, pole, alpha, beta)) == differing
 
 
+def test_double_pole_beside_a_close_simple_pole_is_kept_apart():
+    filter_s = loop.Rational.from_polynomials([1.0], np.poly([0.0, 0.0, 1e-3]), "s")
+    assert sorted(filter_s.poles, key=lambda item: item[0].real) == [(0j, 2), (1e-3 + 0j, 1)]
+
+
 # LISTED MISSES
 
 @pytest.mark.xfail(strict=True, reason="listed miss: three distinct poles within the triple-pole merge "

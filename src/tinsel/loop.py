@@ -1,3 +1,4 @@
+import itertools
 import math
 import sys
 from dataclasses import dataclass
@@ -94,27 +95,25 @@ def _merge_tolerance(multiplicity, pole):
 
 
 def _clusters(roots):
-    """Roots grouped where a root finder has split a repeated pole, with a tolerance for each multiplicity."""
-    reach = _merge_tolerance(MAX_ORDER + 1, max((abs(root) for root in roots), default=0.0))
-    unused = list(roots)
+    """Roots grouped where a root finder has split a repeated pole, with a tolerance for each multiplicity.
+
+    Larger groups are tried first, so a triple pole is not taken for a double one beside a simple one.
+    """
+    unused = [complex(root) for root in roots]
     groups = []
-    while unused:
-        group = [unused.pop(0)]
-        grown = True
-        while grown:
-            grown = False
-            for root in list(unused):
-                if min(abs(root - member) for member in group) <= reach:
-                    group.append(root)
-                    unused.remove(root)
-                    grown = True
-        centre = complex(np.mean(group))
-        spread = max(abs(member - centre) for member in group)
-        if len(group) > 1 and spread <= _merge_tolerance(len(group), centre):
-            groups.append((centre, len(group)))
-        else:
-            groups.extend((complex(member), 1) for member in group)
-    return groups
+    for size in range(min(len(unused), MAX_ORDER + 1), 1, -1):
+        while len(unused) >= size:
+            best = None
+            for members in itertools.combinations(range(len(unused)), size):
+                centre = sum(unused[index] for index in members) / size
+                spread = max(abs(unused[index] - centre) for index in members)
+                if spread <= _merge_tolerance(size, centre) and (best is None or spread < best[0]):
+                    best = (spread, members, centre)
+            if best is None:
+                break
+            groups.append((best[2], size))
+            unused = [root for index, root in enumerate(unused) if index not in best[1]]
+    return groups + [(root, 1) for root in unused]
 
 
 def _tidy_poles(groups, snap):
