@@ -6,8 +6,9 @@ CONFIG := signoff/photodiode_400m.toml
 
 DESIGN_CORNERS ?= tt,slow,fast
 JOBS ?= 2
+BENCH_CORE ?= 0
 
-.PHONY: demo check layout signoff venv clean runtime design
+.PHONY: demo check layout signoff venv clean runtime design benchmark
 
 demo: venv layout signoff
 
@@ -47,3 +48,7 @@ runtime: layout
 	  sed -e "s|@MAXSTEP@|$$step|" -e "s|@NETLIST@|$(CURDIR)/build/extracted/tinsel_qdac.spice|" benches/runtime.sp > build/runtime/runtime_$$step.sp; \
 	  (cd build/runtime && PDK=ihp-sg13g2 /usr/bin/time -f "runtime $$step: %U s user, %e s wall" ngspice -b runtime_$$step.sp > runtime_$$step.out 2>&1; tail -1 runtime_$$step.out); \
 	done
+
+# Speed of the DT simulator on one core: the kernels and the sweep of Fig. 7 of the ELD paper
+benchmark: venv
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 taskset -c $(BENCH_CORE) $(VENV)/bin/python benchmarks/dtsim.py

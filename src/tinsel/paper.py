@@ -73,6 +73,27 @@ def eq20(delay):
     return np.array([-2 + 2 * delay, 1 - 3 * delay, delay])
 
 
+# ELD PAPER, SECTION III AND FIG. 7
+
+SECTION3_OSR = 64
+SECTION3 = {  # double-integration loop, nrz, zero delay unless named
+    "ibn_db": -85.06,  # eq. (21)
+    "msa": 0.92,  # eq. (22)
+    "dr_db": 77.07,  # eq. (23)
+    "dr_bits_at_33": 11.0,  # Section III-C, from Fig. 7
+    "delay_for_12_bits": 0.20,  # Section III-C, about
+    "delay_msa_near_zero": 0.50,  # Section III-B, about
+    "delay_unstable": 0.65,  # Section III-A, about
+}
+SECTION4 = {  # fs/4 bandpass loop, rz and hrz, nominal coefficients of eq. (27)
+    "delay_same_as_lowpass": 0.30,  # Section IV, about
+    "delay_unstable": 0.50,  # Section IV, about
+    "ibn_db_at_35": -78.0,  # Section VII-B
+    "msa_at_35": 0.34,  # Section VII-B
+    "dr_bits_at_35": 9.9,  # Section VII-B
+}
+
+
 # ELD PAPER, SECTIONS IV AND VII
 
 EQ26 = (-1.0354, 1.0652, -1.3210, 4.5661)  # numerator over (s**2 + (pi/2)**2)**2

@@ -1,0 +1,272 @@
+import math
+from dataclasses import dataclass
+
+import numba
+import numpy as np
+import scipy.signal
+
+from tinsel import loop, spectrum
+
+LIMIT = 10.0  # quantizer input magnitude that counts as unstable
+IBN_RUNS, IBN_POINTS = 256, 16384
+MSA_RUNS, MSA_STEPS = 200, 100_000
+WARM_UP = 32  # samples of random input that set a random initial state
+WINDOW_DB = 10 * math.log10(1 / spectrum.WINDOW_GAIN)  # 4.26 dB
+RMS_DB = 10 * math.log10(2.0)  # 3.01 dB
+
+
+class SimulationError(ValueError):
+    pass
+
+
+# SAMPLE LOOP
+
+@numba.njit(cache=True)
+def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop):
+    order = state.shape[0]
+    count = drive.shape[0]
+    output = np.zeros(count)
+    step = 2.0 / (levels - 1)
+    first = -1
+    next_state = np.empty(order)
+    for index in range(count):
+        x = 0.0
+        for row in range(order):
+            x += c[row] * state[row]
+        level = math.floor(x / step + levels / 2.0)
+        level = min(max(level, 0.0), levels - 1.0)
+        y = (level - (levels - 1) / 2.0) * step
+        output[index] = y
+        if first < 0 and abs(x) > limit:
+            first = index
+            if stop:
+                break
+        for row in range(order):
+            total = b_input[row] * drive[index] + b_output[row] * y
+            for column in range(order):
+                total += a[row, column] * state[column]
+            next_state[row] = total
+        for row in range(order):
+            state[row] = next_state[row]
+    return output, first
+
+
+def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop):
+    order = state.shape[0]
+    output = np.zeros(drive.shape[0])
+    step = 2.0 / (levels - 1)
+    first = -1
+    for index in range(drive.shape[0]):
+        x = 0.0
+        for row in range(order):
+            x += c[row] * state[row]
+        level = min(max(math.floor(x / step + levels / 2.0), 0.0), levels - 1.0)
+        y = (level - (levels - 1) / 2.0) * step
+        output[index] = y
+        if first < 0 and abs(x) > limit:
+            first = index
+            if stop:
+                break
+        next_state = np.empty(order)
+        for row in range(order):
+            total = b_input[row] * drive[index] + b_output[row] * y
+            for column in range(order):
+                total += a[row, column] * state[column]
+            next_state[row] = total
+        state[:] = next_state
+    return output, first
+
+
+# MODULATOR
+
+@dataclass(frozen=True, eq=False)
+class Modulator:
+    """x = c s, y = Q(x), s' = a s + b_input u + b_output y: the loop X = G U + H Y in state-space form."""
+
+    a: np.ndarray
+    b_input: np.ndarray
+    b_output: np.ndarray
+    c: np.ndarray
+    levels: int = 2
+
+    @classmethod
+    def from_filters(cls, loop_filter, input_filter, levels=2):
+        """One realisation of [G(z) H(z)] over their common denominator, so the integrators are shared."""
+        if levels < 2 or int(levels) != levels:
+            raise SimulationError(f"a quantizer has at least 2 levels, not {levels}")
+        for name, item in (("H(z)", loop_filter), ("G(z)", input_filter)):
+            if item.variable != "z" or not item.poles:
+                raise SimulationError(f"{name} must be a z-domain filter with poles")
+            if len(item.numerator) - 1 >= item.order():
+                raise SimulationError(f"{name} must be strictly proper, so x does not depend on y at once")
+        common = loop_filter + input_filter
+        denominator = common.denominator().real
+        numerators = [np.real(item._lifted(common.poles)) for item in (input_filter, loop_filter)]
+        numerators = np.array([np.pad(row, (len(denominator) - len(row), 0)) for row in numerators])
+        numerators[np.abs(numerators) < 1e-14 * np.max(np.abs(numerators))] = 0.0
+        while numerators.shape[1] > 1 and not np.any(numerators[:, 0]):
+            numerators = numerators[:, 1:]
+        if not (np.all(np.isfinite(numerators)) and np.all(np.isfinite(denominator))):
+            raise SimulationError("a filter coefficient is not finite")
+        a, b, c, d = scipy.signal.tf2ss(numerators, denominator)
+        if np.any(np.abs(d) > 1e-12):
+            raise SimulationError("the loop has a direct path from its input or output to x")
+        return cls(np.ascontiguousarray(a.T), np.ascontiguousarray(c[0]), np.ascontiguousarray(c[1]),
+                   np.ascontiguousarray(b[:, 0]), int(levels))
+
+    @property
+    def order(self):
+        return len(self.c)
+
+    def run(self, drive, state=None, limit=LIMIT, stop=False, compiled=True):
+        """Bitstream for the input sequence, and the index where |x| first exceeded `limit` (-1 if never)."""
+        drive = np.ascontiguousarray(drive, dtype=float)
+        if drive.ndim != 1 or drive.size == 0 or not np.all(np.isfinite(drive)):
+            raise SimulationError("the input must be a non-empty row of finite samples")
+        state = np.zeros(self.order) if state is None else np.array(state, dtype=float)
+        if state.shape != (self.order,):
+            raise SimulationError(f"the initial state must have {self.order} values")
+        kernel = _run_compiled if compiled else _run_numpy
+        output, first = kernel(self.a, self.b_input, self.b_output, self.c, drive, state, self.levels,
+                               float(limit), bool(stop))
+        return output, int(first)
+
+    def random_state(self, generator):
+        """The state after WARM_UP samples of input drawn uniformly from -0.5 to 0.5, from rest.
+
+        States drawn directly would have no common scale, because the realisation is a companion form.
+        """
+        state = np.zeros(self.order)
+        drive = generator.uniform(-0.5, 0.5, WARM_UP)
+        _run_compiled(self.a, self.b_input, self.b_output, self.c, drive, state, self.levels, LIMIT, False)
+        return state
+
+
+def input_filter(filter_s, shape):
+    """G(z) of an input held over each period into the first integrator, at the DAC's mean gain."""
+    numerator, _ = filter_s.coefficients()
+    gain = -numerator[-1] * (shape.beta - shape.alpha)
+    return loop.s_to_z(loop.Rational([gain], filter_s.poles, "s"), "nrz", 0.0)
+
+
+def from_loop(filter_s, shape, delay, levels=2):
+    """The modulator of an s-domain loop filter whose DAC pulse is delayed by `delay` periods."""
+    return Modulator.from_filters(loop.s_to_z(filter_s, shape, delay), input_filter(filter_s, shape), levels)
+
+
+def bandpass(delay, levels=2):
+    """The fs/4 multi-feedback loop of Fig. 10 of the ELD paper: rz and hrz branches solved for eq. (25)
+    at zero delay, then delayed. The input is fed as in the DT prototype, G = -H_BP(z), so the STF is 1 at
+    fs/4 with no phase shift at zero delay."""
+    omega = math.pi / 2
+    second = loop.Rational([omega, 0.0], ((1j * omega, 1), (-1j * omega, 1)), "s")
+    fourth = loop.Rational([omega ** 2, 0.0, 0.0], ((1j * omega, 2), (-1j * omega, 2)), "s")
+    target = loop.Rational.from_polynomials([2.0, 0.0, 1.0], [1.0, 0.0, 2.0, 0.0, 1.0], "z")
+    paths = [(fourth, "rz"), (second, "rz"), (fourth, "hrz"), (second, "hrz")]
+    gains = loop.solve(target, [loop.Branch(path, loop.pulse(name)) for path, name in paths])
+    filter_z = loop.Rational(np.zeros(1), (), "z")
+    for gain, (path, name) in zip(gains, paths):
+        filter_z = filter_z + gain * loop.s_to_z(path, name, delay)
+    drive = -1.0 * target
+    return Modulator.from_filters(filter_z, drive, levels)
+
+
+# IBN, MSA AND DR
+
+@dataclass(frozen=True)
+class Figures:
+    ibn_db: float
+    msa: float
+    unstable_runs: int
+    runs: int
+
+    @property
+    def msa_db(self):
+        return 20 * math.log10(self.msa) if self.msa > 0 else -math.inf
+
+    @property
+    def dr_db(self):
+        """Eqs. (21) to (23) of the ELD paper."""
+        return self.msa_db - (self.ibn_db + WINDOW_DB + RMS_DB)
+
+    @property
+    def dr_bits(self):
+        return (self.dr_db - 1.76) / 6.02
+
+
+def ibn(modulator, osr, runs=IBN_RUNS, points=IBN_POINTS, seed=1, centre=0.0, drive=None):
+    """In-band noise of averaged Hann periodograms with random initial states, scaled by the window's mean
+    square as in Section III-A of the ELD paper. Returns (ibn_db, unstable_runs)."""
+    generator = np.random.default_rng(seed)
+    drive = np.zeros(points) if drive is None else np.asarray(drive, dtype=float)
+    total = np.zeros(points // 2 + 1)
+    unstable = 0
+    for _ in range(runs):
+        output, first = modulator.run(drive, modulator.random_state(generator))
+        unstable += first >= 0
+        total += spectrum.power_spectrum(output, points)
+    power = spectrum.in_band_power(total / runs, osr, centre)
+    return 10 * math.log10(power * spectrum.WINDOW_GAIN), unstable
+
+
+def msa(modulator, runs=MSA_RUNS, steps=MSA_STEPS, seed=2, frequency=0.0):
+    """Mean input level at which |x| first exceeds LIMIT on a ramp from 0 to 1 over `steps` samples
+    (Section III-B); a run that stays stable counts as 1. A nonzero frequency ramps a sine instead."""
+    generator = np.random.default_rng(seed)
+    ramp = np.arange(steps) / steps
+    drive = ramp if frequency == 0 else ramp * np.cos(2 * np.pi * frequency * np.arange(steps))
+    levels = []
+    for _ in range(runs):
+        _, first = modulator.run(drive, modulator.random_state(generator), stop=True)
+        levels.append(ramp[first] if first >= 0 else 1.0)
+    return float(np.mean(levels))
+
+
+def figures(modulator, osr, ibn_runs=IBN_RUNS, msa_runs=MSA_RUNS, points=IBN_POINTS, steps=MSA_STEPS,
+            centre=0.0):
+    noise, unstable = ibn(modulator, osr, ibn_runs, points, centre=centre)
+    return Figures(noise, msa(modulator, msa_runs, steps, frequency=centre), unstable, ibn_runs)
+
+
+# SNDR STATISTICS
+
+def sine(level_dbfs, signal_bin, points, settle):
+    amplitude = 10 ** (level_dbfs / 20)
+    index = np.arange(settle + points)
+    return amplitude * np.sin(2 * np.pi * signal_bin * index / points)
+
+
+def sndr_runs(modulator, level_dbfs=-4.0, seeds=100, points=4096, signal_bin=11, settle=128, osr=32):
+    """SNDR of one coherent FFT per seed, each run from its own random initial state; NaN where the
+    run went unstable."""
+    drive = sine(level_dbfs, signal_bin, points, settle)
+    values = np.full(seeds, np.nan)
+    for seed in range(seeds):
+        output, first = modulator.run(drive, modulator.random_state(np.random.default_rng(seed)))
+        if first < 0:
+            values[seed] = spectrum.sndr(output[settle:], signal_bin, osr, points).sndr_db
+    return values
+
+
+# PICKS FROM A SWEEP
+
+def first_delay(delays, flags):
+    """The least delay whose flag is set, or None."""
+    flagged = [delay for delay, flag in zip(delays, flags) if flag]
+    return min(flagged) if flagged else None
+
+
+def last_delay_above(delays, values, threshold):
+    """The greatest delay below which every value reaches `threshold`, or None if the least delay misses it."""
+    ordered = sorted(zip(delays, values))
+    reached = None
+    for delay, value in ordered:
+        if not value >= threshold:
+            break
+        reached = delay
+    return reached
+
+
+def sweep(build, delays, osr, ibn_runs=IBN_RUNS, msa_runs=MSA_RUNS, centre=0.0):
+    """Figures at each delay for a modulator builder build(delay)."""
+    return [(delay, figures(build(delay), osr, ibn_runs, msa_runs, centre=centre)) for delay in delays]

@@ -1,0 +1,139 @@
+import math
+
+import numpy as np
+import pytest
+
+from tinsel import dtsim, loop, paper, spectrum
+
+
+def double_integration(delay=0.0, levels=2):
+    return dtsim.from_loop(loop.z_to_s(paper.double_integration(), "nrz"), loop.pulse("nrz"), delay, levels)
+
+
+def gain_only(gain):
+    """x[n] = gain u[n - 1], with a loop filter that is zero."""
+    return dtsim.Modulator.from_filters(loop.Rational([0.0], ((0.5, 1),), "z"), loop.Rational([gain], ((0j, 1),), "z"))
+
+
+# KERNELS
+
+@pytest.mark.parametrize("build, frequency", [
+    (lambda: double_integration(0.35), 0.01),
+    (lambda: double_integration(0.0, 17), 0.003),
+    (lambda: dtsim.bandpass(0.2), 0.25),
+])
+def test_compiled_and_numpy_loops_give_the_same_bitstream(build, frequency):
+    modulator = build()
+    drive = 0.5 * np.sin(2 * np.pi * frequency * np.arange(4000))
+    state = modulator.random_state(np.random.default_rng(11))
+    compiled = modulator.run(drive, state)
+    plain = modulator.run(drive, state, compiled=False)
+    assert np.array_equal(compiled[0], plain[0]) and compiled[1] == plain[1]
+    assert len(set(compiled[0])) > 1
+
+
+def test_ideal_loop_realises_its_filters():
+    modulator = double_integration()
+    drive = np.zeros(50)
+    drive[0] = 1.0
+    state = np.zeros(modulator.order)
+    x_from_input = [modulator.c @ state]
+    for sample in drive[:-1]:
+        state = modulator.a @ state + modulator.b_input * sample
+        x_from_input.append(modulator.c @ state)
+    expected = loop.s_to_z(loop.Rational([1.0], ((0j, 2),), "s"), "nrz").impulse(50)
+    assert np.allclose(x_from_input, expected)
+
+
+# INSTABILITY
+
+@pytest.mark.parametrize("gain, first", [(10.001, 1), (9.999, -1)])
+def test_instability_starts_just_past_ten(gain, first):
+    assert gain_only(gain).run(np.ones(20))[1] == first
+
+
+def test_msa_agrees_with_long_sines_either_side():
+    modulator = double_integration()
+    ramp = dtsim.msa(modulator, runs=20)
+    generator = np.random.default_rng(5)
+    drive = np.sin(2 * np.pi * np.arange(100_000) / 997)
+    below = [modulator.run((ramp - 0.05) * drive, modulator.random_state(generator), stop=True)[1] for _ in range(5)]
+    above = [modulator.run((ramp + 0.05) * drive, modulator.random_state(generator), stop=True)[1] for _ in range(5)]
+    assert all(first < 0 for first in below) and all(first >= 0 for first in above)
+    assert 0.85 < ramp < 0.97
+
+
+def test_sndr_runs_mark_unstable_seeds():
+    values = dtsim.sndr_runs(double_integration(), level_dbfs=3.0, seeds=3)
+    assert np.all(np.isnan(values))
+
+
+# FIGURES AGAINST HAND CALCULATIONS
+
+def test_seventeen_level_ibn_follows_the_linear_model():
+    points, osr = 16384, 32
+    index = np.arange(points)
+    drive = 0.3141 + 0.3 * np.sin(2 * np.pi * 6063 * index / points)  # keeps the quantizer busy out of band
+    ibn_db, unstable = dtsim.ibn(double_integration(levels=17), osr, runs=8, points=points, drive=drive)
+    linear = (0.125 ** 2 / 12) * math.pi ** 4 / (5 * osr ** 5)
+    assert unstable == 0
+    assert abs(ibn_db - 10 * math.log10(spectrum.WINDOW_GAIN) - 10 * math.log10(linear)) < 1.0
+
+
+def test_dynamic_range_follows_eq_23():
+    figures = dtsim.Figures(ibn_db=-85.06, msa=0.92, unstable_runs=0, runs=256)
+    assert math.isclose(figures.dr_db, 77.07, abs_tol=0.01)
+    assert math.isclose(figures.dr_bits, (77.07 - 1.76) / 6.02, abs_tol=0.01)
+
+
+# PICKS FROM A SWEEP
+
+@pytest.mark.parametrize("delays, flags", [([0.2, 0.5, 0.7], [False, True, True]), ([0.7, 0.5, 0.2], [True, True, False])])
+def test_first_delay_takes_the_least_flagged_delay(delays, flags):
+    assert dtsim.first_delay(delays, flags) == 0.5
+
+
+def test_first_delay_without_a_flag_is_none():
+    assert dtsim.first_delay([0.1, 0.2], [False, False]) is None
+
+
+@pytest.mark.parametrize("delays, values", [([0.1, 0.2, 0.3, 0.4], [12.6, 12.1, 11.5, 12.2]),
+                                            ([0.4, 0.3, 0.2, 0.1], [12.2, 11.5, 12.1, 12.6])])
+def test_last_delay_above_stops_at_the_first_miss(delays, values):
+    assert dtsim.last_delay_above(delays, values, 12.0) == 0.2
+
+
+def test_last_delay_above_is_none_when_the_first_misses():
+    assert dtsim.last_delay_above([0.0, 0.1], [11.0, 12.5], 12.0) is None
+
+
+# BAD INPUT
+
+def test_filter_without_poles_fails():
+    with pytest.raises(dtsim.SimulationError, match="with poles"):
+        dtsim.Modulator.from_filters(loop.Rational([1.0], (), "z"), paper.double_integration())
+
+
+def test_filter_with_a_direct_path_fails():
+    with pytest.raises(dtsim.SimulationError, match="strictly proper"):
+        dtsim.Modulator.from_filters(loop.Rational([1.0, 0.0], ((1.0, 1),), "z"), paper.double_integration())
+
+
+def test_nan_filter_fails():
+    with pytest.raises(loop.LoopError, match="not finite"):
+        loop.Rational.from_polynomials([math.nan, 1.0], [1.0, -2.0, 1.0], "z")
+
+
+@pytest.mark.parametrize("drive, state, message", [
+    (np.array([0.0, math.nan]), None, "finite"),
+    (np.array([]), None, "non-empty"),
+    (np.zeros(10), np.zeros(5), "initial state"),
+])
+def test_bad_run_input_fails(drive, state, message):
+    with pytest.raises(dtsim.SimulationError, match=message):
+        double_integration().run(drive, state)
+
+
+def test_one_level_quantizer_fails():
+    with pytest.raises(dtsim.SimulationError, match="at least 2 levels"):
+        dtsim.Modulator.from_filters(paper.double_integration(), -1.0 * paper.double_integration(), levels=1)

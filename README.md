@@ -32,11 +32,14 @@ pending list.
 
 `tinsel loop` designs a loop filter in z, maps it to s for a DAC pulse with Table II of the ELD
 paper and back to z with the pulse delayed (Table III and the split of its eq. (15)), and prints
-H(s), the H(z) of each branch, the NTF and the STF, for example
-`tinsel loop --order 2 --ntf double-integration --dac nrz --delay 0.35`. The same functions are
-`from tinsel.loop import s_to_z, z_to_s, solve`. IBN, MSA and DR come with the discrete-time
-simulator. `python -m tinsel.paper` prints the ELD paper's eq. (38) beside the recomputed values
-(doc/eld_study.md).
+H(s), the H(z) of each branch, the NTF and the STF, then IBN, MSA and DR from a discrete-time run
+of the delayed loop, for example
+`tinsel loop --order 2 --ntf double-integration --dac nrz --delay 0.35`. `--sndr 100` adds the
+SNDR statistics of one 4096-point FFT over 100 seeds, and `--compare` prints the ELD paper's values
+beside ours with the sweeps of its Figs. 7 and 12 (about a minute). The same functions are
+`from tinsel.loop import s_to_z, z_to_s, solve`, and the simulator is tinsel.dtsim.
+`python -m tinsel.paper` prints the paper's eq. (38) beside the recomputed values
+(doc/eld_study.md), and `make benchmark` times the simulator on one core (doc/budget.md).
 
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of
@@ -49,7 +52,8 @@ the tables in doc/sizing_qdac.md. The `tinsel` command (in .venv/bin) runs the s
 |---|---|
 | cells | SPICE subcircuits of the cells |
 | benches | ngspice testbenches and their drivers |
-| src/tinsel | Python package: loop mathematics, printed values of the papers, netlist reading, bench drivers, the layout generator |
+| src/tinsel | Python package: loop mathematics, the DT simulator and spectrum, printed values of the papers, netlist reading, bench drivers, the layout generator |
+| benchmarks | speed of the DT simulator, run by `make benchmark` |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | sizing notes, budget, design review |
 | tests | pytest, with own inputs in tests/cases, outside files in tests/fixtures and planted faults in tests/faults |
