@@ -47,8 +47,10 @@ Findings
      - high
      - Spread NTF zeros, a design target of mean minus three standard deviations, tighter noise,
        jitter and distortion allowances, sign-off at a fixed -4 dBFS.
-     - DT model statistics in doc/budget.md, the sndr row
-     - not built yet
+     - DT model statistics in doc/budget.md (100 seeds: 56.09 dB mean and 1.41 dB standard
+       deviation for the ideal loop, 60.09 dB and 1.36 dB with spread zeros, and the mean against
+       level that puts its peak at -4 dBFS), the sndr row
+     - statistics recorded; the sndr row is not built yet
    * - R4
      - Two accurate runs with different time steps give different bitstreams after a few hundred
        samples, so comparing SNDR cannot accept a time step.

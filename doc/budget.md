@@ -1,8 +1,8 @@
 # Budget
 
 The budget of the block is kept here line by line, each with the run that measured it. Lines that
-belong to parts not built yet (the DT model's SNDR statistics, thermal noise, jitter, HD3 and the
-corner drift of the coefficients) are added with those parts.
+belong to parts not built yet (thermal noise, jitter, HD3 and the corner drift of the coefficients)
+are added with those parts.
 
 ## Loop delay
 
@@ -26,6 +26,73 @@ comes about 19 ps sooner on the schematic. Extraction adds about 130 ps at tt to
 114.8 ps. The extracted tinsel_qdac carries 871 fF of wiring capacitance (signoff's pex figure of
 the same run). The margin to the row is left to the compensation study, which solves the
 coefficients for the measured edges.
+
+## SNDR statistics of the DT model
+
+The sndr row is signed off with one 4096-point coherent FFT per corner at -4 dBFS, so each loop is
+held to its mean minus three standard deviations over seeds (design review R3). The DT model
+(src/tinsel/dtsim.py) runs every loop from 100 random initial states, seeds 0 to 99, each state set
+by 32 samples of random input from rest. The input is a sine in bin 11 after 128 settling cycles,
+and the band ends at 6.25 MHz (bin 64). The delayed loops are the ideal double-integration filter
+-(1 + 1.5 s)/s^2 with its nrz pulses delayed by the loop delay of the table above and no
+compensation.
+
+| loop at -4 dBFS | mean | standard deviation | worst of 100 | mean - 3 sigma |
+|---|---|---|---|---|
+| double integration, nrz, no delay | 56.09 dB | 1.41 dB | 52.32 dB | 51.86 dB |
+| spread zeros (resonator 3.2e-3), nrz, no delay | 60.09 dB | 1.36 dB | 56.28 dB | 56.01 dB |
+| double integration, 9.81 % delay (tt), uncompensated | 52.08 dB | 1.62 dB | 48.58 dB | 47.22 dB |
+| double integration, 11.40 % delay (slow), uncompensated | 50.97 dB | 1.38 dB | 47.56 dB | 46.83 dB |
+| double integration, 8.34 % delay (fast), uncompensated | 52.87 dB | 1.38 dB | 50.22 dB | 48.73 dB |
+
+Runs: `tinsel loop --order 2 --ntf NTF --dac nrz --delay D --osr 32 --sndr 100 --levels`, with NTF
+double-integration or spread and D the delay in periods, commit 0ea68e3, 2026-12-20, one core each.
+The delays of the testbench before commit 3b84f31 (8.64 %, 10.21 % and 7.17 %) give means of
+52.56 dB, 51.83 dB and 53.23 dB in the same runs without `--levels`.
+
+Left uncompensated, the measured delay costs the ideal loop 3.2 dB to 5.1 dB of mean SNDR, which is
+what the compensation step must win back. The spread zeros add 4.0 dB to the mean, a little more than
+the 3 dB of the plan. Only the spread-zero loop clears 52 dB at mean minus three sigma with no
+delay, with 4.0 dB to spare for the other losses of the budget.
+
+The mean SNDR against input level shows where -4 dBFS sits. The same runs give:
+
+| level | double integration | spread zeros | double integration, 9.81 % delay |
+|---|---|---|---|
+| -12 dBFS | 50.76 dB | 54.70 dB | 49.91 dB |
+| -10 dBFS | 52.75 dB | 56.70 dB | 51.76 dB |
+| -8 dBFS | 53.81 dB | 57.85 dB | 52.17 dB |
+| -6 dBFS | 55.18 dB | 59.22 dB | 52.01 dB |
+| -5 dBFS | 55.19 dB | 59.56 dB | 52.07 dB |
+| -4 dBFS | 56.09 dB | 60.09 dB | 52.08 dB |
+| -3 dBFS | 55.59 dB | 60.22 dB | 52.16 dB |
+| -2 dBFS | 54.63 dB | 59.79 dB | 52.74 dB (8 of 100 unstable) |
+| -1 dBFS | 48.91 dB (4 unstable) | 56.39 dB | 48.39 dB (29 unstable) |
+| 0 dBFS | every run unstable | every run unstable | every run unstable |
+
+The seed-averaged mean of the double-integration loop peaks at -4 dBFS, and the spread-zero loop is
+within 0.13 dB of its peak there. At -2 dBFS the delayed loop already loses runs to instability
+(|x| > 10), and at -1 dBFS the ideal loop does too, so -4 dBFS keeps 2 dB to 3 dB from the first
+unstable runs while giving up nothing of the mean. The unstable runs are left out of the means in
+the table.
+
+## Speed of the DT model
+
+The sweep of Fig. 7 of the ELD paper (21 delays, each with 256 periodograms of 16384 points and 200
+ramps of 1e5 steps) must take less than 60 s on one core. `make benchmark BENCH_CORE=1` at commit
+0ea68e3 on 2026-12-20 (one core of an 8-core Intel Xeon at 2.00 GHz, CPython 3.11.7, numba 0.68)
+printed:
+
+| figure | value |
+|---|---|
+| numba kernel | 1.87e7 samples/s |
+| NumPy copy of the same loop | 6.95e4 samples/s |
+| ratio | 268 |
+| Fig. 7 sweep | 22.3 s |
+
+The loop is the double-integration filter with a 0.35 delay (three states) and a 0.5 sine input. The
+same run on a core shared with a CI run took 52.6 s for the sweep, so the 60 s hold with little
+margin on a busy machine.
 
 ## Supply current
 

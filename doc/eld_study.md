@@ -62,3 +62,55 @@ stays true.
 The multi-feedback paper writes the rz response in its eq. (7) with -(1 - 1/sqrt(2)) z^-1, where its
 eq. (6) has -(1/sqrt(2)) z^-1. Table III gives eq. (6), and the coefficients of its Table 1 follow
 from eq. (6).
+
+## Comparison with Sections III and IV
+
+The DT model (src/tinsel/dtsim.py) repeats the paper's IBN, MSA and DR method on the
+double-integration loop and on the fs/4 multi-feedback loop with the coefficients of eq. (27), at
+OSR 64. IBN averages 256 Hann periodograms of 16384 points with zero input and scales the band's
+power by the window's mean square (0.375), as Section III-A does. MSA is the mean of 200 ramps from
+0 to 1 over 1e5 steps, and a run counts as unstable once |x| exceeds 10. The bandpass ramp is a
+cosine at fs/4, and its input is fed as G = -H_BP(z) so that its STF is 1 at fs/4. These are
+comparisons, not pass marks.
+
+| figure | paper | tinsel |
+|---|---|---|
+| IBN at zero delay | -85.06 dB | -86.38 dB |
+| MSA at zero delay | 0.92 | 0.920 |
+| DR at zero delay | 77.07 dB | 78.39 dB |
+| DR at 33 % delay | 11 bits | 11.02 bits |
+| largest delay that keeps 12 bits | about 20 % | 20 % |
+| MSA near zero | about 50 % | below 0.05 from 50 % |
+| lowpass instability | about 65 % | first unstable run at 45 %, every run unstable from 75 % |
+| bandpass instability | about 50 % | first unstable runs at 35 %, every run unstable from 55 % |
+| bandpass at 35 % delay, nominal coefficients | IBN -78 dB, MSA 0.34, 9.9 bits | 15 of 256 zero-input runs unstable, MSA 0.186 |
+
+| delay | lowpass DR | lowpass MSA | bandpass DR | bandpass MSA |
+|---|---|---|---|---|
+| 0 | 12.73 bits | 0.920 | 12.41 bits | 0.926 |
+| 0.10 | 12.63 bits | 0.848 | 12.16 bits | 0.792 |
+| 0.20 | 12.29 bits | 0.686 | 11.82 bits | 0.739 |
+| 0.25 | 11.82 bits | 0.609 | 11.48 bits | 0.700 |
+| 0.30 | 11.36 bits | 0.547 | 10.89 bits | 0.539 |
+| 0.35 | 10.86 bits | 0.419 | unstable | 0.186 |
+| 0.40 | 10.01 bits | 0.256 | unstable | 0.026 |
+| 0.45 | 8.58 bits | 0.112 | unstable | 0.005 |
+| 0.50 | 5.94 bits | 0.020 | unstable | 0.002 |
+
+Run: `tinsel loop --compare`, commit 0ea68e3, 2026-12-20, which prints the whole sweep of 21
+delays from 0 to 1 for both loops.
+
+The lowpass loop follows the paper closely. MSA at zero delay, DR at 33 %, the delay that keeps
+12 bits and the delay where MSA vanishes all agree. IBN with zero input is set by idle tones whose
+level depends on the initial states, so it moves from -84.6 dB to -89.1 dB between seeds 1 to 6 of
+our own runs, and the paper's -85.06 dB lies inside that spread. The paper does not say how its
+initial states were drawn. Its instability delay of about 65 % falls between our first unstable run
+and the delay at which every run is unstable, which fits a definition by a share of runs.
+
+The bandpass loop does not follow the paper. It tracks the lowpass DR to within about 0.5 bits up to
+30 % delay, as Section IV says, but it loses stability from 35 % where the paper keeps 9.9 bits. We
+have not found the cause. The delayed bandpass H(z) is built from the same transforms that reproduce
+eqs. (26), (27) and (35) and pass the quadrature tests with complex poles and delays, so the
+difference lies in the simulation setup (the input path, the initial states or the instability
+count) or in the paper. The compensation step does not rest on it, because the photodiode loop is
+lowpass.
