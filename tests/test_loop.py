@@ -60,6 +60,14 @@ def test_stf_of_the_ideal_loop_is_a_squared_sinc():
     assert np.allclose(np.abs(response), np.sinc(frequency) ** 2, rtol=1e-9)
 
 
+def test_delayed_ntf_poles_are_the_roots_of_eq_19_by_hand():
+    delayed = loop.s_to_z(candy(), "nrz", 0.35)
+    by_hand = np.roots(np.polysub([1.0, -2.0, 1.0, 0.0], paper.eq19(0.35)))
+    poles = [pole for pole, multiplicity in loop.ntf(delayed).poles for _ in range(multiplicity)]
+    assert np.allclose(sorted(np.abs(poles)), sorted(np.abs(by_hand)))
+    assert math.isclose(max(np.abs(by_hand)), 1.0545, abs_tol=1e-4)
+
+
 @pytest.mark.parametrize("delay", [0.1, 0.35, 0.6])
 def test_branches_follow_eqs_17_and_18(delay):
     first = loop.s_to_z(-1.5 * integrator(1), "nrz", delay)
