@@ -101,7 +101,7 @@ class Modulator:
                 raise SimulationError(f"{name} must be strictly proper, so x does not depend on y at once")
         common = loop_filter + input_filter
         denominator = common.denominator().real
-        numerators = [np.real(item._lifted(common.poles)) for item in (input_filter, loop_filter)]
+        numerators = [np.real(item.numerator_over(common.poles)) for item in (input_filter, loop_filter)]
         numerators = np.array([np.pad(row, (len(denominator) - len(row), 0)) for row in numerators])
         numerators[np.abs(numerators) < 1e-14 * np.max(np.abs(numerators))] = 0.0
         while numerators.shape[1] > 1 and not np.any(numerators[:, 0]):

@@ -225,9 +225,10 @@ class Rational:
                     break
             else:
                 poles.append((pole, multiplicity))
-        return Rational(np.polyadd(self._lifted(poles), other._lifted(poles)), tuple(poles), self.variable)
+        return Rational(np.polyadd(self.numerator_over(poles), other.numerator_over(poles)), tuple(poles), self.variable)
 
-    def _lifted(self, poles):
+    def numerator_over(self, poles):
+        """The numerator over a denominator of `poles`, which must hold every pole of this filter."""
         numerator = self.numerator
         for pole, multiplicity in poles:
             have = next((count for known, count in self.poles if _same(known, pole)), 0)
