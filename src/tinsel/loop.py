@@ -146,8 +146,8 @@ def _poly(poles):
 def _trim(coefficients):
     coefficients = np.atleast_1d(np.asarray(coefficients, dtype=complex))
     scale = np.max(np.abs(coefficients), initial=0.0)
-    if not np.isfinite(scale) or scale == 0:
-        return coefficients[-1:] if not np.isfinite(scale) else np.zeros(1, dtype=complex)
+    if scale == 0:
+        return np.zeros(1, dtype=complex)
     nonzero = np.flatnonzero(np.abs(coefficients) > 1e-14 * scale)
     return coefficients[nonzero[0]:]
 
