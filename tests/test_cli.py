@@ -13,7 +13,7 @@ QUICK = ["--ibn-runs", "4", "--msa-runs", "4"]
 def test_usage_names_the_steps_not_built(capsys):
     assert cli.main([]) == 2
     text = capsys.readouterr().out
-    assert "usage: tinsel" in text and "not built yet: size, delay, tune, layout" in text
+    assert "usage: tinsel" in text and "not built yet: size, layout" in text
 
 
 @pytest.mark.parametrize("command", sorted(cli.NOT_BUILT))

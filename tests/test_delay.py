@@ -199,3 +199,248 @@ def test_every_option_set_stopping_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(delay, "run_deck", lambda deck: "simulation(s) aborted\n")
     with pytest.raises(delay.BenchError, match="every run stopped early"):
         delay.run_attempts(lambda attempt: tmp_path / "deck.sp")
+
+
+# MEASURED PULSES
+
+def write_corner(folder, up=200e-12, down=200e-12, full_scale=100e-6):
+    """Edge files of one corner whose branches step up and down after the given delays."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for overdrive in delay.OVERDRIVES:
+        for direction, step in (("up", up), ("down", down)):
+            time, columns = waveforms({"dac1": step, "dac2": step}, direction, full_scale)
+            save_edge(folder / f"edge_{direction}_{overdrive:g}.txt", time, columns)
+    return folder
+
+
+def save_edge(path, time, columns):
+    table = np.column_stack([time] + [columns[c] for c in delay.COLUMNS])
+    np.savetxt(path, table, header="time " + " ".join(delay.COLUMNS), comments="")
+
+
+def write_ideal_corner(folder, jump):
+    """Edge files whose branch currents switch instantly, jump seconds after the sampling edge."""
+    folder.mkdir(parents=True, exist_ok=True)
+    base = np.linspace(EDGE - PERIOD, EDGE + PERIOD, 4001)
+    instant = EDGE + jump
+    time = np.concatenate((base[base < instant], [instant, instant], base[base > instant]))
+    switched = np.concatenate((np.zeros(np.sum(base < instant) + 1), np.ones(np.sum(base > instant) + 1)))
+    for direction, sign in (("up", 1), ("down", -1)):
+        columns = {"clk": 0.3 * np.tanh((time - EDGE) / 10e-12), "out": sign * 0.3 * np.tanh((time - EDGE) / 20e-12),
+                   "ivcc": -4e-3 * np.ones_like(time)}
+        for p, n in (("i1p", "i1n"), ("i2p", "i2n")):
+            columns[p] = sign * 100e-6 * (switched - 0.5)
+            columns[n] = -columns[p]
+        save_edge(folder / f"edge_{direction}_{delay.OVERDRIVES[0]:g}.txt", time, columns)
+    return folder
+
+
+def test_normalised_step_runs_from_0_to_1_in_periods():
+    time, columns = waveforms({"dac1": 250e-12, "dac2": 250e-12}, "down")
+    signal = columns["i1p"] - columns["i1n"]
+    times, values = delay.normalised_step(time, signal, EDGE)
+    assert times[np.argmin(abs(time - EDGE - 0.1 * PERIOD))] == pytest.approx(0.1)
+    assert values[times < -0.1] == pytest.approx(0.0, abs=1e-9)
+    assert values[times > 0.5] == pytest.approx(1.0, abs=1e-9)
+    half = delay.crossing(times, values, 0.5, 0.0) * PERIOD + EDGE
+    assert half == pytest.approx(delay.step_time(time, signal, EDGE)[0], abs=1e-15)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("size, refused", [(0.49, True), (0.51, False)])
+def test_a_step_below_half_the_full_scale_is_refused(sign, size, refused):
+    time = np.linspace(EDGE - PERIOD, EDGE + PERIOD, 2001)
+    signal = sign * size * delay.SMALLEST_STEP * (time > EDGE + 200e-12)
+    if refused:
+        with pytest.raises(delay.BenchError, match="less than half"):
+            delay.normalised_step(time, signal, EDGE)
+    else:
+        assert delay.normalised_step(time, signal, EDGE)[1][-1] == pytest.approx(1.0)
+
+
+def test_centroid_by_hand():
+    assert delay.centroid([0.0, 0.1, 0.3, 0.95], [0, 0, 1, 1]) == pytest.approx(0.1 + 0.5 * 0.2)
+    assert delay.centroid([0.2, 0.2, 0.95], [0, 1, 1]) == pytest.approx(0.2)
+    assert delay.centroid([0.0, 0.1, 0.2, 0.3, 0.95], [0, 0, 1.2, 1, 1]) == pytest.approx(0.1 + 0.04 - 0.01)
+
+
+@pytest.mark.parametrize("times, values, message", [
+    ([0.0, 0.2, 0.5], [0, 1, 0.9], "end settled"),
+    ([-0.01, 0.2, 0.95], [0, 1, 1], "clock edge"),
+    ([0.0, 0.3, 0.2, 0.95], [0, 1, 1, 1], "clock edge"),
+])
+def test_centroid_of_a_bad_step_fails(times, values, message):
+    with pytest.raises(delay.BenchError, match=message):
+        delay.centroid(times, values)
+
+
+def test_pulse_of_an_ideal_step_is_a_rectangle(tmp_path):
+    folder = write_ideal_corner(tmp_path / "tt", 0.1 * PERIOD)
+    for branch in delay.BRANCHES:
+        times, values, difference = delay.measured_pulse(folder, branch)
+        assert times == pytest.approx([0.1, 0.1, 1.1, 1.1], abs=1e-9)
+        assert list(values) == [0.0, 1.0, 1.0, 0.0]
+        assert difference == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_of_a_smooth_step(tmp_path):
+    times, values, _ = delay.measured_pulse(write_corner(tmp_path / "tt", 200e-12, 200e-12), "dac2")
+    step_times, step_values, _ = delay.measured_step(tmp_path / "tt", "dac2")
+    assert values[0] == values[-1] == 0.0
+    assert times[0] >= 0.0 and times[-1] <= 1 + delay.SETTLED
+    assert values.max() == pytest.approx(1.0, abs=1e-9)
+    assert np.trapezoid(values, times) == pytest.approx(1.0, abs=1e-9)
+    assert np.trapezoid(values * times, times) - 0.5 == pytest.approx(delay.centroid(step_times, step_values), abs=1e-9)
+    assert delay.centroid(step_times, step_values) == pytest.approx(200e-12 / PERIOD, abs=1e-4)
+
+
+@pytest.mark.parametrize("up, down", [(180e-12, 240e-12), (240e-12, 180e-12)])
+def test_up_down_difference_in_either_order(tmp_path, up, down):
+    times, values, difference = delay.measured_pulse(write_corner(tmp_path / "tt", up, down), "dac1")
+    assert difference == pytest.approx((up - down) / PERIOD, abs=1e-4)
+    step_times, step_values, _ = delay.measured_step(tmp_path / "tt", "dac1")
+    assert delay.centroid(step_times, step_values) == pytest.approx(0.5 * (up + down) / PERIOD, abs=1e-4)
+
+
+def test_the_grid_spacing_barely_moves_the_centroid(tmp_path):
+    folder = write_corner(tmp_path / "tt", 210e-12, 230e-12)
+    fine, coarse = (delay.centroid(*delay.measured_step(folder, "dac1", spacing=spacing)[:2]) for spacing in (1e-12, 2e-12))
+    assert abs(fine - coarse) * PERIOD < 1e-15
+
+
+@pytest.mark.parametrize("spacing", [0.0, -2e-12, delay.SETTLED * PERIOD])
+def test_a_grid_outside_the_settled_window_fails(tmp_path, spacing):
+    with pytest.raises(delay.BenchError, match="grid spacing"):
+        delay.measured_pulse(write_corner(tmp_path / "tt"), "dac1", spacing=spacing)
+
+
+def test_an_unknown_branch_fails(tmp_path):
+    with pytest.raises(delay.BenchError, match="unknown branch"):
+        delay.measured_pulse(write_corner(tmp_path / "tt"), "dac3")
+
+
+def test_a_missing_direction_fails(tmp_path):
+    folder = write_corner(tmp_path / "tt")
+    (folder / "edge_down_0.001.txt").unlink()
+    with pytest.raises(delay.BenchError, match="was not written"):
+        delay.measured_pulse(folder, "dac1")
+
+
+def test_compact_keeps_corners_and_drops_points_on_a_line():
+    times, values = delay.compact([0, 0.1, 0.1, 0.1, 0.5, 0.9, 1.0, 1.0, 1.2], [0, 0, 0.5, 1, 1, 1, 1, 0, 0])
+    assert list(times) == [0.1, 0.1, 1.0, 1.0] and list(values) == [0, 1, 1, 0]
+    times, values = delay.compact([0.2, 0.2, 0.2, 0.3, 0.4], [0, 1, 0.5, 0.5, 0])
+    assert list(values) == [0, 1, 0.5, 0.5, 0]
+
+
+# PULSE FILE
+
+def test_pulse_file_round_trip(tmp_path):
+    corners = {"tt": write_corner(tmp_path / "tt", 200e-12, 220e-12),
+               "slow": write_corner(tmp_path / "slow", 260e-12, 250e-12)}
+    path = tmp_path / "pulses.txt"
+    written = delay.write_pulses(path, corners)
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith(f"# generated by tinsel delay from {tmp_path / 'tt'} {tmp_path / 'slow'}, ")
+    keys = [line.split()[:2] for line in lines[1:]]
+    assert keys == sorted(keys) and keys[0] == ["slow", "dac1"] and keys[-1] == ["tt", "dac2"]
+    read = delay.read_pulses(path)
+    assert list(read) == ["slow", "tt"]
+    for corner in corners:
+        for branch in delay.BRANCHES:
+            times, values = read[corner][branch]
+            assert times == pytest.approx(written[corner][branch][0], rel=1e-8, abs=1e-12)
+            assert values == pytest.approx(written[corner][branch][1], rel=1e-8, abs=1e-12)
+    later = read["slow"]["dac1"]
+    assert np.trapezoid(later[1] * later[0], later[0]) - 0.5 == pytest.approx(255e-12 / PERIOD, abs=1e-4)
+
+
+def pulse_lines(corner="tt", times=(0.1, 0.1, 1.1, 1.1), values=(0, 1, 1, 0)):
+    return [f"{corner} {branch} {t:g} {v:g}" for branch in delay.BRANCHES for t, v in zip(times, values)]
+
+
+def write_lines(tmp_path, lines):
+    path = tmp_path / "pulses.txt"
+    path.write_text("# generated by tinsel delay from tt, 2026-01-01\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_a_written_rectangle_reads_back(tmp_path):
+    pulses = delay.read_pulses(write_lines(tmp_path, pulse_lines() + pulse_lines("slow", (0.2, 0.2, 1.2, 1.2))))
+    assert list(pulses["slow"]["dac2"][0]) == [0.2, 0.2, 1.2, 1.2]
+    assert list(pulses["tt"]["dac1"][1]) == [0, 1, 1, 0]
+
+
+def test_a_missing_pulse_file_fails(tmp_path):
+    with pytest.raises(delay.BenchError, match="was not found"):
+        delay.read_pulses(tmp_path / "pulses.txt")
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines: lines[:1] + ["tt dac1 0.1"] + lines[1:], "garbled"),
+    (lambda lines: lines[:1] + ["tt dac1 0.1 1 7"] + lines[1:], "garbled"),
+    (lambda lines: [lines[0].replace("0.1 0", "0.1 zero")] + lines[1:], "not a pair of numbers"),
+    (lambda lines: [lines[0].replace("0.1 0", "nan 0")] + lines[1:], "finite"),
+    (lambda lines: lines[:4], "tt dac2: no points"),
+    (lambda lines: [line.replace("dac2", "dac3") for line in lines], "unknown branch"),
+    (lambda lines: lines[:2] + lines[4:] + lines[2:4], "split"),
+    (lambda lines: [], "no pulses"),
+])
+def test_a_garbled_pulse_file_fails(tmp_path, change, message):
+    with pytest.raises(delay.BenchError, match=message):
+        delay.read_pulses(write_lines(tmp_path, change(pulse_lines())))
+
+
+@pytest.mark.parametrize("times, values, message", [
+    ((0.1, 0.1, 1.1, 1.0), (0, 1, 1, 0), "backwards"),
+    ((0.1, 0.1, 1.1, 1.1), (0.001, 1, 1, 0), "start and end at 0"),
+    ((0.1, 0.1, 1.1, 1.1), (0, 1, 1, 0.001), "start and end at 0"),
+    ((0.1, 1.1), (0, 0), "0 everywhere"),
+    ((-0.001, 0.1, 1.1, 1.1), (0, 1, 1, 0), "before the sampling edge"),
+    ((1.0, 1.0, 2.0, 2.0), (0, 1, 1, 0), "past one period"),
+    ((0.5, 1.0, 1.1, 2.0), (0, 0, 1, 0), "past one period"),
+])
+def test_a_pulse_that_is_not_one_fails(tmp_path, times, values, message):
+    with pytest.raises(delay.BenchError, match=message):
+        delay.read_pulses(write_lines(tmp_path, pulse_lines(times=times, values=values)))
+
+
+@pytest.mark.parametrize("times, values", [
+    ((0.0, 0.0, 1.0, 1.0), (0, 1, 1, 0)),
+    ((0.999, 0.999, 1.999, 1.999), (0, 1, 1, 0)),
+    ((0.5, 0.999, 1.1, 2.0), (0, 0, 1, 0)),
+])
+def test_a_pulse_just_inside_the_limits_reads(tmp_path, times, values):
+    times_read, values_read = delay.read_pulses(write_lines(tmp_path, pulse_lines(times=times, values=values)))["tt"]["dac1"]
+    assert list(times_read) == list(times) and list(values_read) == list(values)
+
+
+# PULSE COMMAND
+
+def test_pulse_command_prints_and_writes(tmp_path, capsys):
+    write_corner(tmp_path / "tt", 200e-12, 220e-12)
+    write_corner(tmp_path / "fast", 150e-12, 150e-12)
+    out = tmp_path / "pulses.txt"
+    assert delay.main_pulses(["--from", str(tmp_path / "tt"), str(tmp_path / "fast"), "--out", str(out)]) == 0
+    rows = {tuple(line.split()[:2]): line.split()[2:] for line in capsys.readouterr().out.splitlines()}
+    assert rows[("tt", "dac1")][:4] == ["210.0", "ps", "8.40", "%"]
+    assert rows[("tt", "dac1")][4:8] == ["210.0", "ps", "8.40", "%"]
+    assert rows[("tt", "dac2")][8:] == ["-20.0", "ps", "-0.80", "%"]
+    assert rows[("fast", "dac2")][8:10] == ["0.0", "ps"]
+    assert set(delay.read_pulses(out)) == {"tt", "fast"}
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ([], "required"),
+    (["--from", "{tmp}/tt"], "--out"),
+    (["--from", "{tmp}/nothing", "--out", "{tmp}/p.txt"], "is not a run folder"),
+    (["--from", "{tmp}/tt", "{tmp}/tt/", "--out", "{tmp}/p.txt"], "two run folders"),
+    (["--from", "{tmp}/small", "--out", "{tmp}/p.txt"], "less than half"),
+    (["--from", "{tmp}/tt", "--out", "{tmp}/nothing/p.txt"], "No such file"),
+])
+def test_pulse_command_refuses_bad_input(tmp_path, capsys, arguments, message):
+    write_corner(tmp_path / "tt")
+    write_corner(tmp_path / "small", full_scale=10e-6)
+    assert delay.main_pulses([a.format(tmp=tmp_path) for a in arguments]) == 2
+    error = capsys.readouterr().err
+    assert message in error and len(error.strip().splitlines()) == 1

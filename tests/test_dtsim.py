@@ -137,3 +137,98 @@ def test_bad_run_input_fails(drive, state, message):
 def test_one_level_quantizer_fails():
     with pytest.raises(dtsim.SimulationError, match="at least 2 levels"):
         dtsim.Modulator.from_filters(paper.double_integration(), -1.0 * paper.double_integration(), levels=1)
+
+
+# THE CIRCUIT AT A CORNER
+
+def compensated(delay=0.1, spread=False):
+    ntf = loop.prototype(2, "spread" if spread else "double-integration", 32)
+    circuit = loop.solve_circuit(ntf, ("nrz", delay), ("nrz", delay)).circuit
+    return circuit, dtsim.Corner("tt", "nrz", "nrz", delay, delay)
+
+
+def test_compiled_and_numpy_loops_agree_with_edge_jitter():
+    modulator = dtsim.circuit_modulator(*compensated())
+    drive = dtsim.sine(-4.0, 11, 2000, 0)
+    jitter = 0.01 * np.random.default_rng(5).standard_normal(drive.size)
+    compiled = modulator.run(drive, jitter=jitter)
+    plain = modulator.run(drive, jitter=jitter, compiled=False)
+    assert np.array_equal(compiled[0], plain[0])
+    assert not np.array_equal(compiled[0], modulator.run(drive)[0])
+
+
+def test_jitter_noise_matches_the_hand_calculation():
+    # nrz edges step by y - y_prev = 0 or +-2, so the error of one period is white with power 4 p sigma**2,
+    # where p is the share of periods whose data change. The STF is 1 in band, and spectrum.sndr counts
+    # bins 3 to 64 without the five signal bins: 57 of the 2048 bins of a 4096-point record.
+    sigma, level, points = 0.02, -4.0, 4096
+    modulator = dtsim.circuit_modulator(*compensated())
+    drive = dtsim.sine(level, 11, points, 128)
+    measured, expected = [], []
+    for seed in range(40):
+        generator = np.random.default_rng(seed)
+        state = modulator.random_state(generator)
+        jitter = sigma * generator.standard_normal(drive.size)
+        late, _ = modulator.run(drive, state, jitter=jitter)
+        clean, _ = modulator.run(drive, state)
+        with_jitter = spectrum.sndr(late[128:], 11, 32, points)
+        without = spectrum.sndr(clean[128:], 11, 32, points)
+        measured.append(with_jitter.noise / with_jitter.signal - without.noise / without.signal)
+        changes = np.mean(late[129:] != late[128:-1])
+        expected.append(4 * changes * sigma ** 2 * 57 / (points / 2) / (10 ** (level / 10) / 2))
+    assert 10 * np.log10(np.mean(measured)) == pytest.approx(10 * np.log10(np.mean(expected)), abs=1.0)
+
+
+@pytest.mark.parametrize("spread", [False, True])
+def test_states_rebuilt_from_the_bitstream_give_the_quantizer_input(spread):
+    circuit, corner = compensated(0.1, spread)
+    modulator = dtsim.circuit_modulator(circuit, corner)
+    generator = np.random.default_rng(2)
+    drive = np.concatenate((generator.uniform(-0.5, 0.5, dtsim.WARM_UP), dtsim.sine(-4.0, 11, 1000, 0)))
+    jitter = 0.001 * generator.standard_normal(drive.size)
+    output, first = modulator.run(drive, jitter=jitter)
+    assert first < 0
+    error = (output - np.concatenate(([0.0], output[:-1]))) * jitter
+    rebuilt = dtsim.states(dtsim.state_paths(circuit, corner), output, drive, error)
+    x = rebuilt["x", 0.0]
+    assert np.array_equal(np.where(x[1:] >= 0, 1.0, -1.0), output[1:])
+
+
+def test_first_state_moves_one_unit_per_period_of_dac1():
+    circuit, corner = compensated(0.0)
+    paths = dtsim.state_paths(circuit, corner)
+    bits = np.ones(6)
+    rebuilt = dtsim.states(paths, bits, np.zeros(6))
+    assert np.allclose(np.diff(rebuilt["x1", 0.0][1:]), -1.0)
+
+
+def test_circuit_runs_report_the_peaks_and_sndr_of_the_ideal_loop():
+    circuit, corner = compensated(0.1)
+    runs = dtsim.circuit_runs(circuit, corner, seeds=12, jitter=0.0)
+    ideal = dtsim.sndr_runs(double_integration(), seeds=12)
+    assert abs(np.mean(runs.sndr_db) - np.mean(ideal)) < 1.5
+    assert 2.0 < np.max(runs.peaks["x1"]) < 3.5
+    assert 3.5 < np.max(runs.peaks["x"]) < 6.5
+
+
+@pytest.mark.parametrize("seeds, jitter, noise", [(0, 0.0, 0.0), (4, -1e-4, 0.0), (4, 0.0, -1e-4)])
+def test_bad_circuit_run_settings_fail(seeds, jitter, noise):
+    with pytest.raises(dtsim.SimulationError):
+        dtsim.circuit_runs(*compensated(), seeds=seeds, jitter=jitter, noise=noise)
+
+
+def test_jitter_of_the_wrong_length_fails():
+    modulator = dtsim.circuit_modulator(*compensated())
+    with pytest.raises(dtsim.SimulationError, match="jitter"):
+        modulator.run(np.zeros(10), jitter=np.zeros(9))
+
+
+def test_rz_corner_moves_both_edges_every_period():
+    ntf = loop.prototype(2, "double-integration")
+    branches = [loop.Branch(loop.Rational([1.0], ((0j, 2),), "s"), loop.pulse("rz"), 0.1),
+                loop.Branch(loop.Rational([1.0], ((0j, 1),), "s"), loop.pulse("rz"), 0.1)]
+    k2, k1 = loop.solve(loop.loop_filter(ntf), branches)
+    circuit = loop.Circuit(-k2, -k1, 0.0)
+    modulator = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "rz", "rz", 0.1, 0.1))
+    assert modulator.memory == 0.0
+    assert circuit.gm == pytest.approx(2.0)

@@ -284,8 +284,8 @@ def test_bad_delay_fails(delay):
 
 
 def test_improper_filters_fail():
-    with pytest.raises(loop.LoopError, match="strictly proper"):
-        loop.s_to_z(loop.Rational([1.0, 0.0], ((0j, 1),), "s"), "nrz")
+    with pytest.raises(loop.LoopError, match="degree 1 or more"):
+        loop.s_to_z(loop.Rational([1.0, 0.0, 0.0], ((0j, 1),), "s"), "nrz")
     with pytest.raises(loop.LoopError, match="strictly proper"):
         loop.z_to_s(loop.Rational([1.0, 0.0], ((1.0, 1),), "z"), "nrz")
 
@@ -339,3 +339,160 @@ def test_close_distinct_poles_stay_distinct():
     poles = [0.0, 3e-4j, -3e-4j]
     filter_s = loop.Rational.from_polynomials([1.0], np.poly(poles), "s")
     assert len(filter_s.poles) == 3
+
+
+# MEASURED PULSES
+
+FILTERS = {
+    "double integrator": lambda: integrator(2),
+    "leaky pair": lambda: loop.Rational([1.0, 0.3], ((0j, 2), (-0.2, 1)), "s"),
+    "resonator": resonator,
+    "triple pole at -2": lambda: loop.Rational([1.0], ((-2.0, 3),), "s"),
+}
+
+
+@pytest.mark.parametrize("name", FILTERS)
+@pytest.mark.parametrize("alpha, beta", [(0.0, 1.0), (0.0, 0.5), (0.5, 1.0), (0.2, 0.7)])
+@pytest.mark.parametrize("delay", [0.0, 0.1, 0.35, 1.2])
+def test_piecewise_pulse_with_vertical_edges_is_the_rectangle(name, alpha, beta, delay):
+    shape = loop.Piecewise((alpha, alpha, beta, beta), (0.0, 1.0, 1.0, 0.0))
+    rectangle = loop.s_to_z(FILTERS[name](), (alpha, beta), delay).impulse(30)
+    measured = loop.s_to_z(FILTERS[name](), shape, delay).impulse(30)
+    assert np.max(np.abs(measured - rectangle)) <= 1e-9 * np.max(np.abs(rectangle))
+
+
+@pytest.mark.parametrize("pole", [-0.3, -1.7])  # the series and the closed form
+def test_piecewise_pulse_with_ramps_matches_quadrature(pole):
+    shape = loop.Piecewise((0.1, 0.2, 1.0, 1.3), (0.0, 1.0, 1.0, 0.0))
+    response = loop.s_to_z(loop.Rational([1.0], ((pole, 2),), "s"), shape).impulse(6)
+
+    def at(time):
+        return np.interp(time, shape.times, shape.values)
+
+    for sample in range(1, 6):
+        expected = scipy.integrate.quad(lambda tau: at(tau) * (sample - tau) * math.exp(pole * (sample - tau)),
+                                        0.0, min(sample, 1.3), points=[0.1, 0.2, 1.0], limit=200)[0]
+        assert response[sample] == pytest.approx(expected, rel=1e-10, abs=1e-13)
+
+
+def test_piecewise_edge_and_area_of_a_ramped_pulse():
+    shape = loop.Piecewise((0.1, 0.2, 1.1, 1.2), (0.0, 1.0, 1.0, 0.0))
+    assert shape.area == pytest.approx(1.0)
+    assert shape.edge == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("times, values, message", [
+    ((0.0,), (0.0,), "two or more"),
+    ((0.0, 0.5, 1.0), (0.0, 1.0), "two or more"),
+    ((0.0, 0.6, 0.5, 1.0), (0.0, 1.0, 1.0, 0.0), "backwards"),
+    ((-0.1, 0.0, 1.0, 1.0), (0.0, 1.0, 1.0, 0.0), "before the sampling edge"),
+    ((0.0, 0.1, 1.0), (0.0, 1.0, 1.0), "start and end at zero"),
+    ((0.0, 1.0), (0.0, 0.0), "zero everywhere"),
+    ((0.0, 1.0, 1.1, 2.0, 2.1), (0.0, 0.0, 1.0, 1.0, 0.0), "past one period"),
+    ((0.0, math.nan, 1.0), (0.0, 1.0, 0.0), "not finite"),
+])
+def test_bad_piecewise_pulses_fail(times, values, message):
+    with pytest.raises(loop.LoopError, match=message):
+        loop.Piecewise(times, values)
+
+
+def test_piecewise_pulse_starting_just_before_one_period_is_taken():
+    shape = loop.Piecewise((0.0, 0.999, 1.1, 2.0, 2.1), (0.0, 0.0, 1.0, 1.0, 0.0))
+    assert shape.edge > 0.99
+
+
+def test_hz_and_nz_are_the_multi_feedback_papers_names():
+    assert loop.pulse("hz") == loop.PULSES["hrz"]
+    assert loop.pulse("NZ") == loop.PULSES["nrz"]
+
+
+# DIRECT PATH
+
+@pytest.mark.parametrize("shape, delay, expected", [
+    ("nrz", 0.0, [0.0, 1.0]),
+    ("nrz", 0.1, [0.0, 1.0]),
+    ("rz", 0.1, [0.0]),
+    ("rz", 0.5, [0.0, 1.0]),
+    ("hrz", 0.0, [0.0, 1.0]),
+    ("nrz", 1.0, [0.0, 0.0, 1.0]),
+])
+def test_direct_path_samples_the_pulse_just_before_each_edge(shape, delay, expected):
+    response = loop.s_to_z(loop.Rational([1.0], (), "s"), shape, delay)
+    impulse = response.impulse(len(expected)) if response.poles else np.zeros(len(expected))
+    assert np.allclose(impulse, expected)
+
+
+def test_direct_path_of_a_measured_pulse_reads_its_value_at_the_edge():
+    shape = loop.Piecewise((0.1, 0.3, 0.9, 1.5), (0.0, 1.0, 1.0, 0.0))
+    response = loop.s_to_z(loop.Rational([1.0], (), "s"), shape).impulse(3)
+    assert np.allclose(response, [0.0, 1.0 - 0.1 / 0.6, 0.0])  # on the falling ramp from 0.9 to 1.5
+
+
+# THE CIRCUIT'S BRANCHES
+
+def double_integration_ntf():
+    return loop.prototype(2, "double-integration")
+
+
+@pytest.mark.parametrize("delay, tz, ratio", [(0.25, 0.2755210596, 1.4744789404), (0.0864, 0.0890453579, 1.4973546421)])
+def test_circuit_values_for_equal_nrz_delays(delay, tz, ratio):
+    solution = loop.solve_circuit(double_integration_ntf(), ("nrz", delay), ("nrz", delay))
+    circuit = solution.circuit
+    assert circuit.tz == pytest.approx(tz, abs=1e-9)
+    assert circuit.ratio == pytest.approx(ratio, abs=1e-9)
+    assert np.allclose(circuit.coefficients(), (-1.0, -(1.5 + delay), -(1.5 * delay + delay ** 2 / 2)), atol=1e-9)
+
+
+def test_both_roots_are_found_and_the_small_one_is_returned():
+    first, second = loop.solve_circuit(double_integration_ntf(), ("nrz", 0.25), ("nrz", 0.25))
+    assert first.tz < second.tz
+    assert (first.tz, first.ratio) == pytest.approx((second.ratio, second.tz), abs=1e-9)  # the swapped pair
+
+
+@pytest.mark.parametrize("delay", [0.63, 0.7])
+def test_no_real_tz_past_the_limit_is_an_error(delay):
+    with pytest.raises(loop.LoopError, match="no real tz"):
+        loop.solve_circuit(double_integration_ntf(), ("nrz", delay), ("nrz", delay))
+
+
+def test_last_delay_with_a_real_tz_is_solved():
+    circuit = loop.solve_circuit(double_integration_ntf(), ("nrz", 0.62), ("nrz", 0.62)).circuit
+    assert circuit.tz > 0
+
+
+def test_unequal_delay_on_dac2_moves_the_solution_and_keeps_the_target():
+    equal = loop.solve_circuit(double_integration_ntf(), ("nrz", 0.1), ("nrz", 0.1)).circuit
+    late = loop.solve_circuit(double_integration_ntf(), ("nrz", 0.1), ("nrz", 0.15)).circuit
+    assert abs(late.tz - equal.tz) > 0.01
+    filter_z = late.filter_z(("nrz", 0.1), ("nrz", 0.15))
+    noise = loop.ntf(filter_z)
+    expected = double_integration_ntf()
+    assert same(noise, expected, 1e-7)
+
+
+def test_measured_pulses_solve_to_the_target():
+    dac1 = loop.Piecewise((0.05, 0.12, 1.05, 1.2), (0.0, 1.0, 1.0, 0.0))
+    dac2 = loop.Piecewise((0.06, 0.11, 1.06, 1.25), (0.0, 1.0, 1.0, 0.0))
+    circuit = loop.solve_circuit(double_integration_ntf(), (dac1, 0.0), (dac2, 0.0)).circuit
+    target = loop.loop_filter(double_integration_ntf())
+    assert np.allclose(circuit.filter_z((dac1, 0.0), (dac2, 0.0)).impulse(40), target.impulse(40), atol=1e-8)
+
+
+def test_spread_zeros_put_the_resonator_in_the_circuit():
+    spread = loop.prototype(2, "spread", 32)
+    circuit = loop.solve_circuit(spread, ("nrz", 0.0864), ("nrz", 0.0864)).circuit
+    angle = math.pi / 32 / math.sqrt(3.0)
+    assert circuit.gm * circuit.resonator == pytest.approx(angle ** 2, rel=1e-9)
+
+
+def test_scaling_rppd_and_cap_cmim_scales_ratio_and_tz_by_kappa():
+    circuit = loop.solve_circuit(double_integration_ntf(), ("nrz", 0.1), ("nrz", 0.1)).circuit
+    scaled = circuit.scaled(resistance=1.1, capacitance=0.9)
+    assert scaled.ratio == pytest.approx(circuit.ratio * 0.99)
+    assert scaled.tz == pytest.approx(circuit.tz * 0.99)
+
+
+def test_circuit_with_damped_poles_fails():
+    damped = loop.Rational.from_polynomials([1.0, -1.0, 0.0], [1.0, -0.5, 0.0], "z")
+    with pytest.raises(loop.LoopError, match="unit circle"):
+        loop.solve_circuit(damped, ("nrz", 0.1), ("nrz", 0.1))

@@ -4,8 +4,6 @@ import sys
 # Steps of the flow that are not built yet, with their pending rows
 NOT_BUILT = {
     "size": ("cells/*.spice and the sizing table from a specification", "brief:size"),
-    "delay": ("clock-to-DAC-current edges at each corner, for tune", "brief:delay"),
-    "tune": ("coefficients for the measured pulses", "brief:tune"),
     "layout": ("the block's layout from its netlist and sizing", "brief:layout"),
 }
 
@@ -17,6 +15,8 @@ def parser():
     commands = top.add_subparsers(dest="command", metavar="COMMAND")
     commands.add_parser("loop", help="H(s), H(z) for the delayed pulse, NTF and STF of a loop", add_help=False)
     commands.add_parser("design", help="run the design decks of tinsel_qdac on the schematic", add_help=False)
+    commands.add_parser("delay", help="DAC pulses measured by the delay testbench, for tune", add_help=False)
+    commands.add_parser("tune", help="feedback gains for delayed pulses by steepest descent on DR", add_help=False)
     for name, (what, _) in NOT_BUILT.items():
         commands.add_parser(name, help=f"not built yet: {what}", add_help=False)
     return top
@@ -33,6 +33,12 @@ def main(argv=None):
     if options.command == "design":
         from tinsel import design
         return design.main(arguments)
+    if options.command == "delay":
+        from tinsel import delay
+        return delay.main_pulses(arguments)
+    if options.command == "tune":
+        from tinsel import tune
+        return tune.main(arguments)
     what, row = NOT_BUILT[options.command]  # its arguments are not read
     print(f"tinsel {options.command}: not built yet ({what}); pending row {row}", file=sys.stderr)
     return 1

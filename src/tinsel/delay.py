@@ -1,9 +1,11 @@
+import argparse
 import os
 import re
 import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -254,6 +256,273 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     print(f"* latest edge: overdrive {where[0]:g} V, {where[1]}, {where[2]}; largest VCE at {hottest}")
     print(f"* options: {' '.join(attempt) or 'none'}")
+    return 0
+
+
+# MEASURED PULSES
+
+GRID = 2e-12  # spacing of the common time grid, s
+FILE_GRID = 10e-12  # spacing of a written pulse; it moves a centroid by less than 0.02 ps
+SETTLED = 0.95  # end of the settled window, in periods
+DECIMALS = 12  # of the full scale kept in a step; finer differences are rounding
+DIGITS = 9
+
+
+def normalised_step(time, signal, clock_edge, period=PERIOD, full_scale=SMALLEST_STEP):
+    """The step scaled from 0 before to 1 after, with times in periods from the clock edge.
+
+    The levels are those of step_time: the mean over 0.4 periods before the edge and over 0.6 to 0.95
+    periods after it.
+    """
+    before_window = (time > clock_edge - 0.4 * period) & (time < clock_edge)
+    after_window = (time > clock_edge + 0.6 * period) & (time < clock_edge + SETTLED * period)
+    if not before_window.any() or not after_window.any():
+        raise BenchError("the run is too short to hold both current levels")
+    before = signal[before_window].mean()
+    after = signal[after_window].mean()
+    if abs(after - before) < 0.5 * full_scale:
+        raise BenchError(f"the step is {abs(after - before):.3g} A, less than half of {full_scale:.3g} A")
+    return (time - clock_edge) / period, (signal - before) / (after - before)
+
+
+def value_before(times, values, points):
+    """Piecewise-linear value just before each point; two samples at one time make a vertical edge."""
+    points = np.clip(points, times[0], times[-1])
+    index = np.clip(np.searchsorted(times, points, side="left"), 1, len(times) - 1)
+    return _between(times, values, points, index)
+
+
+def value_after(times, values, points):
+    points = np.clip(points, times[0], times[-1])
+    index = np.clip(np.searchsorted(times, points, side="right"), 1, len(times) - 1)
+    return _between(times, values, points, index)
+
+
+def _between(times, values, points, index):
+    t0, t1 = times[index - 1], times[index]
+    v0, v1 = values[index - 1], values[index]
+    width = np.where(t1 > t0, t1 - t0, 1.0)
+    return np.where(t1 > t0, v0 + (v1 - v0) * (points - t0) / width, v1)
+
+
+def step_on_grid(steps, spacing):
+    """Mean of the normalised steps from 0 to SETTLED on a uniform grid (in periods).
+
+    A time that repeats inside one step is added to the grid as a vertical edge, so an ideal step stays
+    ideal. The result is 0 just before the clock edge and 1 from SETTLED on.
+    """
+    grid = np.arange(int(np.floor(SETTLED / spacing + 1e-9)) + 1) * spacing
+    jumps = [t[1:][(np.diff(t) == 0) & (t[1:] > 0) & (t[1:] < SETTLED)] for t, _ in steps]
+    points = np.union1d(np.append(grid[grid < SETTLED], SETTLED), np.concatenate(jumps))
+    before = np.mean([value_before(t, s, points) for t, s in steps], axis=0)
+    after = np.mean([value_after(t, s, points) for t, s in steps], axis=0)
+    before[0], after[-1] = 0.0, 1.0
+    values = np.column_stack((before, after)).ravel()
+    return np.repeat(points, 2), np.round(values, DECIMALS)
+
+
+def centroid(times, values):
+    """Delay of the equal-area ideal step, in the units of times.
+
+    The step starts at or after the clock edge (t = 0), is 0 before its first point and ends settled at 1.
+    The delay is the integral of 1 - s from the clock edge to the end of the step.
+    """
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+    if times.size < 2 or times.shape != values.shape:
+        raise BenchError("a step needs two or more (time, value) points")
+    if times[0] < 0 or np.any(np.diff(times) < 0):
+        raise BenchError("a step must start at or after the clock edge, with times in order")
+    if abs(values[-1] - 1) > 1e-6:
+        raise BenchError(f"a step must end settled at 1, not {values[-1]:.6g}")
+    return float(times[0] + np.trapezoid(1 - values, times))
+
+
+def compact(times, values, tolerance=10.0 ** -DECIMALS):
+    """Drops every point that lies on the line through its neighbours, then the zeros ahead and behind."""
+    kept = []
+    for point in zip(times, values):
+        while len(kept) >= 2 and _on_line(kept[-2], kept[-1], point, tolerance):
+            kept.pop()
+        kept.append(point)
+    times, values = (np.array(column) for column in zip(*kept))
+    nonzero = np.flatnonzero(values)
+    if nonzero.size == 0:
+        return times[:1], values[:1]
+    first, last = max(nonzero[0] - 1, 0), min(nonzero[-1] + 1, len(times) - 1)
+    return times[first:last + 1], values[first:last + 1]
+
+
+def _on_line(start, middle, end, tolerance):
+    (t0, v0), (t1, v1), (t2, v2) = start, middle, end
+    if t2 > t0:
+        return abs(v1 - v0 - (v2 - v0) * (t1 - t0) / (t2 - t0)) <= tolerance
+    return min(v0, v2) - tolerance <= v1 <= max(v0, v2) + tolerance
+
+
+def pulse_from_step(times, values):
+    """One decision's pulse: the step turns it on at the clock edge and its complement off one period later."""
+    times = np.concatenate((times, times + 1))
+    values = np.concatenate((values, 1 - values))
+    return compact(times, values)
+
+
+def read_steps(folder, branch, overdrive=OVERDRIVES[0], period=PERIOD):
+    """Normalised steps of one branch, up then down, from the edge files of a run folder."""
+    if branch not in BRANCHES:
+        raise BenchError(f"unknown branch {branch}; known: {', '.join(BRANCHES)}")
+    positive, negative = {"dac1": ("i1p", "i1n"), "dac2": ("i2p", "i2n")}[branch]
+    steps, halves = [], []
+    for direction in ("up", "down"):
+        path = Path(folder) / f"edge_{direction}_{overdrive:g}.txt"
+        time, columns = read_edge_file(path)
+        clock_edge = sampling_edge(time, columns, Timing().edge)
+        signal = columns[positive] - columns[negative]
+        try:
+            steps.append(normalised_step(time, signal, clock_edge, period))
+        except BenchError as error:
+            raise BenchError(f"{path.name}, {branch}: {error}") from error
+        halves.append(step_time(time, signal, clock_edge)[0] - clock_edge)
+    return steps, halves
+
+
+def measured_step(folder, branch, overdrive=OVERDRIVES[0], period=PERIOD, spacing=GRID):
+    """Mean of the up and down steps of a branch, and the up-down difference of their centroids, in periods."""
+    if not 0 < spacing < SETTLED * period:
+        raise BenchError(f"grid spacing {spacing:g} s is not inside the settled window")
+    steps, _ = read_steps(folder, branch, overdrive, period)
+    up, down = (centroid(*step_on_grid([step], spacing / period)) for step in steps)
+    times, values = step_on_grid(steps, spacing / period)
+    return times, values, up - down
+
+
+def measured_pulse(folder, branch, overdrive=OVERDRIVES[0], period=PERIOD, spacing=GRID):
+    """Pulse of one decision (times in periods from the sampling edge, values in full scale) and the
+    up-down centroid difference in periods."""
+    times, values, difference = measured_step(folder, branch, overdrive, period, spacing)
+    return (*pulse_from_step(times, values), difference)
+
+
+def write_pulses(path, corners, spacing=FILE_GRID):
+    """Writes the measured pulse of every corner (name: run folder) and branch; returns them."""
+    for corner in corners:
+        if not corner or len(corner.split()) != 1:
+            raise BenchError(f"corner name '{corner}' is empty or holds a space")
+    pulses = {corner: {branch: measured_pulse(folder, branch, spacing=spacing)[:2] for branch in BRANCHES}
+              for corner, folder in corners.items()}
+    lines = [f"# generated by tinsel delay from {' '.join(str(folder) for folder in corners.values())}, "
+             f"{date.today().isoformat()}"]
+    for corner in sorted(pulses):
+        for branch in BRANCHES:
+            for time, value in zip(*pulses[corner][branch]):
+                lines.append(f"{corner} {branch} {time + 0.0:.{DIGITS}g} {value + 0.0:.{DIGITS}g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return pulses
+
+
+def read_pulses(path):
+    """{corner: {branch: (times, values)}} from a file of write_pulses, checked as a pulse."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"pulse file {path} was not found")
+    points, order = {}, []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        if len(fields) != 4:
+            raise BenchError(f"{path.name} line {number} is garbled: {len(fields)} fields, 4 expected")
+        corner, branch = fields[:2]
+        if branch not in BRANCHES:
+            raise BenchError(f"{path.name} line {number}: unknown branch {branch}")
+        try:
+            time, value = float(fields[2]), float(fields[3])
+        except ValueError:
+            raise BenchError(f"{path.name} line {number}: {fields[2]} {fields[3]} is not a pair of numbers") from None
+        if not (np.isfinite(time) and np.isfinite(value)):
+            raise BenchError(f"{path.name} line {number}: {fields[2]} {fields[3]} is not a pair of finite numbers")
+        if (corner, branch) not in points:
+            points[(corner, branch)] = []
+            order.append((corner, branch))
+        elif order[-1] != (corner, branch):
+            raise BenchError(f"{path.name} line {number}: {corner} {branch} is split by other lines")
+        points[(corner, branch)].append((time, value))
+    if not points:
+        raise BenchError(f"{path.name} holds no pulses")
+    pulses = {}
+    for corner in dict.fromkeys(corner for corner, _ in order):
+        pulses[corner] = {}
+        for branch in BRANCHES:
+            where = f"{path.name}, {corner} {branch}"
+            if (corner, branch) not in points:
+                raise BenchError(f"{where}: no points")
+            times, values = (np.array(column) for column in zip(*points[(corner, branch)]))
+            check_pulse(times, values, where)
+            pulses[corner][branch] = (times, values)
+    return pulses
+
+
+def check_pulse(times, values, where="pulse"):
+    if times.size < 2:
+        raise BenchError(f"{where}: a pulse needs two or more points")
+    if np.any(np.diff(times) < 0):
+        raise BenchError(f"{where}: the times go backwards at {times[1:][np.diff(times) < 0][0]:g}")
+    if values[0] != 0 or values[-1] != 0:
+        raise BenchError(f"{where}: the pulse must start and end at 0")
+    if not np.any(values):
+        raise BenchError(f"{where}: the pulse is 0 everywhere")
+    if times[0] < 0:
+        raise BenchError(f"{where}: the pulse starts at {times[0]:g}, before the sampling edge")
+    start = times[np.flatnonzero(values)[0] - 1]
+    if start >= 1:
+        raise BenchError(f"{where}: the turn-on edge starts at {start:g}, past one period")
+
+
+class _Usage(argparse.ArgumentParser):
+    def error(self, message):
+        raise BenchError(message)
+
+
+def pulse_parser():
+    parser = _Usage(prog="tinsel delay", description="DAC pulses measured by the delay testbench, per corner.")
+    parser.add_argument("--from", dest="folders", nargs="+", required=True, metavar="FOLDER",
+                        help="corner run folders of the delay testbench, named after their corner")
+    parser.add_argument("--out", required=True, metavar="FILE", help="pulse file to write")
+    return parser
+
+
+def pulse_table(corners, period=PERIOD):
+    """Rows of 50 % delay, centroid and up-down centroid difference per corner and branch, in seconds."""
+    rows = []
+    for corner, folder in corners.items():
+        for branch in BRANCHES:
+            _, halves = read_steps(folder, branch)
+            times, values, difference = measured_step(folder, branch)
+            rows.append((corner, branch, float(np.mean(halves)), centroid(times, values) * period, difference * period))
+    return rows
+
+
+def main_pulses(argv=None):
+    try:
+        options = pulse_parser().parse_args(argv)
+        corners = {}
+        for folder in options.folders:
+            folder = Path(folder)
+            if not folder.is_dir():
+                raise BenchError(f"{folder} is not a run folder")
+            corner = folder.resolve().name
+            if corner in corners:
+                raise BenchError(f"two run folders for corner {corner}")
+            corners[corner] = folder
+        rows = pulse_table(corners)
+        write_pulses(options.out, corners)
+    except (BenchError, OSError) as error:
+        print(f"tinsel delay: {error}", file=sys.stderr)
+        return 2
+    print(f"{'corner':8}{'branch':8}{'50 % delay':>20}{'centroid':>20}{'up - down':>20}")
+    for corner, branch, *delays in rows:
+        cells = "".join(f"{value * 1e12:10.1f} ps{100 * value / PERIOD:6.2f} %" for value in delays)
+        print(f"{corner:8}{branch:8}{cells}")
+    print(f"pulses written to {options.out}")
     return 0
 
 

@@ -22,13 +22,14 @@ class SimulationError(ValueError):
 # SAMPLE LOOP
 
 @numba.njit(cache=True)
-def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop):
+def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edge, jitter, memory):
     order = state.shape[0]
     count = drive.shape[0]
     output = np.zeros(count)
     step = 2.0 / (levels - 1)
     first = -1
     next_state = np.empty(order)
+    previous = 0.0
     for index in range(count):
         x = 0.0
         for row in range(order):
@@ -41,8 +42,10 @@ def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop):
             first = index
             if stop:
                 break
+        error = (y - memory * previous) * jitter[index]
+        previous = y
         for row in range(order):
-            total = b_input[row] * drive[index] + b_output[row] * y
+            total = b_input[row] * drive[index] + b_output[row] * y + b_edge[row] * error
             for column in range(order):
                 total += a[row, column] * state[column]
             next_state[row] = total
@@ -51,11 +54,12 @@ def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop):
     return output, first
 
 
-def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop):
+def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edge, jitter, memory):
     order = state.shape[0]
     output = np.zeros(drive.shape[0])
     step = 2.0 / (levels - 1)
     first = -1
+    previous = 0.0
     for index in range(drive.shape[0]):
         x = 0.0
         for row in range(order):
@@ -67,9 +71,11 @@ def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop):
             first = index
             if stop:
                 break
+        error = (y - memory * previous) * jitter[index]
+        previous = y
         next_state = np.empty(order)
         for row in range(order):
-            total = b_input[row] * drive[index] + b_output[row] * y
+            total = b_input[row] * drive[index] + b_output[row] * y + b_edge[row] * error
             for column in range(order):
                 total += a[row, column] * state[column]
             next_state[row] = total
@@ -88,20 +94,30 @@ class Modulator:
     b_output: np.ndarray
     c: np.ndarray
     levels: int = 2
+    b_edge: np.ndarray = None  # path of the charge error of a late DAC edge
+    memory: float = 1.0  # 1 for nrz, whose edges step by y - y_prev; 0 for rz, which steps by y each period
 
     @classmethod
-    def from_filters(cls, loop_filter, input_filter, levels=2):
-        """One realisation of [G(z) H(z)] over their common denominator, so the integrators are shared."""
+    def from_filters(cls, loop_filter, input_filter, levels=2, edge_filter=None, memory=1.0):
+        """One realisation of [G(z) H(z)] over their common denominator, so the integrators are shared.
+
+        edge_filter is the path of a unit charge at the DAC edges, driven by (y - memory y_prev) times the
+        edge's timing error in periods."""
         if levels < 2 or int(levels) != levels:
             raise SimulationError(f"a quantizer has at least 2 levels, not {levels}")
-        for name, item in (("H(z)", loop_filter), ("G(z)", input_filter)):
+        filters = [("G(z)", input_filter), ("H(z)", loop_filter)]
+        if edge_filter is not None:
+            filters.append(("E(z)", edge_filter))
+        for name, item in filters:
             if item.variable != "z" or not item.poles:
                 raise SimulationError(f"{name} must be a z-domain filter with poles")
             if len(item.numerator) - 1 >= item.order():
                 raise SimulationError(f"{name} must be strictly proper, so x does not depend on y at once")
         common = loop_filter + input_filter
+        if edge_filter is not None:
+            common = common + edge_filter
         denominator = common.denominator().real
-        numerators = [np.real(item.numerator_over(common.poles)) for item in (input_filter, loop_filter)]
+        numerators = [np.real(item.numerator_over(common.poles)) for _, item in filters]
         numerators = np.array([np.pad(row, (len(denominator) - len(row), 0)) for row in numerators])
         numerators[np.abs(numerators) < 1e-14 * np.max(np.abs(numerators))] = 0.0
         while numerators.shape[1] > 1 and not np.any(numerators[:, 0]):
@@ -111,24 +127,34 @@ class Modulator:
         a, b, c, d = scipy.signal.tf2ss(numerators, denominator)
         if np.any(np.abs(d) > 1e-12):
             raise SimulationError("the loop has a direct path from its input or output to x")
+        edge = np.ascontiguousarray(c[2]) if edge_filter is not None else np.zeros(len(denominator) - 1)
         return cls(np.ascontiguousarray(a.T), np.ascontiguousarray(c[0]), np.ascontiguousarray(c[1]),
-                   np.ascontiguousarray(b[:, 0]), int(levels))
+                   np.ascontiguousarray(b[:, 0]), int(levels), edge, float(memory))
+
+    def __post_init__(self):
+        if self.b_edge is None:
+            object.__setattr__(self, "b_edge", np.zeros(len(self.c)))
 
     @property
     def order(self):
         return len(self.c)
 
-    def run(self, drive, state=None, limit=LIMIT, stop=False, compiled=True):
-        """Bitstream for the input sequence, and the index where |x| first exceeded `limit` (-1 if never)."""
+    def run(self, drive, state=None, limit=LIMIT, stop=False, compiled=True, jitter=None):
+        """Bitstream for the input sequence, and the index where |x| first exceeded `limit` (-1 if never).
+
+        jitter holds each period's DAC edge error in periods (none by default)."""
         drive = np.ascontiguousarray(drive, dtype=float)
         if drive.ndim != 1 or drive.size == 0 or not np.all(np.isfinite(drive)):
             raise SimulationError("the input must be a non-empty row of finite samples")
+        jitter = np.zeros(drive.size) if jitter is None else np.ascontiguousarray(jitter, dtype=float)
+        if jitter.shape != drive.shape or not np.all(np.isfinite(jitter)):
+            raise SimulationError("the edge jitter must be a row of finite samples as long as the input")
         state = np.zeros(self.order) if state is None else np.array(state, dtype=float)
         if state.shape != (self.order,):
             raise SimulationError(f"the initial state must have {self.order} values")
         kernel = _run_compiled if compiled else _run_numpy
         output, first = kernel(self.a, self.b_input, self.b_output, self.c, drive, state, self.levels,
-                               float(limit), bool(stop))
+                               float(limit), bool(stop), self.b_edge, jitter, self.memory)
         return output, int(first)
 
     def random_state(self, generator):
@@ -138,14 +164,15 @@ class Modulator:
         """
         state = np.zeros(self.order)
         drive = generator.uniform(-0.5, 0.5, WARM_UP)
-        _run_compiled(self.a, self.b_input, self.b_output, self.c, drive, state, self.levels, LIMIT, False)
+        _run_compiled(self.a, self.b_input, self.b_output, self.c, drive, state, self.levels, LIMIT, False,
+                      self.b_edge, np.zeros(WARM_UP), self.memory)
         return state
 
 
 def input_filter(filter_s, shape):
     """G(z) of an input held over each period into the first integrator, at the DAC's mean gain."""
     numerator, _ = filter_s.coefficients()
-    gain = -numerator[-1] * (shape.beta - shape.alpha)
+    gain = -numerator[-1] * shape.area
     return loop.s_to_z(loop.Rational([gain], filter_s.poles, "s"), "nrz", 0.0)
 
 
@@ -270,3 +297,139 @@ def last_delay_above(delays, values, threshold):
 def sweep(build, delays, osr, ibn_runs=IBN_RUNS, msa_runs=MSA_RUNS, centre=0.0):
     """Figures at each delay for a modulator builder build(delay)."""
     return [(delay, figures(build(delay), osr, ibn_runs, msa_runs, centre=centre)) for delay in delays]
+
+
+# THE CIRCUIT AT A CORNER
+
+PERIOD = 2.5e-9
+JITTER = 1e-12 / PERIOD  # rms clock jitter of every DAC edge, in periods
+PHASES = (0.0, 0.25, 0.5, 0.75)  # where the states are read within each period
+IMPULSE_WIDTH = 1e-6  # of the narrow pulse that stands for a charge at a DAC edge
+
+
+@dataclass(frozen=True)
+class Corner:
+    """A corner of the circuit: each DAC's pulse and delay, and the scale of rppd and cap_cmim."""
+
+    name: str
+    dac1: object
+    dac2: object
+    delay1: float = 0.0
+    delay2: float = 0.0
+    resistance: float = 1.0
+    capacitance: float = 1.0
+
+    @property
+    def kappa(self):
+        return self.resistance * self.capacitance
+
+    @property
+    def pulses(self):
+        return (loop.pulse(self.dac1), self.delay1), (loop.pulse(self.dac2), self.delay2)
+
+
+def _edge_path(branches):
+    """Path of a unit charge at each DAC's edge, through that DAC's branches."""
+    total = loop.Rational(np.zeros(1), (), "z")
+    narrow = loop.Pulse(0.0, IMPULSE_WIDTH)
+    for paths, (shape, delay) in branches:
+        for path, value in paths:
+            total = total + value / IMPULSE_WIDTH * loop.s_to_z(path, narrow, delay + shape.edge)
+    return total
+
+
+def circuit_modulator(circuit, corner, levels=2):
+    """The modulator of a Circuit at a corner, with the DAC edge error path for jitter."""
+    scaled = circuit.scaled(corner.resistance, corner.capacitance)
+    dac1, dac2 = corner.pulses
+    first, second = scaled.paths()
+    filter_z = scaled.filter_z(dac1, dac2)
+    drive = dac1[0].area * loop.s_to_z(scaled.input_path(), "nrz", 0.0)
+    edge = _edge_path([(first, dac1), (second, dac2)])
+    # An nrz DAC moves only when the data change; an rz DAC returns to zero, so both its edges move every period.
+    memory = 1.0 if dac1[0].area > 0.75 else 0.0
+    return Modulator.from_filters(filter_z, drive, levels, edge, memory)
+
+
+def _filtered(filter_z, sequence):
+    numerator, denominator = filter_z.coefficients()
+    numerator = np.pad(numerator, (len(denominator) - len(numerator), 0))
+    return scipy.signal.lfilter(numerator, denominator, sequence)
+
+
+def state_paths(circuit, corner):
+    """z-domain paths from (DAC1 data, DAC2 data, input) to x1, xc and x, at each phase of PHASES.
+
+    A state read at n + phase is the state at n + 1 of the pulse delayed by a further 1 - phase."""
+    scaled = circuit.scaled(corner.resistance, corner.capacitance)
+    poles = scaled.denominator()
+    (shape1, delay1), (shape2, delay2) = corner.pulses
+
+    def path(*coefficients):
+        return loop.Rational(coefficients, poles, "s")
+
+    gm, dac1, dac2, resonator, tz = scaled.gm, scaled.dac1, scaled.dac2, scaled.resonator, scaled.tz
+    sources = {  # (DAC1 path, DAC2 path, input path), input scaled to the DAC1 pulse's area
+        "x1": (path(-dac1, 0.0), path(resonator * dac2), path(dac1, 0.0)),
+        "xc": (path(-gm * dac1), path(-dac2, 0.0), path(gm * dac1)),
+        "x": (path(-gm * dac1 * tz, -gm * dac1), path(-dac2 * tz, -dac2, 0.0), path(gm * dac1 * tz, gm * dac1)),
+    }
+    narrow = loop.Pulse(0.0, IMPULSE_WIDTH)
+    paths = {}
+    for name, (from_dac1, from_dac2, from_input) in sources.items():
+        for phase in PHASES:
+            shift = 0.0 if phase == 0 else 1.0 - phase
+            edge = (loop.s_to_z(from_dac1, narrow, delay1 + shape1.edge + shift)
+                    + loop.s_to_z(from_dac2, narrow, delay2 + shape2.edge + shift)) * (1 / IMPULSE_WIDTH)
+            paths[name, phase] = (loop.s_to_z(from_dac1, shape1, delay1 + shift),
+                                  loop.s_to_z(from_dac2, shape2, delay2 + shift),
+                                  shape1.area * loop.s_to_z(from_input, "nrz", shift), edge)
+    return paths
+
+
+def states(paths, bits, drive, error=None):
+    """Each state at every phase: {(name, phase): samples}, from rest. error is the edge error sequence."""
+    result = {}
+    for (name, phase), (from_dac1, from_dac2, from_input, from_edge) in paths.items():
+        total = _filtered(from_dac1, bits) + _filtered(from_dac2, bits) + _filtered(from_input, drive)
+        if error is not None:
+            total = total + _filtered(from_edge, error)
+        result[name, phase] = total if phase == 0 else total[1:]
+    return result
+
+
+@dataclass(frozen=True)
+class CircuitRuns:
+    sndr_db: np.ndarray  # NaN where a run went unstable
+    peaks: dict  # state name: largest magnitude of each run after settling
+
+
+def circuit_runs(circuit, corner, level_dbfs=-4.0, seeds=100, jitter=JITTER, noise=0.0, points=4096,
+                 signal_bin=11, settle=128, osr=32, levels=2, peaks=True):
+    """SNDR and peak states over seeds, each run from rest through WARM_UP samples of random input.
+
+    jitter is the rms error of every DAC edge in periods, noise the rms input-referred DAC1 tail noise of
+    one period in full-scale units."""
+    if seeds < 1 or jitter < 0 or noise < 0:
+        raise SimulationError("circuit runs need one seed or more and jitter and noise of zero or more")
+    modulator = circuit_modulator(circuit, corner, levels)
+    paths = state_paths(circuit, corner) if peaks else {}
+    sine_drive = sine(level_dbfs, signal_bin, points, settle)
+    total = WARM_UP + sine_drive.size
+    edge_spread = jitter * (1.0 if modulator.memory else math.sqrt(2.0))
+    values = np.full(seeds, np.nan)
+    largest = {name: np.full(seeds, np.nan) for name in ("x1", "xc", "x")}
+    for seed in range(seeds):
+        generator = np.random.default_rng(seed)
+        drive = np.concatenate((generator.uniform(-0.5, 0.5, WARM_UP), sine_drive))
+        drive = drive + noise * generator.standard_normal(total)
+        edges = edge_spread * generator.standard_normal(total)
+        output, first = modulator.run(drive, jitter=edges)
+        if first >= 0:
+            continue
+        values[seed] = spectrum.sndr(output[WARM_UP + settle:], signal_bin, osr, points).sndr_db
+        error = (output - modulator.memory * np.concatenate(([0.0], output[:-1]))) * edges
+        for (name, _), samples in states(paths, output, drive, error).items():
+            peak = np.max(np.abs(samples[WARM_UP + settle:]))
+            largest[name][seed] = np.fmax(largest[name][seed], peak)
+    return CircuitRuns(values, largest)

@@ -50,18 +50,99 @@ class Pulse:
     def __str__(self):
         return f"{self.alpha:g} to {self.beta:g}"
 
+    @property
+    def area(self):
+        return self.beta - self.alpha
+
+    @property
+    def edge(self):
+        return self.alpha
+
+    def segments(self, delay=0.0):
+        """(start, stop, value at start, value at stop) of each linear piece, delayed."""
+        return [(self.alpha + delay, self.beta + delay, 1.0, 1.0)]
+
+    def value_before(self, time, delay=0.0):
+        """The pulse just before `time`, as a sampler sees it."""
+        return 1.0 if self.alpha + delay < time <= self.beta + delay else 0.0
+
 
 PULSES = {"nrz": Pulse(0.0, 1.0), "rz": Pulse(0.0, 0.5), "hrz": Pulse(0.5, 1.0)}
+ALIASES = {"nz": "nrz", "hz": "hrz"}  # the multi-feedback paper's names
+
+
+@dataclass(frozen=True, eq=False)
+class Piecewise:
+    """A measured DAC pulse: linear between (time, value) points, times in periods from the sampling edge.
+
+    Two points at one time make a vertical edge. The pulse starts and ends at zero and may run past t = 1,
+    because the output that turns off decays after the next sampling edge.
+    """
+
+    times: tuple
+    values: tuple
+
+    def __post_init__(self):
+        times = np.asarray(self.times, dtype=float)
+        values = np.asarray(self.values, dtype=float)
+        if times.ndim != 1 or times.shape != values.shape or times.size < 2:
+            raise LoopError("a piecewise pulse needs two or more (time, value) points")
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+            raise LoopError("a piecewise pulse has a time or value that is not finite")
+        if np.any(np.diff(times) < 0):
+            raise LoopError("the times of a piecewise pulse go backwards")
+        if times[0] < 0:
+            raise LoopError(f"a piecewise pulse starts at {times[0]:g}, before the sampling edge")
+        if values[0] != 0 or values[-1] != 0:
+            raise LoopError("a piecewise pulse must start and end at zero")
+        if not np.any(values):
+            raise LoopError("a piecewise pulse is zero everywhere")
+        start = times[np.flatnonzero(values)[0] - 1]
+        if start >= 1:
+            raise LoopError(f"a piecewise pulse starts at {start:g}, past one period; give a delay instead")
+        object.__setattr__(self, "times", tuple(times))
+        object.__setattr__(self, "values", tuple(values))
+
+    @property
+    def area(self):
+        return float(np.trapezoid(self.values, self.times))
+
+    @property
+    def edge(self):
+        """The turn-on edge of the rectangle with the same area and centroid."""
+        times, values = np.asarray(self.times), np.asarray(self.values)
+        moment = np.sum(np.diff(times) * (values[:-1] * (2 * times[:-1] + times[1:])
+                                          + values[1:] * (times[:-1] + 2 * times[1:])) / 6)
+        return float(moment / self.area - self.area / 2)
+
+    def segments(self, delay=0.0):
+        times = np.asarray(self.times) + delay
+        values = np.asarray(self.values)
+        keep = np.diff(times) > 0
+        return list(zip(times[:-1][keep], times[1:][keep], values[:-1][keep], values[1:][keep]))
+
+    def value_before(self, time, delay=0.0):
+        times = np.asarray(self.times) + delay
+        if time <= times[0] or time > times[-1]:
+            return 0.0
+        index = int(np.searchsorted(times, time, side="left"))  # first point at or after time
+        t0, t1 = times[index - 1], times[index]
+        v0, v1 = self.values[index - 1], self.values[index]
+        return float(v0 + (v1 - v0) * (time - t0) / (t1 - t0))
+
+    def __str__(self):
+        return f"measured, {len(self.times)} points from {self.times[0]:g} to {self.times[-1]:g}"
 
 
 def pulse(spec):
-    """A Pulse from a name (nrz, rz, hrz), a pair of edges or a Pulse."""
-    if isinstance(spec, Pulse):
+    """A Pulse from a name (nrz, rz, hrz), a pair of edges, a Pulse or a Piecewise pulse."""
+    if isinstance(spec, (Pulse, Piecewise)):
         return spec
     if isinstance(spec, str):
-        if spec.lower() not in PULSES:
+        name = ALIASES.get(spec.lower(), spec.lower())
+        if name not in PULSES:
             raise LoopError(f"unknown pulse '{spec}'; known: {', '.join(PULSES)} or a pair of edges")
-        return PULSES[spec.lower()]
+        return PULSES[name]
     try:
         alpha, beta = (float(edge) for edge in spec)
     except (TypeError, ValueError):
@@ -306,17 +387,62 @@ class Rational:
 
 # TABLE III AND ITS SERIES
 
-def _moments(s, alpha, beta, count):
-    """Integrals of tau**m exp(-s tau) from alpha to beta, m = 0 .. count - 1, as power series in s."""
-    moments = []
-    for power in range(count):
-        total, factor = 0j, 1.0 + 0j
-        for index in range(SERIES_TERMS):
-            exponent = power + index + 1
-            total += factor * (beta ** exponent - alpha ** exponent) / exponent
-            factor *= -s / (index + 1)
-        moments.append(total)
-    return moments
+def _from_moments(order, z, m):
+    """Table III's numerator from the pulse's moments m[k], the integrals of p(tau) tau**k exp(-s tau)."""
+    if order == 1:
+        return np.array([z * m[0]])
+    if order == 2:
+        return np.array([z * (m[0] - m[1]), z ** 2 * m[1]])
+    return np.array([z * (m[2] - 2 * m[1] + m[0]) / 2, z ** 2 * (m[0] + 2 * m[1] - 2 * m[2]) / 2, z ** 3 * m[2] / 2])
+
+
+def _power_integrals(s, start, stop, count):
+    """Integrals of tau**k exp(-s tau) from start to stop (arrays), k = 0 .. count - 1."""
+    start = np.asarray(start, dtype=float)
+    stop = np.asarray(stop, dtype=float)
+    if abs(s) < TAYLOR_LIMIT:
+        integrals = []
+        for power in range(count):
+            total, factor = np.zeros(start.shape, dtype=complex), 1.0 + 0j
+            for index in range(SERIES_TERMS):
+                exponent = power + index + 1
+                total = total + factor * (stop ** exponent - start ** exponent) / exponent
+                factor *= -s / (index + 1)
+            integrals.append(total)
+        return integrals
+    low, high = np.exp(-s * start), np.exp(-s * stop)
+    integrals = [(low - high) / s]
+    for power in range(1, count):
+        integrals.append((start ** power * low - stop ** power * high) / s + power / s * integrals[-1])
+    return integrals
+
+
+def _cut(segments):
+    """Linear pieces cut at whole periods: {period: (start, stop, value at start, value at stop)} within it."""
+    cut = {}
+    for start, stop, first, last in segments:
+        slope = (last - first) / (stop - start)
+        edges = [start] + [float(k) for k in range(math.floor(start) + 1, math.ceil(stop))] + [stop]
+        for low, high in zip(edges[:-1], edges[1:]):
+            if high - low <= 1e-15:
+                continue
+            period = math.floor(low + 1e-15 * max(1.0, abs(low)))
+            rows = cut.setdefault(period, [])
+            rows.append((low - period, high - period, first + slope * (low - start), first + slope * (high - start)))
+    return {period: np.array(rows).T for period, rows in cut.items()}
+
+
+def piecewise_entry(order, s, start, stop, first, last):
+    """Table III's numerator for linear pieces inside one period, summed: the pulse is first + slope (tau - start)
+    on each piece, integrated exactly through the impulse response."""
+    if order not in (1, 2, 3):
+        raise LoopError(f"s-domain pole of multiplicity {order}; the tables cover 1 to {MAX_ORDER}")
+    s = complex(s)
+    slope = (last - first) / (stop - start)
+    offset = first - slope * start
+    integrals = _power_integrals(s, start, stop, order + 1)
+    moments = [np.sum(offset * integrals[k] + slope * integrals[k + 1]) for k in range(order)]
+    return _from_moments(order, np.exp(s), moments)
 
 
 def table3(order, s, alpha, beta):
@@ -327,13 +453,7 @@ def table3(order, s, alpha, beta):
     s = complex(s)
     z = np.exp(s)
     if abs(s) < TAYLOR_LIMIT:
-        m = _moments(s, alpha, beta, order)
-        if order == 1:
-            return np.array([z * m[0]])
-        if order == 2:
-            return np.array([z * (m[0] - m[1]), z ** 2 * m[1]])
-        return np.array([z * (m[2] - 2 * m[1] + m[0]) / 2, z ** 2 * (m[0] + 2 * m[1] - 2 * m[2]) / 2,
-                         z ** 3 * m[2] / 2])
+        return _from_moments(order, z, [complex(value) for value in _power_integrals(s, alpha, beta, order)])
     za, zb = np.exp(s * (1 - alpha)), np.exp(s * (1 - beta))
     if order == 1:
         return np.array([za - zb]) / s
@@ -360,26 +480,47 @@ def table3(order, s, alpha, beta):
 
 # TRANSFORMS
 
+def sampled(shape, delay=0.0):
+    """A direct path to the quantizer: the delayed pulse as the sampler sees it just before each edge, in z."""
+    shape = pulse(shape)
+    if not math.isfinite(delay) or delay < 0:
+        raise LoopError(f"delay must be a finite number >= 0, not {delay}")
+    last = max(stop for _, stop, _, _ in shape.segments(delay))
+    values = [shape.value_before(float(k), delay) for k in range(1, math.ceil(last) + 1)]
+    if not any(values):
+        return Rational(np.zeros(1), (), "z")
+    values = values[:max(np.flatnonzero(values)) + 1]
+    return Rational(values, ((0j, len(values)),), "z")
+
+
 def s_to_z(filter_s, shape="nrz", delay=0.0):
     """The z-domain equivalent of an s-domain loop filter for a DAC pulse delayed by `delay` periods.
 
     A delayed pulse that crosses t = 1 is split as in eq. (15), and a piece wholly past it is a plain delay.
+    A constant part of the filter is a direct path, sampled as the pulse itself.
     """
     if filter_s.variable != "s":
         raise LoopError("s_to_z takes an s-domain filter")
     shape = pulse(shape)
-    cut = pieces(shape, delay)
+    if isinstance(shape, Pulse):
+        cut = [(periods, table3, (alpha, beta)) for periods, alpha, beta in pieces(shape, delay)]
+    else:
+        if not math.isfinite(delay) or delay < 0:
+            raise LoopError(f"delay must be a finite number >= 0, not {delay}")
+        cut = [(periods, piecewise_entry, tuple(rows)) for periods, rows in _cut(shape.segments(delay)).items()]
     terms, direct = filter_s.partial_fractions()
-    if np.any(direct):
-        raise LoopError("the s-domain loop filter must be strictly proper")
+    if len(direct) > 1:
+        raise LoopError("the s-domain loop filter has a polynomial part of degree 1 or more")
     total = Rational(np.zeros(1), (), "z")
     for term in terms:
         if term.order > MAX_ORDER:
             raise LoopError(f"s-domain pole of multiplicity {term.order}; the tables cover 1 to {MAX_ORDER}")
         z_pole = complex(np.exp(term.pole))
-        for periods, alpha, beta in cut:
-            entry = term.coefficient * table3(term.order, term.pole, alpha, beta)
+        for periods, entry_of, edges in cut:
+            entry = term.coefficient * entry_of(term.order, term.pole, *edges)
             total = total + Rational(entry, ((z_pole, term.order),), "z").delayed(periods)
+    if np.any(direct):
+        total = total + complex(direct[0]) * sampled(shape, delay)
     return total
 
 
@@ -449,7 +590,7 @@ class Branch:
         return s_to_z(self.path, self.shape, self.delay)
 
 
-def solve(target, branches):
+def solve(target, branches, limit=RESIDUAL_LIMIT):
     """Coefficients k with sum(k_i H_i(z)) = target, H_i(z) being each branch's equivalent.
 
     The sides are matched by their impulse responses over more samples than their joint order, which is
@@ -464,9 +605,173 @@ def solve(target, branches):
     weight = 1.0 / np.maximum(np.abs(wanted), 1.0)
     solution = scipy.linalg.lstsq(matrix * weight[:, None], wanted * weight)[0]
     residual = np.linalg.norm(matrix @ solution - wanted) / max(np.linalg.norm(wanted), 1e-300)
-    if residual > RESIDUAL_LIMIT:
+    if residual > limit:
         raise NotControllable(residual)
     return solution
+
+
+# THE CIRCUIT'S BRANCHES
+
+@dataclass(frozen=True)
+class Circuit:
+    """Loop values of the cascade with Rz in series with C2, normalised to Ts, the DAC1 step per period
+    (I_DAC1 Ts / C1 is one unit of x1) and the quantizer's unit V_unit.
+
+    dx1/dt = dac1 (u - y1) - resonator xc, dxc/dt = gm x1 - dac2 y2, x = xc + tz (gm x1 - dac2 y2)
+    """
+
+    gm: float  # Gm2 (I_DAC1 Ts / C1) Ts / (C2 V_unit)
+    dac2: float  # I_DAC2 Ts / (C2 V_unit)
+    tz: float  # Rz C2 / Ts
+    resonator: float = 0.0  # resonator current per unit of xc, in DAC1 steps
+    dac1: float = 1.0
+
+    def __post_init__(self):
+        for name in ("gm", "dac2", "tz", "resonator", "dac1"):
+            value = float(getattr(self, name))
+            if not math.isfinite(value):
+                raise LoopError(f"circuit value {name} is not finite")
+            object.__setattr__(self, name, value)
+
+    @property
+    def ratio(self):
+        """c = I_DAC2 C1 / (Gm2 I_DAC1 Ts)"""
+        return self.dac2 / (self.gm * self.dac1)
+
+    def coefficients(self):
+        """k2, k1 and k0 of the equivalent H(s) = (k2 + k1 s + k0 s**2) / (s**2 + gm resonator)."""
+        k2 = -self.dac1 * self.gm
+        return k2, k2 * self.tz - self.dac2, -self.dac2 * self.tz
+
+    def gm2_ts_over_c1(self, dac_ratio):
+        """Gm2 Ts / C1 for a chosen I_DAC2 / I_DAC1."""
+        return dac_ratio / self.ratio
+
+    def scaled(self, resistance=1.0, capacitance=1.0):
+        """The same circuit with every rppd resistor and cap_cmim capacitor scaled, states kept in nominal units."""
+        kappa = resistance * capacitance
+        return Circuit(self.gm / kappa, self.dac2 / capacitance, self.tz * kappa, self.resonator / kappa,
+                       self.dac1 / capacitance)
+
+    def denominator(self):
+        square = self.gm * self.resonator
+        if square < 0:
+            raise LoopError(f"a resonator of {self.resonator:g} gives real poles; its sign is wrong")
+        root = math.sqrt(square)
+        return ((0j, 2),) if root == 0 else ((1j * root, 1), (-1j * root, 1))
+
+    def paths(self):
+        """(DAC1 branches, DAC2 branches): each a list of (s-domain path, coefficient)."""
+        poles = self.denominator()
+
+        def path(power):
+            return Rational(np.eye(1, power + 1, 0)[0], poles, "s")
+
+        k2 = -self.dac1 * self.gm
+        return ([(path(0), k2), (path(1), k2 * self.tz)],
+                [(path(1), -self.dac2), (path(2), -self.dac2 * self.tz)])
+
+    def filter_z(self, dac1, dac2):
+        """H(z) for DAC1 and DAC2 pulses, each a (shape, delay) pair."""
+        first, second = self.paths()
+        total = Rational(np.zeros(1), (), "z")
+        for branches, (shape, delay) in ((first, dac1), (second, dac2)):
+            for path, value in branches:
+                total = total + value * s_to_z(path, shape, delay)
+        return total
+
+    def input_path(self):
+        """The s-domain path from the input current to the quantizer (the DAC1 path with the opposite sign)."""
+        first, _ = self.paths()
+        total = Rational(np.zeros(1), (), "s")
+        for path, value in first:
+            total = total - value * path
+        return total
+
+
+@dataclass(frozen=True)
+class CircuitSolution:
+    circuit: Circuit
+    other: Circuit  # the other root of the bilinear pair, Rz large and DAC2 small
+
+    def __iter__(self):
+        return iter((self.circuit, self.other))
+
+
+def _resonance(filter_z):
+    """omega0**2 of the s-domain poles of a second-order H(z): a pair on the unit circle or a double pole at 1."""
+    poles = [pole for pole, multiplicity in filter_z.poles for _ in range(multiplicity)]
+    if len(poles) != 2 or any(abs(abs(pole) - 1) > 1e-9 for pole in poles):
+        raise LoopError("the circuit realises a second-order H(z) whose poles lie on the unit circle")
+    angles = sorted(abs(np.angle(pole)) for pole in poles)
+    if abs(angles[0] - angles[1]) > 1e-9 or (angles[0] > 0 and abs(sum(np.angle(pole) for pole in poles)) > 1e-9):
+        raise LoopError("the poles of H(z) are not a conjugate pair or a double pole at z = 1")
+    return angles[0] ** 2
+
+
+def solve_circuit(noise_transfer, dac1=("nrz", 0.0), dac2=("nrz", 0.0)):
+    """Circuit values whose H(z) for the two DAC pulses equals 1 - 1/NTF exactly.
+
+    The four branch gains (DAC1 into C1 and through Gm2 and Rz, DAC2 into C2 and through Rz) are linear,
+    but the two Rz branches share tz, so their ratios must agree. Over the line of exact linear solutions
+    that gives a quadratic. Its two roots are the two circuits, and the one with the smaller tz is returned.
+    """
+    target = loop_filter(noise_transfer)
+    square = _resonance(target)
+    trial = Circuit(1.0, 0.0, 0.0, square)
+    first, second = trial.paths()
+    branches = [Branch(path, pulse(dac1[0]), dac1[1]) for path, _ in first]
+    branches += [Branch(path, pulse(dac2[0]), dac2[1]) for path, _ in second]
+    equivalents = [branch.z() for branch in branches]
+    count = 2 * (target.order() + sum(item.order() for item in equivalents)) + 8
+    matrix = np.column_stack([item.impulse(count) for item in equivalents])
+    wanted = target.impulse(count)
+    particular, _, rank, singular = scipy.linalg.lstsq(matrix, wanted)
+    residual = np.linalg.norm(matrix @ particular - wanted) / np.linalg.norm(wanted)
+    if residual > RESIDUAL_LIMIT:
+        raise NotControllable(residual)
+    if rank < 3:
+        raise LoopError("the DAC pulses leave the circuit's branches dependent; no unique solution")
+
+    # gains g: DAC1 -gm, -gm tz; DAC2 -dac2, -dac2 tz, so g0 g3 = g1 g2
+    if rank == 4:
+        candidates = [particular]
+    else:
+        null = scipy.linalg.null_space(matrix, rcond=1e-10)[:, 0]
+        p, n = particular, null
+        quadratic = [n[0] * n[3] - n[1] * n[2], p[0] * n[3] + n[0] * p[3] - p[1] * n[2] - n[1] * p[2],
+                     p[0] * p[3] - p[1] * p[2]]
+        scale = max(abs(value) for value in quadratic)
+        roots = np.roots(np.where(np.abs(quadratic) > 1e-12 * scale, quadratic, 0.0))
+        if roots.size == 0 or np.any(np.abs(roots.imag) > 1e-9 * max(1.0, np.max(np.abs(roots)))):
+            raise LoopError("no real tz: the Rz branches cannot both be met at this delay "
+                            f"(the quadratic {' '.join(f'{value:.4g}' for value in quadratic)} has no real root)")
+        candidates = [p + root.real * n for root in roots]
+    circuits = []
+    for gains in candidates:
+        gm = -gains[0] / trial.dac1
+        if gm <= 0 or gains[2] >= 0:
+            continue
+        tz = gains[1] / gains[0]
+        if tz < 0 and tz > -1e-9:
+            tz = 0.0  # exact compensation at zero delay, k0 = 0
+        circuits.append(Circuit(gm, -gains[2], tz, square / gm))
+    circuits = sorted((item for item in circuits if item.tz >= 0), key=lambda item: item.tz)
+    if not circuits:
+        raise LoopError("no solution with tz >= 0 and both DACs in negative feedback")
+    for item in circuits:
+        check = item.filter_z(dac1, dac2).impulse(count)
+        error = np.linalg.norm(check - wanted) / np.linalg.norm(wanted)
+        if error > 1e-6:
+            raise NotControllable(error)
+    return CircuitSolution(circuits[0], circuits[-1] if len(circuits) > 1 else None)
+
+
+def tune(filter_z, pulses=("nrz",), delay=0.0, **options):
+    """Branch gains for delayed pulses by steepest descent on DR; see tinsel.tune.tune."""
+    from tinsel import tune as tuning
+
+    return tuning.tune(filter_z, pulses, delay, **options)
 
 
 def branch_paths(filter_s):

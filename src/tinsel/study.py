@@ -1,0 +1,233 @@
+import argparse
+import math
+import sys
+from dataclasses import replace
+
+import numpy as np
+
+from tinsel import dtsim, loop, paper, spectrum, tune
+
+DELAYS = (0.0, 0.1, 0.2, 0.3, 0.35, 0.4, 0.5)
+
+
+# BANDPASS LOOPS OF THE MULTI-FEEDBACK PAPER
+
+def bandpass_targets():
+    """H(z) of the second-order (NTF 1 + z**-2) and fourth-order (eq. 25) fs/4 loops."""
+    second = loop.Rational.from_polynomials([1.0], [1.0, 0.0, 1.0], "z")
+    fourth = loop.Rational.from_polynomials([2.0, 0.0, 1.0], [1.0, 0.0, 2.0, 0.0, 1.0], "z")
+    return {2: second, 4: fourth}
+
+
+def bits(figure):
+    return (figure - 1.76) / 6.02
+
+
+def bandpass_lines(order, delays=DELAYS, iterations=20, ibn_runs=64, msa_runs=64):
+    filter_z = bandpass_targets()[order]
+    pulses = ("rz", "hrz")
+    names = [branch.name for branch in tune.paper_branches(filter_z, pulses, 0.0)]
+    lines = [f"fs/4 bandpass loop of order {order}, rz and hrz, OSR 64, DR from {ibn_runs} periodograms and "
+             f"{msa_runs} ramps, at most {iterations} steps",
+             "| delay | " + " | ".join(names) + " | DR untuned | DR tuned | steps |",
+             "|---" * (len(names) + 4) + "|"]
+    for delay in delays:
+        result = tune.tune(filter_z, pulses, delay, osr=64, iterations=iterations, ibn_runs=ibn_runs,
+                           msa_runs=msa_runs)
+        lines.append(f"| {delay:g} | " + " | ".join(f"{value:.4f}" for value in result.values)
+                     + f" | {bits(result.steps[0].figure):.2f} bits | {bits(result.figure):.2f} bits "
+                     f"| {len(result.steps) - 1} |")
+        print(lines[-1], flush=True)
+    if order == 4:
+        lines.append("printed: eq. (27), zero digital delay, kr2 kr4 kh2 kh4 = "
+                     f"{paper.EQ27['kr2']}, {paper.EQ27['kr4']}, {paper.EQ27['kh2']}, {paper.EQ27['kh4']}; "
+                     "Table 2, one digital delay, = "
+                     f"{paper.TABLE2[('rz', 'hrz')][1][0]}, {paper.TABLE2[('rz', 'hrz')][0][0]}, "
+                     f"{paper.TABLE2[('rz', 'hrz')][1][1]}, {paper.TABLE2[('rz', 'hrz')][0][1]}; "
+                     "eq. (33), tuned at 0.35 with 11.3 bits, = -1.83, -0.87, 1.89, 0.48")
+    else:
+        zero, one = paper.TABLE1[("zero", ("rz", "hrz"))], paper.TABLE1[("one", ("rz", "hrz"))]
+        lines.append(f"printed: Table 1, zero delay, k rz k hrz = {zero[0]:.5f}, {zero[1]:.5f}; "
+                     f"one delay = {one[0]:.5f}, {one[1]:.5f}")
+    return lines
+
+
+# PULSE SETS OF THE PHOTODIODE LOOP
+
+def corners_from(pulses, kappa_factors):
+    """dtsim.Corner of each measured corner: its DAC1 and DAC2 pulses and its rppd and cap_cmim factors."""
+    corners = []
+    for name, branches in pulses.items():
+        resistance, capacitance = kappa_factors[name]
+        shapes = [loop.Piecewise(tuple(times), tuple(values)) for times, values in (branches["dac1"], branches["dac2"])]
+        corners.append(dtsim.Corner(name, shapes[0], shapes[1], 0.0, 0.0, resistance, capacitance))
+    return corners
+
+
+def rz_corner(corner):
+    """The same corner with rz DACs: each measured turn-on step s(t), and s(t - 0.5) off, because we assume that
+    the return to zero is switched through the same path as the data."""
+    from tinsel.delay import value_after, value_before
+
+    shapes = []
+    for shape in (corner.dac1, corner.dac2):
+        times, values = np.asarray(shape.times), np.asarray(shape.values)
+        step_times = np.concatenate(([0.0], times[times < 1.0], [1.0]))
+        step_values = np.concatenate(([0.0], values[times < 1.0], [1.0]))
+        grid = np.unique(np.round(np.concatenate((step_times, step_times + 0.5)), 12))
+        late = np.round(grid - 0.5, 12)  # so that an edge at t and its copy at t + 0.5 meet exactly
+        points, levels = [], []
+        for side in (value_before, value_after):
+            level = side(step_times, step_values, grid) - side(step_times, step_values, late) * (late >= 0)
+            levels.append(level)
+        for time, before, after in zip(grid, *levels):
+            points += [(time, before)] if abs(after - before) < 1e-12 else [(time, before), (time, after)]
+        points[0], points[-1] = (points[0][0], 0.0), (points[-1][0], 0.0)
+        shapes.append(loop.Piecewise(*zip(*points)))
+    return replace(corner, dac1=shapes[0], dac2=shapes[1])
+
+
+def exact_circuit(noise_transfer, corner, direct=True):
+    """The circuit exact at one corner's pulses: with Rz (direct) or without it (rz pulses)."""
+    (shape1, delay1), (shape2, delay2) = corner.pulses
+    if direct:
+        return loop.solve_circuit(noise_transfer, (shape1, delay1), (shape2, delay2)).circuit
+    square = loop._resonance(loop.loop_filter(noise_transfer))
+    trial = loop.Circuit(1.0, 0.0, 0.0, square)
+    first, second = trial.paths()
+    branches = [loop.Branch(first[0][0], shape1, delay1), loop.Branch(second[0][0], shape2, delay2)]
+    # The measured rz pulse still settles past t = 1, so the fit leaves a residual near 1e-5.
+    gm, dac2 = -loop.solve(loop.loop_filter(noise_transfer), branches, limit=1e-3)
+    return loop.Circuit(gm, dac2, 0.0, square / gm)
+
+
+def summary_line(name, corner, runs, msa):
+    stable = runs.sndr_db[np.isfinite(runs.sndr_db)]
+    mean, spread, worst = spectrum.summary(stable)
+    unstable = runs.sndr_db.size - stable.size
+    return (f"| {name} | {corner.name} | {corner.kappa:.3f} | {mean:.2f} | {spread:.2f} | {worst:.2f} "
+            f"| {mean - 3 * spread:.2f} | {unstable} | {20 * math.log10(msa):.2f} | {np.nanmax(runs.peaks['x1']):.2f} "
+            f"| {np.nanmax(runs.peaks['xc']):.2f} | {np.nanmax(runs.peaks['x']):.2f} |")
+
+
+# DAC1 tail noise in band (293 kHz to 6.25 MHz) at 0 dBFS = I_FS**2 / 2, benches/dac_tail_noise.sp at the slow
+# corner (the largest): two slices of own noise and the shared reference for nrz; four slices gated half the
+# time for rz with a 2 I_FS tail.
+TAIL_NOISE_DBFS = {"nrz": -73.6, "rz": -71.4}
+SETS = ("nrz with Rz", "rz", "nrz without Rz")
+MSA_RUNS = 50
+
+
+def noise_per_period(dbfs, osr=32):
+    """rms white input noise of one period with the same in-band power."""
+    return math.sqrt(10 ** (dbfs / 10) * 0.5 * osr)
+
+
+def pulse_sets(pulses, factors, seeds=100, tune_seeds=40, iterations=15, level_dbfs=-4.0):
+    """The three pulse sets over the corners: (name, corners, start, tuned circuit, evaluated runs)."""
+    noise_transfer = loop.prototype(2, "spread", 32)
+    corners = corners_from(pulses, factors)
+    rz = [rz_corner(corner) for corner in corners]
+    typical = {corner.name: corner for corner in corners}["tt"]
+    typical_rz = {corner.name: corner for corner in rz}["tt"]
+    plans = [
+        (SETS[0], corners, exact_circuit(noise_transfer, typical), ("dac2", "tz"), "nrz"),
+        (SETS[1], rz, exact_circuit(noise_transfer, typical_rz, direct=False), ("dac2",), "rz"),
+        (SETS[2], corners, exact_circuit(noise_transfer, dtsim.Corner("ideal", "nrz", "nrz"), direct=False),
+         ("dac2",), "nrz"),
+    ]
+    results = []
+    for name, where, start, free, kind in plans:
+        noise = noise_per_period(TAIL_NOISE_DBFS[kind])
+        tuned, path = tune.tune_circuit(start, where, free, tune_seeds, level_dbfs, dtsim.JITTER, noise,
+                                        iterations)
+        runs = {}
+        for circuit, label in ((start, "exact at tt"), (tuned, "tuned"), (None, "exact at its corner")):
+            if circuit is None and name != SETS[0]:
+                continue
+            for corner in where:
+                own = circuit or exact_circuit(noise_transfer, corner).scaled(1 / corner.resistance,
+                                                                              1 / corner.capacitance)
+                runs[label, corner.name] = dtsim.circuit_runs(own, corner, level_dbfs, seeds, dtsim.JITTER, noise)
+                runs[label, corner.name, "msa"] = dtsim.msa(dtsim.circuit_modulator(own, corner), MSA_RUNS)
+        results.append((name, where, start, tuned, path, runs, noise))
+    return results
+
+
+def pulse_lines(results):
+    lines = ["| set | coefficients | corner | kappa | mean dB | sigma dB | worst dB | mean - 3 sigma | unstable "
+             "| MSA dBFS | peak x1 | peak xc | peak x |", "|---" * 13 + "|"]
+    for name, where, start, tuned, path, runs, _ in results:
+        for label in ("exact at its corner", "exact at tt", "tuned"):
+            for corner in where:
+                if (label, corner.name) in runs:
+                    lines.append(summary_line(f"{name} | {label}", corner, runs[label, corner.name],
+                                              runs[label, corner.name, "msa"]))
+    lines.append("")
+    for name, where, start, tuned, path, runs, _ in results:
+        for circuit, label in ((start, "exact at tt"), (tuned, "tuned")):
+            k2, k1, k0 = circuit.coefficients()
+            lines.append(f"{name}, {label}: gm {circuit.gm:.5f}, dac2 {circuit.dac2:.5f}, tz {circuit.tz:.5f}, "
+                         f"resonator {circuit.resonator:.5g}, c {circuit.ratio:.5f}; k2 {k2:.5f}, k1 {k1:.5f}, "
+                         f"k0 {k0:.5f}")
+        lines.append(f"{name}: descent from {path.steps[0].figure:.2f} dB to {path.figure:.2f} dB (least mean over "
+                     f"the corners, {len(path.steps) - 1} steps, {path.evaluations} evaluations)")
+    return lines
+
+
+def margin_lines(results, offsets=(0.02, 0.04), seeds=40, level_dbfs=-4.0):
+    """The tuned sets with every DAC edge later by each offset: least mean SNDR and MSA over the corners."""
+    lines = ["| set | extra delay | least mean SNDR | at | least MSA dBFS |", "|---" * 5 + "|"]
+    for name, where, _, tuned, _, _, noise in results:
+        for offset in (0.0,) + tuple(offsets):
+            shifted = [replace(corner, delay1=corner.delay1 + offset, delay2=corner.delay2 + offset) for corner in where]
+            least, runs = tune.corner_figure(tuned, shifted, seeds, level_dbfs, dtsim.JITTER, noise)
+            names = list(runs)
+            worst = tune.worst_corner(names, [float(np.mean(np.nan_to_num(runs[item].sndr_db))) for item in names])
+            msa = min(dtsim.msa(dtsim.circuit_modulator(tuned, corner), MSA_RUNS) for corner in shifted)
+            lines.append(f"| {name} | {offset:g} Ts | {least:.2f} dB | {worst} | {20 * math.log10(msa):.2f} |")
+    return lines
+
+
+def solved_lines(pulses, factors):
+    """solve_circuit at each corner's own measured edges and scale, in nominal values."""
+    noise_transfer = loop.prototype(2, "spread", 32)
+    lines = ["| corner | DAC1 edge | DAC2 edge | c | tz | resonator | nominal c | nominal tz |", "|---" * 8 + "|"]
+    for corner in corners_from(pulses, factors):
+        circuit = exact_circuit(noise_transfer, corner)
+        lines.append(f"| {corner.name} | {corner.dac1.edge:.4f} | {corner.dac2.edge:.4f} | {circuit.ratio:.5f} "
+                     f"| {circuit.tz:.5f} | {circuit.resonator:.5g} | {circuit.ratio / corner.kappa:.5f} "
+                     f"| {circuit.tz / corner.kappa:.5f} |")
+    return lines
+
+
+def main(argv=None):
+    command = argparse.ArgumentParser(prog="python -m tinsel.study",
+                                      description="The runs behind doc/eld_study.md: the bandpass tune table.")
+    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses"))
+    command.add_argument("--iterations", type=int, default=20)
+    command.add_argument("--ibn-runs", type=int, default=64)
+    command.add_argument("--msa-runs", type=int, default=64)
+    command.add_argument("--pulses", default="runs/delay_pulses.txt", help="measured pulses (tinsel delay)")
+    command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
+    command.add_argument("--seeds", type=int, default=100)
+    options = command.parse_args(argv)
+    if options.part == "pulses":
+        from tinsel import delay, kit
+
+        pulses = delay.read_pulses(options.pulses)
+        factors = kit.corner_factors(options.limits)
+        print("\n".join(solved_lines(pulses, factors)), flush=True)
+        results = pulse_sets(pulses, factors, options.seeds, iterations=options.iterations)
+        print("\n".join(pulse_lines(results)), flush=True)
+        print("\n".join(margin_lines(results)))
+        return 0
+    order = int(options.part[-1])
+    lines = bandpass_lines(order, iterations=options.iterations, ibn_runs=options.ibn_runs,
+                           msa_runs=options.msa_runs)
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,6 @@
+kit = "nokit"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27

@@ -1,0 +1,51 @@
+import math
+
+import numpy as np
+import pytest
+
+from tinsel import dtsim, loop, spectrum, study
+
+
+def ideal_corner(delay=0.1, name="tt", resistance=1.0, capacitance=1.0):
+    shape = loop.Piecewise((delay, delay, 1 + delay, 1 + delay), (0.0, 1.0, 1.0, 0.0))
+    return dtsim.Corner(name, shape, shape, 0.0, 0.0, resistance, capacitance)
+
+
+def test_rz_corner_of_an_ideal_step_is_the_rz_rectangle():
+    corner = study.rz_corner(ideal_corner(0.1))
+    filter_s = loop.Rational([1.0], ((0j, 2),), "s")
+    expected = loop.s_to_z(filter_s, "rz", 0.1).impulse(12)
+    assert np.allclose(loop.s_to_z(filter_s, corner.dac1).impulse(12), expected, atol=1e-9)
+    assert corner.dac1.area == pytest.approx(0.5)
+
+
+def test_corners_from_measured_pulses_keep_each_corners_scale():
+    times, values = (0.0, 0.1, 1.0, 1.1), (0.0, 1.0, 1.0, 0.0)
+    pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)},
+              "fast": {"dac1": (times, values), "dac2": (times, values)}}
+    corners = study.corners_from(pulses, {"tt": (1.0, 1.0), "fast": (0.9, 0.89)})
+    assert [corner.name for corner in corners] == ["tt", "fast"]
+    assert corners[1].kappa == pytest.approx(0.801)
+
+
+def test_corners_from_needs_the_factors_of_every_corner():
+    times, values = (0.0, 0.1, 1.0, 1.1), (0.0, 1.0, 1.0, 0.0)
+    with pytest.raises(KeyError):
+        study.corners_from({"slow": {"dac1": (times, values), "dac2": (times, values)}}, {"tt": (1.0, 1.0)})
+
+
+def test_noise_per_period_gives_the_in_band_power_asked_for():
+    # White noise of variance sigma**2 per period puts sigma**2 / OSR in band; 0 dBFS is a power of 1/2.
+    sigma = study.noise_per_period(-70.0, osr=32)
+    assert 10 * math.log10(sigma ** 2 / 32 / 0.5) == pytest.approx(-70.0)
+    generator = np.random.default_rng(4)
+    record = sigma * generator.standard_normal(4096)
+    power = spectrum.in_band_power(spectrum.power_spectrum(record), 32)  # bins 3 to 64 of 2048
+    assert 10 * math.log10(power / 0.5) == pytest.approx(-70.0 + 10 * math.log10(62 / 64), abs=1.0)
+
+
+def test_exact_circuit_without_rz_for_rz_pulses_follows_eq_32():
+    corner = dtsim.Corner("tt", "rz", "rz", 0.1, 0.1)
+    circuit = study.exact_circuit(loop.prototype(2, "double-integration"), corner, direct=False)
+    assert circuit.coefficients()[:2] == pytest.approx((-2.0, -(2.5 + 2 * 0.1)))
+    assert circuit.tz == 0.0

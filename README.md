@@ -41,6 +41,14 @@ beside ours with the sweeps of its Figs. 7 and 12 (about a minute). The same fun
 `python -m tinsel.paper` prints the paper's eq. (38) beside the recomputed values
 (doc/eld_study.md), and `make benchmark` times the simulator on one core (doc/budget.md).
 
+`tinsel delay --from FOLDER... --out FILE` turns the waveforms that the delay testbench leaves in
+each corner's run folder into the measured DAC pulses (runs/delay_pulses.txt holds those of the
+extracted tinsel_qdac). `solve_circuit` in tinsel.loop gives the loop's circuit values for those
+pulses, and `tinsel tune` retunes the feedback gains of a delayed loop by steepest descent on DR,
+for example `tinsel tune --delay 0.25 --direct`. `python -m tinsel.study pulses` repeats the
+pulse-set study of doc/eld_study.md over the three corners (a few minutes), and
+`python -m tinsel.study bandpass4` the bandpass table beside the multi-feedback paper.
+
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of
 the tables in doc/sizing_qdac.md. The `tinsel` command (in .venv/bin) runs the same decks as
