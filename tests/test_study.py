@@ -49,3 +49,11 @@ def test_exact_circuit_without_rz_for_rz_pulses_follows_eq_32():
     circuit = study.exact_circuit(loop.prototype(2, "double-integration"), corner, direct=False)
     assert circuit.coefficients()[:2] == pytest.approx((-2.0, -(2.5 + 2 * 0.1)))
     assert circuit.tz == 0.0
+
+
+def test_transistor_lines_give_a_row_per_run():
+    times, values = (0.0, 0.0789, 0.0789, 1.0789, 1.0789), (0.0, 0.0, 1.0, 1.0, 0.0)
+    pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
+    lines = study.transistor_lines(pulses, {"tt": (1.0, 1.0)}, seeds=4)
+    assert len(lines) == 2 + len(study.TRANSISTOR_RUNS)
+    assert all(line.count("|") == 9 for line in lines[2:])

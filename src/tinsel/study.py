@@ -189,6 +189,29 @@ def margin_lines(results, offsets=(0.02, 0.04), seeds=40, level_dbfs=-4.0):
     return lines
 
 
+# Circuits of the two closed-loop transistor runs (benches/closed_loop.sp): the chosen set, and a
+# double-integration loop exact for a rectangle delayed by 0.073 Ts.
+TRANSISTOR_RUNS = {
+    "chosen, nrz with Rz, tuned": loop.Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223),
+    "double integration, exact at 0.073": loop.Circuit(1.0, 1.4981303464580469, 0.07486965354195296, 0.0),
+}
+
+
+def transistor_lines(pulses, factors, seeds=100, level_dbfs=-4.0):
+    """The DT model of the closed-loop transistor runs at tt: their measured pulses, no noise and no jitter,
+    because the transient has neither."""
+    typical = {corner.name: corner for corner in corners_from(pulses, factors)}["tt"]
+    lines = ["| circuit | mean dB | sigma dB | least dB | greatest dB | peak x1 | peak xc | peak x |", "|---" * 8 + "|"]
+    for name, circuit in TRANSISTOR_RUNS.items():
+        runs = dtsim.circuit_runs(circuit, typical, level_dbfs, seeds, jitter=0.0, noise=0.0)
+        stable = runs.sndr_db[np.isfinite(runs.sndr_db)]
+        mean, spread, least = spectrum.summary(stable)
+        lines.append(f"| {name} | {mean:.2f} | {spread:.2f} | {least:.2f} | {np.max(stable):.2f} "
+                     f"| {np.nanmax(runs.peaks['x1']):.2f} | {np.nanmax(runs.peaks['xc']):.2f} "
+                     f"| {np.nanmax(runs.peaks['x']):.2f} |")
+    return lines
+
+
 def solved_lines(pulses, factors):
     """solve_circuit at each corner's own measured edges and scale, in nominal values."""
     noise_transfer = loop.prototype(2, "spread", 32)
@@ -204,7 +227,7 @@ def solved_lines(pulses, factors):
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python -m tinsel.study",
                                       description="The runs behind doc/eld_study.md: the bandpass tune table.")
-    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses"))
+    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor"))
     command.add_argument("--iterations", type=int, default=20)
     command.add_argument("--ibn-runs", type=int, default=64)
     command.add_argument("--msa-runs", type=int, default=64)
@@ -212,11 +235,14 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
     options = command.parse_args(argv)
-    if options.part == "pulses":
+    if options.part in ("pulses", "transistor"):
         from tinsel import delay, kit
 
         pulses = delay.read_pulses(options.pulses)
         factors = kit.corner_factors(options.limits)
+        if options.part == "transistor":
+            print("\n".join(transistor_lines(pulses, factors, options.seeds)))
+            return 0
         print("\n".join(solved_lines(pulses, factors)), flush=True)
         results = pulse_sets(pulses, factors, options.seeds, iterations=options.iterations)
         print("\n".join(pulse_lines(results)), flush=True)
