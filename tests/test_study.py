@@ -57,3 +57,12 @@ def test_transistor_lines_give_a_row_per_run():
     lines = study.transistor_lines(pulses, {"tt": (1.0, 1.0)}, seeds=4)
     assert len(lines) == 2 + len(study.TRANSISTOR_RUNS)
     assert all(line.count("|") == 9 for line in lines[2:])
+
+
+@pytest.mark.parametrize("offset", [-0.05, 0.05])
+def test_shifted_corner_moves_the_edge_both_ways(offset):
+    corner = ideal_corner(0.1)
+    moved = study.shifted(corner, offset)
+    (shape, delay), _ = moved.pulses
+    assert shape.edge + delay == pytest.approx(0.1 + offset)
+    assert shape.area == pytest.approx(1.0)

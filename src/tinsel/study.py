@@ -175,16 +175,30 @@ def pulse_lines(results):
     return lines
 
 
-def margin_lines(results, offsets=(0.02, 0.04), seeds=40, level_dbfs=-4.0):
-    """The tuned sets with every DAC edge later by each offset: least mean SNDR and MSA over the corners."""
+def shifted(corner, offset):
+    """The corner with every DAC edge moved by offset periods. An earlier pulse loses the part that would
+    fall before the sampling edge, which for the measured steps is their first few picoseconds."""
+    if offset >= 0:
+        return replace(corner, delay1=corner.delay1 + offset, delay2=corner.delay2 + offset)
+    shapes = []
+    for shape in (corner.dac1, corner.dac2):
+        times = np.maximum(np.asarray(shape.times) + offset, 0.0)
+        values = np.asarray(shape.values, dtype=float).copy()
+        values[0] = 0.0
+        shapes.append(loop.Piecewise(tuple(times), tuple(values)))
+    return replace(corner, dac1=shapes[0], dac2=shapes[1])
+
+
+def margin_lines(results, offsets=(-0.008, 0.02, 0.04), seeds=40, level_dbfs=-4.0):
+    """The tuned sets with every DAC edge moved by each offset: least mean SNDR and MSA over the corners."""
     lines = ["| set | extra delay | least mean SNDR | at | least MSA dBFS |", "|---" * 5 + "|"]
     for name, where, _, tuned, _, _, noise in results:
         for offset in (0.0,) + tuple(offsets):
-            shifted = [replace(corner, delay1=corner.delay1 + offset, delay2=corner.delay2 + offset) for corner in where]
-            least, runs = tune.corner_figure(tuned, shifted, seeds, level_dbfs, dtsim.JITTER, noise)
+            shifted_corners = [shifted(corner, offset) for corner in where]
+            least, runs = tune.corner_figure(tuned, shifted_corners, seeds, level_dbfs, dtsim.JITTER, noise)
             names = list(runs)
             worst = tune.worst_corner(names, [float(np.mean(np.nan_to_num(runs[item].sndr_db))) for item in names])
-            msa = min(dtsim.msa(dtsim.circuit_modulator(tuned, corner), MSA_RUNS) for corner in shifted)
+            msa = min(dtsim.msa(dtsim.circuit_modulator(tuned, corner), MSA_RUNS) for corner in shifted_corners)
             lines.append(f"| {name} | {offset:g} Ts | {least:.2f} dB | {worst} | {20 * math.log10(msa):.2f} |")
     return lines
 
