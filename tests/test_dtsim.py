@@ -232,3 +232,46 @@ def test_rz_corner_moves_both_edges_every_period():
     modulator = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "rz", "rz", 0.1, 0.1))
     assert modulator.memory == 0.0
     assert circuit.gm == pytest.approx(2.0)
+
+
+def test_compiled_and_numpy_loops_agree_with_edge_skew():
+    circuit, corner = compensated()
+    modulator = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1, skew=-0.01))
+    drive = dtsim.sine(-4.0, 11, 2000, 0)
+    assert np.array_equal(modulator.run(drive)[0], modulator.run(drive, compiled=False)[0])
+
+
+@pytest.mark.parametrize("skew", [-0.02, 0.02])
+def test_edge_skew_shifts_the_mean_output_by_skew_times_the_share_of_changes(skew):
+    # Rising edges late by skew / 2 and falling edges early by as much leave each change of the data
+    # with an extra -skew |y - y_prev| / 2 of feedback charge, so the loop moves the mean of y by skew p.
+    circuit, _ = compensated()
+    drive = dtsim.sine(-20.0, 11, 8192, 0)
+    plain = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1))
+    skewed = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1, skew=skew))
+    output, _ = skewed.run(drive)
+    reference, _ = plain.run(drive)
+    changes = np.mean(output[1:] != output[:-1])
+    assert np.mean(output) - np.mean(reference) == pytest.approx(skew * changes, rel=0.15)
+
+
+def test_edge_skew_of_an_rz_dac_is_an_offset_without_second_harmonic():
+    ntf = loop.prototype(2, "double-integration")
+    branches = [loop.Branch(loop.Rational([1.0], ((0j, 2),), "s"), loop.pulse("rz"), 0.1),
+                loop.Branch(loop.Rational([1.0], ((0j, 1),), "s"), loop.pulse("rz"), 0.1)]
+    k2, k1 = loop.solve(loop.loop_filter(ntf), branches)
+    circuit = loop.Circuit(-k2, -k1, 0.0)
+    drive = dtsim.sine(-4.0, 11, 4096, 128)
+
+    def second(skew, pulse):
+        modulator = dtsim.circuit_modulator(circuit if pulse == "rz" else compensated()[0],
+                                            dtsim.Corner("tt", pulse, pulse, 0.1, 0.1, skew=skew))
+        ratios = []
+        for seed in range(8):
+            output, _ = modulator.run(drive, modulator.random_state(np.random.default_rng(seed)))
+            power = spectrum.power_spectrum(output[128:])
+            ratios.append(np.sum(power[20:25]) / np.sum(power[9:14]))
+        return 10 * np.log10(np.mean(ratios))
+
+    assert second(-0.01, "nrz") > second(0.0, "nrz") + 10.0
+    assert abs(second(-0.01, "rz") - second(0.0, "rz")) < 3.0

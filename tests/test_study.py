@@ -51,12 +51,21 @@ def test_exact_circuit_without_rz_for_rz_pulses_follows_eq_32():
     assert circuit.tz == 0.0
 
 
-def test_transistor_lines_give_a_row_per_run():
+def test_transistor_lines_give_a_row_per_run_with_and_without_skew():
     times, values = (0.0, 0.0789, 0.0789, 1.0789, 1.0789), (0.0, 0.0, 1.0, 1.0, 0.0)
     pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
-    lines = study.transistor_lines(pulses, {"tt": (1.0, 1.0)}, seeds=4)
-    assert len(lines) == 2 + len(study.TRANSISTOR_RUNS)
-    assert all(line.count("|") == 9 for line in lines[2:])
+    skews = {"tt": {"dac1": -0.004, "dac2": -0.004}}
+    lines = study.transistor_lines(pulses, {"tt": (1.0, 1.0)}, skews, seeds=4)
+    assert len(lines) == 2 + 2 * len(study.TRANSISTOR_RUNS)
+    assert all(line.count("|") == 11 for line in lines[2:])
+    assert "| -10.0 ps |" in lines[3] and "| 0.0 ps |" in lines[2]
+
+
+def test_corners_take_the_skew_of_dac1():
+    times, values = (0.0, 0.1, 1.0, 1.1), (0.0, 1.0, 1.0, 0.0)
+    pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
+    corners = study.corners_from(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.003, "dac2": -0.002}})
+    assert corners[0].skew == -0.003
 
 
 @pytest.mark.parametrize("offset", [-0.05, 0.05])

@@ -22,7 +22,7 @@ class SimulationError(ValueError):
 # SAMPLE LOOP
 
 @numba.njit(cache=True)
-def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edge, jitter, memory):
+def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edge, jitter, memory, skew):
     order = state.shape[0]
     count = drive.shape[0]
     output = np.zeros(count)
@@ -42,7 +42,8 @@ def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop, b_
             first = index
             if stop:
                 break
-        error = (y - memory * previous) * jitter[index]
+        change = y - memory * previous
+        error = change * jitter[index] - 0.5 * skew * abs(change)
         previous = y
         for row in range(order):
             total = b_input[row] * drive[index] + b_output[row] * y + b_edge[row] * error
@@ -54,7 +55,7 @@ def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop, b_
     return output, first
 
 
-def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edge, jitter, memory):
+def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edge, jitter, memory, skew):
     order = state.shape[0]
     output = np.zeros(drive.shape[0])
     step = 2.0 / (levels - 1)
@@ -71,7 +72,8 @@ def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edg
             first = index
             if stop:
                 break
-        error = (y - memory * previous) * jitter[index]
+        change = y - memory * previous
+        error = change * jitter[index] - 0.5 * skew * abs(change)
         previous = y
         next_state = np.empty(order)
         for row in range(order):
@@ -96,9 +98,10 @@ class Modulator:
     levels: int = 2
     b_edge: np.ndarray = None  # path of the charge error of a late DAC edge
     memory: float = 1.0  # 1 for nrz, whose edges step by y - y_prev; 0 for rz, which steps by y each period
+    skew: float = 0.0  # rising minus falling edge time, in periods; each edge moves by half of it
 
     @classmethod
-    def from_filters(cls, loop_filter, input_filter, levels=2, edge_filter=None, memory=1.0):
+    def from_filters(cls, loop_filter, input_filter, levels=2, edge_filter=None, memory=1.0, skew=0.0):
         """One realisation of [G(z) H(z)] over their common denominator, so the integrators are shared.
 
         edge_filter is the path of a unit charge at the DAC edges, driven by (y - memory y_prev) times the
@@ -129,7 +132,7 @@ class Modulator:
             raise SimulationError("the loop has a direct path from its input or output to x")
         edge = np.ascontiguousarray(c[2]) if edge_filter is not None else np.zeros(len(denominator) - 1)
         return cls(np.ascontiguousarray(a.T), np.ascontiguousarray(c[0]), np.ascontiguousarray(c[1]),
-                   np.ascontiguousarray(b[:, 0]), int(levels), edge, float(memory))
+                   np.ascontiguousarray(b[:, 0]), int(levels), edge, float(memory), float(skew))
 
     def __post_init__(self):
         if self.b_edge is None:
@@ -154,7 +157,7 @@ class Modulator:
             raise SimulationError(f"the initial state must have {self.order} values")
         kernel = _run_compiled if compiled else _run_numpy
         output, first = kernel(self.a, self.b_input, self.b_output, self.c, drive, state, self.levels,
-                               float(limit), bool(stop), self.b_edge, jitter, self.memory)
+                               float(limit), bool(stop), self.b_edge, jitter, self.memory, self.skew)
         return output, int(first)
 
     def random_state(self, generator):
@@ -165,7 +168,7 @@ class Modulator:
         state = np.zeros(self.order)
         drive = generator.uniform(-0.5, 0.5, WARM_UP)
         _run_compiled(self.a, self.b_input, self.b_output, self.c, drive, state, self.levels, LIMIT, False,
-                      self.b_edge, np.zeros(WARM_UP), self.memory)
+                      self.b_edge, np.zeros(WARM_UP), self.memory, self.skew)
         return state
 
 
@@ -318,6 +321,7 @@ class Corner:
     delay2: float = 0.0
     resistance: float = 1.0
     capacitance: float = 1.0
+    skew: float = 0.0  # rising minus falling DAC edge, in periods, from the measured steps
 
     @property
     def kappa(self):
@@ -348,7 +352,7 @@ def circuit_modulator(circuit, corner, levels=2):
     edge = _edge_path([(first, dac1), (second, dac2)])
     # An nrz DAC moves only when the data change; an rz DAC returns to zero, so both its edges move every period.
     memory = 1.0 if dac1[0].area > 0.75 else 0.0
-    return Modulator.from_filters(filter_z, drive, levels, edge, memory)
+    return Modulator.from_filters(filter_z, drive, levels, edge, memory, corner.skew)
 
 
 def _filtered(filter_z, sequence):
@@ -428,7 +432,8 @@ def circuit_runs(circuit, corner, level_dbfs=-4.0, seeds=100, jitter=JITTER, noi
         if first >= 0:
             continue
         values[seed] = spectrum.sndr(output[WARM_UP + settle:], signal_bin, osr, points).sndr_db
-        error = (output - modulator.memory * np.concatenate(([0.0], output[:-1]))) * edges
+        change = output - modulator.memory * np.concatenate(([0.0], output[:-1]))
+        error = change * edges - 0.5 * modulator.skew * np.abs(change)
         for (name, _), samples in states(paths, output, drive, error).items():
             peak = np.max(np.abs(samples[WARM_UP + settle:]))
             largest[name][seed] = np.fmax(largest[name][seed], peak)

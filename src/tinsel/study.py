@@ -54,13 +54,15 @@ def bandpass_lines(order, delays=DELAYS, iterations=20, ibn_runs=64, msa_runs=64
 
 # PULSE SETS OF THE PHOTODIODE LOOP
 
-def corners_from(pulses, kappa_factors):
-    """dtsim.Corner of each measured corner: its DAC1 and DAC2 pulses and its rppd and cap_cmim factors."""
+def corners_from(pulses, kappa_factors, skews=None):
+    """dtsim.Corner of each measured corner: its DAC1 and DAC2 pulses, its rppd and cap_cmim factors and the
+    up minus down skew of DAC1, whose error dominates in band."""
     corners = []
     for name, branches in pulses.items():
         resistance, capacitance = kappa_factors[name]
         shapes = [loop.Piecewise(tuple(times), tuple(values)) for times, values in (branches["dac1"], branches["dac2"])]
-        corners.append(dtsim.Corner(name, shapes[0], shapes[1], 0.0, 0.0, resistance, capacitance))
+        skew = skews[name]["dac1"] if skews else 0.0
+        corners.append(dtsim.Corner(name, shapes[0], shapes[1], 0.0, 0.0, resistance, capacitance, skew))
     return corners
 
 
@@ -123,10 +125,10 @@ def noise_per_period(dbfs, osr=32):
     return math.sqrt(10 ** (dbfs / 10) * 0.5 * osr)
 
 
-def pulse_sets(pulses, factors, seeds=100, tune_seeds=40, iterations=15, level_dbfs=-4.0):
+def pulse_sets(pulses, factors, skews=None, seeds=100, tune_seeds=40, iterations=15, level_dbfs=-4.0):
     """The three pulse sets over the corners: (name, corners, start, tuned circuit, evaluated runs)."""
     noise_transfer = loop.prototype(2, "spread", 32)
-    corners = corners_from(pulses, factors)
+    corners = corners_from(pulses, factors, skews)
     rz = [rz_corner(corner) for corner in corners]
     typical = {corner.name: corner for corner in corners}["tt"]
     typical_rz = {corner.name: corner for corner in rz}["tt"]
@@ -211,19 +213,36 @@ TRANSISTOR_RUNS = {
 }
 
 
-def transistor_lines(pulses, factors, seeds=100, level_dbfs=-4.0):
+def transistor_lines(pulses, factors, skews=None, seeds=100, level_dbfs=-4.0):
     """The DT model of the closed-loop transistor runs at tt: their measured pulses, no noise and no jitter,
-    because the transient has neither."""
-    typical = {corner.name: corner for corner in corners_from(pulses, factors)}["tt"]
-    lines = ["| circuit | mean dB | sigma dB | least dB | greatest dB | peak x1 | peak xc | peak x |", "|---" * 8 + "|"]
+    because the transient has neither, with and without the skew of the edges."""
+    typical = {corner.name: corner for corner in corners_from(pulses, factors, skews)}["tt"]
+    lines = ["| circuit | skew | mean dB | sigma dB | least dB | greatest dB | mean HD2 dBc | peak x1 | peak xc "
+             "| peak x |", "|---" * 10 + "|"]
     for name, circuit in TRANSISTOR_RUNS.items():
-        runs = dtsim.circuit_runs(circuit, typical, level_dbfs, seeds, jitter=0.0, noise=0.0)
-        stable = runs.sndr_db[np.isfinite(runs.sndr_db)]
-        mean, spread, least = spectrum.summary(stable)
-        lines.append(f"| {name} | {mean:.2f} | {spread:.2f} | {least:.2f} | {np.max(stable):.2f} "
-                     f"| {np.nanmax(runs.peaks['x1']):.2f} | {np.nanmax(runs.peaks['xc']):.2f} "
-                     f"| {np.nanmax(runs.peaks['x']):.2f} |")
+        for corner in (replace(typical, skew=0.0), typical):
+            runs = dtsim.circuit_runs(circuit, corner, level_dbfs, seeds, jitter=0.0, noise=0.0)
+            stable = runs.sndr_db[np.isfinite(runs.sndr_db)]
+            mean, spread, least = spectrum.summary(stable)
+            second = second_harmonic(circuit, corner, level_dbfs, min(seeds, 20))
+            lines.append(f"| {name} | {corner.skew * 2500:.1f} ps | {mean:.2f} | {spread:.2f} | {least:.2f} "
+                         f"| {np.max(stable):.2f} | {second:.1f} | {np.nanmax(runs.peaks['x1']):.2f} "
+                         f"| {np.nanmax(runs.peaks['xc']):.2f} | {np.nanmax(runs.peaks['x']):.2f} |")
     return lines
+
+
+def second_harmonic(circuit, corner, level_dbfs=-4.0, seeds=20, signal_bin=11, points=4096, settle=128):
+    """Power in the bins of the second harmonic against the signal, averaged over seeds, in dBc."""
+    modulator = dtsim.circuit_modulator(circuit, corner)
+    drive = dtsim.sine(level_dbfs, signal_bin, points, settle)
+    ratios = []
+    for seed in range(seeds):
+        output, first = modulator.run(drive, modulator.random_state(np.random.default_rng(seed)))
+        if first >= 0:
+            continue
+        power = spectrum.power_spectrum(output[settle:])
+        ratios.append(np.sum(power[2 * signal_bin - 2:2 * signal_bin + 3]) / np.sum(power[signal_bin - 2:signal_bin + 3]))
+    return 10 * math.log10(np.mean(ratios))
 
 
 def solved_lines(pulses, factors):
@@ -253,12 +272,13 @@ def main(argv=None):
         from tinsel import delay, kit
 
         pulses = delay.read_pulses(options.pulses)
+        skews = delay.read_skews(options.pulses)
         factors = kit.corner_factors(options.limits)
         if options.part == "transistor":
-            print("\n".join(transistor_lines(pulses, factors, options.seeds)))
+            print("\n".join(transistor_lines(pulses, factors, skews, options.seeds)))
             return 0
         print("\n".join(solved_lines(pulses, factors)), flush=True)
-        results = pulse_sets(pulses, factors, options.seeds, iterations=options.iterations)
+        results = pulse_sets(pulses, factors, skews, options.seeds, iterations=options.iterations)
         print("\n".join(pulse_lines(results)), flush=True)
         print("\n".join(margin_lines(results)))
         return 0
