@@ -103,12 +103,13 @@ def exact_circuit(noise_transfer, corner, direct=True):
     return loop.Circuit(gm, dac2, 0.0, square / gm)
 
 
-def summary_line(name, corner, runs, msa):
+def summary_line(name, corner, runs, msa, second):
     stable = runs.sndr_db[np.isfinite(runs.sndr_db)]
     mean, spread, worst = spectrum.summary(stable)
     unstable = runs.sndr_db.size - stable.size
     return (f"| {name} | {corner.name} | {corner.kappa:.3f} | {mean:.2f} | {spread:.2f} | {worst:.2f} "
-            f"| {mean - 3 * spread:.2f} | {unstable} | {20 * math.log10(msa):.2f} | {np.nanmax(runs.peaks['x1']):.2f} "
+            f"| {mean - 3 * spread:.2f} | {unstable} | {20 * math.log10(msa):.2f} | {second:.1f} "
+            f"| {np.nanmax(runs.peaks['x1']):.2f} "
             f"| {np.nanmax(runs.peaks['xc']):.2f} | {np.nanmax(runs.peaks['x']):.2f} |")
 
 
@@ -152,19 +153,20 @@ def pulse_sets(pulses, factors, skews=None, seeds=100, tune_seeds=40, iterations
                                                                               1 / corner.capacitance)
                 runs[label, corner.name] = dtsim.circuit_runs(own, corner, level_dbfs, seeds, dtsim.JITTER, noise)
                 runs[label, corner.name, "msa"] = dtsim.msa(dtsim.circuit_modulator(own, corner), MSA_RUNS)
+                runs[label, corner.name, "hd2"] = second_harmonic(own, corner, level_dbfs)
         results.append((name, where, start, tuned, path, runs, noise))
     return results
 
 
 def pulse_lines(results):
     lines = ["| set | coefficients | corner | kappa | mean dB | sigma dB | worst dB | mean - 3 sigma | unstable "
-             "| MSA dBFS | peak x1 | peak xc | peak x |", "|---" * 13 + "|"]
+             "| MSA dBFS | HD2 dBc | peak x1 | peak xc | peak x |", "|---" * 14 + "|"]
     for name, where, start, tuned, path, runs, _ in results:
         for label in ("exact at its corner", "exact at tt", "tuned"):
             for corner in where:
                 if (label, corner.name) in runs:
                     lines.append(summary_line(f"{name} | {label}", corner, runs[label, corner.name],
-                                              runs[label, corner.name, "msa"]))
+                                              runs[label, corner.name, "msa"], runs[label, corner.name, "hd2"]))
     lines.append("")
     for name, where, start, tuned, path, runs, _ in results:
         for circuit, label in ((start, "exact at tt"), (tuned, "tuned")):
