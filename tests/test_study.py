@@ -75,3 +75,12 @@ def test_shifted_corner_moves_the_edge_both_ways(offset):
     (shape, delay), _ = moved.pulses
     assert shape.edge + delay == pytest.approx(0.1 + offset)
     assert shape.area == pytest.approx(1.0)
+
+
+def test_skew_lines_cover_every_skew_and_corner(monkeypatch):
+    monkeypatch.setattr(study, "SKEWS_PS", (0.0, 8.8))
+    times, values = (0.0, 0.08, 0.08, 1.08, 1.08), (0.0, 0.0, 1.0, 1.0, 0.0)
+    pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
+    lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, seeds=4)
+    assert len(lines) == 4
+    assert float(lines[3].split("|")[6]) > float(lines[2].split("|")[6]) + 10.0  # HD2 grows with the skew

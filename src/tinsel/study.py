@@ -247,6 +247,24 @@ def second_harmonic(circuit, corner, level_dbfs=-4.0, seeds=20, signal_bin=11, p
     return 10 * math.log10(np.mean(ratios))
 
 
+CHOSEN = loop.Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223)
+SKEWS_PS = (0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.8)
+
+
+def skew_lines(pulses, factors, seeds=100, level_dbfs=-4.0):
+    """The chosen circuit at each corner with the DAC edge skew set to each of SKEWS_PS."""
+    noise = noise_per_period(TAIL_NOISE_DBFS["nrz"])
+    lines = ["| skew | corner | mean dB | sigma dB | mean - 3 sigma | HD2 dBc |", "|---" * 6 + "|"]
+    for skew in SKEWS_PS:
+        for corner in corners_from(pulses, factors):
+            corner = replace(corner, skew=-skew * 1e-12 / dtsim.PERIOD)
+            runs = dtsim.circuit_runs(CHOSEN, corner, level_dbfs, seeds, dtsim.JITTER, noise, peaks=False)
+            mean, spread, _ = spectrum.summary(runs.sndr_db[np.isfinite(runs.sndr_db)])
+            lines.append(f"| {skew:g} ps | {corner.name} | {mean:.2f} | {spread:.2f} | {mean - 3 * spread:.2f} "
+                         f"| {second_harmonic(CHOSEN, corner, level_dbfs):.1f} |")
+    return lines
+
+
 def solved_lines(pulses, factors):
     """solve_circuit at each corner's own measured edges and scale, in nominal values."""
     noise_transfer = loop.prototype(2, "spread", 32)
@@ -262,7 +280,7 @@ def solved_lines(pulses, factors):
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python -m tinsel.study",
                                       description="The runs behind doc/eld_study.md: the bandpass tune table.")
-    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor"))
+    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew"))
     command.add_argument("--iterations", type=int, default=20)
     command.add_argument("--ibn-runs", type=int, default=64)
     command.add_argument("--msa-runs", type=int, default=64)
@@ -278,6 +296,9 @@ def main(argv=None):
         factors = kit.corner_factors(options.limits)
         if options.part == "transistor":
             print("\n".join(transistor_lines(pulses, factors, skews, options.seeds)))
+            return 0
+        if options.part == "skew":
+            print("\n".join(skew_lines(pulses, factors, options.seeds)))
             return 0
         print("\n".join(solved_lines(pulses, factors)), flush=True)
         results = pulse_sets(pulses, factors, skews, options.seeds, iterations=options.iterations)
