@@ -288,7 +288,7 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
     options = command.parse_args(argv)
-    if options.part in ("pulses", "transistor"):
+    if options.part in ("pulses", "transistor", "skew"):
         from tinsel import delay, kit
 
         pulses = delay.read_pulses(options.pulses)
