@@ -84,3 +84,10 @@ def test_skew_lines_cover_every_skew_and_corner(monkeypatch):
     lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, seeds=4)
     assert len(lines) == 4
     assert float(lines[3].split("|")[6]) > float(lines[2].split("|")[6]) + 10.0  # HD2 grows with the skew
+
+
+def test_trim_lines_give_each_corner_both_trim_errors():
+    times, values = (0.0, 0.08, 0.08, 1.08, 1.08), (0.0, 0.0, 1.0, 1.0, 0.0)
+    pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
+    lines = study.trim_lines(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": 0.0, "dac2": 0.0}}, seeds=4)
+    assert [line.split("|")[2].strip() for line in lines[2:]] == ["0.975", "1.025"]

@@ -265,6 +265,24 @@ def skew_lines(pulses, factors, seeds=100, level_dbfs=-4.0):
     return lines
 
 
+TRIM_ERRORS = (0.975, 1.025)  # kappa left by a capacitor trim in 5 % steps
+
+
+def trim_lines(pulses, factors, skews, seeds=100, level_dbfs=-4.0):
+    """Each corner trimmed to its own exact values, with the kappa error that a 5 % trim step leaves."""
+    noise_transfer = loop.prototype(2, "spread", 32)
+    noise = noise_per_period(TAIL_NOISE_DBFS["nrz"])
+    lines = ["| corner | kappa left | mean dB | sigma dB | mean - 3 sigma |", "|---" * 5 + "|"]
+    for corner in corners_from(pulses, factors, skews):
+        own = exact_circuit(noise_transfer, corner).scaled(1 / corner.resistance, 1 / corner.capacitance)
+        for error in TRIM_ERRORS:
+            trimmed = replace(corner, capacitance=corner.capacitance * error)
+            runs = dtsim.circuit_runs(own, trimmed, level_dbfs, seeds, dtsim.JITTER, noise, peaks=False)
+            mean, spread, _ = spectrum.summary(runs.sndr_db[np.isfinite(runs.sndr_db)])
+            lines.append(f"| {corner.name} | {error:g} | {mean:.2f} | {spread:.2f} | {mean - 3 * spread:.2f} |")
+    return lines
+
+
 def solved_lines(pulses, factors):
     """solve_circuit at each corner's own measured edges and scale, in nominal values."""
     noise_transfer = loop.prototype(2, "spread", 32)
@@ -280,7 +298,7 @@ def solved_lines(pulses, factors):
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python -m tinsel.study",
                                       description="The runs behind doc/eld_study.md: the bandpass tune table.")
-    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew"))
+    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew", "trim"))
     command.add_argument("--iterations", type=int, default=20)
     command.add_argument("--ibn-runs", type=int, default=64)
     command.add_argument("--msa-runs", type=int, default=64)
@@ -288,7 +306,7 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
     options = command.parse_args(argv)
-    if options.part in ("pulses", "transistor", "skew"):
+    if options.part in ("pulses", "transistor", "skew", "trim"):
         from tinsel import delay, kit
 
         pulses = delay.read_pulses(options.pulses)
@@ -299,6 +317,9 @@ def main(argv=None):
             return 0
         if options.part == "skew":
             print("\n".join(skew_lines(pulses, factors, options.seeds)))
+            return 0
+        if options.part == "trim":
+            print("\n".join(trim_lines(pulses, factors, skews, options.seeds)))
             return 0
         print("\n".join(solved_lines(pulses, factors)), flush=True)
         results = pulse_sets(pulses, factors, skews, options.seeds, iterations=options.iterations)
