@@ -81,8 +81,8 @@ def test_skew_lines_cover_every_skew_and_corner(monkeypatch):
     monkeypatch.setattr(study, "SKEWS_PS", (0.0, 8.8))
     times, values = (0.0, 0.08, 0.08, 1.08, 1.08), (0.0, 0.0, 1.0, 1.0, 0.0)
     pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
-    lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, seeds=4)
-    assert len(lines) == 4
+    lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.0035, "dac2": -0.0035}}, seeds=4)
+    assert len(lines) == 5 and lines[4].startswith("| measured | tt |")
     assert float(lines[3].split("|")[6]) > float(lines[2].split("|")[6]) + 10.0  # HD2 grows with the skew
 
 

@@ -251,17 +251,21 @@ CHOSEN = loop.Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223)
 SKEWS_PS = (0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.8)
 
 
-def skew_lines(pulses, factors, seeds=100, level_dbfs=-4.0):
-    """The chosen circuit at each corner with the DAC edge skew set to each of SKEWS_PS."""
+def skew_lines(pulses, factors, skews=None, seeds=100, level_dbfs=-4.0):
+    """The chosen circuit at each corner with the DAC edge skew set to each of SKEWS_PS, then to each
+    corner's measured skew."""
     noise = noise_per_period(TAIL_NOISE_DBFS["nrz"])
     lines = ["| skew | corner | mean dB | sigma dB | mean - 3 sigma | HD2 dBc |", "|---" * 6 + "|"]
-    for skew in SKEWS_PS:
-        for corner in corners_from(pulses, factors):
-            corner = replace(corner, skew=-skew * 1e-12 / dtsim.PERIOD)
-            runs = dtsim.circuit_runs(CHOSEN, corner, level_dbfs, seeds, dtsim.JITTER, noise, peaks=False)
-            mean, spread, _ = spectrum.summary(runs.sndr_db[np.isfinite(runs.sndr_db)])
-            lines.append(f"| {skew:g} ps | {corner.name} | {mean:.2f} | {spread:.2f} | {mean - 3 * spread:.2f} "
-                         f"| {second_harmonic(CHOSEN, corner, level_dbfs):.1f} |")
+    cases = [(f"{skew:g} ps", corner, -skew * 1e-12 / dtsim.PERIOD)
+             for skew in SKEWS_PS for corner in corners_from(pulses, factors)]
+    if skews:
+        cases += [("measured", corner, corner.skew) for corner in corners_from(pulses, factors, skews)]
+    for label, corner, skew in cases:
+        corner = replace(corner, skew=skew)
+        runs = dtsim.circuit_runs(CHOSEN, corner, level_dbfs, seeds, dtsim.JITTER, noise, peaks=False)
+        mean, spread, _ = spectrum.summary(runs.sndr_db[np.isfinite(runs.sndr_db)])
+        lines.append(f"| {label} | {corner.name} | {mean:.2f} | {spread:.2f} | {mean - 3 * spread:.2f} "
+                     f"| {second_harmonic(CHOSEN, corner, level_dbfs):.1f} |")
     return lines
 
 
@@ -316,7 +320,7 @@ def main(argv=None):
             print("\n".join(transistor_lines(pulses, factors, skews, options.seeds)))
             return 0
         if options.part == "skew":
-            print("\n".join(skew_lines(pulses, factors, options.seeds)))
+            print("\n".join(skew_lines(pulses, factors, skews, options.seeds)))
             return 0
         if options.part == "trim":
             print("\n".join(trim_lines(pulses, factors, skews, options.seeds)))
