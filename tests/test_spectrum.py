@@ -24,6 +24,16 @@ def test_sine_in_white_noise_gives_the_analytic_sndr():
     assert abs(spectrum.sndr(record, signal_bin, osr, points).sndr_db - analytic) < 0.2
 
 
+@pytest.mark.parametrize("second, third", [(0.005, 0.0005), (0.0005, 0.005)])
+def test_second_and_third_harmonics_read_their_own_amplitude_ratios(second, third):
+    index = np.arange(POINTS)
+    record = (0.5 * np.sin(2 * np.pi * 11 * index / POINTS) + second * np.sin(2 * np.pi * 22 * index / POINTS)
+              + third * np.sin(2 * np.pi * 33 * index / POINTS))
+    result = spectrum.sndr(record, 11, 32, POINTS)
+    assert math.isclose(result.hd2_dbc, 20 * math.log10(second / 0.5), abs_tol=0.01)
+    assert math.isclose(result.hd3_dbc, 20 * math.log10(third / 0.5), abs_tol=0.01)
+
+
 def test_third_harmonic_reads_its_amplitude_ratio():
     result = spectrum.sndr(sine(0.5, 11, harmonic=0.005), 11, 32, POINTS)
     assert math.isclose(result.hd3_dbc, -40.0, abs_tol=0.01)

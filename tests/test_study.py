@@ -91,3 +91,19 @@ def test_trim_lines_give_each_corner_both_trim_errors():
     pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
     lines = study.trim_lines(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": 0.0, "dac2": 0.0}}, seeds=4)
     assert [line.split("|")[2].strip() for line in lines[2:]] == ["0.975", "1.025"]
+
+
+def test_bitstream_lines_read_a_recorded_bitstream(tmp_path):
+    bits = np.sign(np.sin(2 * np.pi * 11 * np.arange(4224) / 4096) + 0.3 * np.sin(0.9 * np.arange(4224)))
+    path = tmp_path / "bits.txt"
+    np.savetxt(path, bits, fmt="%d")
+    lines = study.bitstream_lines([path])
+    assert len(lines) == 3 and str(path) in lines[2]
+
+
+@pytest.mark.parametrize("content", ["1\n-1\n1\n", "1\nx\n"])
+def test_short_or_garbled_bitstream_fails(tmp_path, content):
+    path = tmp_path / "bits.txt"
+    path.write_text(content)
+    with pytest.raises(ValueError):
+        study.bitstream_lines([path])

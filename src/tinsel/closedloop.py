@@ -193,6 +193,7 @@ def figures(time, columns, cycles, record=Record()):
         result = sndr_of(bits, record)
         results["sndr_db"] = result.sndr_db
         results["hd3_dbc"] = result.hd3_dbc
+        results["hd2_dbc"] = result.hd2_dbc
     start = FIRST_EDGE + (settle + 1) * PERIOD if settle else 0.0
     measured = time >= start
     if np.count_nonzero(measured) < 2:

@@ -18,6 +18,7 @@ class Sndr:
     signal: float  # power in the signal bins
     noise: float  # noise and distortion in band, harmonics included
     hd3_dbc: float
+    hd2_dbc: float = float("nan")
 
 
 def check_record(record, points=None):
@@ -80,7 +81,9 @@ def sndr(record, signal_bin, osr, points=None):
     if signal <= 0 or noise <= 0:
         raise SpectrumError("the signal bins or the rest of the band hold no power")
     third = float(np.sum(spectrum[_bins(3 * signal_bin, size)]))
-    return Sndr(10 * np.log10(signal / noise), signal, noise, 10 * np.log10(max(third, 1e-300) / signal))
+    second = float(np.sum(spectrum[_bins(2 * signal_bin, size)]))
+    return Sndr(10 * np.log10(signal / noise), signal, noise, 10 * np.log10(max(third, 1e-300) / signal),
+                10 * np.log10(max(second, 1e-300) / signal))
 
 
 def in_band_power(spectrum, osr, centre=0.0):

@@ -242,9 +242,20 @@ def second_harmonic(circuit, corner, level_dbfs=-4.0, seeds=20, signal_bin=11, p
         output, first = modulator.run(drive, modulator.random_state(np.random.default_rng(seed)))
         if first >= 0:
             continue
-        power = spectrum.power_spectrum(output[settle:])
-        ratios.append(np.sum(power[2 * signal_bin - 2:2 * signal_bin + 3]) / np.sum(power[signal_bin - 2:signal_bin + 3]))
+        ratios.append(10 ** (spectrum.sndr(output[settle:], signal_bin, 32, points).hd2_dbc / 10))
     return 10 * math.log10(np.mean(ratios))
+
+
+def bitstream_lines(paths, settle=128, points=4096, signal_bin=11, osr=32):
+    """SNDR, HD2 and HD3 of recorded bitstreams, one value per line, as the closed-loop driver writes them."""
+    lines = ["| bitstream | SNDR dB | HD2 dBc | HD3 dBc |", "|---" * 4 + "|"]
+    for path in paths:
+        bits = np.loadtxt(path, ndmin=1)
+        if bits.size < settle + points:
+            raise ValueError(f"{path} holds {bits.size} decisions, {settle + points} needed")
+        result = spectrum.sndr(bits[settle:settle + points], signal_bin, osr, points)
+        lines.append(f"| {path} | {result.sndr_db:.2f} | {result.hd2_dbc:.1f} | {result.hd3_dbc:.1f} |")
+    return lines
 
 
 CHOSEN = loop.Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223)
@@ -302,7 +313,8 @@ def solved_lines(pulses, factors):
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python -m tinsel.study",
                                       description="The runs behind doc/eld_study.md: the bandpass tune table.")
-    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew", "trim"))
+    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew", "trim", "bits"))
+    command.add_argument("files", nargs="*", help="bitstream files of the closed-loop driver, for bits")
     command.add_argument("--iterations", type=int, default=20)
     command.add_argument("--ibn-runs", type=int, default=64)
     command.add_argument("--msa-runs", type=int, default=64)
@@ -310,6 +322,9 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
     options = command.parse_args(argv)
+    if options.part == "bits":
+        print("\n".join(bitstream_lines(options.files)))
+        return 0
     if options.part in ("pulses", "transistor", "skew", "trim"):
         from tinsel import delay, kit
 
