@@ -4,7 +4,8 @@ Design review
 The architecture was read by three reviewers before any cell was drawn (findings R1 to R12), and a
 second reading of the plan and the specification added S1 to S3. The review of the changed plan
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
-while the delay figures were traced to their causes, and B5 by the wire resistance study. Each
+while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 by the
+closed-loop transistor run of the compensation study. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -73,16 +74,18 @@ Findings
      - high
      - The delay testbench measures both edges of every DAC branch; ``solve`` and ``tune`` take one
        pulse per branch; the dump pair is clocked from a replica of the latch path.
-     - per-branch edges printed by the delay testbench (dac1, dac2, rise and fall); a solve test
-       with unequal delays (not built)
-     - testbench built; solve not built yet
+     - per-branch edges printed by the delay testbench (dac1, dac2, rise and fall) and the measured
+       pulse of each branch (runs/delay_pulses.txt); tests/test_loop.py
+       (test_unequal_delay_on_dac2_moves_the_solution_and_keeps_the_target,
+       test_measured_pulses_solve_to_the_target)
+     - fixed in loop.py: ``solve_circuit`` and ``tune_circuit`` take each DAC's own pulse
    * - R7
      - Table III loses every digit near s = 0 and for nearly repeated poles.
      - high
      - Roots that a root finder splits are merged when their spread fits the multiplicity
        (100 eps^(1/m)), and a z-domain pole within 1e-9 of z = 1 is snapped onto it. The entries are
-       summed as power series in s_k for |s_k| < 1 rather than 1e-2, because the closed form of a
-       third-order entry is still off by 2.6e-9 at |s_k| = 1e-2 against 50-digit mpmath
+       summed as power series in s_k for a magnitude of s_k below 1 rather than 1e-2, because the closed form of a
+       third-order entry is still off by 2.6e-9 at a magnitude of 1e-2 against 50-digit mpmath
        (src/tinsel/loop.py). Poles closer than the merge tolerance that are truly distinct are
        merged too, a listed miss in tests/test_loop.py.
      - tests/test_loop_tables.py: 50-digit mpmath for s_k from 1e-10 to 1e-2, numpy's roots of
@@ -174,17 +177,25 @@ Findings
      - k1 and k0 both scale with the RC product, which moves from 0.80 (fast) to 1.22 (slow), so
        exact coefficients at tt lose 3.8 dB at fast.
      - high
-     - ``tune`` maximises the least DR over the RC spread, which centres the design near 1.15; a
-       capacitor trim is added if the worst corner still misses.
-     - the sndr row at three corners (not built)
-     - not built yet
+     - ``tune_circuit`` maximises the least mean SNDR over tt, slow and fast, each with its own
+       measured pulses and its kappa from the kit (0.802 to 1.224). The chosen values put c at 1.137
+       times and tz at 1.526 times their values exact at tt. The centring costs 1.0 dB of mean at
+       fast against that corner's own exact values, and the worst corner keeps mean - 3 sigma at
+       54.6 dB, so no capacitor trim is needed.
+     - pulse-set study in doc/eld_study.md (``python -m tinsel.study pulses``); the sndr row at
+       three corners (not built)
+     - coefficients chosen; the sndr row is not built yet
    * - C4
      - Both Rz branches share tz, so k1 and k0 are bilinear in the coefficients and a linear
        ``solve`` at a fixed Rz reports "not controllable".
      - medium
-     - ``solve`` takes tz as the small root of t^2 - k1 t + k0 = 0.
-     - solve tests at d = 0.0864 and d = 0.25 (not built)
-     - not built yet
+     - ``solve_circuit`` solves the four linear branch gains on their line of exact solutions and
+       imposes the shared tz as a quadratic along it. For equal pulses this is t^2 - k1 t + k0 = 0,
+       and the small root is returned.
+     - tests/test_loop.py (test_circuit_values_for_equal_nrz_delays at 0.25 and 0.0864,
+       test_both_roots_are_found_and_the_small_one_is_returned,
+       test_no_real_tz_past_the_limit_is_an_error)
+     - fixed in loop.py
    * - B1
      - The loop_delay row has mismatch samples, and a row with samples is judged at the typical
        corner alone, so the slow corner's delay was simulated but never held against the limit.
@@ -199,8 +210,9 @@ Findings
      - high
      - Compensation from the measured edges is required (k0 through Rz), and the layout aims at an
        extracted delay within 1.5 times the schematic's.
-     - the loop_delay rows; ``tune`` and the sndr row (not built)
-     - compensation and A* router not built yet
+     - the loop_delay rows; the pulse-set study in doc/eld_study.md; the sndr row (not built)
+     - compensation chosen (nrz with k0 through Rz, centred for the RC spread); A* router not built
+       yet
    * - B3
      - The delay testbench started both directions from an operating point whose slave latch state
        was arbitrary. At slow it held one decision, so the two directions saw different histories
@@ -221,7 +233,12 @@ Findings
      - high
      - Not fixed. The loop_delay rows now read the slowest case. A bleed current or a clamp on each
        cascode source would hold the off node, and the DT model must put a price on the error
-       before the DAC slice is changed.
+       before the DAC slice is changed. The DT model now carries a charge error at each DAC edge
+       (used for jitter), but an error that depends on the run length needs the kernel to count
+       it, which is not built. The measured pulses come from the long-hold case, so the loop sees
+       edges up to about 19 ps earlier than they were measured. With every edge 0.008 Ts (20 ps)
+       earlier the chosen coefficients keep 58.1 dB of least mean SNDR over the corners
+       (doc/eld_study.md, Pulse sets), but an edge that moves with each run length is not priced.
      - history table of doc/sizing_qdac.md (``make design``); the sndr row (not built)
      - open
    * - B5
@@ -235,6 +252,24 @@ Findings
        TopMetal1 and TopMetal2 with the A* router, and the study is repeated then.
      - wire resistance study in doc/budget.md (signoff/study_rc.toml)
      - open
+
+   * - B6
+     - The extracted tinsel_qdac switches its DAC current 8.8 ps sooner in one direction than in
+       the other at tt (9.5 ps at slow, 7.9 ps at fast), where the schematic has no difference. An
+       nrz DAC then adds charge at every change of the data, which shows as HD2 of -58 dBc to
+       -62 dBc and costs the chosen loop 2.5 dB to 4 dB of mean SNDR. A closed-loop transistor run
+       found it: 57.1 dB against a DT spread of 58.0 dB to 63.3 dB without the skew, with HD2 at
+       -61 dBc.
+     - high
+     - The DT model takes each corner's measured skew, so the study now prices it. The layout
+       must route the differential drive and output nets of the DAC slices with equal length, so
+       that the skew stays below about 2.5 ps. With the present skew the chosen loop keeps mean - 3
+       sigma at 52.6 dB, and a capacitor trim in 5 % steps would bring it to 53.4 dB. An rz DAC
+       turns the skew into an offset and is the fallback.
+     - skew lines of runs/delay_pulses.txt (``tinsel delay``); the closed-loop transistor run and
+       the skew table of doc/eld_study.md; tests/test_dtsim.py
+       (test_edge_skew_of_an_rz_dac_is_an_offset_without_second_harmonic)
+     - open; the A* router is not built yet
 
 Also found
 ----------

@@ -48,6 +48,9 @@ pulses, and `tinsel tune` retunes the feedback gains of a delayed loop by steepe
 for example `tinsel tune --delay 0.25 --direct`. `python -m tinsel.study pulses` repeats the
 pulse-set study of doc/eld_study.md over the three corners (a few minutes), and
 `python -m tinsel.study bandpass4` the bandpass table beside the multi-feedback paper.
+`python -m tinsel.closedloop --netlist NETLIST --out FOLDER` runs tinsel_qdac in a closed loop of
+ideal testbench integrators (benches/closed_loop.sp, about 18 core-minutes for 4224 cycles) and
+prints its SNDR from the same spectrum code.
 
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of

@@ -1,8 +1,9 @@
 # Budget
 
-The budget of the block is kept here line by line, each with the run that measured it. Lines that
-belong to parts not built yet (thermal noise, jitter, HD3 and the corner drift of the coefficients)
-are added with those parts.
+The budget of the block is kept here line by line, each with the run that measured it. The thermal
+noise of the DAC tails, the jitter and the corner drift of the coefficients come from the DT model
+with the measured pulses. The lines that belong to parts not built yet (the integrators' noise and
+HD3) are added with those parts.
 
 ## Loop delay
 
@@ -51,7 +52,7 @@ The delays of the testbench before commit 3b84f31 (8.64 %, 10.21 % and 7.17 %) g
 52.56 dB, 51.83 dB and 53.23 dB in the same runs without `--levels`.
 
 Left uncompensated, the measured delay costs the ideal loop 3.2 dB to 5.1 dB of mean SNDR, which is
-what the compensation step must win back. The spread zeros add 4.0 dB to the mean, a little more than
+what the compensation wins back (Compensated loop over the corners, below). The spread zeros add 4.0 dB to the mean, a little more than
 the 3 dB of the plan. Only the spread-zero loop clears 52 dB at mean minus three sigma with no
 delay, with 4.0 dB to spare for the other losses of the budget.
 
@@ -75,6 +76,51 @@ within 0.13 dB of its peak there. At -2 dBFS the delayed loop already loses runs
 (|x| > 10), and at -1 dBFS the ideal loop does too, so -4 dBFS keeps 2 dB to 3 dB from the first
 unstable runs while giving up nothing of the mean. The unstable runs are left out of the means in
 the table.
+
+## Compensated loop over the corners
+
+The chosen loop (doc/eld_study.md, Pulse sets) has nrz DACs with k0 through Rz and coefficients
+centred for the RC spread (k2 = -0.99706, k1 = -1.82539, k0 = -0.21172, spread-zero resonator
+3.22e-3). The DT model runs it with the measured pulses and kappa of each corner, the DAC1 tail noise
+and 1 ps rms of jitter on every DAC edge, over 100 seeds at -4 dBFS.
+
+| corner | kappa | mean | standard deviation | worst of 100 | mean - 3 sigma | MSA | peak x1 | peak xc | peak x |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.000 | 60.08 dB | 0.95 dB | 57.45 dB | 57.23 dB | -0.50 dBFS | 2.55 | 4.59 | 4.60 |
+| slow | 1.224 | 58.47 dB | 1.28 dB | 54.62 dB | 54.63 dB | -0.27 dBFS | 2.37 | 3.29 | 3.29 |
+| fast | 0.802 | 58.26 dB | 1.19 dB | 55.24 dB | 54.67 dB | -1.28 dBFS | 2.90 | 7.39 | 7.40 |
+
+Run: `python -m tinsel.study pulses`, commit 81416bf, 2026-12-20, with the mean of the rising and
+falling steps at every DAC edge. x1 is in DAC1 steps per period
+(I_DAC1 Ts / C1), xc (the C2 voltage) and x (the quantizer input) in quantizer units. The clamp
+windows and the volts per unit of the integrators are set from the fast corner's 2.90 and 7.40 times
+the clamp margin (design review C2).
+
+| line | figure | allowance | source |
+|---|---|---|---|
+| coefficient drift over corners, after centring | 1.0 dB of mean at fast, 0.8 dB at slow | 2 dB | the same runs against each corner's own exact values |
+| DAC1 tail noise, in band | -73.6 dBFS (slow), -73.7 dBFS (tt), -74.1 dBFS (fast) | -70 dBFS | benches/dac_tail_noise.sp, doc/eld_study.md |
+| DAC2 tail noise, referred to the input | -94.6 dBFS | | hand calculation, doc/eld_study.md |
+| jitter, 1 ps rms on every DAC edge | -76.4 dBFS to -76.7 dBFS | -70 dBFS | 4 p sigma^2 / OSR, p = 0.53 to 0.58 at -4 dBFS |
+| HD2 from the skew of the DAC edges (7.9 ps to 9.5 ps) | -57.5 dBc to -59.7 dBc | none yet | `python -m tinsel.study skew`, commit 2608707; design review B6 |
+
+The noise figures come from `ngspice -b benches/dac_tail_noise.sp` (tt, and copies with the slow and
+fast model sections) on 2026-12-20. Noise and jitter together cost 0.9 dB of mean at tt (61.01 dB
+without them, `python -m tinsel.study transistor`, commit 1868f2e). The worst corner keeps mean - 3
+sigma at 54.6 dB, 2.6 dB above the row before the HD3 allowance.
+
+The extracted DAC slices switch faster in one direction than in the other (design review B6), and
+the skew of each corner's measured steps adds HD2. The same coefficients then give:
+
+| corner | skew | mean | standard deviation | mean - 3 sigma | HD2 |
+|---|---|---|---|---|---|
+| tt | 8.8 ps | 56.23 dB | 0.72 dB | 54.07 dB | -59.0 dBc |
+| slow | 9.5 ps | 54.75 dB | 0.64 dB | 52.82 dB | -57.5 dBc |
+| fast | 7.9 ps | 55.97 dB | 1.13 dB | 52.57 dB | -59.7 dBc |
+
+Run: `python -m tinsel.study skew`, commit 2608707, 2026-12-20. The margin to the row shrinks to
+0.6 dB at fast, so the skew must come down with the layout, or a capacitor trim must take back the
+drift (doc/eld_study.md, Choice).
 
 ## Speed of the DT model
 

@@ -37,6 +37,417 @@ second integrator at every delay we tried (0.1, 0.25, 0.35 and 0.5), with k_n2 =
 quadrature, apart from loop.py. Every slice of that set starts at the sampling edge, so the
 pulse-set study of the compensation step should weigh it beside the direct term through Rz.
 
+## Compensation on the circuit's branches
+
+The loop is the cascade of Fig. 8 with a resonator from the second integrator to the first and a
+resistor Rz in series with C2. We hold it in units of the DAC1 step per period at the first
+integrator (I_DAC1 Ts / C1) and of the quantizer's unit V_unit at the second, with time in Ts.
+
+| state | equation |
+|---|---|
+| x1, first integrator | dx1/dt = u - y1 - rho xc |
+| xc, voltage on C2 | dxc/dt = gm x1 - dac2 y2 |
+| x, quantizer input | x = xc + tz (gm x1 - dac2 y2) |
+
+Here gm = I_DAC1 Gm2 Ts^2 / (C1 C2 V_unit), dac2 = I_DAC2 Ts / (C2 V_unit), tz = Rz C2 / Ts, and
+y1 and y2 are the DAC outputs with their own pulses. The loop filter is
+H(s) = -(gm + (gm tz + dac2) s + dac2 tz s^2) / (s^2 + gm rho), so k2 = -gm, k1 = -(gm tz + dac2)
+and k0 = -dac2 tz, and c = dac2 / gm = I_DAC2 C1 / (Gm2 I_DAC1 Ts).
+
+`solve_circuit` (src/tinsel/loop.py) works on the four branches that the circuit has: DAC1 into C1
+(1/D), DAC1 through Gm2 and Rz (s/D), DAC2 into C2 (s/D) and DAC2 through Rz (s^2/D, whose constant
+part reaches the quantizer directly). Each DAC's two branches take that DAC's pulse and delay. The
+direct part is sampled as the pulse stands just before each sampling edge, so a delayed nrz pulse
+gives k0 z^-1, and an rz pulse that ends before the next edge gives nothing. The four gains are
+linear, and the exact solutions form a line. Both Rz branches share tz, so the gains must satisfy
+g0 g3 = g1 g2, which is a quadratic along that line. Its two roots are the two circuits of design
+review C4, and the one with the smaller tz is returned. The resonator is set by the target's pole
+pair, gm rho = omega0^2.
+
+| DAC1 delay | DAC2 delay | tz | c | other root (tz, c) | k1 | k0 |
+|---|---|---|---|---|---|---|
+| 0.25 | 0.25 | 0.27552 | 1.47448 | 1.47448, 0.27552 | -1.75 | -0.40625 |
+| 0.0864 | 0.0864 | 0.08905 | 1.49735 | 1.49735, 0.08905 | -1.5864 | -0.13333 |
+| 0.1 | 0.1 | 0.10358 | 1.49642 | | -1.6 | -0.155 |
+| 0.1 | 0.15 | 0.15745 | 1.44255 | | -1.6 | -0.22713 |
+
+These are for the double-integration loop with rectangular nrz pulses (tests/test_loop.py). Equal
+delays give the closed form of the plan, k1 = -(1.5 + d) and k0 = -(1.5 d + d^2 / 2), and tz is the
+small root of t^2 - k1 t + k0 = 0. A later DAC2 moves tz and c and still returns the target NTF.
+The quadratic has no real root from a delay of 0.63 on, and `solve_circuit` says so.
+
+## Measured pulses
+
+The DAC current does not switch like a rectangle. `tinsel delay` reads the waveforms that the delay
+testbench writes at each corner (1 mV of overdrive, after a long run of equal decisions) and
+normalises the differential current of each DAC to a step s(t) from 0 to 1, averaged over both
+directions. The pulse of one decision is s(t) from the sampling edge and 1 - s(t - 1) one period
+later, on a 10 ps grid. `s_to_z` and `solve` integrate each linear piece exactly through the impulse
+response, from the moments of a + b tau. A pulse with vertical edges equals the rectangle to 1e-9
+over four filters, four pulses and four delays, and a ramped pulse matches scipy quad to 1e-10
+(tests/test_loop.py).
+
+| corner | DAC | 50 % point | centroid | up minus down |
+|---|---|---|---|---|
+| tt | DAC1 | 219.0 ps (8.76 %) | 197.3 ps (7.89 %) | -8.8 ps |
+| tt | DAC2 | 219.6 ps (8.79 %) | 199.5 ps (7.98 %) | -8.8 ps |
+| slow | DAC1 | 255.3 ps (10.21 %) | 231.5 ps (9.26 %) | -9.5 ps |
+| slow | DAC2 | 256.1 ps (10.24 %) | 234.0 ps (9.36 %) | -9.3 ps |
+| fast | DAC1 | 185.5 ps (7.42 %) | 166.2 ps (6.65 %) | -7.9 ps |
+| fast | DAC2 | 186.1 ps (7.44 %) | 168.1 ps (6.73 %) | -7.9 ps |
+
+Runs: `signoff sim signoff/photodiode_400m.toml delay --samples 0` on the extracted tinsel_qdac at
+commit 2b34b76, then `tinsel delay --from` its three corner folders, 2026-12-20. The pulses are in
+runs/delay_pulses.txt. The centroid is the delay of the rectangle with the same area and first
+moment. The 50 % points here are those of the differential current, so they read about 25 ps below
+the loop_delay row, which takes the later of the two single-ended outputs. The differential current
+starts to move at the clock edge (s = 0.19 at 100 ps at tt), so the centroid lies about 20 ps before
+the 50 % point. The coefficients come from the pulses, and the row is left as it is.
+
+## RC spread from the kit
+
+c and tz both scale with the product kappa of the rppd and cap_cmim factors, because Gm2 is set by
+rppd. We read the factors from the kit's ngspice model files (src/tinsel/kit.py), relative to
+typical at 27 C.
+
+| value | typ | bcs | wcs | where |
+|---|---|---|---|---|
+| rppd sheet resistance | 260 ohm | 234 ohm | 286 ohm | rsh_rppd, cornerRES.lib |
+| rppd tc1, tc2 | 170e-6 /K, 0.4e-6 /K^2 | same | same | res_rppd card, resistors_mod.lib; tnom 27 C from the r3_cmc default |
+| cap_cmim area capacitance | 1.5 fF/um^2 | x 0.9 | x 1.1 | cap_carea, cornerCAP.lib |
+| cap_cmim tc1, tc2 | 3.6e-6 /K, 2e-9 /K^2 | same | same | cmim_core card, capacitors_mod.lib |
+
+| corner | rppd | cap_cmim | kappa |
+|---|---|---|---|
+| tt, 27 C | 1 | 1 | 1 |
+| slow, wcs, 85 C | 1.11233 | 1.10024 | 1.22382 |
+| fast, bcs, -40 C | 0.89137 | 0.89979 | 0.80204 |
+
+The end resistance and width offset of rppd do not change with the corner, and the perimeter
+capacitance of cap_cmim (40 aF/um, the same at every corner) moves kappa by 0.0004 for a 30 um square.
+An ngspice run of a 2 um by 200 um rppd and a 30 um square cap_cmim at each corner gave 1.22318 and
+0.80257.
+
+Solved at each corner's own pulses and scale, the exact values would be these. The nominal columns
+are the values a designer would have to draw at tt for the loop to be exact at that corner.
+
+| corner | DAC1 edge | DAC2 edge | c | tz | nominal c | nominal tz |
+|---|---|---|---|---|---|---|
+| tt | 0.0789 | 0.0798 | 1.50099 | 0.08154 | 1.50099 | 0.08154 |
+| slow | 0.0926 | 0.0936 | 1.50020 | 0.09603 | 1.22583 | 0.07846 |
+| fast | 0.0665 | 0.0673 | 1.50159 | 0.06851 | 1.87221 | 0.08542 |
+
+The edges are the centroids of the measured pulses, and the target is the spread-zero NTF at OSR 32
+(resonator gm rho = 3.22e-3). Nominal c has to cover 1.23 to 1.87, which no single value does, so
+the coefficients are chosen for the spread (design review C3).
+
+## Noise and jitter
+
+The DAC tails are sg13_hv_nmos mirrors (w = 4 um, l = 1 um, 50 uA a slice) of one reference device.
+benches/dac_tail_noise.sp gives XMT at tt gm = 213.5 uS, so its white channel noise is
+4 k T (2/3) gm = 2.36e-24 A^2/Hz, and the reference device mirrored with gain 1 adds 2.33e-24
+A^2/Hz. The sum, 4.69e-24 A^2/Hz, is 1.3 times below the .noise density at 100 MHz (6.15e-24), where
+gate and resistance terms that the hand figure leaves out are counted. In the band from 293 kHz to
+6.25 MHz flicker noise matters (its corner is at 2 MHz), and .noise integrates 5.99e-9 A rms from XMT
+and 5.92e-9 A rms from the reference.
+
+The two DAC1 slices add their own noise in power and the shared reference noise in amplitude:
+2 (5.99e-9)^2 + 4 (5.92e-9)^2 = 2.12e-16 A^2, which is -73.7 dBFS against (100 uA)^2 / 2 at tt,
+-73.6 dBFS at slow and -74.1 dBFS at fast. The white part alone by hand gives -77.8 dBFS. An rz DAC1
+has four slices that reach the integrator half the time, 0.5 (4 (5.99e-9)^2 + 16 (5.92e-9)^2), which
+is -71.5 dBFS. DAC2 feeds C2, so its noise reaches the input divided by the first integrator. The
+input-referred current is i2 (I_FS / I_DAC2) c omega Ts, whose mean square over the band is
+(100/152)^2 c^2 (0.0982)^2 / 3 = -23.9 dB of i2 at c = 1.71. Three slices give 4.23e-16 A^2, so DAC2
+adds -94.6 dBFS and is left out of the runs below.
+
+Clock jitter of 1 ps rms (4e-4 Ts) moves each DAC edge. An nrz DAC steps by y - y_prev, 0 or 2 full
+scales, so the error of one period is white with power 4 p sigma^2, where p is the share of periods
+whose decision changes. At -4 dBFS p is 0.53 to 0.58, so the in-band error is 4 p sigma^2 / OSR
+against 1/2, -76.7 to -76.4 dBFS. An rz DAC moves both of its edges every period with a 2 I_FS tail,
+8 sigma^2 / OSR, which is -71.0 dBFS. The DT model carries the jitter as a charge at each DAC's edge
+through that DAC's branches. At 0.02 Ts of jitter it agrees with the hand figure to 0.2 dB over 40
+seeds (tests/test_dtsim.py).
+
+The runs below add the tail noise of DAC1 as white input noise of the same in-band power (-73.6 dBFS
+for nrz and -71.4 dBFS for rz, the slow corner's figures) and 1 ps of jitter on every edge.
+
+## Pulse sets
+
+Every set starts its pulses at the sampling edge (design review S1). We compare three sets at the
+measured pulses and kappa of tt, slow and fast.
+
+- nrz on both DACs with k0 through Rz, the baseline of the plan.
+- rz on both DACs with k1 retuned and no Rz, with a DAC1 tail of 2 I_FS. The rz pulses are built from
+  each measured turn-on step s(t) and its copy half a period later, s(t) - s(t - 0.5). We assume that
+  the return to zero is switched through the same path as the data, because no rz slice has been
+  drawn.
+- nrz with only k1 and k2, no Rz.
+
+For each set `tune_circuit` (src/tinsel/tune.py) runs the steepest descent on the least mean SNDR
+over the three corners (40 seeds a corner, -4 dBFS, with noise and jitter), moving dac2 and tz for
+the first set and dac2 alone for the others. It starts from the values exact at tt. The chosen
+values are then judged on 100 seeds a corner (seeds 0 to 99, which include the 40 of the descent),
+with the MSA of 50 ramps and HD2 (the signal's second harmonic over 20 seeds, which also holds the
+noise of its five bins). Peak states are read at four points of every period after the settling
+cycles, so a peak between them can be a little higher.
+
+### Symmetric edges
+
+The first run gives every DAC the mean of its rising and falling steps, as the schematic has them
+(its up minus down centroid difference is 0.0 ps at every corner).
+
+| set | coefficients | corner | kappa | mean | sigma | worst | mean - 3 sigma | MSA | peak x1 | peak xc | peak x |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| nrz with Rz | exact at its corner | tt | 1.000 | 59.13 dB | 1.14 dB | 56.81 dB | 55.70 dB | -0.54 dBFS | 2.65 | 5.26 | 5.26 |
+| nrz with Rz | exact at its corner | slow | 1.224 | 59.25 dB | 1.23 dB | 56.60 dB | 55.56 dB | -0.52 dBFS | 2.67 | 5.36 | 5.36 |
+| nrz with Rz | exact at its corner | fast | 0.802 | 59.25 dB | 1.36 dB | 56.03 dB | 55.18 dB | -0.52 dBFS | 2.65 | 5.29 | 5.29 |
+| nrz with Rz | exact at tt | slow | 1.224 | 59.18 dB | 1.17 dB | 55.82 dB | 55.66 dB | -0.26 dBFS | 2.37 | 3.40 | 3.40 |
+| nrz with Rz | exact at tt | fast | 0.802 | 55.55 dB | 1.28 dB | 52.42 dB | 51.72 dB | -2.97 dBFS | 2.97 | 8.52 | 8.52 |
+| nrz with Rz | tuned | tt | 1.000 | 60.08 dB | 0.95 dB | 57.45 dB | 57.23 dB | -0.50 dBFS | 2.55 | 4.59 | 4.60 |
+| nrz with Rz | tuned | slow | 1.224 | 58.47 dB | 1.28 dB | 54.62 dB | 54.63 dB | -0.27 dBFS | 2.37 | 3.29 | 3.29 |
+| nrz with Rz | tuned | fast | 0.802 | 58.26 dB | 1.19 dB | 55.24 dB | 54.67 dB | -1.28 dBFS | 2.90 | 7.39 | 7.40 |
+| rz | exact at tt | tt | 1.000 | 58.79 dB | 1.00 dB | 55.36 dB | 55.80 dB | -0.54 dBFS | 1.36 | 5.33 | 5.33 |
+| rz | exact at tt | fast | 0.802 | 55.81 dB | 1.27 dB | 52.98 dB | 52.01 dB | -2.66 dBFS | 1.52 | 8.19 | 8.19 |
+| rz | tuned | tt | 1.000 | 59.19 dB | 0.95 dB | 55.83 dB | 56.33 dB | -0.51 dBFS | 1.32 | 4.37 | 4.37 |
+| rz | tuned | slow | 1.224 | 57.77 dB | 1.00 dB | 55.11 dB | 54.76 dB | -0.27 dBFS | 1.26 | 3.33 | 3.33 |
+| rz | tuned | fast | 0.802 | 58.24 dB | 0.97 dB | 56.07 dB | 55.34 dB | -0.87 dBFS | 1.49 | 6.88 | 6.88 |
+| nrz without Rz | exact at tt | tt | 1.000 | 56.77 dB | 1.28 dB | 54.14 dB | 52.92 dB | -0.61 dBFS | 2.84 | 6.31 | 6.31 |
+| nrz without Rz | exact at tt | fast | 0.802 | 53.32 dB | 0.96 dB | 51.36 dB | 50.43 dB (15 unstable) | -4.42 dBFS | 3.48 | 9.90 | 9.90 |
+| nrz without Rz | tuned | tt | 1.000 | 59.49 dB | 1.08 dB | 56.60 dB | 56.25 dB | -0.51 dBFS | 2.65 | 4.46 | 4.46 |
+| nrz without Rz | tuned | slow | 1.224 | 57.91 dB | 1.11 dB | 54.42 dB | 54.57 dB | -0.27 dBFS | 2.64 | 3.56 | 3.56 |
+| nrz without Rz | tuned | fast | 0.802 | 58.43 dB | 0.98 dB | 56.00 dB | 55.48 dB | -0.90 dBFS | 3.14 | 7.90 | 7.90 |
+
+"Exact at tt" for the set without Rz is the zero-delay solution, because two nrz gains cannot be
+exact at any delay. x1 is in DAC1 steps, xc and x in quantizer units. The rz set's x1 is half that
+of the others because its DAC1 step is twice as large. Unstable runs are left out of the statistics
+and counted.
+
+Run: `python -m tinsel.study pulses`, commit 81416bf, before the DT model took the skew,
+2026-12-20, one core, about eight minutes.
+
+Values exact at tt lose 3.6 dB of mean at fast, as design review C3 found, and the uncentred set
+without Rz goes unstable there. Once each set is tuned for the spread, the three sets land within
+0.5 dB of each other at every corner, which is little more than the scatter of a mean over 100 seeds
+(0.1 dB to 0.2 dB). Every tuned set keeps mean - 3 sigma at 54.6 dB or more at its worst corner, with
+thermal noise and jitter included. Against each corner's own exact values the centring costs 1.0 dB
+of mean at fast and 0.8 dB at slow.
+
+### The measured skew
+
+The extracted tinsel_qdac turns its DAC current on faster in one direction than in the other. The
+rising step's centroid comes 8.8 ps before the falling one at tt, 9.5 ps at slow and 7.9 ps at fast,
+on both DACs, where the schematic has none, so the asymmetry comes from the layout. An nrz DAC then
+adds -skew |y - y_prev| / 2 of charge at every change of the data, which depends on the signal and
+shows as HD2. An rz DAC moves by |y| = 1 every period, so the skew only offsets it. The DT model
+takes each corner's measured skew from the pulse file (tests/test_dtsim.py checks the offset
+skew p against a run and that an rz loop gains no HD2), and the second run repeats the study with it.
+
+| set | coefficients | corner | kappa | mean dB | sigma dB | worst dB | mean - 3 sigma | unstable | MSA dBFS | HD2 dBc | peak x1 | peak xc | peak x |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nrz with Rz | exact at its corner | fast | 0.802 | 57.03 | 0.96 | 54.45 | 54.16 | 0 | -0.53 | -61.5 | 2.66 | 5.33 | 5.33 |
+| nrz with Rz | exact at its corner | slow | 1.224 | 56.28 | 0.85 | 53.93 | 53.74 | 0 | -0.52 | -59.5 | 2.67 | 5.36 | 5.36 |
+| nrz with Rz | exact at its corner | tt | 1.000 | 56.64 | 0.92 | 54.04 | 53.89 | 0 | -0.52 | -60.2 | 2.64 | 5.18 | 5.18 |
+| nrz with Rz | exact at tt | fast | 0.802 | 54.41 | 1.20 | 51.08 | 50.80 | 0 | -2.93 | -59.8 | 3.05 | 8.48 | 8.48 |
+| nrz with Rz | exact at tt | slow | 1.224 | 55.74 | 0.66 | 53.71 | 53.77 | 0 | -0.26 | -58.6 | 2.37 | 3.40 | 3.40 |
+| nrz with Rz | exact at tt | tt | 1.000 | 56.64 | 0.92 | 54.04 | 53.89 | 0 | -0.52 | -60.2 | 2.64 | 5.18 | 5.18 |
+| nrz with Rz | tuned | fast | 0.802 | 55.21 | 1.09 | 52.86 | 51.93 | 0 | -2.49 | -61.5 | 2.91 | 7.87 | 7.87 |
+| nrz with Rz | tuned | slow | 1.224 | 55.37 | 0.72 | 53.26 | 53.20 | 0 | -0.27 | -58.0 | 2.32 | 3.23 | 3.24 |
+| nrz with Rz | tuned | tt | 1.000 | 56.67 | 0.75 | 54.96 | 54.40 | 0 | -0.51 | -59.8 | 2.61 | 4.99 | 4.99 |
+| rz | exact at tt | fast | 0.802 | 55.58 | 1.05 | 52.74 | 52.43 | 0 | -2.57 | -64.6 | 1.51 | 8.01 | 8.01 |
+| rz | exact at tt | slow | 1.224 | 58.58 | 1.11 | 56.05 | 55.23 | 0 | -0.25 | -79.7 | 1.21 | 3.43 | 3.43 |
+| rz | exact at tt | tt | 1.000 | 58.53 | 1.18 | 55.07 | 54.98 | 0 | -0.50 | -72.5 | 1.36 | 5.26 | 5.26 |
+| rz | tuned | fast | 0.802 | 57.90 | 1.01 | 54.38 | 54.87 | 0 | -0.84 | -67.7 | 1.49 | 7.03 | 7.03 |
+| rz | tuned | slow | 1.224 | 58.04 | 1.08 | 55.45 | 54.81 | 0 | -0.24 | -78.4 | 1.24 | 3.30 | 3.30 |
+| rz | tuned | tt | 1.000 | 59.36 | 0.93 | 56.93 | 56.58 | 0 | -0.49 | -74.2 | 1.33 | 4.60 | 4.60 |
+| nrz without Rz | exact at tt | fast | 0.802 | 52.72 | 0.91 | 50.16 | 50.00 | 11 | -4.42 | -59.1 | 3.32 | 9.76 | 9.76 |
+| nrz without Rz | exact at tt | slow | 1.224 | 56.11 | 0.84 | 54.12 | 53.60 | 0 | -0.27 | -60.9 | 2.54 | 4.00 | 4.00 |
+| nrz without Rz | exact at tt | tt | 1.000 | 55.46 | 1.13 | 53.10 | 52.08 | 0 | -0.58 | -61.6 | 2.82 | 6.22 | 6.22 |
+| nrz without Rz | tuned | fast | 0.802 | 55.54 | 1.33 | 52.74 | 51.55 | 0 | -1.18 | -61.9 | 3.12 | 8.36 | 8.36 |
+| nrz without Rz | tuned | slow | 1.224 | 55.57 | 0.75 | 53.79 | 53.32 | 0 | -0.27 | -59.7 | 2.51 | 3.42 | 3.42 |
+| nrz without Rz | tuned | tt | 1.000 | 56.84 | 0.83 | 54.87 | 54.36 | 0 | -0.48 | -60.8 | 2.82 | 5.39 | 5.39 |
+
+Run: `python -m tinsel.study pulses`, commit dc76b45, 2026-12-20.
+
+With the skew, HD2 of -58 dBc to -62 dBc takes 2.5 dB to 4 dB from both nrz sets, which now miss
+mean - 3 sigma >= 52 dB at fast once tuned on their least mean (51.9 dB and 51.6 dB). The rz set
+keeps HD2 below -67 dBc and 54.8 dB at its worst corner. The descent on the least mean also moves the
+nrz values less, because HD2 hardly depends on them.
+
+The chosen values below (tuned with symmetric edges) do better under the skew than those tuned with
+it, because the descent maximises the least mean rather than mean - 3 sigma:
+
+| skew | corner | mean | sigma | mean - 3 sigma | HD2 |
+|---|---|---|---|---|---|
+| 0 ps | fast | 58.28 dB | 1.19 dB | 54.71 dB | -66.3 dBc |
+| 0 ps | slow | 58.45 dB | 1.26 dB | 54.67 dB | -79.7 dBc |
+| 0 ps | tt | 60.09 dB | 0.96 dB | 57.22 dB | -73.8 dBc |
+| 1 ps | fast | 57.84 dB | 1.21 dB | 54.23 dB | -66.6 dBc |
+| 1 ps | slow | 58.31 dB | 1.24 dB | 54.60 dB | -75.8 dBc |
+| 1 ps | tt | 60.21 dB | 1.00 dB | 57.22 dB | -73.0 dBc |
+| 2 ps | fast | 57.79 dB | 0.96 dB | 54.91 dB | -66.4 dBc |
+| 2 ps | slow | 58.41 dB | 1.19 dB | 54.83 dB | -70.4 dBc |
+| 2 ps | tt | 59.66 dB | 0.97 dB | 56.75 dB | -69.5 dBc |
+| 3 ps | fast | 57.84 dB | 1.14 dB | 54.42 dB | -65.4 dBc |
+| 3 ps | slow | 57.98 dB | 1.18 dB | 54.46 dB | -67.5 dBc |
+| 3 ps | tt | 59.48 dB | 0.92 dB | 56.74 dB | -67.9 dBc |
+| 4 ps | fast | 57.30 dB | 1.16 dB | 53.81 dB | -63.9 dBc |
+| 4 ps | slow | 57.50 dB | 0.98 dB | 54.57 dB | -64.9 dBc |
+| 4 ps | tt | 58.81 dB | 0.88 dB | 56.18 dB | -65.2 dBc |
+| 6 ps | fast | 56.93 dB | 1.15 dB | 53.50 dB | -62.6 dBc |
+| 6 ps | slow | 56.50 dB | 0.95 dB | 53.66 dB | -61.4 dBc |
+| 6 ps | tt | 58.03 dB | 0.83 dB | 55.54 dB | -62.3 dBc |
+| 8.8 ps | fast | 55.64 dB | 1.07 dB | 52.44 dB | -59.5 dBc |
+| 8.8 ps | slow | 55.21 dB | 0.61 dB | 53.36 dB | -58.1 dBc |
+| 8.8 ps | tt | 56.29 dB | 0.67 dB | 54.29 dB | -58.9 dBc |
+| measured | fast | 55.97 dB | 1.13 dB | 52.57 dB | -59.7 dBc |
+| measured | slow | 54.75 dB | 0.64 dB | 52.82 dB | -57.5 dBc |
+| measured | tt | 56.23 dB | 0.72 dB | 54.07 dB | -59.0 dBc |
+
+Run: `python -m tinsel.study skew`, commit 2608707, 2026-12-20.
+
+At tt and slow HD2 stays below -68 dBc, the budget's allowance for HD3, up to a skew of about
+2.5 ps. At fast its five bins hold -66 dBc of quantization noise even without skew.
+
+### Sensitivity to the edge time
+
+| set | edges moved by | least mean SNDR | at | least MSA |
+|---|---|---|---|---|
+| nrz with Rz | 0 | 55.32 dB | slow | -2.49 dBFS |
+| nrz with Rz | -0.008 Ts | 55.21 dB | slow | -2.41 dBFS |
+| nrz with Rz | +0.02 Ts | 54.73 dB | fast | -2.84 dBFS |
+| nrz with Rz | +0.04 Ts | 54.21 dB | fast | -3.06 dBFS |
+| rz | 0 | 58.15 dB | fast | -0.84 dBFS |
+| rz | -0.008 Ts | 58.08 dB | fast | -0.90 dBFS |
+| rz | +0.02 Ts | 57.56 dB | fast | -0.93 dBFS |
+| rz | +0.04 Ts | 57.73 dB | fast | -1.03 dBFS |
+| nrz without Rz | 0 | 55.60 dB | slow | -1.18 dBFS |
+| nrz without Rz | -0.008 Ts | 55.33 dB | fast | -1.19 dBFS |
+| nrz without Rz | +0.02 Ts | 54.86 dB | fast | -1.97 dBFS |
+| nrz without Rz | +0.04 Ts | 54.27 dB | fast | -2.61 dBFS |
+
+The tuned values of the run with the skew are kept and every DAC edge is moved (40 seeds a corner).
+A later edge stands for wire resistance (+0.77 % of Ts at tt) or a slower layout. An earlier one
+stands for the shorter history of design review B4, because the pulses were measured after a long
+run of equal decisions and the turn-on edge comes up to 19 ps (0.008 Ts) sooner after a short one.
+Same run as the table above (commit dc76b45). With symmetric edges the chosen values (run of commit
+81416bf) go from a least mean of 58.48 dB to 58.10 dB with every edge 0.008 Ts earlier and to
+56.55 dB with every edge 0.04 Ts later.
+
+### Choice
+
+We choose nrz with k0 through Rz, with the values centred for the spread with symmetric edges.
+
+- Its pulses are measured on the cells that exist, and the closed-loop transistor run below uses them.
+  The rz set rests on pulses made from the nrz steps, with a return edge that no slice has produced.
+- With symmetric edges it matches the other sets and holds the smallest second state of the nrz sets
+  at fast (7.4 units against 7.9), and the C2 node is the one whose headroom is short (design review
+  C2). Its NTF is exact at the centre of the spread, so its behaviour at other levels follows the
+  designed loop.
+- The skew that costs it HD2 comes from the layout, and the A* router's equal-length routing of the
+  differential nets is the fix (design review B6). At 3 ps the loss is about 0.6 dB of mean.
+- The rz set would need twice the DAC tail currents (+0.25 mA), 2.2 dB more tail noise and 5.5 dB
+  more jitter error (-71.0 dBFS, at the edge of the -70 dBFS allowance). It is the least sensitive to
+  the skew and to more delay, so it is the fallback if B6 cannot be fixed.
+
+The chosen values are gm = 0.99706, dac2 = 1.70132, tz = 0.12444 and rho = 3.2223e-3, that is
+k2 = -0.99706, k1 = -1.82539 and k0 = -0.21172 (c = 1.70634). The centring puts c at 1.137 times and
+tz at 1.526 times their values exact at tt. With the DAC currents of tinsel_qdac (I_DAC2 / I_DAC1 =
+1.5) this is Gm2 Ts / C1 = 1.5 / c = 0.879 and Rz C2 = 0.124 Ts = 311 ps.
+
+With symmetric edges the worst corner is slow, with mean - 3 sigma = 54.63 dB, and no trim is needed.
+With the present layout's skew the chosen values keep 52.57 dB at fast, which the budget's HD3
+allowance (-68 dBc at -4 dBFS) would nearly use up. A capacitor trim recovers it: C1 and C2 trimmed
+in 5 % steps over -18 % to +25 % leave at most 2.5 % of kappa, and with each corner's own exact
+values that keeps mean - 3 sigma at 53.4 dB or more with the skew.
+
+| corner | kappa left by the trim | mean | sigma | mean - 3 sigma |
+|---|---|---|---|---|
+| fast | 0.975 | 56.94 dB | 0.83 dB | 54.45 dB |
+| fast | 1.025 | 57.07 dB | 0.91 dB | 54.35 dB |
+| slow | 0.975 | 56.25 dB | 0.94 dB | 53.43 dB |
+| slow | 1.025 | 56.22 dB | 0.76 dB | 53.93 dB |
+| tt | 0.975 | 56.53 dB | 0.83 dB | 54.03 dB |
+| tt | 1.025 | 56.46 dB | 0.85 dB | 53.90 dB |
+
+Run: `python -m tinsel.study trim`, commit dfeb914, 2026-12-20.
+
+## Closed-loop transistor run
+
+benches/closed_loop.sp closes the loop around the extracted tinsel_qdac with ideal testbench
+integrators that follow the equations of the circuit above (states in units, 0.125 V per unit at the
+comparator, the DAC currents sensed at the integrator common mode and divided by their settled full
+scales, 101.3 uA and 152.0 uA). The comparator's master latch is set by `.ic`, the input is a sine at
+-4 dBFS in bin 11, and the bitstream is read 0.75 Ts after each sampling edge, once the output buffer
+has settled into its 1 pF load. The SNDR comes from spectrum.py over cycles 128 to 4223.
+
+| circuit | transistor run SNDR | HD2 | HD3 | peak x1, xc | DT model, symmetric edges | DT model, measured skew (-8.8 ps) |
+|---|---|---|---|---|---|---|
+| chosen, nrz with Rz | 57.13 dB | -61.3 dBc | -77.9 dBc | 2.58, 4.39 | 61.01 +- 1.14 dB (58.03 to 63.32), HD2 -73.8 dBc | 56.53 +- 0.64 dB (54.84 to 58.24), HD2 -59.0 dBc |
+| double integration, exact for 0.073 Ts | 55.09 dB | -63.0 dBc | -68.9 dBc | 2.61, 4.78 | 55.79 +- 1.26 dB (52.26 to 59.55), HD2 -77.8 dBc | 54.37 +- 1.05 dB (50.60 to 56.44), HD2 -60.7 dBc |
+
+Runs: `python -m tinsel.closedloop --netlist NETLIST --corner tt --out FOLDER --a 0.99706 --c 1.70634
+--tz 0.12444 --rho 0.0032223`, and `--a 1 --c 1.49813 --tz 0.07487 --rho 0` for the second, on the
+tinsel_qdac netlist that `signoff extract` wrote for the delay runs above, commit da309e8, 2026-12-20.
+Each took about 1040 core-seconds (99 core-seconds per microsecond) with reltol 1e-3, a 100 ps
+maximum step and chgtol 1e-16, because the first attempt without chgtol stopped early. HD2 and HD3
+of the transistor runs: `python -m tinsel.study bits` on their two bitstream files (the harmonic's
+five bins against the signal's). The DT model: `python -m tinsel.study transistor`, 100 seeds at tt
+with the measured pulses and no noise or jitter, because the transient has neither. Both at commit
+1868f2e, 2026-12-20.
+
+The chosen loop's transistor run fell 0.9 dB below the least of 100 DT runs with symmetric edges,
+and its spectrum showed a second harmonic at -61 dBc that the DT model did not have. That is how the
+skew of the measured steps was found. With the skew in the DT model both transistor runs lie inside
+its spread, 0.9 and 0.7 standard deviations above its mean, and their HD2 within 2.5 dB of it. The
+peak states of each single transistor run lie within 2 % of, or below, the DT model's largest over
+100 seeds (x1 2.58 against 2.54, xc 4.39 against 4.54 for the chosen loop).
+
+## Tuning the bandpass loop
+
+`tune` (src/tinsel/tune.py, also `from tinsel.loop import tune` and `tinsel tune`) is the steepest
+descent of Section VII-B on DR. Each pulse feeds every path of the loop's chain, here the
+resonators omega s / (s^2 + omega^2) and its square, so rz and hrz give the four gains of eq. (27).
+The start is the exact solution at zero delay. Each step takes central differences of 5 % of every
+gain's scale (its starting magnitude, at least 0.5) and moves twice that far along the gradient,
+halving the move up to three times until DR improves. A step that finds no improvement halves the
+step size. Every DR uses the same seeds, so a run repeats exactly. The input enters as in the DT prototype
+(G = -H), so the STF stays fixed while the gains move.
+
+| delay | kr2 | kr4 | kh2 | kh4 | DR at the start | DR tuned | steps |
+|---|---|---|---|---|---|---|---|
+| 0 | -2.1585 | -1.3338 | 1.5264 | 0.4212 | 12.47 bits | 13.30 bits | 8 |
+| 0.1 | -2.1072 | -1.1255 | 1.5599 | 0.4311 | 12.24 bits | 12.64 bits | 6 |
+| 0.2 | -2.1399 | -1.0898 | 1.5000 | 0.4603 | 11.63 bits | 12.01 bits | 7 |
+| 0.3 | -2.1741 | -1.0632 | 1.4840 | 0.4713 | 10.80 bits | 11.35 bits | 5 |
+| 0.35 | -2.2015 | -1.0193 | 1.5584 | 0.4889 | unstable runs (-1.56 bits) | 11.33 bits | 6 |
+| 0.4 | -2.1898 | -0.9993 | 1.6260 | 0.5091 | unstable runs (-5.71 bits) | 11.12 bits | 6 |
+| 0.5 | -2.2196 | -0.7572 | 1.6279 | 0.4791 | unstable runs (-10.44 bits) | 10.60 bits | 7 |
+
+Run: `python -m tinsel.study bandpass4`, commit 2b0b881, 2026-12-20, OSR 64, DR from 64
+periodograms and 64 ramps, at most 20 steps, about 15 minutes on one core.
+
+| printed | kr2 | kr4 | kh2 | kh4 | DR |
+|---|---|---|---|---|---|
+| eq. (27), zero digital delay | -2.13388 | -1.08678 | 1.48744 | 0.45016 | 13 bits at zero delay (Fig. 12) |
+| Table 2 and eq. (35), one digital delay | -0.633883 | -0.450158 | 2.98744 | 1.08678 | |
+| eq. (33), tuned at 0.35 | -1.83 | -0.87 | 1.89 | 0.48 | 11.3 bits |
+| Section VII-B, tuned at 0.5 | | | | | 10.8 bits |
+
+Our tuned DR agrees with the paper's at 0.35 (11.33 bits against 11.3) and comes close at 0.5
+(10.60 bits against 10.8). The gains we reach at 0.35 are not those of eq. (33). Our kr2 moves away
+from the one-delay value of Table 2 while the paper's moves toward it, and the DR is the same. The DR surface is flat near its top and its estimate from 64 periodograms scatters, so the
+descent stops wherever the scatter outweighs the slope. At zero delay the descent gains 0.8 bits
+over eq. (27), which we read as idle-tone luck of the zero-input IBN rather than a better loop. A
+descent can climb on that scatter, so tests/test_tune.py judges a tuned loop again with more runs
+than the descent saw.
+
+The loop with its nominal gains goes unstable from 0.35 as before (Comparison with Sections III and
+IV), and tuning recovers it to 11.3 bits. Table 1 of the multi-feedback paper is the second-order
+loop, whose zero-delay rz and hrz gains `solve` reproduces (-1.70711 and 0.70711). DR is no figure
+for that loop. With those gains its zero-input runs hold so little power in band that DR reads 31 to
+34 bits at every delay from 0 to 0.5 (`python -m tinsel.study bandpass2 --iterations 0`, commit
+81416bf), so it is not tuned.
+
 ## Printed tables
 
 The paper's tables and worked examples were compared with the entries that src/tinsel/loop.py
