@@ -643,10 +643,6 @@ class Circuit:
         k2 = -self.dac1 * self.gm
         return k2, k2 * self.tz - self.dac2, -self.dac2 * self.tz
 
-    def gm2_ts_over_c1(self, dac_ratio):
-        """Gm2 Ts / C1 for a chosen I_DAC2 / I_DAC1."""
-        return dac_ratio / self.ratio
-
     def scaled(self, resistance=1.0, capacitance=1.0):
         """The same circuit with every rppd resistor and cap_cmim capacitor scaled, states kept in nominal units."""
         kappa = resistance * capacitance
@@ -698,7 +694,7 @@ class CircuitSolution:
         return iter((self.circuit, self.other))
 
 
-def _resonance(filter_z):
+def resonance(filter_z):
     """omega0**2 of the s-domain poles of a second-order H(z): a pair on the unit circle or a double pole at 1."""
     poles = [pole for pole, multiplicity in filter_z.poles for _ in range(multiplicity)]
     if len(poles) != 2 or any(abs(abs(pole) - 1) > 1e-9 for pole in poles):
@@ -717,7 +713,7 @@ def solve_circuit(noise_transfer, dac1=("nrz", 0.0), dac2=("nrz", 0.0)):
     that gives a quadratic. Its two roots are the two circuits, and the one with the smaller tz is returned.
     """
     target = loop_filter(noise_transfer)
-    square = _resonance(target)
+    square = resonance(target)
     trial = Circuit(1.0, 0.0, 0.0, square)
     first, second = trial.paths()
     branches = [Branch(path, pulse(dac1[0]), dac1[1]) for path, _ in first]
@@ -726,7 +722,7 @@ def solve_circuit(noise_transfer, dac1=("nrz", 0.0), dac2=("nrz", 0.0)):
     count = 2 * (target.order() + sum(item.order() for item in equivalents)) + 8
     matrix = np.column_stack([item.impulse(count) for item in equivalents])
     wanted = target.impulse(count)
-    particular, _, rank, singular = scipy.linalg.lstsq(matrix, wanted)
+    particular, _, rank, _ = scipy.linalg.lstsq(matrix, wanted)
     residual = np.linalg.norm(matrix @ particular - wanted) / np.linalg.norm(wanted)
     if residual > RESIDUAL_LIMIT:
         raise NotControllable(residual)

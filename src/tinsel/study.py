@@ -94,7 +94,7 @@ def exact_circuit(noise_transfer, corner, direct=True):
     (shape1, delay1), (shape2, delay2) = corner.pulses
     if direct:
         return loop.solve_circuit(noise_transfer, (shape1, delay1), (shape2, delay2)).circuit
-    square = loop._resonance(loop.loop_filter(noise_transfer))
+    square = loop.resonance(loop.loop_filter(noise_transfer))
     trial = loop.Circuit(1.0, 0.0, 0.0, square)
     first, second = trial.paths()
     branches = [loop.Branch(first[0][0], shape1, delay1), loop.Branch(second[0][0], shape2, delay2)]
