@@ -180,8 +180,9 @@ Findings
      - ``tune_circuit`` maximises the least mean SNDR over tt, slow and fast, each with its own
        measured pulses and its kappa from the kit (0.802 to 1.224). The chosen values put c at 1.137
        times and tz at 1.526 times their values exact at tt. The centring costs 1.0 dB of mean at
-       fast against that corner's own exact values, and the worst corner keeps mean - 3 sigma at
-       54.6 dB, so no capacitor trim is needed.
+       fast against that corner's own exact values. With symmetric DAC edges the worst corner keeps
+       mean - 3 sigma at 54.6 dB and needs no trim. With the present layout's edge skew (B6) it
+       keeps 52.6 dB, and a capacitor trim in 5 % steps would bring it to 53.4 dB.
      - pulse-set study in doc/eld_study.md (``python -m tinsel.study pulses``); the sndr row at
        three corners (not built)
      - coefficients chosen; the sndr row is not built yet
