@@ -97,7 +97,7 @@ over four filters, four pulses and four delays, and a ramped pulse matches scipy
 | fast | DAC2 | 186.1 ps (7.44 %) | 168.1 ps (6.73 %) | -7.9 ps |
 
 Runs: `signoff sim signoff/photodiode_400m.toml delay --samples 0` on the extracted tinsel_qdac at
-commit 2b34b76, then `tinsel delay --from` its three corner folders, 2026-12-20. The pulses are in
+commit 2b34b76, then `tinsel delay --from` its three corner folders at commit e89ce21, 2026-12-20. The pulses are in
 runs/delay_pulses.txt. The centroid is the delay of the rectangle with the same area and first
 moment. The 50 % points here are those of the differential current, so they read about 25 ps below
 the loop_delay row, which takes the later of the two single-ended outputs. The differential current
@@ -146,10 +146,12 @@ the coefficients are chosen for the spread (design review C3).
 The DAC tails are sg13_hv_nmos mirrors (w = 4 um, l = 1 um, 50 uA a slice) of one reference device.
 benches/dac_tail_noise.sp gives XMT at tt gm = 213.5 uS, so its white channel noise is
 4 k T (2/3) gm = 2.36e-24 A^2/Hz, and the reference device mirrored with gain 1 adds 2.33e-24
-A^2/Hz. The sum, 4.69e-24 A^2/Hz, is 1.3 times below the .noise density at 100 MHz (6.15e-24), where
-gate and resistance terms that the hand figure leaves out are counted. In the band from 293 kHz to
+A^2/Hz. The .noise density at 100 MHz is 6.15e-24 A^2/Hz, 1.3 times that sum, because it also
+counts the gate and resistance terms that the hand figure leaves out. In the band from 293 kHz to
 6.25 MHz flicker noise matters (its corner is at 2 MHz), and .noise integrates 5.99e-9 A rms from XMT
-and 5.92e-9 A rms from the reference.
+and 5.92e-9 A rms from the reference. Runs: `ngspice -b benches/dac_tail_noise.sp` with PDK set to
+ihp-sg13g2, and copies with the ss and ff model sections at 85 C and -40 C, deck committed in
+2b0b881, 2026-12-20.
 
 The two DAC1 slices add their own noise in power and the shared reference noise in amplitude:
 2 (5.99e-9)^2 + 4 (5.92e-9)^2 = 2.12e-16 A^2, which is -73.7 dBFS against (100 uA)^2 / 2 at tt,
