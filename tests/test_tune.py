@@ -109,6 +109,15 @@ def test_tune_from_the_uncompensated_gains_reaches_the_exact_solutions_dr():
     assert judged(result.values) > judged(result.steps[0].values) + 3.0
 
 
+def test_tune_repeats_for_a_seed_and_moves_with_another():
+    settings = dict(iterations=2, ibn_runs=4, msa_runs=4, points=2048, steps=5000)
+    first = tune.tune(double_integration(), ("nrz",), 0.25, seed=3, **settings)
+    again = tune.tune(double_integration(), ("nrz",), 0.25, seed=3, **settings)
+    other = tune.tune(double_integration(), ("nrz",), 0.25, seed=4, **settings)
+    assert first == again
+    assert first.steps[0].figure != other.steps[0].figure
+
+
 def test_tune_start_of_the_wrong_length_fails():
     with pytest.raises(tune.TuneError, match="start"):
         tune.tune(double_integration(), ("nrz",), 0.1, start=[1.0])

@@ -253,9 +253,10 @@ def msa(modulator, runs=MSA_RUNS, steps=MSA_STEPS, seed=2, frequency=0.0):
 
 
 def figures(modulator, osr, ibn_runs=IBN_RUNS, msa_runs=MSA_RUNS, points=IBN_POINTS, steps=MSA_STEPS,
-            centre=0.0):
-    noise, unstable = ibn(modulator, osr, ibn_runs, points, centre=centre)
-    return Figures(noise, msa(modulator, msa_runs, steps, frequency=centre), unstable, ibn_runs)
+            centre=0.0, seed=1):
+    """IBN with initial states from `seed` and MSA from `seed` + 1."""
+    noise, unstable = ibn(modulator, osr, ibn_runs, points, seed=seed, centre=centre)
+    return Figures(noise, msa(modulator, msa_runs, steps, seed=seed + 1, frequency=centre), unstable, ibn_runs)
 
 
 # SNDR STATISTICS

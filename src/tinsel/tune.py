@@ -115,7 +115,7 @@ def paper_branches(filter_z, pulses, delay, direct=False):
     return branches
 
 
-def loop_figure(filter_z, branches, values, osr, ibn_runs, msa_runs, points, steps, centre):
+def loop_figure(filter_z, branches, values, osr, ibn_runs, msa_runs, points, steps, centre, seed=1):
     """DR of the loop with these branch gains, its input entering as in the DT prototype (G = -H)."""
     total = loop.Rational(np.zeros(1), (), "z")
     for value, branch in zip(values, branches):
@@ -124,16 +124,16 @@ def loop_figure(filter_z, branches, values, osr, ibn_runs, msa_runs, points, ste
         modulator = dtsim.Modulator.from_filters(total, -1.0 * filter_z)
     except (dtsim.SimulationError, loop.LoopError):
         return -math.inf
-    return dtsim.figures(modulator, osr, ibn_runs, msa_runs, points, steps, centre).dr_db
+    return dtsim.figures(modulator, osr, ibn_runs, msa_runs, points, steps, centre, seed).dr_db
 
 
 def tune(filter_z, pulses=("nrz",), delay=0.0, start=None, direct=False, osr=64, iterations=20, step=0.05,
-         ibn_runs=64, msa_runs=64, points=dtsim.IBN_POINTS, steps=dtsim.MSA_STEPS):
+         ibn_runs=64, msa_runs=64, points=dtsim.IBN_POINTS, steps=dtsim.MSA_STEPS, seed=1):
     """Branch gains that maximise DR for DAC pulses delayed by `delay`, by steepest descent.
 
     Each pulse feeds every path of the chain (integrators or resonators), and `direct` adds a direct path to
     the quantizer on the first pulse. The start defaults to the exact gains at zero delay. The DR of each step
-    is in the result's steps, which repeat for the same arguments because every DR uses the same seeds."""
+    is in the result's steps, which repeat for the same seed because every DR draws its initial states from it."""
     pulses = (pulses,) if isinstance(pulses, str) else tuple(pulses)
     if not pulses:
         raise TuneError("tune needs at least one pulse")
@@ -146,7 +146,7 @@ def tune(filter_z, pulses=("nrz",), delay=0.0, start=None, direct=False, osr=64,
     centre = centre_of(filter_z)
 
     def score(values):
-        return loop_figure(filter_z, branches, values, osr, ibn_runs, msa_runs, points, steps, centre)
+        return loop_figure(filter_z, branches, values, osr, ibn_runs, msa_runs, points, steps, centre, seed)
 
     return descend(score, start, step, iterations)
 
@@ -217,6 +217,7 @@ def parser():
     command.add_argument("--iterations", type=int, default=20, help="iteration limit (default 20)")
     command.add_argument("--ibn-runs", type=int, default=64, help="periodograms per DR (default 64)")
     command.add_argument("--msa-runs", type=int, default=64, help="ramps per DR (default 64)")
+    command.add_argument("--seed", type=int, default=1, help="seed of the initial states of every DR (default 1)")
     return command
 
 
@@ -233,7 +234,8 @@ def main(argv=None):
             raise TuneError("--iterations takes 0 or more, --ibn-runs and --msa-runs at least 1")
         filter_z = target(options.ntf, options.order, options.osr)
         tuned = tune(filter_z, tuple(options.dac), options.delay, direct=options.direct, osr=options.osr,
-                     iterations=options.iterations, ibn_runs=options.ibn_runs, msa_runs=options.msa_runs)
+                     iterations=options.iterations, ibn_runs=options.ibn_runs, msa_runs=options.msa_runs,
+                     seed=options.seed)
         names = [branch.name for branch in paper_branches(filter_z, options.dac, options.delay, options.direct)]
     except (loop.LoopError, TuneError, dtsim.SimulationError) as error:
         print(f"tinsel tune: {error}", file=sys.stderr)

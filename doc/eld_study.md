@@ -412,7 +412,8 @@ resonators omega s / (s^2 + omega^2) and its square, so rz and hrz give the four
 The start is the exact solution at zero delay. Each step takes central differences of 5 % of every
 gain's scale (its starting magnitude, at least 0.5) and moves twice that far along the gradient,
 halving the move up to three times until DR improves. A step that finds no improvement halves the
-step size. Every DR uses the same seeds, so a run repeats exactly. The input enters as in the DT prototype
+step size. Every DR draws its initial states from one seed (1 unless `--seed` gives another), so a
+run repeats exactly. The input enters as in the DT prototype
 (G = -H), so the STF stays fixed while the gains move.
 
 | delay | kr2 | kr4 | kh2 | kh4 | DR at the start | DR tuned | steps |
