@@ -195,8 +195,8 @@ cycles, so a peak between them can be a little higher.
 
 ### Symmetric edges
 
-The first run gives every DAC the mean of its rising and falling steps, as the schematic has them
-(its up minus down centroid difference is 0.0 ps at every corner).
+The first run gives every DAC the mean of its rising and falling steps, with no difference between
+them, as the schematic has them.
 
 | set | coefficients | corner | kappa | mean | sigma | worst | mean - 3 sigma | MSA | peak x1 | peak xc | peak x |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -238,7 +238,9 @@ of mean at fast and 0.8 dB at slow.
 
 The extracted tinsel_qdac turns its DAC current on faster in one direction than in the other. The
 rising step's centroid comes 8.8 ps before the falling one at tt, 9.5 ps at slow and 7.9 ps at fast,
-on both DACs, where the schematic has none, so the asymmetry comes from the layout. An nrz DAC then
+on both DACs, where the schematic has none (0.0 ps at every corner from
+`signoff sim signoff/photodiode_400m.toml delay --schematic --samples 0` and `tinsel delay` on its
+folders, commit a46543b), so the asymmetry comes from the layout. An nrz DAC then
 adds -skew |y - y_prev| / 2 of charge at every change of the data, which depends on the signal and
 shows as HD2. An rz DAC moves by |y| = 1 every period, so the skew only offsets it. The DT model
 takes each corner's measured skew from the pulse file (tests/test_dtsim.py checks the offset
