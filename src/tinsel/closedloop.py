@@ -5,13 +5,12 @@ import resource
 import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tinsel import delay, spectrum, spice
+from tinsel import delay, design, spectrum, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 TEMPLATE = ROOT / "benches" / "closed_loop.sp"
@@ -80,20 +79,11 @@ def compensated(delay_periods=DELAY):
 
 def corner_header(name, pdk_root, limits=LIMITS):
     try:
-        corners = {item["name"]: item for item in tomllib.loads(Path(limits).read_text()).get("corner", [])}
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{limits}: {error}") from None
-    if name not in corners:
-        raise BenchError(f"corner {name} is not in {limits} (corners: {', '.join(corners) or 'none'})")
-    corner = corners[name]
+        corner = design.corner_of(name, limits)
+    except design.DesignError as error:
+        raise BenchError(str(error)) from None
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    lines = [f"* {name} corner"]
-    for library, section in (("cornerMOShv", f"mos_{corner['process']}"), ("cornerRES", f"res_{corner.get('res', 'typ')}"),
-                             ("cornerCAP", f"cap_{corner.get('cap', 'typ')}"),
-                             ("cornerHBT", f"hbt_{corner.get('hbt', 'typ')}")):
-        lines.append(f".lib {models}/{library}.lib {section}")
-    lines.append(f".temp {corner['temp']:g}")
-    return "\n".join(lines) + "\n", float(corner["vdd"])
+    return design.header(corner, models), float(corner["vdd"])
 
 
 # DECK

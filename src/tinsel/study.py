@@ -209,8 +209,9 @@ def margin_lines(results, offsets=(-0.008, 0.02, 0.04), seeds=40, level_dbfs=-4.
 
 # Circuits of the two closed-loop transistor runs (benches/closed_loop.sp): the chosen set, and a
 # double-integration loop exact for a rectangle delayed by 0.073 Ts.
+CHOSEN = loop.Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223)
 TRANSISTOR_RUNS = {
-    "chosen, nrz with Rz, tuned": loop.Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223),
+    "chosen, nrz with Rz, tuned": CHOSEN,
     "double integration, exact at 0.073": loop.Circuit(1.0, 1.4981303464580469, 0.07486965354195296, 0.0),
 }
 
@@ -258,7 +259,6 @@ def bitstream_lines(paths, settle=128, points=4096, signal_bin=11, osr=32):
     return lines
 
 
-CHOSEN = loop.Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223)
 SKEWS_PS = (0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.8)
 
 
