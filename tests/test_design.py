@@ -196,3 +196,63 @@ def test_rc_study_differs_from_the_sign_off_only_in_parasitics():
     assert study["include"] == signoff["include"]
     assert study["bench"] == signoff["bench"]
     assert study["library"] == dict(signoff["library"], parasitics="rc")
+
+
+# NET NAMES IN A SCHEMATIC AND IN AN EXTRACTION
+
+CASES = design.ROOT / "tests" / "cases"
+
+
+def test_hierarchical_netlist_keeps_the_instance_paths():
+    cells = "\n".join((design.ROOT / "cells" / f"{cell}.spice").read_text() for cell in design.CELLS)
+    latches, sources = design.net_names(cells)
+    assert latches == design.LATCH_OUTPUTS
+    assert sources == ("xdut.xdac1a.colp", "xdut.xdac1a.coln")
+
+
+def test_flat_extraction_gets_flat_latch_names_and_cascode_sources():
+    latches, sources = design.net_names(CASES.joinpath("qdac_flat.spice").read_text())
+    assert latches == ("xdut.xcmp_map", "xdut.xcmp_man", "xdut.xcmp_slp", "xdut.xcmp_sln")
+    assert sources == ("xdut.net_70_335_10_52", "xdut.net_72_335_10_52")
+
+
+def test_a_missing_latch_output_fails():
+    text = CASES.joinpath("qdac_flat.spice").read_text().replace("xcmp_sln", "xcmp_other")
+    with pytest.raises(design.DesignError, match="xcmp.sln"):
+        design.net_names(text)
+
+
+def test_an_output_without_a_cascode_fails():
+    text = CASES.joinpath("qdac_flat.spice").read_text().replace("i1n vcc", "i1n vss")
+    with pytest.raises(design.DesignError, match="no cascode on i1n"):
+        design.net_names(text)
+
+
+def test_a_netlist_without_the_top_cell_fails():
+    with pytest.raises(design.DesignError, match="tinsel_qdac is not in the netlist"):
+        design.net_names(".subckt other a b\nR1 a b 1k\n.ends other\n")
+
+
+def test_prepare_takes_one_netlist_in_place_of_the_cells(tmp_path):
+    setup = design.prepare("tt", tmp_path, "/opt/pdk", netlist=CASES / "qdac_flat.spice")
+    assert "net_70_335_10_52" in setup.cells.read_text()
+    assert setup.latches[0] == "xdut.xcmp_map" and setup.sources[1] == "xdut.net_72_335_10_52"
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="missing"):
+        design.prepare("tt", tmp_path, "/opt/pdk", netlist=tmp_path / "none.spice")
+
+
+def test_long_hold_starts_from_the_held_decision_and_flips_once():
+    bits, indices = design.held_long(-1)
+    assert bits[:design.LONG_EDGES] == [-design.HISTORY_AMPLITUDE] * design.LONG_EDGES
+    assert indices == [design.LONG_EDGES] and bits[indices[0]] == design.HISTORY_AMPLITUDE
+    state = design.state_lines(-1, ("a", "b", "c", "d"), nodeset=False)
+    assert state == ".ic v(a)={vdd-0.3} v(b)={vdd} v(c)={vdd-0.3} v(d)={vdd}"
+
+
+@pytest.mark.parametrize("histories", ["0", "long,x", "-4"])
+def test_a_history_that_is_neither_a_count_nor_long_fails(histories, capsys):
+    assert design.main(["--parts", "history", "--histories", histories, "--corners", ""]) == 1
+    assert "neither a positive count nor long" in capsys.readouterr().err

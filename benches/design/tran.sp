@@ -16,6 +16,9 @@ Vref ref 0 {vdd}
 Iref ref ibias 50u
 .nodeset v(ibias)=1.0
 
+* LATCH STATES AT THE OPERATING POINT
+@STATE@
+
 * CML CLOCK, CLKP RISING IS THE SAMPLING EDGE
 Vclkp clkp 0 PULSE({vdd-vswing} {vdd} {tclk-15p} 30p 30p {0.5*period-30p} {period})
 Vclkn clkn 0 PULSE({vdd} {vdd-vswing} {tclk-15p} 30p 30p {0.5*period-30p} {period})
@@ -46,7 +49,7 @@ set wr_vecnames
 tran 2p @TSTOP@ 0 @MAXSTEP@
 let clk = v(clkp) - v(clkn)
 let out = v(outp) - v(outn)
-wrdata wave.txt clk out i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vvcc) v(xdut.xdac1a.colp) v(xdut.xdac1a.coln)
+wrdata wave.txt clk out i(vi1p) i(vi1n) i(vi2p) i(vi2n) i(vvcc) @SOURCES@
 quit
 .endc
 .end

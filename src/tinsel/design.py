@@ -27,6 +27,7 @@ INPUT_BELOW_VCC = delay.INPUT_BELOW_VCC
 DAC_LEVELS = {"common": delay.DAC_BELOW_VCC, "railed": 0.0, "low": 0.9}  # DAC outputs below vcc
 PHASES = {"master tracks": ("{vdd-0.3}", "{vdd}"), "master holds": ("{vdd}", "{vdd-0.3}")}
 LATCH_OUTPUTS = ("xdut.xcmp.map", "xdut.xcmp.man", "xdut.xcmp.slp", "xdut.xcmp.sln")
+LATCHES = ("xcmp.map", "xcmp.man", "xcmp.slp", "xcmp.sln")
 SETTLE = "tran 10p 10n 9.9n 100p"
 
 SETTLE_BITS = 6
@@ -34,13 +35,15 @@ SETTLE_AMPLITUDE = 0.02
 MEASURED_BITS = 4
 SEARCH_HIGH = 0.005
 SEARCH_STEPS = 8
-HISTORIES = (1, 2, 4, 8, 16)
+HISTORIES = ("1", "2", "4", "8", "16", "long")
 HISTORY_SETTLE_BITS = 4
+LONG_EDGES = 2  # edges that repeat the held decision before the flip of a long hold
 HISTORY_AMPLITUDE = 0.02
 LOADS = {"no load": None, "1 pF": "1p"}
 BRANCHES = {"dac1": ("i1p", "i1n"), "dac2": ("i2p", "i2n")}
-SOURCES = {"i1p": "colp", "i1n": "coln"}  # cascode sources of the first DAC1 slice
-WAVE_COLUMNS = delay.COLUMNS + tuple(SOURCES.values())
+SOURCES = {"i1p": "xdac1a.colp", "i1n": "xdac1a.coln"}  # cascode sources of the first DAC1 slice
+SOURCE_COLUMNS = {"i1p": "colp", "i1n": "coln"}
+WAVE_COLUMNS = delay.COLUMNS + tuple(SOURCE_COLUMNS.values())
 
 
 class DesignError(RuntimeError):
@@ -84,19 +87,67 @@ def fill(template, fields):
 
 @dataclass
 class Setup:
-    """Files shared by every run of one corner."""
+    """Files shared by every run of one corner, and the ngspice names of the nets the decks read."""
     corner: dict
     folder: Path
     header: Path
     cells: Path
     spiceinit: Path
+    latches: tuple = LATCH_OUTPUTS
+    sources: tuple = ("xdut.xdac1a.colp", "xdut.xdac1a.coln")
 
     @property
     def vdd(self):
         return float(self.corner["vdd"])
 
 
-def prepare(name, out, pdk_root, cells_folder=ROOT / "cells"):
+def inner_node(subcircuits, path, top=TOP, instance="xdut"):
+    """ngspice name of a net inside the cell, in a hierarchical schematic (xcmp.map) or a flat extraction (xcmp_map)."""
+    if top not in subcircuits:
+        raise DesignError(f"subcircuit {top} is not in the netlist")
+    *calls, net = path.lower().split(".")
+    cell = subcircuits[top]
+    for call in calls:
+        found = {item.name.lower(): item.model.lower() for item in cell.calls}.get(call)
+        if found is None or found not in subcircuits:
+            break
+        cell = subcircuits[found]
+    else:
+        if net in {node for item in cell.instances for node in item.nodes}:
+            return f"{instance}.{path.lower()}"
+    flat = path.lower().replace(".", "_")
+    if flat in {node for item in subcircuits[top].instances for node in item.nodes}:
+        return f"{instance}.{flat}"
+    raise DesignError(f"net {path} is not in {top}")
+
+
+def cascode_source(subcircuits, output, top=TOP, instance="xdut"):
+    """Source of the first DAC cascode on the output with its gate on vcc, in a flat extraction.
+
+    Magic names the inner nets of a slice by their place and may swap drain and source, so the
+    cascode is found by its terminals.
+    """
+    for item in subcircuits[top].devices:
+        nets = item.nets
+        if item.kind == "nmos" and nets["g"] == "vcc" and output in (nets["d"], nets["s"]):
+            return f"{instance}.{nets['s'] if nets['d'] == output else nets['d']}"
+    raise DesignError(f"no cascode on {output} with its gate on vcc in {top}")
+
+
+def net_names(text):
+    subcircuits = spice.read_netlist(text)
+    latches = tuple(inner_node(subcircuits, path) for path in LATCHES)
+    sources = []
+    for output, path in SOURCES.items():
+        try:
+            sources.append(inner_node(subcircuits, path))
+        except DesignError:
+            sources.append(cascode_source(subcircuits, output))
+    return latches, tuple(sources)
+
+
+def prepare(name, out, pdk_root, cells_folder=ROOT / "cells", netlist=None):
+    """Header and netlist of one corner: the cells of cells_folder, or one netlist such as an extraction."""
     corner = corner_of(name)
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
@@ -105,14 +156,16 @@ def prepare(name, out, pdk_root, cells_folder=ROOT / "cells"):
     head = folder / "header.spice"
     head.write_text(header(corner, models))
     cells = folder / "cells.spice"
+    paths = [Path(netlist)] if netlist else [Path(cells_folder) / f"{cell}.spice" for cell in CELLS]
     texts = []
-    for cell in CELLS:
-        path = Path(cells_folder) / f"{cell}.spice"
+    for path in paths:
         if not path.is_file():
             raise DesignError(f"{path} is missing")
         texts.append(path.read_text())
-    cells.write_text("\n".join(texts))
-    return Setup(corner, folder, head, cells, spiceinit)
+    text = "\n".join(texts)
+    cells.write_text(text)
+    latches, sources = net_names(text)
+    return Setup(corner, folder, head, cells, spiceinit, latches, sources)
 
 
 def run_folder(setup, name):
@@ -128,10 +181,11 @@ def probes_of(setup):
 
 # OPERATING POINTS
 
-def state_lines(decision):
+def state_lines(decision, latches=LATCH_OUTPUTS, nodeset=True):
     high, low = "{vdd}", "{vdd-0.3}"
     levels = (high, low, high, low) if decision > 0 else (low, high, low, high)
-    return ".nodeset v(ibias)=1.0\n.ic " + " ".join(f"v({node})={level}" for node, level in zip(LATCH_OUTPUTS, levels))
+    held = ".ic " + " ".join(f"v({node})={level}" for node, level in zip(latches, levels))
+    return ".nodeset v(ibias)=1.0\n" + held if nodeset else held
 
 
 def read_ascii_raw(path):
@@ -169,7 +223,7 @@ def operating_point(setup, decision, phase, dac_level):
     tag = f"op_{'p' if decision > 0 else 'n'}_{phase.split()[1]}_{dac_level}"
     folder = run_folder(setup, tag)
     settle = folder / "settle.sp"
-    settle.write_text(op_deck(setup, decision, phase, dac_level, state_lines(decision),
+    settle.write_text(op_deck(setup, decision, phase, dac_level, state_lines(decision, setup.latches),
                               f"{SETTLE}\nwrite settle.raw"))
     delay.run_deck(settle)
     nodes = [f".nodeset {name}={value:.9g}" for name, kind, value in read_ascii_raw(folder / "settle.raw")
@@ -179,7 +233,7 @@ def operating_point(setup, decision, phase, dac_level):
     probes = probes_of(setup)
     prints = [f"let {p.meas_name} = {voltage(p.collector)}-{voltage(p.emitter)}" for p in probes]
     prints += [f"print {p.meas_name}" for p in probes]
-    prints += ["let swing = v(xdut.xcmp.slp)-v(xdut.xcmp.sln)", "print swing",
+    prints += [f"let swing = v({setup.latches[2]})-v({setup.latches[3]})", "print swing",
                "print i(vvcc) i(vi1p) i(vi1n) i(vi2p) i(vi2n)"]
     deck = folder / "op.sp"
     deck.write_text(op_deck(setup, decision, phase, dac_level, ".include nodes.inc", "op\n" + "\n".join(prints)))
@@ -236,7 +290,13 @@ def held(count, amplitude=HISTORY_AMPLITUDE):
     return bits, [HISTORY_SETTLE_BITS + count, HISTORY_SETTLE_BITS + 2 * count]
 
 
-def clocked(setup, tag, bits, load, probes):
+def held_long(decision, amplitude=HISTORY_AMPLITUDE):
+    """A decision held since the operating point, then one flip, which is measured."""
+    bits = [decision * amplitude] * LONG_EDGES + [-decision * amplitude]
+    return bits, [LONG_EDGES]
+
+
+def clocked(setup, tag, bits, load, probes, state="* none"):
     folder = run_folder(setup, tag)
     vce = folder / "vce.inc"
     vce.write_text("\n".join(spice.vce_measures(probes)) + "\n")
@@ -250,6 +310,7 @@ def clocked(setup, tag, bits, load, probes):
             "VDAC": f"{setup.vdd - DAC_LEVELS['common']:g}", "INP": pattern_pwl(bits, vcm, 1),
             "INN": pattern_pwl(bits, vcm, -1), "LOAD": load_lines(LOADS[load]), "VCE": vce,
             "TSTOP": f"{edge_time(len(bits) - 1) + PERIOD:g}", "OPTIONS": attempt[0], "MAXSTEP": attempt[1],
+            "STATE": state, "SOURCES": " ".join(f"v({node})" for node in setup.sources),
         }))
         return deck
 
@@ -298,9 +359,10 @@ def edge(time, columns, expected):
             when, _ = delay.step_time(time, columns[output], clock)
             state = "on" if turning_on(time, columns[output], clock) else "off"
             timed[state] = when - clock
-            if state == "on" and SOURCES.get(output) in columns:
+            source = SOURCE_COLUMNS.get(output)
+            if state == "on" and source in columns:
                 before = (time > clock - 0.1 * PERIOD) & (time < clock)
-                row[f"{branch}_source_v"] = float(columns[SOURCES[output]][before].mean())
+                row[f"{branch}_source_v"] = float(columns[source][before].mean())
         if set(timed) != {"on", "off"}:
             raise DesignError(f"edge at {expected:.4g} s: {branch} did not switch one output on and one off")
         row[f"{branch}_on_ps"] = 1e12 * timed["on"]
@@ -362,11 +424,23 @@ def search_and_time(setup, load):
 
 
 def history(setup, count):
-    bits, indices = held(count)
-    time, columns, log = clocked(setup, f"held_{count}", bits, "1 pF", probes_of(setup))
-    if not decisions_follow(time, columns, bits, indices):
-        raise DesignError(f"{setup.corner['name']}: a flip after {count} equal decisions failed")
-    return {"corner": setup.corner["name"], "count": count, "edges": edges(time, columns, bits, indices)}
+    """Both flips after count equal decisions, or after a decision held since the operating point."""
+    if count != "long":
+        bits, indices = held(int(count))
+        time, columns, log = clocked(setup, f"held_{count}", bits, "1 pF", probes_of(setup))
+        if not decisions_follow(time, columns, bits, indices):
+            raise DesignError(f"{setup.corner['name']}: a flip after {count} equal decisions failed")
+        return {"corner": setup.corner["name"], "count": count, "edges": edges(time, columns, bits, indices)}
+    found = []
+    for decision in (-1, 1):
+        bits, indices = held_long(decision)
+        state = state_lines(decision, setup.latches, nodeset=False)
+        time, columns, log = clocked(setup, f"held_long_{'n' if decision < 0 else 'p'}", bits, "1 pF",
+                                     probes_of(setup), state)
+        if not decisions_follow(time, columns, bits, indices):
+            raise DesignError(f"{setup.corner['name']}: the flip after a long hold of {decision:+d} failed")
+        found += edges(time, columns, bits, indices)
+    return {"corner": setup.corner["name"], "count": count, "edges": found}
 
 
 # REPORT
@@ -466,7 +540,7 @@ def history_table(results):
 
 # MAIN
 
-def jobs(setups, parts):
+def jobs(setups, parts, histories=HISTORIES):
     for name, setup in setups.items():
         if "op" in parts:
             for decision in (1, -1):
@@ -477,7 +551,7 @@ def jobs(setups, parts):
             for load in LOADS:
                 yield "alternating", (search_and_time, setup, load)
         if "history" in parts:
-            for count in HISTORIES:
+            for count in histories:
                 yield "history", (history, setup, count)
 
 
@@ -485,6 +559,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="tinsel design", description="design decks of tinsel_qdac on the schematic")
     parser.add_argument("--corners", default="tt,slow,fast")
     parser.add_argument("--parts", default="op,alternating,history")
+    parser.add_argument("--histories", default=",".join(HISTORIES),
+                        help="numbers of equal decisions before a flip, and long for a hold since the operating point")
+    parser.add_argument("--netlist", help="one netlist holding tinsel_qdac, such as signoff's extraction, in place of cells/")
     parser.add_argument("--out", default="build/design")
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--pdk-root", default=None)
@@ -504,8 +581,13 @@ def main(argv=None):
     try:
         if unknown:
             raise DesignError(f"unknown part {sorted(unknown)[0]}")
-        setups = {name: prepare(name, arguments.out, pdk_root) for name in arguments.corners.split(",") if name}
-        work = list(jobs(setups, parts))
+        histories = [count for count in arguments.histories.split(",") if count]
+        wrong = [count for count in histories if count != "long" and not (count.isdigit() and int(count) > 0)]
+        if wrong:
+            raise DesignError(f"history {wrong[0]} is neither a positive count nor long")
+        setups = {name: prepare(name, arguments.out, pdk_root, netlist=arguments.netlist)
+                  for name in arguments.corners.split(",") if name}
+        work = list(jobs(setups, parts, histories))
         results = {part: [] for part in ("op", "alternating", "history")}
         with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
             futures = [(part, pool.submit(call[0], *call[1:])) for part, call in work]
