@@ -1,9 +1,10 @@
-* tinsel DAC tail noise: XMREF mirrored into one slice tail XMT, drain current noise
+* tinsel DAC tail noise: XMREF mirrored into one slice tail XMT and one bleed XMB, drain current noise
 .lib cornerMOShv.lib mos_tt
 .temp 27
 
 .param vdd=3.3
 .param vtail=1.5
+.param vbleed=2.3
 Vref ref 0 {vdd}
 Iref ref ibias dc 50u ac 1
 
@@ -16,6 +17,12 @@ Vsense tail drain 0
 Vdrain drain 0 {vtail}
 Hmeas meas 0 Vsense 1
 
+* ONE BLEED OF THE SLICE, DRAIN HELD AT ITS CASCODE SOURCE LEVEL
+XMB bleed ibias 0 0 sg13_hv_nmos w=0.4u l=2u ng=1 m=1
+Vbsense bleed bdrain 0
+Vbdrain bdrain 0 {vbleed}
+Hbmeas bmeas 0 Vbsense 1
+
 .control
 set num_threads=1
 
@@ -25,6 +32,8 @@ echo "XMT operating point"
 print @n.xmt.nsg13_hv_nmos[ids] @n.xmt.nsg13_hv_nmos[gm] @n.xmt.nsg13_hv_nmos[gmb] @n.xmt.nsg13_hv_nmos[gds]
 print @n.xmt.nsg13_hv_nmos[vgs] @n.xmt.nsg13_hv_nmos[vds] @n.xmt.nsg13_hv_nmos[vth] @n.xmt.nsg13_hv_nmos[vdss]
 print @n.xmt.nsg13_hv_nmos[sid] @n.xmt.nsg13_hv_nmos[sfl] @n.xmt.nsg13_hv_nmos[fknee]
+echo "XMB operating point"
+print @n.xmb.nsg13_hv_nmos[ids] @n.xmb.nsg13_hv_nmos[gm] @n.xmb.nsg13_hv_nmos[vgs] @n.xmb.nsg13_hv_nmos[vdss]
 echo "XMREF operating point"
 print @n.xmref.nsg13_hv_nmos[ids] @n.xmref.nsg13_hv_nmos[gm] @n.xmref.nsg13_hv_nmos[gds] @n.xmref.nsg13_hv_nmos[sid]
 let kt = boltz * (27 - kelvin)
@@ -59,6 +68,14 @@ let channel = sqrt(integ(onoise_n.xmt.nsg13_hv_nmos_idid^2))
 let flicker = sqrt(integ(onoise_n.xmt.nsg13_hv_nmos_flicker^2))
 echo "Integral 293 kHz to 6.25 MHz: total, XMT, XMREF, XMT channel white, XMT flicker"
 print total[last] own[last] mirrored[last] channel[last] flicker[last]
+
+* BLEED, OWN NOISE IN BAND
+noise v(bmeas) Iref lin 2000 293k 6.25meg 1
+setplot previous
+let last = length(frequency) - 1
+let bleed_own = sqrt(integ(onoise_n.xmb.nsg13_hv_nmos^2))
+echo "Integral 293 kHz to 6.25 MHz: XMB"
+print bleed_own[last]
 quit
 .endc
 .end
