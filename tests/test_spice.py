@@ -1,4 +1,5 @@
 from pathlib import Path
+import re
 
 import pytest
 
@@ -8,7 +9,8 @@ CASES = Path(__file__).parent / "cases"
 
 
 def probes_of(name):
-    return spice.hbt_probes(spice.read_netlist((CASES / name).read_text()), "tinsel_qdac")
+    path = CASES / name
+    return spice.hbt_probes(spice.read_netlist(path.read_text(), str(path)), "tinsel_qdac")
 
 
 def test_schematic_probes_follow_the_hierarchy():
@@ -32,7 +34,7 @@ def test_netlist_without_hbt_fails():
 
 
 def test_garbled_line_fails():
-    with pytest.raises(spice.NetlistError, match="line 2"):
+    with pytest.raises(spice.NetlistError, match="garbled.spice:2: "):
         probes_of("garbled.spice")
 
 
@@ -41,9 +43,24 @@ def test_unknown_element_fails():
         spice.read_netlist(".subckt a x y\nZ1 x y foo\n.ends\n")
 
 
-def test_port_count_mismatch_fails():
-    text = ".subckt inner a b\nXQ1 a b b vss npn13G2\n.ends\n.subckt tinsel_qdac x\nX1 x inner\n.ends\n"
-    with pytest.raises(spice.NetlistError, match="1 nodes for 2 ports"):
+def test_port_count_mismatch_fails_with_file_and_line():
+    with pytest.raises(spice.NetlistError, match="hbt_port_count.spice:5: x1 has 1 nodes for 2 ports"):
+        probes_of("hbt_port_count.spice")
+
+
+def test_hbt_with_two_nodes_fails_with_file_and_line():
+    with pytest.raises(spice.NetlistError, match="hbt_two_nodes.spice:2: xq1 has fewer than three nodes"):
+        probes_of("hbt_two_nodes.spice")
+
+
+def test_missing_top_names_the_file():
+    with pytest.raises(spice.NetlistError, match="tinsel_qdac is not in .*dac_extracted.spice"):
+        probes_of("dac_extracted.spice")
+
+
+def test_probes_without_a_file_name_the_line():
+    text = (CASES / "hbt_two_nodes.spice").read_text()
+    with pytest.raises(spice.NetlistError, match="^line 2: xq1"):
         spice.hbt_probes(spice.read_netlist(text), "tinsel_qdac")
 
 
@@ -148,7 +165,7 @@ def test_strict_and_lenient_read_the_cells_alike():
     (".subckt bad a b\n.subckt inner a\n.ends\n.ends\n", "cell.spice:2: nested .subckt"),
     (".subckt bad a b\n.param w=1u\n.ends\n", "cell.spice:2: unsupported control line .param"),
     (".ends\n", "cell.spice:1: .ends without .subckt"),
-    (".subckt bad a b\nXR1 a b vss rppd w=1u l=1u\n", "cell.spice: .subckt bad has no .ends"),
+    (".subckt bad a b\nXR1 a b vss rppd w=1u l=1u\n", "cell.spice:1: .subckt bad has no .ends"),
     ("+ a b\n", "cell.spice:1: continuation with nothing before it"),
 ])
 def test_strict_refuses_with_file_and_line(text, message):
@@ -169,6 +186,84 @@ def test_read_cell_missing_file_or_subcircuit_fails(tmp_path):
     (tmp_path / "empty.spice").write_text(CELL)
     with pytest.raises(spice.NetlistError, match="no .subckt empty"):
         spice.read_cell("empty", tmp_path, ("empty",))
+
+
+# FLAWED NETLISTS
+
+def read_case(name, strict):
+    path = CASES / name
+    return spice.read_netlist(path.read_text(), str(path), strict=strict)
+
+
+@pytest.mark.parametrize("strict", [False, True])
+@pytest.mark.parametrize("name, message", [
+    ("repeated_subckt.spice", "repeated_subckt.spice:4: .subckt inner is defined again \\(first on line 1\\)"),
+    ("mismatched_ends.spice", "mismatched_ends.spice:3: .ends second closes .subckt first of line 1"),
+    ("word_after_params.spice", "word_after_params.spice:2: garbled parameter 'l'"),
+])
+def test_flawed_netlist_fails_with_file_and_line(name, message, strict):
+    with pytest.raises(spice.NetlistError, match=message):
+        read_case(name, strict)
+
+
+@pytest.mark.parametrize("strict, message", [
+    (False, "missing_ends.spice:1: .subckt first has no .ends"),
+    (True, "missing_ends.spice:3: nested .subckt"),
+])
+def test_missing_ends_fails_with_file_and_line(strict, message):
+    with pytest.raises(spice.NetlistError, match=message):
+        read_case("missing_ends.spice", strict)
+
+
+def test_lenient_reads_nested_subcircuits():
+    text = ".subckt outer a vss\n.subckt inner b vss\nXQ1 b b e vss npn13G2\n.ends inner\nX1 a vss inner\n.ends outer\n"
+    subcircuits = spice.read_netlist(text)
+    assert [item.name for item in subcircuits["inner"].instances] == ["xq1"]
+    assert [item.name for item in subcircuits["outer"].instances] == ["x1"]
+    assert subcircuits[""].instances == []
+
+
+def test_ends_name_is_case_insensitive():
+    assert "Cell" in strict(".subckt Cell a\nXQ1 a a a a npn13G2\n.ends cell\n")
+
+
+@pytest.mark.parametrize("strict", [False, True])
+def test_params_keyword_on_an_instance_line_is_dropped(strict):
+    subcircuits = read_case("params_on_instance.spice", strict)
+    plain = spice.read_netlist((CASES / "params_on_instance.spice").read_text().replace(" params:", ""), strict=strict)
+    assert [(item.nodes, item.model, item.params) for name in ("inner", "tinsel_qdac") for item in subcircuits[name].instances] == \
+           [(item.nodes, item.model, item.params) for name in ("inner", "tinsel_qdac") for item in plain[name].instances]
+    assert subcircuits["tinsel_qdac"].instances[0].nodes == ["x", "y", "vss"]
+
+
+def test_params_keyword_leaves_the_hbt_probed():
+    assert [probe.path for probe in probes_of("params_on_instance.spice")] == ["xdut.x1.xq1"]
+
+
+def lower_case_parameters(text):
+    return re.sub(r"(\w+)=", lambda match: match.group(1).lower() + "=", text)
+
+
+@pytest.mark.parametrize("strict", [False, True])
+def test_parameter_names_read_in_any_case(strict):
+    text = (CASES / "case_parameters.spice").read_text()
+    upper = spice.read_netlist(text, strict=strict)["cell"].instances
+    lower = spice.read_netlist(lower_case_parameters(text), strict=strict)["cell"].instances
+    assert lower_case_parameters(text) != text
+    assert [item.params for item in upper] == [item.params for item in lower]
+
+
+def test_strict_parameters_in_upper_case_have_their_values():
+    xq1, xm1, xr1 = read_case("case_parameters.spice", True)["cell"].devices
+    assert xq1.params == {"m": 1, "Nx": 2.0}
+    assert xm1.params == pytest.approx({"w": 4e-6, "l": 0.45e-6, "ng": 2.0, "m": 2.0})
+    assert xr1.params == pytest.approx({"w": 0.5e-6, "l": 1e-6, "b": 1.0, "m": 1})
+
+
+@pytest.mark.parametrize("strict", [False, True])
+def test_parameter_given_twice_in_two_cases_fails(strict):
+    with pytest.raises(spice.NetlistError, match="twice.spice:2: parameter 'w' given twice"):
+        spice.read_netlist(".subckt bad a b vss\nXR1 a b vss rppd W=1u w=2u l=1u\n.ends\n", "twice.spice", strict=strict)
 
 
 @pytest.mark.parametrize("text, value", [("4u", 4e-6), ("1MEG", 1e6), ("-2.5e-3", -2.5e-3), (".5p", 0.5e-12), ("3", 3.0)])

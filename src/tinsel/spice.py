@@ -51,6 +51,8 @@ class Subcircuit:
     name: str
     ports: list
     instances: list = field(default_factory=list)
+    line: int = 0
+    where: str = ""  # the file it was read from
 
     @property
     def devices(self):
@@ -106,11 +108,16 @@ def parse_number(text):
 def read_netlist(text, where="", strict=False, cells=()):
     """Subcircuits by name, lower-cased with the top-level lines under ''.
 
+    A name defined twice and a .ends that is missing or names another subcircuit are errors. ngspice
+    keeps the first of two definitions and ignores the name on .ends, which would hide such a mistake.
+    The lenient reading also takes nested definitions.
+
     The strict reading is for the layout cells. It keeps the case and takes only X lines, either kit
     devices with checked parameters or calls of the given cells and of subcircuits defined above.
     """
-    subcircuits = {} if strict else {"": Subcircuit("", [])}
-    current = None if strict else subcircuits[""]
+    subcircuits = {} if strict else {"": Subcircuit("", [], where=where)}
+    opened = []
+    defined = {}
     for number, line in logical_lines(text, where):
         at = location(where, number)
         words = line.split() if strict else line.lower().split()
@@ -118,38 +125,55 @@ def read_netlist(text, where="", strict=False, cells=()):
         if head == ".subckt":
             if len(words) < 2:
                 raise NetlistError(f"{at}: .subckt without a name")
-            ports = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
-            if strict and current is not None:
+            if strict and opened:
                 raise NetlistError(f"{at}: nested .subckt")
-            if strict and len(ports) < len(words) - 2:
+            if strict and any("=" in word or word.lower() == "params:" for word in words[2:]):
                 raise NetlistError(f"{at}: subcircuit parameters are not supported")
-            current = Subcircuit(words[1], ports)
-            if not strict:
-                subcircuits[current.name] = current
+            if words[1].lower() in defined:
+                raise NetlistError(f"{at}: .subckt {words[1]} is defined again (first on line {defined[words[1].lower()]})")
+            defined[words[1].lower()] = number
+            ports, _ = split_fields(words[2:], at, words[1])
+            opened.append(Subcircuit(words[1], ports, line=number, where=where))
         elif head == ".ends":
-            if current is None:
+            if not opened:
                 raise NetlistError(f"{at}: .ends without .subckt")
-            subcircuits[current.name] = current
-            current = None if strict else subcircuits[""]
+            if len(words) > 1 and words[1].lower() != opened[-1].name.lower():
+                raise NetlistError(f"{at}: .ends {words[1]} closes .subckt {opened[-1].name} of line {opened[-1].line}")
+            closed = opened.pop()
+            subcircuits[closed.name] = closed
         elif head.startswith("."):
             if strict and head not in (".end", ".global"):
                 raise NetlistError(f"{at}: unsupported control line {words[0]}")
-        elif current is None:
+        elif strict and not opened:
             raise NetlistError(f"{at}: element outside a .subckt")
         elif strict:
-            current.instances.append(strict_instance(words, at, number, set(cells) | set(subcircuits)))
+            opened[-1].instances.append(strict_instance(words, at, number, set(cells) | set(subcircuits)))
         else:
-            current.instances.append(parse_instance(words, at, number))
-    if strict and current is not None:
-        raise NetlistError(f"{where or 'netlist'}: .subckt {current.name} has no .ends")
+            (opened[-1] if opened else subcircuits[""]).instances.append(parse_instance(words, at, number))
+    if opened:
+        raise NetlistError(f"{location(where, opened[-1].line)}: .subckt {opened[-1].name} has no .ends")
     return subcircuits
+
+
+def split_fields(words, at, name):
+    """Nodes and name=value parameters. A params: keyword is dropped wherever it stands, as ngspice does."""
+    words = [word for word in words if word.lower() != "params:"]
+    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    params = {}
+    for word in words[first:]:
+        key, _, value = word.partition("=")
+        if not key or not value:
+            raise NetlistError(f"{at}: garbled parameter {word!r} in {name}")
+        if key.lower() in (other.lower() for other in params):
+            raise NetlistError(f"{at}: parameter {key!r} given twice in {name}")
+        params[key] = value
+    return words[:first], params
 
 
 def parse_instance(words, at, number):
     name = words[0]
     kind = name[0].lower()
-    positional = [word for word in words[1:] if "=" not in word]
-    params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+    positional, params = split_fields(words[1:], at, name)
     if kind == "x":
         if len(positional) < 2:
             raise NetlistError(f"{at}: subcircuit call {name} needs nodes and a model")
@@ -173,15 +197,10 @@ def strict_instance(words, at, number, known):
     name = words[0]
     if not name.lower().startswith("x"):
         raise NetlistError(f"{at}: unsupported element {name} (only X lines)")
-    first = next((index for index, word in enumerate(words) if "=" in word), len(words))
-    if first < 3:
+    positional, params = split_fields(words[1:], at, name)
+    if len(positional) < 2:
         raise NetlistError(f"{at}: garbled line {' '.join(words)!r}")
-    for word in words[first:]:
-        key, _, value = word.partition("=")
-        if not key or not value:
-            raise NetlistError(f"{at}: garbled parameter {word!r} in {name}")
-    params = dict(word.split("=", 1) for word in words[first:])
-    item = Instance(name, words[1:first - 1], words[first - 1], number, params)
+    item = Instance(name, positional[:-1], positional[-1], number, params)
     if item.kind:
         return check_device(item, at)
     if params:
@@ -196,12 +215,13 @@ def check_device(item, at):
     if len(item.nodes) != len(terminals):
         raise NetlistError(f"{at}: {item.name} ({item.model}) has {len(item.nodes)} nodes, expected {len(terminals)}")
     allowed = PARAMETERS[item.kind]
+    spelled = {key.lower(): key for key in allowed}  # SPICE parameter names are case-insensitive
     values = {}
     for key, text in item.params.items():
-        if key not in allowed:
+        if key.lower() not in spelled:
             raise NetlistError(f"{at}: unexpected parameter {key!r} for {item.model} in {item.name}")
         try:
-            values[key] = parse_number(text)
+            values[spelled[key.lower()]] = parse_number(text)
         except NetlistError as error:
             raise NetlistError(f"{at}: {error} in {item.name}") from None
     missing = allowed - set(values) - set(DEFAULTS)
@@ -250,7 +270,8 @@ def expand_multipliers(devices):
 def hbt_probes(subcircuits, top, instance="xdut", nets=None):
     """Every npn13G2 under one instance of top, with ngspice's names for its collector and emitter."""
     if top not in subcircuits:
-        raise NetlistError(f"subcircuit {top} is not in the netlist")
+        where = next((item.where for item in subcircuits.values() if item.where), "the netlist")
+        raise NetlistError(f"subcircuit {top} is not in {where}")
     cell = subcircuits[top]
     if nets is None:
         nets = {port: port for port in cell.ports}  # the deck calls the cell with its own port names
@@ -264,12 +285,13 @@ def hbt_probes(subcircuits, top, instance="xdut", nets=None):
     for item in cell.instances:
         if item.kind == "npn":
             if len(item.nodes) < 3:
-                raise NetlistError(f"line {item.line}: {item.name} has fewer than three nodes")
+                raise NetlistError(f"{location(cell.where, item.line)}: {item.name} has fewer than three nodes")
             probes.append(Probe(f"{instance}.{item.name}", node(item.nodes[0]), node(item.nodes[2])))
         elif item.name[0] == "x" and item.model in subcircuits:
             child = subcircuits[item.model]
             if len(child.ports) != len(item.nodes):
-                raise NetlistError(f"line {item.line}: {item.name} has {len(item.nodes)} nodes for {len(child.ports)} ports of {child.name}")
+                raise NetlistError(f"{location(cell.where, item.line)}: {item.name} has {len(item.nodes)} nodes "
+                                   f"for {len(child.ports)} ports of {child.name}")
             inner = dict(zip(child.ports, (node(n) for n in item.nodes)))
             probes += hbt_probes(subcircuits, item.model, f"{instance}.{item.name}", inner)
     return probes

@@ -1,0 +1,5 @@
+.subckt first a b vss
+XQ1 a b e vss npn13G2 Nx=1
+.subckt second a b vss
+XR1 a b vss rppd w=0.5u l=1u b=0
+.ends second
