@@ -231,7 +231,7 @@ def simulate(loop, cycles, netlist, corner, folder, pdk_root, full=(FULL1, FULL2
     local = folder / "tinsel_qdac.spice"
     if Path(netlist).resolve() != local:
         shutil.copy(netlist, local)
-    masters = delay.master_nodes(spice.read_netlist(local.read_text()), TOP)
+    masters = delay.master_nodes(spice.read_netlist(local.read_text(), str(local)), TOP)
     text, vdd = corner_header(corner, pdk_root)
     header = folder / "header.spice"
     header.write_text(text)

@@ -240,7 +240,7 @@ def main(argv=None):
     root = Path(__file__).resolve().parents[2]
     template = (root / "benches" / "delay.sp").read_text()
     try:
-        subcircuits = spice.read_netlist(Path(netlist).read_text())
+        subcircuits = spice.read_netlist(Path(netlist).read_text(), str(netlist))
         probes = spice.hbt_probes(subcircuits, "tinsel_qdac")
         masters = master_nodes(subcircuits, "tinsel_qdac")
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"

@@ -123,7 +123,7 @@ def run_folder(setup, name):
 
 
 def probes_of(setup):
-    return spice.hbt_probes(spice.read_netlist(setup.cells.read_text()), TOP)
+    return spice.hbt_probes(spice.read_netlist(setup.cells.read_text(), str(setup.cells)), TOP)
 
 
 # OPERATING POINTS
