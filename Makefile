@@ -40,12 +40,13 @@ design: venv
 	$(VENV)/bin/python -m tinsel.design --corners $(DESIGN_CORNERS) -j $(JOBS) --out build/design
 
 # Run-time probe of design review R5: one microsecond of the extracted tinsel_qdac per maximum step
+# The extraction has folders of its own, because signoff extract empties its --out folder first
 runtime: layout
-	signoff extract $(CONFIG) tinsel_qdac
 	@mkdir -p build/runtime
+	signoff extract $(CONFIG) tinsel_qdac --out build/runtime/extract --to build/runtime/extracted
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/runtime/
 	for step in 25p 100p; do \
-	  sed -e "s|@MAXSTEP@|$$step|" -e "s|@NETLIST@|$(CURDIR)/build/extracted/tinsel_qdac.spice|" benches/runtime.sp > build/runtime/runtime_$$step.sp; \
+	  sed -e "s|@MAXSTEP@|$$step|" -e "s|@NETLIST@|$(CURDIR)/build/runtime/extracted/tinsel_qdac.spice|" benches/runtime.sp > build/runtime/runtime_$$step.sp; \
 	  (cd build/runtime && PDK=ihp-sg13g2 /usr/bin/time -f "runtime $$step: %U s user, %e s wall" ngspice -b runtime_$$step.sp > runtime_$$step.out 2>&1; tail -1 runtime_$$step.out); \
 	done
 
