@@ -5,7 +5,7 @@ import pytest
 import scipy.integrate
 import sympy
 
-from tinsel import loop, paper
+from tinsel import loop, paper, study
 
 OMEGA = math.pi / 2
 POINTS = np.array([1.7, -2.3 + 0.4j, 0.3 + 1.9j, 3.1j])
@@ -152,7 +152,7 @@ def test_fourth_order_bandpass_coefficients_are_table_2(pulses):
 
 @pytest.mark.parametrize("delay", [0.1, 0.25, 0.35])
 def test_eq_38_recomputed_returns_the_ideal_loop(delay):
-    branches = paper.eq38_branches(delay)
+    branches = study.eq38_branches(delay)
     k = loop.solve(paper.double_integration(), branches)
     total = sum((value * branch.z() for value, branch in zip(k, branches)), loop.Rational([0.0]))
     assert same(total, paper.double_integration())
@@ -161,13 +161,13 @@ def test_eq_38_recomputed_returns_the_ideal_loop(delay):
 
 @pytest.mark.parametrize("delay", [0.1, 0.25, 0.35])
 def test_printed_eq_38_does_not_return_the_ideal_loop(delay):
-    numerator = paper.eq38_rows([delay])[0][3]
+    numerator = study.eq38_rows([delay])[0][3]
     assert not np.allclose(numerator, [-2.0, 1.0, 0.0], atol=1e-3)
 
 
 @pytest.mark.parametrize("delay", [0.1, 0.25, 0.35, 0.5])
 def test_rz_beside_the_nrz_pair_also_returns_the_ideal_loop(delay):
-    second, first = paper.integrators()
+    second, first = study.integrators()
     branches = [loop.Branch(second, loop.pulse("nrz"), delay), loop.Branch(first, loop.pulse("nrz"), delay),
                 loop.Branch(first, loop.pulse("rz"), delay)]
     k = loop.solve(paper.double_integration(), branches)
@@ -198,7 +198,7 @@ def test_eq_38_recomputed_in_closed_form():
 
 
 def test_unequal_branch_delays_move_the_solution_and_keep_the_target():
-    equal = paper.eq38_branches(0.2)
+    equal = study.eq38_branches(0.2)
     unequal = [loop.Branch(branch.path, branch.shape, delay, branch.name)
                for branch, delay in zip(equal, (0.1, 0.3, 0.2))]
     k_equal = loop.solve(paper.double_integration(), equal)
@@ -209,7 +209,7 @@ def test_unequal_branch_delays_move_the_solution_and_keep_the_target():
 
 
 def test_singular_system_at_zero_delay_returns_a_consistent_solution():
-    branches = paper.eq38_branches(0.0)
+    branches = study.eq38_branches(0.0)
     k = loop.solve(paper.double_integration(), branches)
     total = sum((value * branch.z() for value, branch in zip(k, branches)), loop.Rational([0.0]))
     assert same(total, paper.double_integration())

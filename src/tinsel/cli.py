@@ -28,8 +28,8 @@ def main(argv=None):
         parser().print_help()
         return 2
     if options.command == "loop":
-        from tinsel import loop
-        return loop.main(arguments)
+        from tinsel.loop import command
+        return command.main(arguments)
     if options.command == "design":
         from tinsel import design
         return design.main(arguments)

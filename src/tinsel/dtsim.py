@@ -5,7 +5,7 @@ import numba
 import numpy as np
 import scipy.signal
 
-from tinsel import loop, spectrum
+from tinsel import spectrum, transforms as loop
 
 LIMIT = 10.0  # quantizer input magnitude that counts as unstable
 IBN_RUNS, IBN_POINTS = 256, 16384

@@ -1,9 +1,8 @@
 import math
-import sys
 
 import numpy as np
 
-from tinsel import loop
+from tinsel.transforms import Rational
 
 ELD = "Excess Loop Delay in Continuous-Time Delta-Sigma Modulators"
 MULTI_FEEDBACK = "A multi-feedback design for LC bandpass Delta-Sigma modulators"
@@ -73,6 +72,11 @@ def eq20(delay):
     return np.array([-2 + 2 * delay, 1 - 3 * delay, delay])
 
 
+def double_integration():
+    """Eq. (7)."""
+    return Rational.from_polynomials([-2.0, 1.0], [1.0, -2.0, 1.0], "z")
+
+
 # ELD PAPER, SECTION III AND FIG. 7
 
 SECTION3_OSR = 64
@@ -136,51 +140,3 @@ TABLE2 = {  # pulses: (k4 of each pulse, k2 of each pulse), one digital delay
     ("nrz", "rz"): ((1.08678, -1.53694), (2.98744, -3.62132)),
     ("nrz", "hrz"): ((-0.450158, 1.53694), (-0.633883, 3.62132)),
 }
-
-
-# EQ. (38) RECOMPUTED
-
-def integrators():
-    return loop.Rational([1.0], ((0j, 2),), "s"), loop.Rational([1.0], ((0j, 1),), "s")
-
-
-def double_integration():
-    """Eq. (7)."""
-    return loop.Rational.from_polynomials([-2.0, 1.0], [1.0, -2.0, 1.0], "z")
-
-
-def eq38_branches(delay):
-    second, first = integrators()
-    return [loop.Branch(second, loop.PULSES["nrz"], delay, "k_n2"),
-            loop.Branch(first, loop.PULSES["nrz"], delay, "k_n1"),
-            loop.Branch(first, loop.PULSES["hrz"], delay, "k_h1")]
-
-
-def eq38_rows(delays=(0.1, 0.25, 0.35)):
-    """Printed and recomputed coefficients, and the numerator over z (z - 1)**2 that the printed ones give."""
-    rows = []
-    for delay in delays:
-        branches = eq38_branches(delay)
-        recomputed = loop.solve(double_integration(), branches)
-        printed = eq38(delay)
-        total = loop.Rational(np.zeros(1), (), "z")
-        for value, branch in zip(printed, branches):
-            total = total + value * branch.z()
-        numerator, _ = total.coefficients()
-        rows.append((delay, printed, tuple(recomputed), numerator))
-    return rows
-
-
-def main():
-    print("| delay | printed k_n2, k_n1, k_h1 | recomputed k_n2, k_n1, k_h1 | numerator from the printed values |")
-    print("|---|---|---|---|")
-    for delay, printed, recomputed, numerator in eq38_rows():
-        print(f"| {delay:g} | {', '.join(f'{value:.5f}' for value in printed)} "
-              f"| {', '.join(f'{value:.5f}' for value in recomputed)} "
-              f"| {loop.format_polynomial(numerator, 'z')} |")
-    print("eq. (7) over z (z - 1)^2 has the numerator -2 z^2 + z")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -10,6 +10,45 @@ from tinsel import dtsim, loop, paper, spectrum, tune
 DELAYS = (0.0, 0.1, 0.2, 0.3, 0.35, 0.4, 0.5)
 
 
+# EQ. (38) OF THE ELD PAPER RECOMPUTED
+
+def integrators():
+    return loop.Rational([1.0], ((0j, 2),), "s"), loop.Rational([1.0], ((0j, 1),), "s")
+
+
+def eq38_branches(delay):
+    second, first = integrators()
+    return [loop.Branch(second, loop.PULSES["nrz"], delay, "k_n2"),
+            loop.Branch(first, loop.PULSES["nrz"], delay, "k_n1"),
+            loop.Branch(first, loop.PULSES["hrz"], delay, "k_h1")]
+
+
+def eq38_rows(delays=(0.1, 0.25, 0.35)):
+    """Printed and recomputed coefficients, and the numerator over z (z - 1)**2 that the printed ones give."""
+    rows = []
+    for delay in delays:
+        branches = eq38_branches(delay)
+        recomputed = loop.solve(paper.double_integration(), branches)
+        printed = paper.eq38(delay)
+        total = loop.Rational(np.zeros(1), (), "z")
+        for value, branch in zip(printed, branches):
+            total = total + value * branch.z()
+        numerator, _ = total.coefficients()
+        rows.append((delay, printed, tuple(recomputed), numerator))
+    return rows
+
+
+def eq38_lines():
+    lines = ["| delay | printed k_n2, k_n1, k_h1 | recomputed k_n2, k_n1, k_h1 | numerator from the printed values |",
+             "|---|---|---|---|"]
+    for delay, printed, recomputed, numerator in eq38_rows():
+        lines.append(f"| {delay:g} | {', '.join(f'{value:.5f}' for value in printed)} "
+                     f"| {', '.join(f'{value:.5f}' for value in recomputed)} "
+                     f"| {loop.format_polynomial(numerator, 'z')} |")
+    lines.append("eq. (7) over z (z - 1)^2 has the numerator -2 z^2 + z")
+    return lines
+
+
 # BANDPASS LOOPS OF THE MULTI-FEEDBACK PAPER
 
 def bandpass_targets():
@@ -313,7 +352,8 @@ def solved_lines(pulses, factors):
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python -m tinsel.study",
                                       description="The runs behind doc/eld_study.md: the bandpass tune table.")
-    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew", "trim", "bits"))
+    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew", "trim", "bits",
+                                          "eq38"))
     command.add_argument("files", nargs="*", help="bitstream files of the closed-loop driver, for bits")
     command.add_argument("--iterations", type=int, default=20)
     command.add_argument("--ibn-runs", type=int, default=64)
@@ -322,6 +362,9 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
     options = command.parse_args(argv)
+    if options.part == "eq38":
+        print("\n".join(eq38_lines()))
+        return 0
     if options.part == "bits":
         print("\n".join(bitstream_lines(options.files)))
         return 0

@@ -4,7 +4,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from tinsel import dtsim, loop
+from tinsel import dtsim, transforms as loop
 
 FLOOR = -1000.0  # figure given to a loop that is unstable at once, so the descent can still compare it
 HALVINGS = 4  # line-search trials per iteration
