@@ -37,9 +37,10 @@ of the delayed loop, for example
 `tinsel loop --order 2 --ntf double-integration --dac nrz --delay 0.35`. `--sndr 100` adds the
 SNDR statistics of one 4096-point FFT over 100 seeds, and `--compare` prints the ELD paper's values
 beside ours with the sweeps of its Figs. 7 and 12 (about a minute). The same functions are
-`from tinsel.loop import s_to_z, z_to_s, solve`, and the simulator is tinsel.dtsim.
-`python -m tinsel.paper` prints the paper's eq. (38) beside the recomputed values
-(doc/eld_study.md), and `make benchmark` times the simulator on one core (doc/budget.md).
+`from tinsel.loop import s_to_z, z_to_s, solve` (their code is in src/tinsel/transforms.py),
+and the simulator is tinsel.dtsim. `python -m tinsel.study eq38` prints the paper's eq. (38)
+beside the recomputed values (doc/eld_study.md), and `make benchmark` times the simulator on one
+core (doc/budget.md).
 
 `tinsel delay --from FOLDER... --out FILE` turns the waveforms that the delay testbench leaves in
 each corner's run folder into the measured DAC pulses (runs/delay_pulses.txt holds those of the

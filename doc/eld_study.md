@@ -5,8 +5,8 @@
 Section VII-C of the ELD paper compensates the delay of the double-integration loop (Fig. 8) with a
 third feedback, an hrz branch k_h1 into the second integrator beside the nrz branches k_n2 and
 k_n1, and prints the coefficients that should return eq. (7) at any delay as eq. (38). We solved the
-same three delayed branches with `solve` (src/tinsel/loop.py), which matches the sampled pulse
-response of the branches to the impulse response of eq. (7).
+same three delayed branches with `solve` (src/tinsel/transforms.py), which matches the sampled
+pulse response of the branches to the impulse response of eq. (7).
 
 | delay (Ts) | printed k_n2, k_n1, k_h1 | recomputed k_n2, k_n1, k_h1 | numerator of the printed set over z (z - 1)^2 |
 |---|---|---|---|
@@ -14,7 +14,9 @@ response of the branches to the impulse response of eq. (7).
 | 0.25 | -1.06452, -2.99798, 2.19153 | -1.00000, -3.37500, 3.25000 | -2 z^2 + 0.767137 z + 0.168347 |
 | 0.35 | -1.13049, -3.29507, 2.53741 | -1.00000, -3.52500, 3.35000 | -2 z^2 + 0.67357 z + 0.195937 |
 
-The table was printed by `.venv/bin/python -m tinsel.paper` at commit 4f8f0a6 on 2026-12-19.
+The table was printed by `.venv/bin/python -m tinsel.paper` at commit 4f8f0a6 on 2026-12-19. That
+command is now `python -m tinsel.study eq38`, which printed the same table at commit d6e0be2 on
+2026-12-20.
 
 Eq. (7) over z (z - 1)^2 has the numerator -2 z^2 + z. The printed set keeps the z^2 term but not
 the other two, so it does not return eq. (7) at any of the three delays, and a loop built with it
@@ -34,8 +36,9 @@ reach the constant term of the numerator. That argument only shows that k_n2 and
 constant term between them, which one ratio does. `solve` returns eq. (7) with an rz branch into the
 second integrator at every delay we tried (0.1, 0.25, 0.35 and 0.5), with k_n2 = -1, k_n1 = -delay /
 2 and k_r1 = -(3 + delay). tests/test_loop.py also checks the sampled pulse responses of that set by
-quadrature, apart from loop.py. Every slice of that set starts at the sampling edge, so the
-pulse-set study of the compensation step should weigh it beside the direct term through Rz.
+quadrature, apart from src/tinsel/transforms.py. Every slice of that set starts at the sampling
+edge, so the pulse-set study of the compensation step should weigh it beside the direct term
+through Rz.
 
 ## Compensation on the circuit's branches
 
@@ -54,7 +57,7 @@ y1 and y2 are the DAC outputs with their own pulses. The loop filter is
 H(s) = -(gm + (gm tz + dac2) s + dac2 tz s^2) / (s^2 + gm rho), so k2 = -gm, k1 = -(gm tz + dac2)
 and k0 = -dac2 tz, and c = dac2 / gm = I_DAC2 C1 / (Gm2 I_DAC1 Ts).
 
-`solve_circuit` (src/tinsel/loop.py) works on the four branches that the circuit has: DAC1 into C1
+`solve_circuit` (src/tinsel/transforms.py) works on the four branches of the circuit: DAC1 into C1
 (1/D), DAC1 through Gm2 and Rz (s/D), DAC2 into C2 (s/D) and DAC2 through Rz (s^2/D, whose constant
 part reaches the quantizer directly). Each DAC's two branches take that DAC's pulse and delay. The
 direct part is sampled as the pulse stands just before each sampling edge, so a delayed nrz pulse
@@ -455,7 +458,7 @@ for that loop. With those gains its zero-input runs hold so little power in band
 
 ## Printed tables
 
-The paper's tables and worked examples were compared with the entries that src/tinsel/loop.py
+The paper's tables and worked examples were compared with the entries that src/tinsel/transforms.py
 computes, which tests/test_loop_tables.py checks against sympy's symbolic transform, a numeric
 convolution of the pulse with the impulse response (scipy quad) and 50-digit mpmath. The worked
 examples agree to 1e-4 or better: eqs. (9), (10), (17) to (20), (26), (27), (32) and (35) of the ELD
@@ -471,9 +474,9 @@ for the four entries below, in the text of the paper that the project keeps.
 
 The limit entry is easy to confirm by hand. 1/s^3 with an nrz pulse gives
 (z^2 + 4 z + 1) / (6 (z - 1)^3), whose z coefficient is +2/3. The second-order r0 must tend to the
-limit column's 1/(beta - alpha) as z_k tends to 1, which only the negative sign gives. loop.py uses
-the recomputed forms, and tests/test_loop.py pins these four differences so that the table above
-stays true.
+limit column's 1/(beta - alpha) as z_k tends to 1, which only the negative sign gives. transforms.py
+uses the recomputed forms, and tests/test_loop.py pins these four differences so that the table
+above stays true.
 
 The multi-feedback paper writes the rz response in its eq. (7) with -(1 - 1/sqrt(2)) z^-1, where its
 eq. (6) has -(1/sqrt(2)) z^-1. Table III gives eq. (6), and the coefficients of its Table 1 follow
