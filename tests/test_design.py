@@ -256,3 +256,15 @@ def test_long_hold_starts_from_the_held_decision_and_flips_once():
 def test_a_history_that_is_neither_a_count_nor_long_fails(histories, capsys):
     assert design.main(["--parts", "history", "--histories", histories, "--corners", ""]) == 1
     assert "neither a positive count nor long" in capsys.readouterr().err
+
+
+# REPORT
+
+def test_current_table_gives_the_differential_step_and_the_off_output():
+    vce = {"xdut.xcmp.xqpa": 1.0, "xdut.xdac1a.xqa": 0.7}
+    ops = [{"corner": "tt", "decision": decision, "phase": "master holds", "dac_level": "common", "vce": vce,
+            "swing_v": 0.3, "ivcc_ma": 4.3, "dac1_on_ua": 108.0, "dac1_off_ua": 6.4,
+            "dac2_on_ua": 162.0, "dac2_off_ua": 9.6} for decision in (1, -1)]
+    ops += [dict(op, dac_level=level) for op in ops for level in ("railed", "low")]
+    row = design.operating_tables({"op": ops, "alternating": []}).splitlines()[4].split("|")
+    assert [cell.strip() for cell in row[4:7]] == ["101.6 uA", "152.4 uA", "6.40 uA"]

@@ -253,7 +253,7 @@ def operating_point(setup, decision, phase, dac_level):
     result["ivcc_ma"] = -1e3 * values["i(vvcc)"]
     for branch, (p, n) in BRANCHES.items():
         result[f"{branch}_on_ua"] = 1e6 * max(abs(values[f"i(v{p})"]), abs(values[f"i(v{n})"]))
-        result[f"{branch}_off_na"] = 1e9 * min(abs(values[f"i(v{p})"]), abs(values[f"i(v{n})"]))
+        result[f"{branch}_off_ua"] = 1e6 * min(abs(values[f"i(v{p})"]), abs(values[f"i(v{n})"]))
     return result
 
 
@@ -467,16 +467,18 @@ def operating_tables(results):
     ops = results["op"]
     names = list(dict.fromkeys(op["corner"] for op in ops))
 
-    lines += ["## Currents", "", "| corner | vcc current, static | vcc current, clocked | DAC1 on | DAC2 on | off leakage | latch swing |",
+    lines += ["## Currents", "",
+              "| corner | vcc current, static | vcc current, clocked | DAC1 step | DAC2 step | DAC1 off output | latch swing |",
               "|---|---|---|---|---|---|---|"]
     for name in names:
         common = [op for op in ops if op["corner"] == name and op["dac_level"] == "common"]
         clocked_runs = [alt for alt in results["alternating"] if alt["corner"] == name and alt["load"] == "no load"]
         clocked_current = clocked_runs[0]["runs"]["10 mV"]["ivcc_ma"] if clocked_runs else float("nan")  # nan: not run
+        steps = [np.mean([op[f"{branch}_on_ua"] - op[f"{branch}_off_ua"] for op in common]) for branch in BRANCHES]
         lines.append(f"| {name} | {np.mean([op['ivcc_ma'] for op in common]):.2f} mA | {clocked_current:.2f} mA "
-                     f"| {np.mean([op['dac1_on_ua'] for op in common]):.1f} uA "
-                     f"| {np.mean([op['dac2_on_ua'] for op in common]):.1f} uA "
-                     f"| {worst(common, 'dac1_off_na'):.2g} nA | {np.mean([op['swing_v'] for op in common]):.3f} V |")
+                     f"| {steps[0]:.1f} uA | {steps[1]:.1f} uA "
+                     f"| {np.mean([op['dac1_off_ua'] for op in common]):.2f} uA "
+                     f"| {np.mean([op['swing_v'] for op in common]):.3f} V |")
 
     lines += ["", "## Headroom (largest VCE of the two clock phases, V)", ""]
     columns = [(name, decision) for name in names for decision in (1, -1)]
