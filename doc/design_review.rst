@@ -229,19 +229,19 @@ Findings
      - The DAC output that turns on waits for its floating cascode source to fall, and that node
        rises for as long as the output is off. The turn-on edge is therefore 9 ps to 14 ps later
        after 16 equal decisions than after one, and about 19 ps later after a long hold, while the
-       turn-off edge does not move. The DAC pulse then depends on the data history, which the loop sees as an error at
-       the input that is not shaped.
+       turn-off edge does not move. The DAC pulse then depends on the data history, which the loop
+       sees as an error at the input that is not shaped.
      - high
-     - Not fixed. The loop_delay rows now read the slowest case. A bleed current or a clamp on each
-       cascode source would hold the off node, and the DT model must put a price on the error
-       before the DAC slice is changed. The DT model now carries a charge error at each DAC edge
-       (used for jitter), but an error that depends on the run length needs the kernel to count
-       it, which is not built. The measured pulses come from the long-hold case, so the loop sees
-       edges up to about 19 ps earlier than they were measured. With every edge 0.008 Ts (20 ps)
-       earlier the chosen coefficients keep 58.1 dB of least mean SNDR over the corners
-       (doc/eld_study.md, Pulse sets), but an edge that moves with each run length is not priced.
-     - history table of doc/sizing_qdac.md (``make design``); the sndr row (not built)
-     - open
+     - A bleed of about 3 uA on each cascode source of tinsel_dac (XMBP, XMBN) keeps the cascode of
+       the off side conducting, so its source sits at a level that the bleed sets instead of
+       floating up. The turn-on edges after one, sixteen and a long run of equal decisions agree
+       within 0.2 ps on the schematic and within 1.6 ps on the extracted tinsel_qdac at every
+       corner, against 2.5 ps allowed, and come 15 ps to 40 ps sooner on the schematic. The bleeds
+       cost 32 uA of DAC output current and 0.1 dB of DAC1 noise.
+     - history tables of doc/sizing_qdac.md (Off time of the DAC outputs: ``tinsel design --parts
+       history --histories 1,16,long`` on the schematic and with ``--netlist`` on signoff's
+       extraction, tt, slow and fast); the loop_delay rows
+     - fixed in tinsel_dac
    * - B5
      - Sign-off extracts wiring capacitance only. With wire resistance the vss wiring between the
        bias reference and the comparator tails drops about 25 mV at tt, so every comparator tail

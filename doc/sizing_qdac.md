@@ -8,9 +8,9 @@ The figures below come from the design decks benches/design/op.sp and benches/de
 src/tinsel/design.py writes and runs on the schematic with ngspice-45 and the IHP SG13G2 corner
 libraries (one ngspice thread and one run folder per run). `make design` runs them at tt, slow and
 fast and writes the tables to build/design/report.md, and `make design DESIGN_CORNERS=tt` runs one
-corner. Every table of the decks was made in one run, named under the table. It took 5.5 minutes on
-six cores (23 core-minutes). Earlier runs at commit 3acf811, on a clean clone and in the work tree,
-gave the same tables apart from the held decisions, whose input pattern was corrected after them.
+corner. Every table of the decks was made in one run, named under the table, on two cores.
+`tinsel design --netlist FILE` runs the same decks on one netlist in place of cells/, such as
+signoff's extraction of tinsel_qdac.
 
 ## Design
 
@@ -32,6 +32,9 @@ becomes transparent, so the slave output (outp, outn) changes once per period (n
   outside the loop. The outputs may carry at most 1 pF each, and the delay testbench applies that load.
 - A DAC slice is an npn13G2 pair on a 50 uA sg13_hv_nmos tail. Both collectors are held by
   sg13_hv_nmos cascodes whose gates are tied to vcc, and the cascode drains are the current outputs.
+  Each cascode source carries a bleed of about 3 uA to vss (XMBP, XMBN, w = 0.4 um, l = 2 um on the
+  tail mirror's gate), so the cascode of the side that is off keeps conducting (Off time of the DAC
+  outputs, below).
 - All tails are sg13_hv_nmos with l = 1 um, mirrored from the diode-connected reference
   (w = 4 um, l = 1 um) that carries ibias in tinsel_qdac. The DAC tails have one 4 um finger like the
   reference, and the larger tails use fingers of 10 um to 16 um, which keeps the extracted netlist
@@ -43,7 +46,8 @@ source sits about 2 V above the body, and the body effect raises its Vgs at 50 u
 the HBT collector therefore sits at least 1.03 V below vcc. With the DAC emitters only two Vbe below
 vcc, the on transistor had 0.44 V of VCE at tt and less at slow (first version of the decks). The 0.2 V
 drop in the follower emitter moves the whole slice down and leaves room for the off collector, whose
-cascode floats up by about 0.4 V when its current stops. The resistor added 10 ps to 12 ps to the
+collector rose about 0.4 V above the on side's when its current stopped, before the bleeds were
+added (0.17 V with them, the DAC pair rows of the Headroom table). The resistor added 10 ps to 12 ps to the
 loop delay at tt and fast. The mirror error, the cascode Vgs, the first VCE and the delay cost of the resistor
 in this section come from the first version of the decks, which was not kept, and `make design` does
 not repeat them.
@@ -61,23 +65,27 @@ not repeat them.
 | output buffer | XQBA, XQBB | 800 uA | w = 64 um, ng = 4 |
 | DAC1 | 2 slices | 2 x 50 uA | w = 4 um, ng = 1 each |
 | DAC2 | 3 slices | 3 x 50 uA | w = 4 um, ng = 1 each |
+| cascode bleeds | XMBP, XMBN in every slice | 10 x 3.2 uA | w = 0.4 um, l = 2 um |
 
-The design sum from vcc is 4.55 mA (ibias itself comes from the testbench source). The rppd loads
+The design sum from vcc is 4.55 mA (ibias itself comes from the testbench source). The DAC tails and
+the bleeds are drawn through the DAC outputs, so in the block they come from the integrator loads. The rppd loads
 are 375 ohm for the latches (w = 2 um, l = 2.6 um), 600 ohm for the preamplifier (l = 4.4 um),
 400 ohm common (l = 2.8 um) and 670 ohm in the drive followers (l = 4.8 um).
 
-| corner | vcc current, static | vcc current, clocked | DAC1 on current | DAC2 on current | latch swing |
-|---|---|---|---|---|---|
-| tt | 4.33 mA | 4.33 mA | 101.7 uA | 152.6 uA | 0.293 V |
-| slow | 4.34 mA | 4.34 mA | 100.0 uA | 150.0 uA | 0.320 V |
-| fast | 4.27 mA | 4.27 mA | 103.6 uA | 155.3 uA | 0.262 V |
+| corner | vcc current, static | vcc current, clocked | DAC1 step | DAC2 step | DAC1 off output | latch swing |
+|---|---|---|---|---|---|---|
+| tt | 4.33 mA | 4.33 mA | 101.7 uA | 152.6 uA | 6.36 uA | 0.293 V |
+| slow | 4.34 mA | 4.34 mA | 100.0 uA | 150.0 uA | 5.91 uA | 0.320 V |
+| fast | 4.27 mA | 4.27 mA | 103.5 uA | 155.3 uA | 7.58 uA | 0.262 V |
 
-Run: `make design JOBS=6` on a clean clone of commit 60b8726, 2026-12-19.
+Run: `make design JOBS=2` at commit e854112, 2026-12-20.
 
 Static figures are the mean over the four operating points of a corner (two decisions, two clock
 phases) with the DAC outputs at vcc - 0.6 V. Clocked figures are the mean over the measured periods
-of the alternating transient at 10 mV beyond the threshold, without output load. The output of a
-branch that is off leaks 0.3 nA (fast) to 8 nA (slow, DAC2).
+of the alternating transient at 10 mV beyond the threshold, without output load. A step is the on
+output's current minus the off output's, which is the differential full scale of the branch. The off
+output carries the bleeds of its slices (3.0 uA to 3.8 uA each), which the on output carries as
+well, so they cancel in the step.
 
 ## Headroom
 
@@ -109,10 +117,10 @@ are vcc - 0.6 V. Each entry is the larger VCE of the two clock phases for that d
 | XQDN | DAC drive follower | 1.12 | 0.83 | 1.11 | 0.79 | 1.14 | 0.88 |
 | XQBA | output buffer, outn | 0.57 | 0.87 | 0.51 | 0.84 | 0.64 | 0.91 |
 | XQBB | output buffer, outp | 0.87 | 0.57 | 0.84 | 0.51 | 0.91 | 0.64 |
-| XQA, every slice | DAC pair, drvp | 0.63 | 1.02 | 0.53 | 0.96 | 0.75 | 1.12 |
-| XQB, every slice | DAC pair, drvn | 1.02 | 0.63 | 0.96 | 0.53 | 1.12 | 0.75 |
+| XQA, every slice | DAC pair, drvp | 0.62 | 0.79 | 0.52 | 0.72 | 0.74 | 0.89 |
+| XQB, every slice | DAC pair, drvn | 0.79 | 0.62 | 0.72 | 0.52 | 0.89 | 0.74 |
 
-Run: `make design JOBS=6` on a clean clone of commit 60b8726, 2026-12-19.
+Run: `make design JOBS=2` at commit e854112, 2026-12-20.
 
 The largest static VCE is 1.20 V (fast, preamplifier). Devices that carry current keep at least
 0.53 V (tt), 0.46 V (slow) and 0.62 V (fast) of VCE. The lowest is always XQMT, the track-side clock
@@ -123,8 +131,8 @@ VCE at fast. Lower VCE values in the decks
 (0.21 V to 0.34 V) belong to the data pair whose clock transistor is off, which carries no current.
 
 We also solved the operating point with all four DAC outputs at vcc (an integrator railed by
-overload) and at vcc - 0.9 V (same run). The DAC pair VCE then spans 0.55 V to 1.13 V and 0.51 V to
-0.99 V over the corners, and the slice currents stay within 0.01 % of the values above, so the
+overload) and at vcc - 0.9 V (same run). The DAC pair VCE then spans 0.54 V to 0.91 V and 0.51 V to
+0.88 V over the corners, and the slice currents stay within 0.01 % of the values above, so the
 cascodes hold the HBT collectors. Below about vcc - 0.9 V the cascode leaves saturation and the on HBT loses VCE, so the
 integrator clamps must keep the DAC outputs above that level.
 
@@ -150,70 +158,110 @@ threshold plus the overdrive:
 
 | corner | load | overdrive | DAC1 to + | DAC1 to - | DAC2 to + | DAC2 to - | worst, % of Ts |
 |---|---|---|---|---|---|---|---|
-| tt | none | 1 mV | 95.5 | 96.7 | 95.5 | 96.7 | 3.87 |
-| tt | none | 10 mV | 93.9 | 93.9 | 93.9 | 93.9 | 3.76 |
-| tt | 1 pF | 1 mV | 95.0 | 96.1 | 95.0 | 96.1 | 3.84 |
-| tt | 1 pF | 10 mV | 93.4 | 93.4 | 93.4 | 93.4 | 3.74 |
-| slow | none | 1 mV | 117.2 | 118.7 | 117.2 | 118.7 | 4.75 |
-| slow | none | 10 mV | 113.7 | 113.8 | 113.7 | 113.8 | 4.55 |
-| slow | 1 pF | 1 mV | 116.4 | 117.9 | 116.4 | 117.9 | 4.72 |
-| slow | 1 pF | 10 mV | 113.0 | 113.1 | 113.0 | 113.1 | 4.52 |
-| fast | none | 1 mV | 77.0 | 77.7 | 77.0 | 77.7 | 3.11 |
-| fast | none | 10 mV | 76.7 | 76.6 | 76.7 | 76.6 | 3.07 |
-| fast | 1 pF | 1 mV | 76.6 | 77.3 | 76.6 | 77.3 | 3.09 |
-| fast | 1 pF | 10 mV | 76.3 | 76.3 | 76.3 | 76.3 | 3.05 |
+| tt | none | 1 mV | 79.0 | 80.1 | 79.0 | 80.1 | 3.20 |
+| tt | none | 10 mV | 77.2 | 77.2 | 77.2 | 77.2 | 3.09 |
+| tt | 1 pF | 1 mV | 78.4 | 79.6 | 78.4 | 79.6 | 3.18 |
+| tt | 1 pF | 10 mV | 76.7 | 76.7 | 76.7 | 76.7 | 3.07 |
+| slow | none | 1 mV | 98.7 | 100.2 | 98.7 | 100.2 | 4.01 |
+| slow | none | 10 mV | 95.1 | 95.2 | 95.1 | 95.2 | 3.81 |
+| slow | 1 pF | 1 mV | 97.9 | 99.4 | 97.9 | 99.4 | 3.98 |
+| slow | 1 pF | 10 mV | 94.4 | 94.5 | 94.4 | 94.5 | 3.78 |
+| fast | none | 1 mV | 61.8 | 62.6 | 61.8 | 62.6 | 2.50 |
+| fast | none | 10 mV | 61.4 | 61.4 | 61.4 | 61.4 | 2.46 |
+| fast | 1 pF | 1 mV | 61.4 | 62.1 | 61.4 | 62.1 | 2.48 |
+| fast | 1 pF | 10 mV | 61.0 | 61.0 | 61.0 | 61.0 | 2.44 |
 
-Run: `make design JOBS=6` on a clean clone of commit 60b8726, 2026-12-19.
+Run: `make design JOBS=2` at commit e854112, 2026-12-20.
 
-The earlier output of each pair (the one turning off) settles 35 ps to 42 ps sooner (61 ps at tt,
-76 ps at slow and 48 ps at fast, at 1 mV with 1 pF). The output turning on is later, because its
-cascode source must fall about 0.4 V before the cascode conducts. Both DAC branches hang on the same
-drive nodes, so their edges agree to 0.1 ps. The 1 pF output load moves every edge by less than 1 ps,
-so the output buffer keeps the user's load out of the loop as intended.
+The earlier output of each pair (the one turning off) settles 15 ps to 24 ps sooner (60 ps at tt,
+75 ps at slow and 47 ps at fast, at 1 mV with 1 pF). The output turning on is later, because its
+cascode source must fall about 0.17 V from the level that its bleed holds before the cascode carries
+the tail. Before the bleeds were added that fall was about 0.4 V, and the turning-on output came 35 ps
+to 42 ps after the other. Both DAC branches hang on the same drive nodes, so their edges agree to
+0.1 ps. The 1 pF output load moves every edge by less than 1 ps, so the output buffer keeps the
+user's load out of the loop as intended.
 
-The largest VCE over the whole transient, any HBT, either overdrive, is 1.27 V at tt and slow
+The largest VCE over the whole transient, any HBT, either overdrive, is 1.27 V at tt, 1.28 V at slow
 (XQMA, master track) and 1.33 V at fast (XQST, slave clock, track side), same run. The transient
 peaks sit 0.12 V to 0.15 V above the static values. They occur at the clock edges, where the common
 emitter of a pair dips while the collector of the turning-on side is still high.
 
 ## Off time of the DAC outputs
 
-The output that turns on is late by a different amount after each history. While an output is off,
-its cascode source (colp or coln of tinsel_dac) floats up, charged by the leakage of the off HBT and
-the cascode, and the longer it floats the further it must fall before the cascode conducts again.
-The table gives the edges of a flip after a number of equal decisions at 20 mV, with 1 pF on the
-outputs, and the level of that cascode source (first DAC1 slice) just before the edge.
+Each cascode source of a DAC slice carries a bleed of about 3 uA to vss, so the cascode of the side
+that is off keeps conducting and its source sits at vcc minus the cascode's Vgs at the bleed current
+(2.295 V at tt). That level is reached within a fraction of a period after the side turns off, so the
+output that turns on next finds the same level whatever the data did before.
 
-| corner | equal decisions before | DAC1 turning on, to + | to - | DAC1 turning off | cascode source |
-|---|---|---|---|---|---|
-| tt | 1 | 93.4 | 93.5 | 58.1 | 2.398 V |
-| tt | 2 | 96.6 | 96.6 | 58.1 | 2.420 V |
-| tt | 4 | 99.5 | 99.5 | 58.1 | 2.440 V |
-| tt | 8 | 102.3 | 102.3 | 58.1 | 2.459 V |
-| tt | 16 | 105.0 | 105.0 | 58.1 | 2.477 V |
-| slow | 1 | 113.0 | 112.9 | 70.9 | 2.072 V |
-| slow | 2 | 116.9 | 116.8 | 70.9 | 2.097 V |
-| slow | 4 | 120.5 | 120.4 | 70.9 | 2.121 V |
-| slow | 8 | 123.9 | 123.9 | 70.8 | 2.143 V |
-| slow | 16 | 127.0 | 127.0 | 70.8 | 2.162 V |
-| fast | 1 | 76.4 | 76.4 | 47.3 | 2.727 V |
-| fast | 2 | 78.7 | 78.7 | 47.3 | 2.745 V |
-| fast | 4 | 81.0 | 81.0 | 47.3 | 2.761 V |
-| fast | 8 | 83.1 | 83.1 | 47.3 | 2.776 V |
-| fast | 16 | 85.2 | 85.2 | 47.3 | 2.791 V |
+Without the bleeds the cascode source of the off side floated up, charged through the cascode's
+subthreshold current, by about 20 mV for each doubling of the off time, and it was still rising after
+16 periods. The output that turned on next had to pull it down first, so its edge came 9 ps to 14 ps
+later after 16 equal decisions than after one, and 16 ps to 25 ps later after a long hold on the
+schematic (22 ps to 43 ps on the extracted cell), while the turn-off edge did not move. The loop saw
+the difference as an error at its input that noise shaping does not suppress (design review B4).
 
-Run: `make design JOBS=6` on a clean clone of commit 60b8726, 2026-12-19.
+The tables give the turn-on edge of DAC1 after one and sixteen equal decisions at 20 mV and after a
+decision held since the operating point (long), with 1 pF on the bitstream outputs, without and with
+the bleeds. The long hold sets the latch outputs by `.ic` from the held decision, as the delay
+testbench does. The extracted netlist is signoff's extraction of each layout
+(`signoff extract signoff/photodiode_400m.toml tinsel_qdac`).
 
-Each doubling of the off time raises the node by about 20 mV and delays the turn-on edge by 2 ps to
-4 ps, and the node is still rising after 16 periods.
+Schematic, ps after the sampling edge:
 
-After a hold that is long against the leakage time constant (the delay testbench below, at 1 mV), the
-turn-on edge reaches 114.8 ps at tt, 137.5 ps at slow and 95.8 ps at fast. It then lags the turn-off
-edge by 19 ps more than after a single period off, at every corner. The turn-off edge does not move
-with the history. The DAC1 pulse therefore depends on the
-data history, by up to 0.8 % of Ts, and the loop sees the difference as an error at its input
-that noise shaping does not suppress. The loop_delay rows read the slowest case. The cost in SNDR
-and a fix (a bleed current or a clamp on each cascode source) are open in the design review (B4).
+| corner | equal decisions before | without bleeds, to + | to - | with bleeds, to + | to - | with bleeds, turning off |
+|---|---|---|---|---|---|---|
+| tt | 1 | 93.4 | 93.5 | 76.8 | 76.8 | 57.0 |
+| tt | 16 | 105.0 | 105.0 | 76.7 | 76.7 | 57.0 |
+| tt | long | 113.8 | 113.8 | 76.8 | 76.8 | 57.2 |
+| slow | 1 | 113.0 | 112.9 | 94.3 | 94.3 | 69.8 |
+| slow | 16 | 127.0 | 127.0 | 94.2 | 94.2 | 69.8 |
+| slow | long | 129.2 | 129.2 | 94.4 | 94.4 | 70.0 |
+| fast | 1 | 76.4 | 76.4 | 61.1 | 61.1 | 46.0 |
+| fast | 16 | 85.2 | 85.2 | 61.1 | 61.1 | 45.9 |
+| fast | long | 101.6 | 101.6 | 61.2 | 61.2 | 46.1 |
+
+Extracted tinsel_qdac, ps after the sampling edge:
+
+| corner | equal decisions before | without bleeds, to + | to - | with bleeds, to + | to - | with bleeds, turning off, to + | to - |
+|---|---|---|---|---|---|---|---|
+| tt | 1 | 198.5 | 203.2 | 183.1 | 184.9 | 145.9 | 144.6 |
+| tt | 16 | 212.8 | 222.0 | 184.1 | 183.5 | 146.8 | 143.5 |
+| tt | long | 224.6 | 239.1 | 184.2 | 183.6 | 146.9 | 143.5 |
+| slow | 1 | 231.0 | 236.7 | 214.7 | 217.7 | 169.2 | 169.3 |
+| slow | 16 | 248.7 | 259.8 | 216.0 | 216.1 | 170.4 | 168.0 |
+| slow | long | 252.9 | 267.2 | 216.1 | 216.4 | 170.6 | 168.2 |
+| fast | 1 | 167.7 | 171.4 | 152.9 | 153.4 | 124.1 | 121.6 |
+| fast | 16 | 178.6 | 185.8 | 153.7 | 152.3 | 124.9 | 120.6 |
+| fast | long | 199.1 | 214.1 | 153.7 | 152.2 | 125.0 | 120.6 |
+
+Runs: with the bleeds, `make design JOBS=2` (schematic) and `tinsel design --corners tt,slow,fast
+--parts history --histories 1,16,long --netlist build/b4/ext_after/tinsel_qdac.spice` (extraction
+written by `signoff extract ... --to build/b4/ext_after`), both at commit e854112; without them, the
+same two commands on the cells of commit 49aa5f0 with the decks of commit 13b7b67; 2026-12-20.
+
+With the bleeds the turn-on edges of the three histories agree within 0.2 ps on the schematic and
+within 1.4 ps (tt), 1.6 ps (slow) and 1.2 ps (fast) in each direction on the extracted cell, against
+the 2.5 ps that design review B4 allows. The cascode source before the edge is the same after every
+history to 1 mV (2.295 V at tt, 1.962 V at slow and 2.631 V at fast). On the extracted cell the two
+directions of the turn-on edge now differ by at most 3 ps, where they differed by 4 ps to 15 ps
+without the bleeds, so much of the edge skew of design review B6 came from the same floating node.
+The turn-off edges still differ by up to 4.4 ps between the directions.
+
+The bleeds move the turn-on edge 15 ps to 40 ps earlier on the schematic, because the cascode source
+has less to fall. Their cost is small:
+
+- Current: ten bleeds of 3.0 uA to 3.8 uA over the corners (32 uA at tt), drawn through the DAC
+  outputs. In the block the integrator loads carry them with the DAC tails.
+- Noise: the two bleeds of a slice add their own noise to the differential output, while the noise
+  that the shared reference puts in them is common to both outputs. benches/dac_tail_noise.sp gives
+  1.21 nA rms in band for one bleed at tt (gm = 11.8 uS at 3.18 uA; the white part by hand,
+  4kT (2/3) gm over 293 kHz to 6.25 MHz, is 0.88 nA, and flicker noise makes up the rest). The DAC1
+  noise of doc/eld_study.md (Noise and jitter) rises from -73.72 dBFS to -73.60 dBFS at tt, from
+  -73.61 dBFS to -73.50 dBFS at slow and from -74.13 dBFS to -73.98 dBFS at fast. Runs:
+  `ngspice -b benches/dac_tail_noise.sp` (tt) and copies with the mos_ss section at 85 C and the
+  mos_ff section at -40 C, commit e854112, 2026-12-20.
+- Headroom: the off collector sits lower, so the DAC pair's largest VCE falls from 1.12 V to 0.89 V
+  at fast (Headroom table).
 
 ## C2 and the DAC2 slice count
 
@@ -299,19 +347,22 @@ DAC output is timed on its own and the later output of a branch counts. On the s
 
 | corner | latest edge, 1 mV | latest edge, 10 mV | loop delay | largest VCE | vcc current |
 |---|---|---|---|---|---|
-| tt | 114.8 ps | 112.2 ps | 4.59 % | 1.28 V | 4.33 mA |
-| slow | 137.5 ps | 132.8 ps | 5.50 % | 1.28 V | 4.34 mA |
-| fast | 95.8 ps | 94.7 ps | 3.83 % | 1.33 V | 4.27 mA |
-| tt, 10 mismatch samples | 115.0 to 121.3 ps | 112.2 to 117.4 ps | 4.60 % to 4.85 % | 1.27 V to 1.30 V | 4.21 mA to 4.42 mA |
+| tt | 79.2 ps | 76.4 ps | 3.17 % | 1.28 V | 4.33 mA |
+| slow | 99.1 ps | 94.2 ps | 3.96 % | 1.28 V | 4.34 mA |
+| fast | 61.9 ps | 60.7 ps | 2.48 % | 1.33 V | 4.27 mA |
+| tt, 10 mismatch samples | 78.7 to 82.7 ps | 76.1 to 80.4 ps | 3.15 % to 3.31 % | 1.27 V to 1.30 V | 4.21 mA to 4.42 mA |
 
 Runs: `signoff sim signoff/photodiode_400m.toml delay --schematic --samples 0` for the corners and
 `signoff sim signoff/photodiode_400m.toml delay --schematic --corner tt --samples 10` for the
-mismatch samples, commit 3b84f31, 2026-12-19. The thresholds are 3.64 mV at tt, 3.36 mV at slow and
+mismatch samples, commit e854112, 2026-12-20. The thresholds are 3.64 mV at tt, 3.36 mV at slow and
 4.08 mV at fast, and the mismatch samples move them by 4.6 mV (one sigma). Rise and fall agree to
-0.01 ps at every corner. The testbench reads the long-hold case, 19 ps to 20 ps later than the
-alternating input of the decks with the same load. The extracted figures are signoff's and are given in doc/budget.md.
+0.01 ps at every corner. The testbench reads the long-hold case, which with the bleeds lies within
+0.4 ps of the alternating input of the decks with the same load (19 ps to 20 ps later before the
+bleeds, commit 3b84f31). The extracted figures are signoff's and are given in doc/budget.md.
 
 ## The two delay questions
+
+This section traces the first sizing's figures, before the cascode bleeds were added.
 
 The first sizing found that the delay testbench read 20 ps later than the alternating-input decks at
 slow (4 ps at tt and fast), and that the testbench timed the turning-on output at slow 16 ps later
