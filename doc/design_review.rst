@@ -78,7 +78,7 @@ Findings
        pulse of each branch (runs/delay_pulses.txt); tests/test_loop.py
        (test_unequal_delay_on_dac2_moves_the_solution_and_keeps_the_target,
        test_measured_pulses_solve_to_the_target)
-     - fixed in loop.py: ``solve_circuit`` and ``tune_circuit`` take each DAC's own pulse
+     - fixed in transforms.py: ``solve_circuit`` and ``tune_circuit`` take each DAC's own pulse
    * - R7
      - Table III loses every digit near s = 0 and for nearly repeated poles.
      - high
@@ -86,11 +86,11 @@ Findings
        (100 eps^(1/m)), and a z-domain pole within 1e-9 of z = 1 is snapped onto it. The entries are
        summed as power series in s_k for a magnitude of s_k below 1 rather than 1e-2, because the closed form of a
        third-order entry is still off by 2.6e-9 at a magnitude of 1e-2 against 50-digit mpmath
-       (src/tinsel/loop.py). Poles closer than the merge tolerance that are truly distinct are
+       (src/tinsel/transforms.py). Poles closer than the merge tolerance that are truly distinct are
        merged too, a listed miss in tests/test_loop.py.
      - tests/test_loop_tables.py: 50-digit mpmath for s_k from 1e-10 to 1e-2, numpy's roots of
        (z - 1)^3, continuity across the series switch
-     - fixed in loop.py
+     - fixed in transforms.py
    * - R8
      - With the clock held, the noise testbench rails the integrators.
      - high
@@ -196,7 +196,7 @@ Findings
      - tests/test_loop.py (test_circuit_values_for_equal_nrz_delays at 0.25 and 0.0864,
        test_both_roots_are_found_and_the_small_one_is_returned,
        test_no_real_tz_past_the_limit_is_an_error)
-     - fixed in loop.py
+     - fixed in transforms.py
    * - B1
      - The loop_delay row has mismatch samples, and a row with samples is judged at the typical
        corner alone, so the slow corner's delay was simulated but never held against the limit.
