@@ -11,7 +11,7 @@ sign-off command passes. The first block is photodiode_400m, a second-order modu
 | cell | contents |
 |---|---|
 | tinsel_cmp | ECL latched comparator at CML levels: preamplifier, master and slave latches, clock buffer, DAC drive followers |
-| tinsel_dac | one 50 uA DAC slice: npn13G2 pair on an sg13_hv_nmos tail, sg13_hv_nmos cascodes |
+| tinsel_dac | one 50 uA DAC slice: npn13G2 pair on an sg13_hv_nmos tail, sg13_hv_nmos cascodes with a 3 uA bleed on each source |
 | tinsel_qdac | the bias reference, tinsel_cmp, DAC1 (two slices) and DAC2 (three slices) |
 
 The loop filter, the integrators and the top cell tinsel_pd400 come in later issues. What is not
@@ -56,7 +56,9 @@ prints its SNDR from the same spectrum code.
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of
 the tables in doc/sizing_qdac.md. The `tinsel` command (in .venv/bin) runs the same decks as
-`tinsel design` and names the steps of the flow that are not built yet.
+`tinsel design` and names the steps of the flow that are not built yet. `tinsel design --netlist
+FILE` runs them on one netlist such as signoff's extraction of tinsel_qdac, and `--parts history
+--histories 1,16,long` gives the DAC edges after each history of equal decisions.
 
 ## Layout of the repository
 
