@@ -275,3 +275,57 @@ def test_edge_skew_of_an_rz_dac_is_an_offset_without_second_harmonic():
 
     assert second(-0.01, "nrz") > second(0.0, "nrz") + 10.0
     assert abs(second(-0.01, "rz") - second(0.0, "rz")) < 3.0
+
+
+# SKEW BY RUN LENGTH
+
+def test_edge_error_takes_the_skew_of_the_run_before_each_change():
+    output = np.array([1.0, 1.0, -1.0, 1.0, 1.0, 1.0, -1.0, -1.0, 1.0])
+    error = dtsim.edge_error(output, 1.0, np.zeros(output.size), (-0.01, -0.02, -0.03))
+    # The first decision steps by 1 from a DAC taken as held for long, so it takes the last entry.
+    assert error == pytest.approx([0.015, 0.0, 0.02, 0.01, 0.0, 0.0, 0.03, 0.0, 0.02])
+
+
+def test_edge_error_of_an_rz_dac_takes_the_first_entry():
+    output = np.array([1.0, 1.0, -1.0, -1.0])
+    error = dtsim.edge_error(output, 0.0, np.zeros(4), (-0.01, -0.03))
+    assert error == pytest.approx([0.005] * 4)
+
+
+@pytest.mark.parametrize("skew", [(), (0.01, math.nan), ((0.01, 0.02),)])
+def test_a_garbled_skew_table_fails(skew):
+    with pytest.raises(dtsim.SimulationError, match="edge skew"):
+        dtsim.skew_table(skew)
+
+
+def test_compiled_and_numpy_loops_agree_with_skew_by_run_length():
+    circuit, _ = compensated()
+    modulator = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1,
+                                                              skew=(-0.002, -0.006, -0.01)))
+    drive = dtsim.sine(-4.0, 11, 2000, 0)
+    assert np.array_equal(modulator.run(drive)[0], modulator.run(drive, compiled=False)[0])
+
+
+def test_a_table_of_equal_skews_is_the_single_skew():
+    circuit, _ = compensated()
+    drive = dtsim.sine(-4.0, 11, 2000, 0)
+    single = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1, skew=-0.004))
+    table = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1, skew=(-0.004,) * 4))
+    assert np.array_equal(single.run(drive)[0], table.run(drive)[0])
+
+
+@pytest.mark.parametrize("table", [(-0.04, -0.002), (-0.002, -0.04)])
+def test_skew_by_run_length_shifts_the_mean_output_by_its_mean_charge(table):
+    # The loop cancels the mean of the edge error, so the mean of y moves by minus that mean. The share of
+    # changes after a single decision differs from the share after longer runs, so a table read the wrong
+    # way round gives another shift.
+    circuit, _ = compensated()
+    drive = dtsim.sine(-12.0, 11, 8192, 0)
+    plain = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1))
+    skewed = dtsim.circuit_modulator(circuit, dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1, skew=table))
+    output, _ = skewed.run(drive)
+    reference, _ = plain.run(drive)
+    expected = -np.mean(dtsim.edge_error(output, 1.0, np.zeros(output.size), table))
+    reversed_table = -np.mean(dtsim.edge_error(output, 1.0, np.zeros(output.size), table[::-1]))
+    assert abs(expected - reversed_table) > 0.2 * abs(expected)
+    assert np.mean(output) - np.mean(reference) == pytest.approx(expected, rel=0.05)

@@ -30,6 +30,8 @@ def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop, b_
     first = -1
     next_state = np.empty(order)
     previous = 0.0
+    longest = skew.shape[0]
+    run = longest
     for index in range(count):
         x = 0.0
         for row in range(order):
@@ -43,7 +45,9 @@ def _run_compiled(a, b_input, b_output, c, drive, state, levels, limit, stop, b_
             if stop:
                 break
         change = y - memory * previous
-        error = change * jitter[index] - 0.5 * skew * abs(change)
+        length = run if memory else 1
+        error = change * jitter[index] - 0.5 * skew[length - 1] * abs(change)
+        run = min(run + 1, longest) if y == previous else 1
         previous = y
         for row in range(order):
             total = b_input[row] * drive[index] + b_output[row] * y + b_edge[row] * error
@@ -61,6 +65,7 @@ def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edg
     step = 2.0 / (levels - 1)
     first = -1
     previous = 0.0
+    run = len(skew)
     for index in range(drive.shape[0]):
         x = 0.0
         for row in range(order):
@@ -73,7 +78,9 @@ def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edg
             if stop:
                 break
         change = y - memory * previous
-        error = change * jitter[index] - 0.5 * skew * abs(change)
+        length = run if memory else 1
+        error = change * jitter[index] - 0.5 * skew[length - 1] * abs(change)
+        run = min(run + 1, len(skew)) if y == previous else 1
         previous = y
         next_state = np.empty(order)
         for row in range(order):
@@ -83,6 +90,33 @@ def _run_numpy(a, b_input, b_output, c, drive, state, levels, limit, stop, b_edg
             next_state[row] = total
         state[:] = next_state
     return output, first
+
+
+# EDGE ERRORS
+
+def skew_table(skew):
+    """The rising minus falling edge time in periods as a row: one value for every change of the data, or one
+    for each length of the run of equal decisions before the change (1, 2, ...), the last also for longer runs."""
+    table = np.array(np.atleast_1d(skew), dtype=float)
+    if table.ndim != 1 or table.size == 0 or not np.all(np.isfinite(table)):
+        raise SimulationError("the edge skew must be a finite value or a row of them by run length")
+    return table
+
+
+def edge_error(output, memory, jitter, skew):
+    """The charge error at the DAC edges of each period, as the kernels add it: the change of the data times
+    the jitter, less half the skew of the run before the change times the size of the change."""
+    output = np.asarray(output, dtype=float)
+    table = skew_table(skew)
+    previous = np.concatenate(([0.0], output[:-1]))
+    change = output - memory * previous
+    index = np.arange(output.size)
+    starts = np.maximum.accumulate(np.where(np.concatenate(([True], output[1:] != output[:-1])), index, 0))
+    run = np.full(output.size, table.size)
+    run[1:] = np.minimum(index[1:] - starts[:-1], table.size)
+    if not memory:
+        run[:] = 1
+    return change * np.asarray(jitter, dtype=float) - 0.5 * table[run - 1] * np.abs(change)
 
 
 # MODULATOR
@@ -98,7 +132,7 @@ class Modulator:
     levels: int = 2
     b_edge: np.ndarray = None  # path of the charge error of a late DAC edge
     memory: float = 1.0  # 1 for nrz, whose edges step by y - y_prev; 0 for rz, which steps by y each period
-    skew: float = 0.0  # rising minus falling edge time, in periods; each edge moves by half of it
+    skew: np.ndarray = None  # rising minus falling edge time in periods, by run length (see edge_error)
 
     @classmethod
     def from_filters(cls, loop_filter, input_filter, levels=2, edge_filter=None, memory=1.0, skew=0.0):
@@ -132,11 +166,12 @@ class Modulator:
             raise SimulationError("the loop has a direct path from its input or output to x")
         edge = np.ascontiguousarray(c[2]) if edge_filter is not None else np.zeros(len(denominator) - 1)
         return cls(np.ascontiguousarray(a.T), np.ascontiguousarray(c[0]), np.ascontiguousarray(c[1]),
-                   np.ascontiguousarray(b[:, 0]), int(levels), edge, float(memory), float(skew))
+                   np.ascontiguousarray(b[:, 0]), int(levels), edge, float(memory), skew)
 
     def __post_init__(self):
         if self.b_edge is None:
             object.__setattr__(self, "b_edge", np.zeros(len(self.c)))
+        object.__setattr__(self, "skew", skew_table(0.0 if self.skew is None else self.skew))
 
     @property
     def order(self):
@@ -322,7 +357,7 @@ class Corner:
     delay2: float = 0.0
     resistance: float = 1.0
     capacitance: float = 1.0
-    skew: float = 0.0  # rising minus falling DAC edge, in periods, from the measured steps
+    skew: object = 0.0  # rising minus falling DAC edge in periods: one value, or one for each run length
 
     @property
     def kappa(self):
@@ -433,8 +468,7 @@ def circuit_runs(circuit, corner, level_dbfs=-4.0, seeds=100, jitter=JITTER, noi
         if first >= 0:
             continue
         values[seed] = spectrum.sndr(output[WARM_UP + settle:], signal_bin, osr, points).sndr_db
-        change = output - modulator.memory * np.concatenate(([0.0], output[:-1]))
-        error = change * edges - 0.5 * modulator.skew * np.abs(change)
+        error = edge_error(output, modulator.memory, edges, modulator.skew)
         for (name, _), samples in states(paths, output, drive, error).items():
             peak = np.max(np.abs(samples[WARM_UP + settle:]))
             largest[name][seed] = np.fmax(largest[name][seed], peak)
