@@ -1,9 +1,10 @@
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tinsel import closedloop, spectrum
+from tinsel import closedloop, dtsim, spectrum
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -262,3 +263,173 @@ def test_a_run_no_longer_than_the_settling_is_measured_whole(cycles, peak):
     columns["x1"][time < closedloop.FIRST_EDGE + 2 * PERIOD] = 9.0
     results, bits = closedloop.figures(time, columns, cycles, SMALL)
     assert results["peak_x1"] == pytest.approx(peak) and len(bits) == cycles
+
+
+# DAC EDGES BY HISTORY
+
+TABLE = (-0.002, -0.003, -0.004, -0.005)  # rising minus falling edge after runs of 1, 2, 3 and 4 or more
+EDGE = 0.08
+
+
+def edged(bits, table=TABLE, full=(100e-6, 150e-6), width=0.02):
+    """synthetic() with DAC currents that ramp over `width` periods, centred EDGE + skew / 2 after each
+    sampling edge for a rise and EDGE - skew / 2 for a fall, the skew taken from the run before."""
+    time, columns = synthetic(bits, full)
+    lengths = np.minimum(closedloop.run_lengths(bits), len(table))
+    knots, level, previous = [0.0], [-1.0], -1
+    for n, bit in enumerate(bits):
+        if bit != previous:
+            skew = table[lengths[n] - 1] if lengths[n] else 0.0
+            centre = closedloop.FIRST_EDGE + (n + 1 + EDGE + (0.5 if bit > 0 else -0.5) * skew) * PERIOD
+            knots += [centre - 0.5 * width * PERIOD, centre + 0.5 * width * PERIOD]
+            level += [previous, bit]
+        previous = bit
+    knots.append(time[-1])
+    level.append(previous)
+    grid = np.union1d(time, knots)
+    columns = {name: np.interp(grid, time, value) for name, value in columns.items()}
+    state = np.interp(grid, knots, level)
+    for (p, n), scale in zip((("i1p", "i1n"), ("i2p", "i2n")), full):
+        columns[p] = -scale * (1 + state) / 2
+        columns[n] = -scale * (1 - state) / 2
+    return grid, columns
+
+
+def run_folder(path, corner, bits, header=None):
+    path.mkdir(parents=True)
+    time, columns = edged(bits)
+    table = np.column_stack([time] + [columns[name] for name in closedloop.COLUMNS])
+    np.savetxt(path / closedloop.WAVE, table, fmt="%.12g", header="time " + " ".join(closedloop.COLUMNS), comments="")
+    np.savetxt(path / "closed_loop_bits.txt", bits, fmt="%d")
+    (path / "header.spice").write_text(header or f"* {corner} corner\n.temp 27\n")
+    return path
+
+
+LONG = mod2(3000, 4096, 11, amplitude=0.7)
+
+
+def test_run_lengths_by_hand():
+    assert list(closedloop.run_lengths([1, 1, -1, 1, 1, 1, -1])) == [0, 1, 2, 1, 1, 2, 3]
+
+
+def test_the_edges_of_each_run_length_are_recovered():
+    time, columns = edged(LONG)
+    for positive, negative in closedloop.BRANCHES.values():
+        edges = closedloop.dac_edges(time, columns, LONG, positive, negative, 8)
+        assert edges.skew == pytest.approx(TABLE, abs=1e-9)
+        assert edges.centroid == pytest.approx([EDGE] * 4, abs=1e-9)
+        assert min(edges.rises.min(), edges.falls.min()) >= closedloop.FEWEST_CHANGES
+
+
+def test_the_bench_charge_of_a_skew_is_the_edge_error_of_the_dt_model():
+    # The same skew table must give the same charge error per period in the bench and in the DT kernel:
+    # same sign, same transitions, same units.
+    edges = closedloop.FIRST_EDGE + (np.arange(LONG.size + 1) + 1) * PERIOD
+    skewed = closedloop.period_means(*columns_of(edged(LONG)), edges)
+    symmetric = closedloop.period_means(*columns_of(edged(LONG, (0.0,))), edges)
+    error = dtsim.edge_error(LONG, 1.0, np.zeros(LONG.size), TABLE)
+    assert (skewed - symmetric)[1:] / 100e-6 == pytest.approx(error[1:], abs=1e-9)
+    assert np.count_nonzero(error[1:]) > 1000
+
+
+def columns_of(wave):
+    time, columns = wave
+    return time, columns["i1n"] - columns["i1p"]
+
+
+@pytest.mark.parametrize("blocks, refused", [(19, True), (20, False)])
+def test_each_run_length_needs_twenty_rises_and_falls(blocks, refused):
+    bits = np.array([-1] * 3 + [1, 1, 1, -1, -1, -1] * blocks)
+    time, columns = edged(bits, (0.0,))
+    if refused:
+        with pytest.raises(closedloop.BenchError, match="19 rises and 19 falls after a run of 1 or more"):
+            closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1)
+    else:
+        assert closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1).rises[0] == 20
+
+
+def test_edges_without_a_held_period_fail():
+    bits = np.array([1, -1] * 60)
+    time, columns = edged(bits, (0.0,))
+    with pytest.raises(closedloop.BenchError, match="no decision repeats the two before it"):
+        closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1)
+
+
+# SKEW FILE
+
+def test_the_skew_file_holds_each_corner_and_reads_back(tmp_path):
+    folders = {corner: run_folder(tmp_path / corner, corner, LONG) for corner in ("slow", "fast")}
+    path = tmp_path / "skews.txt"
+    closedloop.write_skews(path, folders, closedloop.Record(settle=8))
+    assert path.read_text().startswith("# generated by python -m tinsel.closedloop skews")
+    skews = closedloop.read_skews(path)
+    assert sorted(skews) == ["fast", "slow"]
+    assert skews["slow"]["dac2"] == pytest.approx(TABLE, abs=1e-7)
+
+
+def test_skews_of_a_folder_named_after_another_corner_fail(tmp_path):
+    folder = run_folder(tmp_path / "slow", "slow", LONG, header="* fast corner\n")
+    with pytest.raises(closedloop.BenchError, match="not the header of corner slow"):
+        closedloop.write_skews(tmp_path / "skews.txt", {"slow": folder}, closedloop.Record(settle=8))
+
+
+def test_skews_of_a_bits_file_from_another_run_fail(tmp_path):
+    folder = run_folder(tmp_path / "tt", "tt", LONG)
+    np.savetxt(folder / "closed_loop_bits.txt", -LONG, fmt="%d")
+    with pytest.raises(closedloop.BenchError, match="does not hold the decisions"):
+        closedloop.write_skews(tmp_path / "skews.txt", {"tt": folder}, closedloop.Record(settle=8))
+
+
+def test_skews_of_a_folder_without_a_wave_fail(tmp_path):
+    folder = run_folder(tmp_path / "tt", "tt", LONG)
+    (folder / closedloop.WAVE).unlink()
+    with pytest.raises(closedloop.BenchError, match="was not written"):
+        closedloop.write_skews(tmp_path / "skews.txt", {"tt": folder}, closedloop.Record(settle=8))
+
+
+def test_the_skews_command_prints_each_run_length(tmp_path, capsys):
+    run_folder(tmp_path / "tt", "tt", mod2(4300, 4096, 11, amplitude=0.7))
+    code = closedloop.main(["skews", str(tmp_path / "tt"), "--out", str(tmp_path / "skews.txt")])
+    assert code == 0
+    output = capsys.readouterr().out
+    assert re.search(r"^tt +dac1 +4\+ +200\.0 ps +-12\.50 ps", output, re.MULTILINE)
+    assert "skews written to" in output
+
+
+def test_two_folders_of_one_corner_fail(tmp_path, capsys):
+    folder = run_folder(tmp_path / "a" / "tt", "tt", LONG)
+    other = run_folder(tmp_path / "b" / "tt", "tt", LONG)
+    assert closedloop.main(["skews", str(folder), str(other), "--out", str(tmp_path / "skews.txt")]) == 1
+    assert "two run folders for corner tt" in capsys.readouterr().err
+
+
+GOOD = "# skews\ntt dac1 -0.002 -0.004\ntt dac2 -0.002 -0.004\n"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "holds no skews"),
+    ("tt dac1\ntt dac2 0.001\n", "garbled"),
+    ("tt dac3 0.001\n", "garbled"),
+    ("tt dac1 0.001 x\ntt dac2 0.001 0.002\n", "not all numbers"),
+    ("tt dac1 nan\ntt dac2 0.001\n", "finite part of half a period"),
+    ("tt dac1 0.5\ntt dac2 0.001\n", "finite part of half a period"),
+    ("tt dac1 0.001 0.002\ntt dac2 0.001\n", "1 skews, 2 on the lines before"),
+    (GOOD + "tt dac1 -0.002 -0.004\n", "a second line for tt dac1"),
+    ("tt dac1 0.001\n", "no skews for tt dac2"),
+])
+def test_a_garbled_skew_file_fails(tmp_path, text, message):
+    path = tmp_path / "skews.txt"
+    path.write_text(text)
+    with pytest.raises(closedloop.BenchError, match=message):
+        closedloop.read_skews(path)
+
+
+def test_a_skew_just_inside_half_a_period_is_read(tmp_path):
+    path = tmp_path / "skews.txt"
+    path.write_text("tt dac1 0.4999\ntt dac2 -0.4999\n")
+    assert closedloop.read_skews(path)["tt"]["dac2"] == pytest.approx([-0.4999])
+
+
+def test_a_missing_skew_file_fails(tmp_path):
+    with pytest.raises(closedloop.BenchError, match="was not found"):
+        closedloop.read_skews(tmp_path / "none.txt")

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,7 @@ LEVEL = -4.0
 ATTEMPTS = (("", "100p"), ("chgtol=1e-16", "100p"))
 WAVE = "closed_loop_wave.txt"
 COLUMNS = ("out", "clk", "x1", "xc", "q", "ivcc", "i1p", "i1n", "i2p", "i2n")
+BRANCHES = {"dac1": ("i1p", "i1n"), "dac2": ("i2p", "i2n")}
 
 
 class BenchError(RuntimeError):
@@ -175,6 +177,75 @@ def dac_current(time, columns, bits, positive, negative, settle):
     return float(np.median(current[held] * bits[held]))
 
 
+# DAC EDGES BY HISTORY
+
+RUN_LENGTHS = 4  # runs of 1, 2 and 3 equal decisions, and of 4 or more
+FEWEST_CHANGES = 20  # rises and falls that every run length needs
+
+
+@dataclass(frozen=True)
+class Edges:
+    centroid: np.ndarray  # mean of the rising and falling edge, periods after the sampling edge
+    skew: np.ndarray  # rising minus falling edge, periods
+    rises: np.ndarray
+    falls: np.ndarray
+
+
+def period_means(time, signal, edges):
+    """Mean of a piecewise-linear signal between each pair of consecutive edges."""
+    points = np.union1d(time, edges)
+    values = np.interp(points, time, signal)
+    total = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(points))))
+    return np.diff(np.interp(edges, points, total)) / np.diff(edges)
+
+
+def run_lengths(bits):
+    """Number of equal decisions just before each decision, 0 for the first."""
+    bits = np.asarray(bits)
+    index = np.arange(bits.size)
+    starts = np.maximum.accumulate(np.where(np.concatenate(([True], bits[1:] != bits[:-1])), index, 0))
+    lengths = np.zeros(bits.size, dtype=int)
+    lengths[1:] = index[1:] - starts[:-1]
+    return lengths
+
+
+def dac_edges(time, columns, bits, positive, negative, settle, lengths=RUN_LENGTHS):
+    """Edge centroid and rising minus falling skew of one DAC by the run of equal decisions before the change,
+    one value for each run length from 1 to lengths - 1 and the last for lengths or more.
+
+    A change moves the mean current of its own period between the sampling edges to 1 - 2 e of the full scale
+    for a rise whose edge lies e periods after the sampling edge, and to -(1 - 2 e) for a fall. The pulse must
+    settle within two periods, as the measured pulses do."""
+    bits = np.asarray(bits)
+    edges = FIRST_EDGE + (np.arange(bits.size + 1) + 1) * PERIOD
+    mean = period_means(time, columns[negative] - columns[positive], edges)
+    history = run_lengths(bits)
+    held = np.zeros(bits.size, dtype=bool)
+    held[1:] = (history[1:] >= 2) & (bits[1:] == bits[:-1])
+    held[:settle] = False
+    if not held.any():
+        raise BenchError("no decision repeats the two before it, so the DAC full scale cannot be read")
+    # The full scale is the mean over periods held since the one before, so that the pulse's own settling
+    # counts as part of its edge.
+    mean = mean / np.mean(mean[held] * bits[held])
+    history = np.minimum(history, lengths)
+    change = np.zeros(bits.size, dtype=int)
+    change[1:] = np.sign(bits[1:] - bits[:-1])
+    change[:max(settle, 1)] = 0
+    rise, fall, rises, falls = (np.zeros(lengths) for _ in range(4))
+    for length in range(1, lengths + 1):
+        name = f"{length}" if length < lengths else f"{length} or more"
+        up = (change > 0) & (history == length)
+        down = (change < 0) & (history == length)
+        if min(up.sum(), down.sum()) < FEWEST_CHANGES:
+            raise BenchError(f"{int(up.sum())} rises and {int(down.sum())} falls after a run of {name} equal "
+                             f"decisions, {FEWEST_CHANGES} of each needed to time the DAC edges")
+        rise[length - 1] = 0.5 * (1 - np.mean(mean[up]))
+        fall[length - 1] = 0.5 * (1 + np.mean(mean[down]))
+        rises[length - 1], falls[length - 1] = up.sum(), down.sum()
+    return Edges(0.5 * (rise + fall), rise - fall, rises.astype(int), falls.astype(int))
+
+
 def figures(time, columns, cycles, record=Record()):
     bits, out = bitstream(time, columns, cycles)
     settle = record.settle if cycles > record.settle else 0  # a run shorter than the settling is measured whole
@@ -201,6 +272,107 @@ def figures(time, columns, cycles, record=Record()):
     results["ones_pct"] = 100 * float(np.mean(bits[settle:] > 0))
     results["cycles"] = cycles
     return results, bits
+
+
+# SKEW FILE
+
+def write_skews(path, folders, record=Record()):
+    """Writes the DAC1 and DAC2 skew by run length of each corner's run folder (corner: folder); returns
+    {corner: {branch: Edges}}."""
+    measured = {}
+    for corner, folder in folders.items():
+        folder = Path(folder)
+        header = folder / "header.spice"
+        if not header.is_file():
+            raise BenchError(f"{folder} holds no header.spice, so its corner is unknown")
+        first = header.read_text().splitlines()[:1]
+        if first != [f"* {corner} corner"]:
+            raise BenchError(f"{header} is not the header of corner {corner}")
+        recorded = folder / "closed_loop_bits.txt"
+        if not recorded.is_file():
+            raise BenchError(f"{recorded} was not written")
+        try:
+            bits = np.loadtxt(recorded, dtype=int, ndmin=1)
+        except ValueError as error:
+            raise BenchError(f"{recorded} is garbled: {error}") from None
+        time, columns = read_wave(folder / WAVE)
+        read, _ = bitstream(time, columns, bits.size)
+        if not np.array_equal(read, bits):
+            raise BenchError(f"{recorded} does not hold the decisions of {WAVE} in {folder}")
+        measured[corner] = {branch: dac_edges(time, columns, bits, positive, negative, record.settle)
+                            for branch, (positive, negative) in BRANCHES.items()}
+    lines = [f"# generated by python -m tinsel.closedloop skews from "
+             f"{' '.join(str(folder) for folder in folders.values())}, {date.today().isoformat()}",
+             f"# corner branch: rising minus falling DAC edge in periods after runs of "
+             f"{', '.join(str(length) for length in range(1, RUN_LENGTHS))} and {RUN_LENGTHS} or more equal decisions"]
+    for corner in sorted(measured):
+        for branch in BRANCHES:
+            values = " ".join(f"{value + 0.0:.6g}" for value in measured[corner][branch].skew)
+            lines.append(f"{corner} {branch} {values}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return measured
+
+
+def read_skews(path):
+    """{corner: {branch: skews by run length}} from a file of write_skews."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"skew file {path} was not found")
+    skews, width = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        where = f"{path.name} line {number}"
+        if len(fields) < 3 or fields[1] not in BRANCHES:
+            raise BenchError(f"{where} is garbled: a corner, dac1 or dac2 and the skews expected")
+        try:
+            values = np.array([float(field) for field in fields[2:]])
+        except ValueError:
+            raise BenchError(f"{where}: {' '.join(fields[2:])} are not all numbers") from None
+        if not np.all(np.isfinite(values)) or np.any(np.abs(values) >= 0.5):
+            raise BenchError(f"{where}: a skew is not a finite part of half a period")
+        if width is not None and values.size != width:
+            raise BenchError(f"{where}: {values.size} skews, {width} on the lines before")
+        width = values.size
+        if fields[1] in skews.get(fields[0], {}):
+            raise BenchError(f"{where}: a second line for {fields[0]} {fields[1]}")
+        skews.setdefault(fields[0], {})[fields[1]] = values
+    if not skews:
+        raise BenchError(f"{path.name} holds no skews")
+    for corner, branches in skews.items():
+        for branch in BRANCHES:
+            if branch not in branches:
+                raise BenchError(f"{path.name}: no skews for {corner} {branch}")
+    return skews
+
+
+def main_skews(argv):
+    parser = argparse.ArgumentParser(prog="python -m tinsel.closedloop skews",
+                                     description="DAC edge skew by run length from closed-loop run folders")
+    parser.add_argument("folders", nargs="+", metavar="FOLDER", help="run folders, named after their corner")
+    parser.add_argument("--out", required=True, metavar="FILE", help="skew file to write")
+    options = parser.parse_args(argv)
+    folders = {}
+    try:
+        for folder in options.folders:
+            corner = Path(folder).resolve().name
+            if corner in folders:
+                raise BenchError(f"two run folders for corner {corner}")
+            folders[corner] = folder
+        measured = write_skews(options.out, folders)
+    except (BenchError, OSError) as error:
+        print(f"closedloop: {error}", file=sys.stderr)
+        return 1
+    lengths = [f"{length}" for length in range(1, RUN_LENGTHS)] + [f"{RUN_LENGTHS}+"]
+    print(f"{'corner':8}{'branch':8}{'after':>7}{'edge':>10}{'skew':>10}{'rises':>7}{'falls':>7}")
+    for corner, branches in measured.items():
+        for branch, edges in branches.items():
+            for index, length in enumerate(lengths):
+                print(f"{corner:8}{branch:8}{length:>7}{edges.centroid[index] * PERIOD * 1e12:7.1f} ps"
+                      f"{edges.skew[index] * PERIOD * 1e12:7.2f} ps{edges.rises[index]:7d}{edges.falls[index]:7d}")
+    print(f"skews written to {options.out}")
+    return 0
 
 
 # RUNS
@@ -252,7 +424,8 @@ def simulate(loop, cycles, netlist, corner, folder, pdk_root, full=(FULL1, FULL2
 def parse(argv):
     tz, c = compensated()
     parser = argparse.ArgumentParser(prog="python -m tinsel.closedloop",
-                                     description="Closed-loop transient of tinsel_qdac with ideal integrators")
+                                     description="Closed-loop transient of tinsel_qdac with ideal integrators. "
+                                     "'skews FOLDER... --out FILE' times the DAC edges of finished runs instead.")
     parser.add_argument("--netlist", required=True, help="tinsel_qdac netlist, extracted or schematic")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True, help="run folder")
@@ -275,6 +448,9 @@ def parse(argv):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["skews"]:
+        return main_skews(argv[1:])
     args = parse(argv)
     loop = Loop(args.a, args.c, args.tz, args.rho, args.vu, args.level)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
