@@ -61,11 +61,25 @@ def test_transistor_lines_give_a_row_per_run_with_and_without_skew():
     assert "| -10.0 ps |" in lines[3] and "| 0.0 ps |" in lines[2]
 
 
+def test_transistor_lines_at_another_corner_add_the_skew_by_run_length():
+    times, values = (0.0, 0.09, 0.09, 1.09, 1.09), (0.0, 0.0, 1.0, 1.0, 0.0)
+    pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)},
+              "slow": {"dac1": (times, values), "dac2": (times, values)}}
+    factors = {"tt": (1.0, 1.0), "slow": (1.11, 1.10)}
+    skews = {name: {"dac1": -0.004, "dac2": -0.004} for name in pulses}
+    loop_skews = {name: {"dac1": np.array([-0.002, -0.004]), "dac2": np.array([-0.002, -0.004])} for name in pulses}
+    lines = study.transistor_lines(pulses, factors, skews, seeds=4, corner="slow", loop_skews=loop_skews)
+    assert len(lines) == 2 + 3 * len(study.TRANSISTOR_RUNS)
+    assert "| -5.0 / -10.0 ps |" in lines[4]
+
+
 def test_corners_take_the_skew_of_dac1():
     times, values = (0.0, 0.1, 1.0, 1.1), (0.0, 1.0, 1.0, 0.0)
     pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
     corners = study.corners_from(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.003, "dac2": -0.002}})
     assert corners[0].skew == -0.003
+    table = {"tt": {"dac1": np.array([-0.001, -0.003]), "dac2": np.array([-0.001, -0.002])}}
+    assert study.corners_from(pulses, {"tt": (1.0, 1.0)}, table)[0].skew == (-0.001, -0.003)
 
 
 @pytest.mark.parametrize("offset", [-0.05, 0.05])
@@ -81,8 +95,9 @@ def test_skew_lines_cover_every_skew_and_corner(monkeypatch):
     monkeypatch.setattr(study, "SKEWS_PS", (0.0, 8.8))
     times, values = (0.0, 0.08, 0.08, 1.08, 1.08), (0.0, 0.0, 1.0, 1.0, 0.0)
     pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
-    lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.0035, "dac2": -0.0035}}, seeds=4)
-    assert len(lines) == 5 and lines[4].startswith("| measured | tt |")
+    lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.0035, "dac2": -0.0035}}, seeds=4,
+                             loop_skews={"tt": {"dac1": np.array([-0.002, -0.004]), "dac2": np.array([-0.002, -0.004])}})
+    assert len(lines) == 6 and lines[4].startswith("| long hold | tt |") and lines[5].startswith("| in the loop | tt |")
     assert float(lines[3].split("|")[6]) > float(lines[2].split("|")[6]) + 10.0  # HD2 grows with the skew
 
 

@@ -56,12 +56,13 @@ def bandpass_lines(order, delays=DELAYS, iterations=20, ibn_runs=64, msa_runs=64
 
 def corners_from(pulses, kappa_factors, skews=None):
     """dtsim.Corner of each measured corner: its DAC1 and DAC2 pulses, its rppd and cap_cmim factors and the
-    up minus down skew of DAC1, whose error dominates in band."""
+    up minus down skew of DAC1, whose error dominates in band (one value, or one for each run length)."""
     corners = []
     for name, branches in pulses.items():
         resistance, capacitance = kappa_factors[name]
         shapes = [loop.Piecewise(tuple(times), tuple(values)) for times, values in (branches["dac1"], branches["dac2"])]
         skew = skews[name]["dac1"] if skews else 0.0
+        skew = tuple(float(value) for value in skew) if np.ndim(skew) else skew
         corners.append(dtsim.Corner(name, shapes[0], shapes[1], 0.0, 0.0, resistance, capacitance, skew))
     return corners
 
@@ -216,19 +217,27 @@ TRANSISTOR_RUNS = {
 }
 
 
-def transistor_lines(pulses, factors, skews=None, seeds=100, level_dbfs=-4.0):
-    """The DT model of the closed-loop transistor runs at tt: their measured pulses, no noise and no jitter,
-    because the transient has neither, with and without the skew of the edges."""
-    typical = {corner.name: corner for corner in corners_from(pulses, factors, skews)}["tt"]
+def skew_label(skew):
+    return " / ".join(f"{value * dtsim.PERIOD * 1e12:.1f}" for value in np.atleast_1d(skew)) + " ps"
+
+
+def transistor_lines(pulses, factors, skews=None, seeds=100, level_dbfs=-4.0, corner="tt", loop_skews=None):
+    """The DT model of the closed-loop transistor runs at a corner: their measured pulses, no noise and no
+    jitter, because the transient has neither, without skew, with the long-hold skew of the pulse file and with
+    the skew by run length that the closed-loop runs show."""
+    cases = [replace({item.name: item for item in corners_from(pulses, factors)}[corner], skew=0.0)]
+    for measured in (skews, loop_skews):
+        if measured:
+            cases.append({item.name: item for item in corners_from(pulses, factors, measured)}[corner])
     lines = ["| circuit | skew | mean dB | sigma dB | least dB | greatest dB | mean HD2 dBc | peak x1 | peak xc "
              "| peak x |", "|---" * 10 + "|"]
     for name, circuit in TRANSISTOR_RUNS.items():
-        for corner in (replace(typical, skew=0.0), typical):
+        for corner in cases:
             runs = dtsim.circuit_runs(circuit, corner, level_dbfs, seeds, jitter=0.0, noise=0.0)
             stable = runs.sndr_db[np.isfinite(runs.sndr_db)]
             mean, spread, least = spectrum.summary(stable)
             second = second_harmonic(circuit, corner, level_dbfs, min(seeds, 20))
-            lines.append(f"| {name} | {corner.skew * 2500:.1f} ps | {mean:.2f} | {spread:.2f} | {least:.2f} "
+            lines.append(f"| {name} | {skew_label(corner.skew)} | {mean:.2f} | {spread:.2f} | {least:.2f} "
                          f"| {np.max(stable):.2f} | {second:.1f} | {np.nanmax(runs.peaks['x1']):.2f} "
                          f"| {np.nanmax(runs.peaks['xc']):.2f} | {np.nanmax(runs.peaks['x']):.2f} |")
     return lines
@@ -262,15 +271,16 @@ def bitstream_lines(paths, settle=128, points=4096, signal_bin=11, osr=32):
 SKEWS_PS = (0.0, 1.0, 2.0, 3.0, 4.0, 6.0, 8.8)
 
 
-def skew_lines(pulses, factors, skews=None, seeds=100, level_dbfs=-4.0):
+def skew_lines(pulses, factors, skews=None, seeds=100, level_dbfs=-4.0, loop_skews=None):
     """The chosen circuit at each corner with the DAC edge skew set to each of SKEWS_PS, then to each
-    corner's measured skew."""
+    corner's long-hold skew from the pulse file and to its skew by run length in the closed loop."""
     noise = noise_per_period(TAIL_NOISE_DBFS["nrz"])
     lines = ["| skew | corner | mean dB | sigma dB | mean - 3 sigma | HD2 dBc |", "|---" * 6 + "|"]
     cases = [(f"{skew:g} ps", corner, -skew * 1e-12 / dtsim.PERIOD)
              for skew in SKEWS_PS for corner in corners_from(pulses, factors)]
-    if skews:
-        cases += [("measured", corner, corner.skew) for corner in corners_from(pulses, factors, skews)]
+    for label, measured in (("long hold", skews), ("in the loop", loop_skews)):
+        if measured:
+            cases += [(label, corner, corner.skew) for corner in corners_from(pulses, factors, measured)]
     for label, corner, skew in cases:
         corner = replace(corner, skew=skew)
         runs = dtsim.circuit_runs(CHOSEN, corner, level_dbfs, seeds, dtsim.JITTER, noise, peaks=False)
@@ -321,27 +331,34 @@ def main(argv=None):
     command.add_argument("--pulses", default="runs/delay_pulses.txt", help="measured pulses (tinsel delay)")
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
+    command.add_argument("--loop-skews", default="runs/loop_skews.txt",
+                         help="DAC edge skew by run length (python -m tinsel.closedloop skews)")
+    command.add_argument("--corner", default="tt", help="corner of the transistor part")
     options = command.parse_args(argv)
     if options.part == "bits":
         print("\n".join(bitstream_lines(options.files)))
         return 0
     if options.part in ("pulses", "transistor", "skew", "trim"):
-        from tinsel import delay, kit
+        from tinsel import closedloop, delay, kit
 
         pulses = delay.read_pulses(options.pulses)
         skews = delay.read_skews(options.pulses)
+        # The pulse file's skew is that of a flip after a long hold. The loop flips mostly after one or two
+        # equal decisions, where the skew is smaller, so the model takes the skew by run length.
+        loop_skews = closedloop.read_skews(options.loop_skews)
         factors = kit.corner_factors(options.limits)
         if options.part == "transistor":
-            print("\n".join(transistor_lines(pulses, factors, skews, options.seeds)))
+            print("\n".join(transistor_lines(pulses, factors, skews, options.seeds, corner=options.corner,
+                                              loop_skews=loop_skews)))
             return 0
         if options.part == "skew":
-            print("\n".join(skew_lines(pulses, factors, skews, options.seeds)))
+            print("\n".join(skew_lines(pulses, factors, skews, options.seeds, loop_skews=loop_skews)))
             return 0
         if options.part == "trim":
-            print("\n".join(trim_lines(pulses, factors, skews, options.seeds)))
+            print("\n".join(trim_lines(pulses, factors, loop_skews, options.seeds)))
             return 0
         print("\n".join(solved_lines(pulses, factors)), flush=True)
-        results = pulse_sets(pulses, factors, skews, options.seeds, iterations=options.iterations)
+        results = pulse_sets(pulses, factors, loop_skews, options.seeds, iterations=options.iterations)
         print("\n".join(pulse_lines(results)), flush=True)
         print("\n".join(margin_lines(results)))
         return 0
