@@ -319,6 +319,7 @@ def test_the_edges_of_each_run_length_are_recovered():
         assert edges.skew == pytest.approx(TABLE, abs=1e-9)
         assert edges.centroid == pytest.approx([EDGE] * 4, abs=1e-9)
         assert min(edges.rises.min(), edges.falls.min()) >= closedloop.FEWEST_CHANGES
+        assert edges.unexplained_dbfs < -150
 
 
 def test_the_bench_charge_of_a_skew_is_the_edge_error_of_the_dt_model():
@@ -339,20 +340,40 @@ def columns_of(wave):
 
 @pytest.mark.parametrize("blocks, refused", [(19, True), (20, False)])
 def test_each_run_length_needs_twenty_rises_and_falls(blocks, refused):
-    bits = np.array([-1] * 3 + [1, 1, 1, -1, -1, -1] * blocks)
+    bits = np.array([-1] * 4 + [1, 1, 1, -1, -1, -1] * blocks)
     time, columns = edged(bits, (0.0,))
     if refused:
         with pytest.raises(closedloop.BenchError, match="19 rises and 19 falls after a run of 1 or more"):
-            closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1)
+            closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1, tail=1)
     else:
-        assert closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1).rises[0] == 20
+        assert closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1, tail=1).rises[0] == 20
 
 
-def test_edges_without_a_held_period_fail():
+def test_alternating_decisions_cannot_be_fitted():
     bits = np.array([1, -1] * 60)
     time, columns = edged(bits, (0.0,))
-    with pytest.raises(closedloop.BenchError, match="no decision repeats the two before it"):
-        closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1)
+    with pytest.raises(closedloop.BenchError, match="do not separate the 5 terms"):
+        closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 3, lengths=1, tail=1)
+
+
+def test_edges_of_a_current_against_the_decisions_fail():
+    time, columns = edged(LONG)
+    with pytest.raises(closedloop.BenchError, match="opposes the decisions"):
+        closedloop.dac_edges(time, columns, LONG, "i1n", "i1p", 8)
+
+
+def test_the_even_charge_after_a_change_counts_in_its_skew():
+    # A current of 0.002 full scales in the period after every change, in the same sense for both directions,
+    # leaves the charge of a skew of -0.002 per change.
+    time, columns = edged(LONG)
+    edges = closedloop.FIRST_EDGE + (np.arange(LONG.size + 1) + 1) * PERIOD
+    changed = np.flatnonzero(LONG[1:] != LONG[:-1]) + 1
+    after = np.zeros_like(time)
+    for n in changed[changed + 2 < edges.size]:
+        after[(time > edges[n + 1]) & (time < edges[n + 2])] = 0.002 * 100e-6
+    columns["i1n"] = columns["i1n"] + after
+    edges_found = closedloop.dac_edges(time, columns, LONG, "i1p", "i1n", 8)
+    assert edges_found.skew == pytest.approx(np.array(TABLE) - 0.002, abs=2e-5)
 
 
 # SKEW FILE

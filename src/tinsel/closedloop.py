@@ -180,15 +180,17 @@ def dac_current(time, columns, bits, positive, negative, settle):
 # DAC EDGES BY HISTORY
 
 RUN_LENGTHS = 4  # runs of 1, 2 and 3 equal decisions, and of 4 or more
+TAIL = 12  # periods after a decision over which its pulse and its even charge are fitted
 FEWEST_CHANGES = 20  # rises and falls that every run length needs
 
 
 @dataclass(frozen=True)
 class Edges:
-    centroid: np.ndarray  # mean of the rising and falling edge, periods after the sampling edge
-    skew: np.ndarray  # rising minus falling edge, periods
+    centroid: np.ndarray  # share of a decision's charge that comes after its own period, by run length
+    skew: np.ndarray  # rising minus falling edge that gives the even charge of a change, tail included, periods
     rises: np.ndarray
     falls: np.ndarray
+    unexplained_dbfs: float  # in-band power of the period charge that the fit leaves, against FS**2 / 2
 
 
 def period_means(time, signal, edges):
@@ -209,41 +211,54 @@ def run_lengths(bits):
     return lengths
 
 
-def dac_edges(time, columns, bits, positive, negative, settle, lengths=RUN_LENGTHS):
+def dac_edges(time, columns, bits, positive, negative, settle, lengths=RUN_LENGTHS, tail=TAIL, osr=Record().osr):
     """Edge centroid and rising minus falling skew of one DAC by the run of equal decisions before the change,
     one value for each run length from 1 to lengths - 1 and the last for lengths or more.
 
-    A change moves the mean current of its own period between the sampling edges to 1 - 2 e of the full scale
-    for a rise whose edge lies e periods after the sampling edge, and to -(1 - 2 e) for a fall. The pulse must
-    settle within two periods, as the measured pulses do."""
+    The mean current of each period between sampling edges is fitted by least squares to the pulse (a linear
+    term in the last `tail` decisions), an even and an odd charge of the changes after each run length (the
+    odd one of the longest runs is the pulse's own), an even charge in each of the `tail` periods after a
+    change and an offset. The skew is minus the even charge of a change, tail included, because an edge late
+    by skew / 2 on a rise and early by as much on a fall leaves -skew, as the DT model adds it."""
     bits = np.asarray(bits)
     edges = FIRST_EDGE + (np.arange(bits.size + 1) + 1) * PERIOD
-    mean = period_means(time, columns[negative] - columns[positive], edges)
-    history = run_lengths(bits)
-    held = np.zeros(bits.size, dtype=bool)
-    held[1:] = (history[1:] >= 2) & (bits[1:] == bits[:-1])
-    held[:settle] = False
-    if not held.any():
-        raise BenchError("no decision repeats the two before it, so the DAC full scale cannot be read")
-    # The full scale is the mean over periods held since the one before, so that the pulse's own settling
-    # counts as part of its edge.
-    mean = mean / np.mean(mean[held] * bits[held])
-    history = np.minimum(history, lengths)
-    change = np.zeros(bits.size, dtype=int)
-    change[1:] = np.sign(bits[1:] - bits[:-1])
-    change[:max(settle, 1)] = 0
-    rise, fall, rises, falls = (np.zeros(lengths) for _ in range(4))
+    current = period_means(time, columns[negative] - columns[positive], edges)
+    history = np.minimum(run_lengths(bits), lengths)
+    change = np.zeros(bits.size)
+    change[1:] = 0.5 * (bits[1:] - bits[:-1])
+    index = np.arange(max(settle, 1) + tail, bits.size)
+    counts = []
     for length in range(1, lengths + 1):
         name = f"{length}" if length < lengths else f"{length} or more"
-        up = (change > 0) & (history == length)
-        down = (change < 0) & (history == length)
-        if min(up.sum(), down.sum()) < FEWEST_CHANGES:
-            raise BenchError(f"{int(up.sum())} rises and {int(down.sum())} falls after a run of {name} equal "
-                             f"decisions, {FEWEST_CHANGES} of each needed to time the DAC edges")
-        rise[length - 1] = 0.5 * (1 - np.mean(mean[up]))
-        fall[length - 1] = 0.5 * (1 + np.mean(mean[down]))
-        rises[length - 1], falls[length - 1] = up.sum(), down.sum()
-    return Edges(0.5 * (rise + fall), rise - fall, rises.astype(int), falls.astype(int))
+        up = int(np.sum((change[index] > 0) & (history[index] == length)))
+        down = int(np.sum((change[index] < 0) & (history[index] == length)))
+        if min(up, down) < FEWEST_CHANGES:
+            raise BenchError(f"{up} rises and {down} falls after a run of {name} equal decisions, "
+                             f"{FEWEST_CHANGES} of each needed to time the DAC edges")
+        counts.append((up, down))
+
+    # LEAST SQUARES
+    pulse = [bits[index - lag] for lag in range(tail + 1)]
+    even = [np.abs(change[index]) * (history[index] == length) for length in range(1, lengths + 1)]
+    odd = [change[index] * (history[index] == length) for length in range(1, lengths)]
+    after = [np.abs(change[index - lag]) for lag in range(1, tail + 1)]
+    terms = np.column_stack(pulse + even + odd + after + [np.ones(index.size)])
+    solution, _, rank, _ = np.linalg.lstsq(terms, current[index], rcond=None)
+    if rank < terms.shape[1]:
+        raise BenchError(f"the decisions do not separate the {terms.shape[1]} terms of the DAC charge fit")
+    full = np.sum(solution[:tail + 1])
+    if not full > 0:
+        raise BenchError("the DAC current opposes the decisions, so its edges cannot be timed")
+    solution = solution / full
+    even_charge = solution[tail + 1:tail + 1 + lengths]
+    odd_charge = np.append(solution[tail + 1 + lengths:tail + 2 * lengths], 0.0)
+    trailing = np.sum(solution[tail + 2 * lengths:-1])
+    residual = current[index] / full - terms @ solution
+    kept = 2 * osr * (residual.size // (2 * osr))
+    power = spectrum.in_band_power(spectrum.power_spectrum(residual[-kept:] - np.mean(residual[-kept:])), osr)
+    return Edges(1 - solution[0] - 0.5 * odd_charge, -(even_charge + trailing),
+                 np.array([up for up, _ in counts]), np.array([down for _, down in counts]),
+                 10 * math.log10(power / 0.5) if power > 0 else -math.inf)
 
 
 def figures(time, columns, cycles, record=Record()):
@@ -371,6 +386,7 @@ def main_skews(argv):
             for index, length in enumerate(lengths):
                 print(f"{corner:8}{branch:8}{length:>7}{edges.centroid[index] * PERIOD * 1e12:7.1f} ps"
                       f"{edges.skew[index] * PERIOD * 1e12:7.2f} ps{edges.rises[index]:7d}{edges.falls[index]:7d}")
+            print(f"{corner:8}{branch:8}  charge the fit leaves in band: {edges.unexplained_dbfs:.1f} dBFS")
     print(f"skews written to {options.out}")
     return 0
 
