@@ -1,9 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tinsel import dtsim, loop, spectrum, study
+from tinsel import closedloop, delay, dtsim, kit, loop, spectrum, study
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "tests" / "cases" / "closed_loop_runs"
 
 
 def ideal_corner(delay=0.1, name="tt", resistance=1.0, capacitance=1.0):
@@ -122,3 +126,44 @@ def test_short_or_garbled_bitstream_fails(tmp_path, content):
     path.write_text(content)
     with pytest.raises(ValueError):
         study.bitstream_lines([path])
+
+
+# THE DT MODEL AGAINST THE CLOSED-LOOP TRANSISTOR RUNS
+
+def model_at(corner, skews):
+    """Mean and standard deviation of the chosen loop's DT SNDR at a corner, as the transistor runs have it."""
+    pulses = delay.read_pulses(RUNS / "delay_pulses.txt")
+    factors = kit.corner_factors(ROOT / "signoff" / "photodiode_400m.limits.toml",
+                                 kit.KitFiles.flat(ROOT / "tests" / "fixtures" / "kit"))
+    case = {item.name: item for item in study.corners_from(pulses, factors, skews)}[corner]
+    runs = dtsim.circuit_runs(study.CHOSEN, case, -4.0, 100, jitter=0.0, noise=0.0, peaks=False)
+    return spectrum.summary(runs.sndr_db[np.isfinite(runs.sndr_db)])[:2]
+
+
+def transistor_sndr(corner):
+    bits = np.loadtxt(RUNS / f"{corner}.txt", ndmin=1)
+    return spectrum.sndr(bits[128:128 + 4096], 11, 32, 4096).sndr_db
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_the_dt_model_with_the_skew_of_the_loop_holds_each_transistor_run(corner):
+    mean, spread = model_at(corner, closedloop.read_skews(RUNS / "loop_skews.txt"))
+    assert abs(transistor_sndr(corner) - mean) < 3 * spread
+
+
+def test_the_long_hold_skew_puts_the_slow_transistor_run_outside_the_model():
+    # The pulse file's skew is that of a change after a long hold. Taken for every change it put the
+    # slow run 5.7 standard deviations above the model, which is how the skew by run length was found.
+    mean, spread = model_at("slow", delay.read_skews(RUNS / "delay_pulses.txt"))
+    assert transistor_sndr("slow") - mean > 3 * spread
+
+
+def test_the_skew_parts_need_the_skew_of_the_loop(tmp_path):
+    with pytest.raises(closedloop.BenchError, match="was not found"):
+        study.main(["skew", "--pulses", str(RUNS / "delay_pulses.txt"), "--loop-skews", str(tmp_path / "none.txt")])
+
+
+def test_the_skew_of_the_loop_covers_every_corner_of_the_pulse_file():
+    pulses = delay.read_pulses(ROOT / "runs" / "delay_pulses.txt")
+    skews = closedloop.read_skews(ROOT / "runs" / "loop_skews.txt")
+    assert sorted(skews) == sorted(pulses)
