@@ -181,8 +181,8 @@ Findings
        measured pulses and its kappa from the kit (0.802 to 1.224). The chosen values put c at 1.137
        times and tz at 1.526 times their values exact at tt. The centring costs 1.0 dB of mean at
        fast against that corner's own exact values. With symmetric DAC edges the worst corner keeps
-       mean - 3 sigma at 54.6 dB and needs no trim. With the present layout's edge skew (B6) it
-       keeps 52.6 dB, and a capacitor trim in 5 % steps would bring it to 53.4 dB.
+       mean - 3 sigma at 54.6 dB and needs no trim. With the edge skew that the loop sees (B6) it
+       keeps 53.8 dB, and a capacitor trim in 5 % steps would bring it to 54.4 dB.
      - pulse-set study in doc/eld_study.md (``python -m tinsel.study pulses``); the sndr row at
        three corners (not built)
      - coefficients chosen; the sndr row is not built yet
@@ -235,10 +235,12 @@ Findings
      - Not fixed. The loop_delay rows now read the slowest case. A bleed current or a clamp on each
        cascode source would hold the off node, and the DT model must put a price on the error
        before the DAC slice is changed. The DT model now carries a charge error at each DAC edge
-       (used for jitter), but an error that depends on the run length needs the kernel to count
-       it, which is not built. The measured pulses come from the long-hold case, so the loop sees
-       edges up to about 19 ps earlier than they were measured. With every edge 0.008 Ts (20 ps)
-       earlier the chosen coefficients keep 58.1 dB of least mean SNDR over the corners
+       (used for jitter), and counts the run length for the edge skew (B6), but not for the
+       common edge. The measured pulses come from the long-hold case, so the loop sees edges up to
+       about 19 ps earlier than they were measured. The closed-loop transistor runs put the mean
+       edge after one decision 10 ps to 18 ps before the long-hold pulse (doc/eld_study.md, The
+       skew in the closed loop). With every edge 0.008 Ts (20 ps) earlier the chosen
+       coefficients keep 58.1 dB of least mean SNDR over the corners
        (doc/eld_study.md, Pulse sets), but an edge that moves with each run length is not priced.
      - history table of doc/sizing_qdac.md (``make design``); the sndr row (not built)
      - open
@@ -255,21 +257,31 @@ Findings
      - open
 
    * - B6
-     - The extracted tinsel_qdac switches its DAC current 8.8 ps sooner in one direction than in
-       the other at tt (9.5 ps at slow, 7.9 ps at fast), where the schematic has no difference. An
-       nrz DAC then adds charge at every change of the data, which shows as HD2 of -58 dBc to
-       -62 dBc and costs the chosen loop 2.5 dB to 4 dB of mean SNDR. A closed-loop transistor run
-       found it: 57.1 dB against a DT spread of 58.0 dB to 63.3 dB without the skew, with HD2 at
-       -61 dBc.
+     - The extracted tinsel_qdac switches its DAC current sooner in one direction than in the
+       other, where the schematic has no difference. After a long hold the skew is 8.8 ps at tt
+       (9.5 ps at slow, 7.9 ps at fast). It lies in the output that turns on, so it grows with the
+       run of equal decisions before a change (B4): in the closed loop it is 5.5 ps to 6.0 ps after
+       one decision and 12.8 ps to 13.3 ps after four or more, counting the even charge that
+       follows the change. An nrz DAC then adds charge at every change of the data, which shows as
+       HD2 of -63 dBc to -65 dBc and costs the chosen loop 0.9 dB to 1.6 dB of mean SNDR. A
+       closed-loop transistor run found it: 57.1 dB against a DT spread of 58.0 dB to 63.3 dB
+       without the skew, with HD2 at -61 dBc. The long-hold skew in the DT model put the slow
+       corner 5.7 standard deviations below its transistor run.
      - high
-     - The DT model takes each corner's measured skew, so the study now prices it. The layout
-       must route the differential drive and output nets of the DAC slices with equal length, so
-       that the skew stays below about 2.5 ps. With the present skew the chosen loop keeps mean - 3
-       sigma at 52.6 dB, and a capacitor trim in 5 % steps would bring it to 53.4 dB. An rz DAC
-       turns the skew into an offset and is the fallback.
-     - skew lines of runs/delay_pulses.txt (``tinsel delay``); the closed-loop transistor run and
-       the skew table of doc/eld_study.md; tests/test_dtsim.py
-       (test_edge_skew_of_an_rz_dac_is_an_offset_without_second_harmonic)
+     - The DT model takes the skew by run length that the closed-loop transistor runs show at each
+       corner. The layout must route the differential drive and output nets of the DAC slices with
+       equal length, so that the skew stays below about 2.5 ps. With the present skew the chosen
+       loop keeps mean - 3 sigma at 53.8 dB, and a capacitor trim in 5 % steps would bring it to
+       54.4 dB. An rz DAC turns the skew into an offset and is the fallback.
+     - runs/loop_skews.txt (``python -m tinsel.closedloop skews``) and the skew lines of
+       runs/delay_pulses.txt (``tinsel delay``); the closed-loop transistor runs and the skew table
+       of doc/eld_study.md; tests/test_dtsim.py
+       (test_edge_skew_of_an_rz_dac_is_an_offset_without_second_harmonic,
+       test_skew_by_run_length_shifts_the_mean_output_by_its_mean_charge); tests/test_closedloop.py
+       (test_the_bench_charge_of_a_skew_is_the_edge_error_of_the_dt_model,
+       test_the_edges_of_each_run_length_are_recovered); tests/test_study.py
+       (test_the_dt_model_with_the_skew_of_the_loop_holds_each_transistor_run,
+       test_the_long_hold_skew_puts_the_slow_transistor_run_outside_the_model)
      - open; the A* router is not built yet
 
 Also found

@@ -50,7 +50,9 @@ pulse-set study of doc/eld_study.md over the three corners (a few minutes), and
 `python -m tinsel.study bandpass4` the bandpass table beside the multi-feedback paper.
 `python -m tinsel.closedloop --netlist NETLIST --out FOLDER` runs tinsel_qdac in a closed loop of
 ideal testbench integrators (benches/closed_loop.sp, about 18 core-minutes for 4224 cycles) and
-prints its SNDR from the same spectrum code.
+prints its SNDR from the same spectrum code. `python -m tinsel.closedloop skews FOLDER... --out FILE`
+fits the DAC edge skew by run length from finished runs in folders named after their corners
+(runs/loop_skews.txt holds those of the chosen loop, which the study's DT model takes).
 
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of

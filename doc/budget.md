@@ -102,7 +102,8 @@ the clamp margin (design review C2).
 | DAC1 tail noise, in band | -73.6 dBFS (slow), -73.7 dBFS (tt), -74.1 dBFS (fast) | -70 dBFS | benches/dac_tail_noise.sp, doc/eld_study.md |
 | DAC2 tail noise, referred to the input | -94.6 dBFS | | hand calculation, doc/eld_study.md |
 | jitter, 1 ps rms on every DAC edge | -76.4 dBFS to -76.7 dBFS | -70 dBFS | 4 p sigma^2 / OSR, p = 0.53 to 0.58 at -4 dBFS |
-| HD2 from the skew of the DAC edges (7.9 ps to 9.5 ps) | -57.5 dBc to -59.7 dBc | none yet | `python -m tinsel.study skew`, commit 2608707; design review B6 |
+| HD2 from the skew of the DAC edges (5.5 ps to 13.3 ps by run length) | -62.9 dBc to -65.0 dBc | none yet | `python -m tinsel.study skew`, commit 230a4cd; design review B6 |
+| DAC charge error that the skew fit leaves, in band | -68.5 dBFS (fast) to -71.9 dBFS (tt) | none yet | `python -m tinsel.closedloop skews`, commit 230a4cd; doc/eld_study.md, The skew in the closed loop |
 
 The noise figures come from `ngspice -b benches/dac_tail_noise.sp` (tt, and copies with the slow and
 fast model sections) on 2026-12-20. Noise and jitter together cost 0.9 dB of mean at tt (61.01 dB
@@ -110,17 +111,21 @@ without them, `python -m tinsel.study transistor`, commit 1868f2e). The worst co
 sigma at 54.6 dB, 2.6 dB above the row before the HD3 allowance.
 
 The extracted DAC slices switch faster in one direction than in the other (design review B6), and
-the skew of each corner's measured steps adds HD2. The same coefficients then give:
+the skew adds HD2. The skew grows with the run of equal decisions before each change, so the model
+takes the skew that the closed-loop transistor runs show for each run length (doc/eld_study.md, The
+skew in the closed loop). The same coefficients then give:
 
-| corner | skew | mean | standard deviation | mean - 3 sigma | HD2 |
+| corner | skew after 1, 2, 3 and 4 or more equal decisions | mean | standard deviation | mean - 3 sigma | HD2 |
 |---|---|---|---|---|---|
-| tt | 8.8 ps | 56.23 dB | 0.72 dB | 54.07 dB | -59.0 dBc |
-| slow | 9.5 ps | 54.75 dB | 0.64 dB | 52.82 dB | -57.5 dBc |
-| fast | 7.9 ps | 55.97 dB | 1.13 dB | 52.57 dB | -59.7 dBc |
+| tt | 6.0, 9.4, 11.7, 13.3 ps | 58.47 dB | 0.89 dB | 55.79 dB | -63.6 dBc |
+| slow | 5.6, 8.5, 10.8, 12.8 ps | 57.46 dB | 1.06 dB | 54.29 dB | -65.0 dBc |
+| fast | 5.5, 9.1, 11.0, 13.1 ps | 57.39 dB | 1.18 dB | 53.83 dB | -62.9 dBc |
 
-Run: `python -m tinsel.study skew`, commit 2608707, 2026-12-20. The margin to the row shrinks to
-0.6 dB at fast, so the skew must come down with the layout, or a capacitor trim must take back the
-drift (doc/eld_study.md, Choice).
+Run: `python -m tinsel.study skew`, commit 230a4cd, 2026-12-20. The margin to the row is 1.8 dB at
+fast, before the HD3 allowance and the charge error that the fit leaves (0.8 dB by hand at fast).
+The earlier run of commit 2608707 took the skew of a change after a long hold (8.8 ps, 9.5 ps and
+7.9 ps) for every change and gave 52.57 dB at fast and 52.82 dB at slow, which the closed-loop run
+at slow contradicted. A capacitor trim keeps 54.4 dB or more (doc/eld_study.md, Choice).
 
 ## Speed of the DT model
 

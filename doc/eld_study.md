@@ -236,49 +236,59 @@ of mean at fast and 0.8 dB at slow.
 
 ### The measured skew
 
-The extracted tinsel_qdac turns its DAC current on faster in one direction than in the other. The
-rising step's centroid comes 8.8 ps before the falling one at tt, 9.5 ps at slow and 7.9 ps at fast,
-on both DACs, where the schematic has none (0.0 ps at every corner from
+The extracted tinsel_qdac turns its DAC current on faster in one direction than in the other. After
+a long hold the rising step's centroid comes 8.8 ps before the falling one at tt, 9.5 ps at slow and
+7.9 ps at fast, on both DACs, where the schematic has none (0.0 ps at every corner from
 `signoff sim signoff/photodiode_400m.toml delay --schematic --samples 0` and `tinsel delay` on its
 folders, commit a46543b), so the asymmetry comes from the layout. An nrz DAC then
 adds -skew |y - y_prev| / 2 of charge at every change of the data, which depends on the signal and
-shows as HD2. An rz DAC moves by |y| = 1 every period, so the skew only offsets it. The DT model
-takes each corner's measured skew from the pulse file (tests/test_dtsim.py checks the offset
-skew p against a run and that an rz loop gains no HD2), and the second run repeats the study with it.
+shows as HD2. An rz DAC moves by |y| = 1 every period, so the skew only offsets it.
+
+The skew lies in the output that turns on, whose edge depends on how long it was off (design review
+B4), so in the loop it depends on the run of equal decisions before each change. It is smallest
+after a single decision, the most common case, and larger than the long-hold figure after four or
+more (The skew in the closed loop, below). The DT model therefore takes the skew of each run length
+that the closed-loop transistor runs show (runs/loop_skews.txt). tests/test_dtsim.py checks the
+offset skew p against a run, the same with a skew by run length, and that an rz loop gains no HD2.
+The second run repeats the study with the skew of the loop.
 
 | set | coefficients | corner | kappa | mean dB | sigma dB | worst dB | mean - 3 sigma | unstable | MSA dBFS | HD2 dBc | peak x1 | peak xc | peak x |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nrz with Rz | exact at its corner | fast | 0.802 | 57.03 | 0.96 | 54.45 | 54.16 | 0 | -0.53 | -61.5 | 2.66 | 5.33 | 5.33 |
-| nrz with Rz | exact at its corner | slow | 1.224 | 56.28 | 0.85 | 53.93 | 53.74 | 0 | -0.52 | -59.5 | 2.67 | 5.36 | 5.36 |
-| nrz with Rz | exact at its corner | tt | 1.000 | 56.64 | 0.92 | 54.04 | 53.89 | 0 | -0.52 | -60.2 | 2.64 | 5.18 | 5.18 |
-| nrz with Rz | exact at tt | fast | 0.802 | 54.41 | 1.20 | 51.08 | 50.80 | 0 | -2.93 | -59.8 | 3.05 | 8.48 | 8.48 |
-| nrz with Rz | exact at tt | slow | 1.224 | 55.74 | 0.66 | 53.71 | 53.77 | 0 | -0.26 | -58.6 | 2.37 | 3.40 | 3.40 |
-| nrz with Rz | exact at tt | tt | 1.000 | 56.64 | 0.92 | 54.04 | 53.89 | 0 | -0.52 | -60.2 | 2.64 | 5.18 | 5.18 |
-| nrz with Rz | tuned | fast | 0.802 | 55.21 | 1.09 | 52.86 | 51.93 | 0 | -2.49 | -61.5 | 2.91 | 7.87 | 7.87 |
-| nrz with Rz | tuned | slow | 1.224 | 55.37 | 0.72 | 53.26 | 53.20 | 0 | -0.27 | -58.0 | 2.32 | 3.23 | 3.24 |
-| nrz with Rz | tuned | tt | 1.000 | 56.67 | 0.75 | 54.96 | 54.40 | 0 | -0.51 | -59.8 | 2.61 | 4.99 | 4.99 |
-| rz | exact at tt | fast | 0.802 | 55.58 | 1.05 | 52.74 | 52.43 | 0 | -2.57 | -64.6 | 1.51 | 8.01 | 8.01 |
-| rz | exact at tt | slow | 1.224 | 58.58 | 1.11 | 56.05 | 55.23 | 0 | -0.25 | -79.7 | 1.21 | 3.43 | 3.43 |
-| rz | exact at tt | tt | 1.000 | 58.53 | 1.18 | 55.07 | 54.98 | 0 | -0.50 | -72.5 | 1.36 | 5.26 | 5.26 |
-| rz | tuned | fast | 0.802 | 57.90 | 1.01 | 54.38 | 54.87 | 0 | -0.84 | -67.7 | 1.49 | 7.03 | 7.03 |
-| rz | tuned | slow | 1.224 | 58.04 | 1.08 | 55.45 | 54.81 | 0 | -0.24 | -78.4 | 1.24 | 3.30 | 3.30 |
-| rz | tuned | tt | 1.000 | 59.36 | 0.93 | 56.93 | 56.58 | 0 | -0.49 | -74.2 | 1.33 | 4.60 | 4.60 |
-| nrz without Rz | exact at tt | fast | 0.802 | 52.72 | 0.91 | 50.16 | 50.00 | 11 | -4.42 | -59.1 | 3.32 | 9.76 | 9.76 |
-| nrz without Rz | exact at tt | slow | 1.224 | 56.11 | 0.84 | 54.12 | 53.60 | 0 | -0.27 | -60.9 | 2.54 | 4.00 | 4.00 |
-| nrz without Rz | exact at tt | tt | 1.000 | 55.46 | 1.13 | 53.10 | 52.08 | 0 | -0.58 | -61.6 | 2.82 | 6.22 | 6.22 |
-| nrz without Rz | tuned | fast | 0.802 | 55.54 | 1.33 | 52.74 | 51.55 | 0 | -1.18 | -61.9 | 3.12 | 8.36 | 8.36 |
-| nrz without Rz | tuned | slow | 1.224 | 55.57 | 0.75 | 53.79 | 53.32 | 0 | -0.27 | -59.7 | 2.51 | 3.42 | 3.42 |
-| nrz without Rz | tuned | tt | 1.000 | 56.84 | 0.83 | 54.87 | 54.36 | 0 | -0.48 | -60.8 | 2.82 | 5.39 | 5.39 |
+| nrz with Rz | exact at its corner | fast | 0.802 | 58.20 | 1.22 | 55.37 | 54.55 | 0 | -0.54 | -64.8 | 2.64 | 5.24 | 5.24 |
+| nrz with Rz | exact at its corner | slow | 1.224 | 58.41 | 1.03 | 56.11 | 55.31 | 0 | -0.51 | -65.3 | 2.62 | 5.13 | 5.13 |
+| nrz with Rz | exact at its corner | tt | 1.000 | 58.12 | 1.02 | 55.69 | 55.06 | 0 | -0.50 | -64.0 | 2.65 | 5.26 | 5.26 |
+| nrz with Rz | exact at tt | fast | 0.802 | 54.91 | 1.31 | 52.55 | 50.96 | 0 | -2.93 | -63.8 | 2.98 | 8.54 | 8.54 |
+| nrz with Rz | exact at tt | slow | 1.224 | 58.17 | 0.91 | 55.72 | 55.43 | 0 | -0.27 | -65.7 | 2.34 | 3.26 | 3.26 |
+| nrz with Rz | exact at tt | tt | 1.000 | 58.12 | 1.02 | 55.69 | 55.06 | 0 | -0.50 | -64.0 | 2.65 | 5.26 | 5.26 |
+| nrz with Rz | tuned | fast | 0.802 | 57.39 | 1.01 | 55.26 | 54.35 | 0 | -1.19 | -63.1 | 2.93 | 7.50 | 7.51 |
+| nrz with Rz | tuned | slow | 1.224 | 57.54 | 0.99 | 54.73 | 54.57 | 0 | -0.27 | -65.0 | 2.38 | 3.28 | 3.28 |
+| nrz with Rz | tuned | tt | 1.000 | 58.35 | 1.00 | 55.86 | 55.34 | 0 | -0.50 | -64.0 | 2.56 | 4.55 | 4.55 |
+| rz | exact at tt | fast | 0.802 | 55.63 | 1.25 | 51.92 | 51.89 | 0 | -2.73 | -64.7 | 1.53 | 8.40 | 8.40 |
+| rz | exact at tt | slow | 1.224 | 58.42 | 1.19 | 55.32 | 54.85 | 0 | -0.25 | -78.7 | 1.20 | 3.39 | 3.39 |
+| rz | exact at tt | tt | 1.000 | 58.63 | 1.20 | 55.88 | 55.03 | 0 | -0.50 | -73.9 | 1.36 | 5.35 | 5.35 |
+| rz | tuned | fast | 0.802 | 58.00 | 1.09 | 54.71 | 54.72 | 0 | -0.92 | -67.4 | 1.50 | 7.05 | 7.05 |
+| rz | tuned | slow | 1.224 | 58.05 | 1.08 | 55.67 | 54.81 | 0 | -0.26 | -80.3 | 1.25 | 3.32 | 3.32 |
+| rz | tuned | tt | 1.000 | 59.19 | 1.04 | 56.72 | 56.06 | 0 | -0.48 | -74.6 | 1.34 | 4.55 | 4.55 |
+| nrz without Rz | exact at tt | fast | 0.802 | 53.13 | 1.18 | 50.75 | 49.58 | 12 | -4.17 | -61.5 | 3.49 | 9.70 | 9.70 |
+| nrz without Rz | exact at tt | slow | 1.224 | 57.65 | 1.04 | 55.15 | 54.53 | 0 | -0.26 | -66.9 | 2.59 | 4.17 | 4.17 |
+| nrz without Rz | exact at tt | tt | 1.000 | 56.09 | 1.31 | 52.82 | 52.16 | 0 | -0.62 | -64.7 | 2.85 | 6.36 | 6.36 |
+| nrz without Rz | tuned | fast | 0.802 | 57.53 | 1.21 | 54.45 | 53.92 | 0 | -0.84 | -63.6 | 3.13 | 7.91 | 7.91 |
+| nrz without Rz | tuned | slow | 1.224 | 57.39 | 1.16 | 53.89 | 53.93 | 0 | -0.27 | -66.2 | 2.62 | 3.53 | 3.53 |
+| nrz without Rz | tuned | tt | 1.000 | 58.28 | 0.89 | 55.91 | 55.61 | 0 | -0.51 | -64.1 | 2.66 | 4.57 | 4.57 |
 
-Run: `python -m tinsel.study pulses`, commit dc76b45, 2026-12-20.
+Run: `python -m tinsel.study pulses`, commit 230a4cd, 2026-12-20, one core, about five minutes.
 
-With the skew, HD2 of -58 dBc to -62 dBc takes 2.5 dB to 4 dB from both nrz sets, which now miss
-mean - 3 sigma >= 52 dB at fast once tuned on their least mean (51.9 dB and 51.6 dB). The rz set
-keeps HD2 below -67 dBc and 54.8 dB at its worst corner. The descent on the least mean also moves the
-nrz values less, because HD2 hardly depends on them.
+With the skew of the loop, HD2 of -63 dBc to -66 dBc takes 0.5 dB to 1.7 dB of mean from the tuned
+nrz sets. Every tuned set keeps mean - 3 sigma at 53.9 dB or more at its worst corner, which is fast
+for all three (nrz with Rz 54.35 dB, rz 54.72 dB, nrz without Rz 53.92 dB). The rz set keeps HD2
+below -67 dBc. The run of commit dc76b45 took the long-hold skew for every change. It gave HD2 of
+-58 dBc to -62 dBc and left both tuned nrz sets below 52 dB of mean - 3 sigma at fast (51.9 dB and
+51.6 dB), which the closed-loop runs do not bear out.
 
-The chosen values below (tuned with symmetric edges) do better under the skew than those tuned with
-it, because the descent maximises the least mean rather than mean - 3 sigma:
+The chosen values below were tuned with symmetric edges. Under the skew of the loop they keep
+53.83 dB of mean - 3 sigma at fast, 0.5 dB below the values tuned with it. Under the long-hold skew
+they had done better than the values tuned with that (52.57 dB against 51.93 dB). The choice was not
+revisited here.
 
 | skew | corner | mean | sigma | mean - 3 sigma | HD2 |
 |---|---|---|---|---|---|
@@ -303,39 +313,47 @@ it, because the descent maximises the least mean rather than mean - 3 sigma:
 | 8.8 ps | fast | 55.64 dB | 1.07 dB | 52.44 dB | -59.5 dBc |
 | 8.8 ps | slow | 55.21 dB | 0.61 dB | 53.36 dB | -58.1 dBc |
 | 8.8 ps | tt | 56.29 dB | 0.67 dB | 54.29 dB | -58.9 dBc |
-| measured | fast | 55.97 dB | 1.13 dB | 52.57 dB | -59.7 dBc |
-| measured | slow | 54.75 dB | 0.64 dB | 52.82 dB | -57.5 dBc |
-| measured | tt | 56.23 dB | 0.72 dB | 54.07 dB | -59.0 dBc |
+| long hold | fast | 55.97 dB | 1.13 dB | 52.57 dB | -59.7 dBc |
+| long hold | slow | 54.75 dB | 0.64 dB | 52.82 dB | -57.5 dBc |
+| long hold | tt | 56.23 dB | 0.72 dB | 54.07 dB | -59.0 dBc |
+| in the loop | fast | 57.39 dB | 1.18 dB | 53.83 dB | -62.9 dBc |
+| in the loop | slow | 57.46 dB | 1.06 dB | 54.29 dB | -65.0 dBc |
+| in the loop | tt | 58.47 dB | 0.89 dB | 55.79 dB | -63.6 dBc |
 
-Run: `python -m tinsel.study skew`, commit 2608707, 2026-12-20.
+Run: `python -m tinsel.study skew`, commit 230a4cd, 2026-12-20, 100 seeds with the DAC1 tail noise
+and 1 ps of jitter. The rows of a fixed skew take it for every change. The long-hold rows take the
+pulse file's skew for every change, and they and the fixed rows repeat the run of commit 2608707
+exactly. The rows "in the loop" take the skew by run length of runs/loop_skews.txt.
 
 At tt and slow HD2 stays below -68 dBc, the budget's allowance for HD3, up to a skew of about
-2.5 ps. At fast its five bins hold -66 dBc of quantization noise even without skew.
+2.5 ps. At fast its five bins hold -66 dBc of quantization noise even without skew. The skew of the
+loop costs the chosen values 0.9 dB to 1.6 dB of mean against symmetric edges, and its worst corner
+is fast with mean - 3 sigma = 53.83 dB.
 
 ### Sensitivity to the edge time
 
 | set | edges moved by | least mean SNDR | at | least MSA |
 |---|---|---|---|---|
-| nrz with Rz | 0 | 55.32 dB | slow | -2.49 dBFS |
-| nrz with Rz | -0.008 Ts | 55.21 dB | slow | -2.41 dBFS |
-| nrz with Rz | +0.02 Ts | 54.73 dB | fast | -2.84 dBFS |
-| nrz with Rz | +0.04 Ts | 54.21 dB | fast | -3.06 dBFS |
-| rz | 0 | 58.15 dB | fast | -0.84 dBFS |
-| rz | -0.008 Ts | 58.08 dB | fast | -0.90 dBFS |
-| rz | +0.02 Ts | 57.56 dB | fast | -0.93 dBFS |
-| rz | +0.04 Ts | 57.73 dB | fast | -1.03 dBFS |
-| nrz without Rz | 0 | 55.60 dB | slow | -1.18 dBFS |
-| nrz without Rz | -0.008 Ts | 55.33 dB | fast | -1.19 dBFS |
-| nrz without Rz | +0.02 Ts | 54.86 dB | fast | -1.97 dBFS |
-| nrz without Rz | +0.04 Ts | 54.27 dB | fast | -2.61 dBFS |
+| nrz with Rz | 0 | 57.62 dB | slow | -1.19 dBFS |
+| nrz with Rz | -0.008 Ts | 57.33 dB | fast | -1.25 dBFS |
+| nrz with Rz | +0.02 Ts | 56.66 dB | fast | -1.22 dBFS |
+| nrz with Rz | +0.04 Ts | 56.27 dB | fast | -1.67 dBFS |
+| rz | 0 | 58.17 dB | slow | -0.92 dBFS |
+| rz | -0.008 Ts | 57.68 dB | slow | -0.88 dBFS |
+| rz | +0.02 Ts | 57.98 dB | slow | -0.92 dBFS |
+| rz | +0.04 Ts | 57.92 dB | fast | -0.96 dBFS |
+| nrz without Rz | 0 | 57.44 dB | fast | -0.84 dBFS |
+| nrz without Rz | -0.008 Ts | 57.00 dB | slow | -0.83 dBFS |
+| nrz without Rz | +0.02 Ts | 56.89 dB | fast | -0.86 dBFS |
+| nrz without Rz | +0.04 Ts | 56.02 dB | fast | -1.02 dBFS |
 
 The tuned values of the run with the skew are kept and every DAC edge is moved (40 seeds a corner).
 A later edge stands for wire resistance (+0.77 % of Ts at tt) or a slower layout. An earlier one
 stands for the shorter history of design review B4, because the pulses were measured after a long
 run of equal decisions and the turn-on edge comes up to 19 ps (0.008 Ts) sooner after a short one.
-Same run as the table above (commit dc76b45). With symmetric edges the chosen values (run of commit
-81416bf) go from a least mean of 58.48 dB to 58.10 dB with every edge 0.008 Ts earlier and to
-56.55 dB with every edge 0.04 Ts later.
+Same run as the pulse-set table with the skew of the loop (commit 230a4cd). With symmetric edges the
+chosen values (run of commit 81416bf) go from a least mean of 58.48 dB to 58.10 dB with every edge
+0.008 Ts earlier and to 56.55 dB with every edge 0.04 Ts later.
 
 ### Choice
 
@@ -359,21 +377,22 @@ tz at 1.526 times their values exact at tt. With the DAC currents of tinsel_qdac
 1.5) this is Gm2 Ts / C1 = 1.5 / c = 0.879 and Rz C2 = 0.124 Ts = 311 ps.
 
 With symmetric edges the worst corner is slow, with mean - 3 sigma = 54.63 dB, and no trim is needed.
-With the present layout's skew the chosen values keep 52.57 dB at fast, which the budget's HD3
-allowance (-68 dBc at -4 dBFS) would nearly use up. A capacitor trim recovers it: C1 and C2 trimmed
-in 5 % steps over -18 % to +25 % leave at most 2.5 % of kappa, and with each corner's own exact
-values that keeps mean - 3 sigma at 53.4 dB or more with the skew.
+With the skew that the loop sees the chosen values keep 53.83 dB at fast, 1.8 dB above the row,
+before the HD3 allowance (-68 dBc at -4 dBFS). A capacitor trim would take back the drift: C1 and C2
+trimmed in 5 % steps over -18 % to +25 % leave at most 2.5 % of kappa, and with each corner's own
+exact values that keeps mean - 3 sigma at 54.4 dB or more with the skew.
 
 | corner | kappa left by the trim | mean | sigma | mean - 3 sigma |
 |---|---|---|---|---|
-| fast | 0.975 | 56.94 dB | 0.83 dB | 54.45 dB |
-| fast | 1.025 | 57.07 dB | 0.91 dB | 54.35 dB |
-| slow | 0.975 | 56.25 dB | 0.94 dB | 53.43 dB |
-| slow | 1.025 | 56.22 dB | 0.76 dB | 53.93 dB |
-| tt | 0.975 | 56.53 dB | 0.83 dB | 54.03 dB |
-| tt | 1.025 | 56.46 dB | 0.85 dB | 53.90 dB |
+| fast | 0.975 | 58.09 dB | 0.93 dB | 55.30 dB |
+| fast | 1.025 | 58.48 dB | 1.05 dB | 55.34 dB |
+| slow | 0.975 | 58.04 dB | 1.04 dB | 54.93 dB |
+| slow | 1.025 | 58.63 dB | 1.04 dB | 55.52 dB |
+| tt | 0.975 | 58.12 dB | 1.23 dB | 54.43 dB |
+| tt | 1.025 | 58.34 dB | 0.93 dB | 55.56 dB |
 
-Run: `python -m tinsel.study trim`, commit dfeb914, 2026-12-20.
+Run: `python -m tinsel.study trim`, commit 230a4cd, 2026-12-20, with the skew by run length of
+runs/loop_skews.txt. The run of commit dfeb914 with the long-hold skew gave 53.4 dB or more.
 
 ## Closed-loop transistor run
 
@@ -384,27 +403,118 @@ scales, 101.3 uA and 152.0 uA). The comparator's master latch is set by `.ic`, t
 -4 dBFS in bin 11, and the bitstream is read 0.75 Ts after each sampling edge, once the output buffer
 has settled into its 1 pF load. The SNDR comes from spectrum.py over cycles 128 to 4223.
 
-| circuit | transistor run SNDR | HD2 | HD3 | peak x1, xc | DT model, symmetric edges | DT model, measured skew (-8.8 ps) |
-|---|---|---|---|---|---|---|
-| chosen, nrz with Rz | 57.13 dB | -61.3 dBc | -77.9 dBc | 2.58, 4.39 | 61.01 +- 1.14 dB (58.03 to 63.32), HD2 -73.8 dBc | 56.53 +- 0.64 dB (54.84 to 58.24), HD2 -59.0 dBc |
-| double integration, exact for 0.073 Ts | 55.09 dB | -63.0 dBc | -68.9 dBc | 2.61, 4.78 | 55.79 +- 1.26 dB (52.26 to 59.55), HD2 -77.8 dBc | 54.37 +- 1.05 dB (50.60 to 56.44), HD2 -60.7 dBc |
+| circuit | corner | transistor run SNDR | HD2 | HD3 | peak x1, xc | DT model, symmetric edges | DT model, long-hold skew | DT model, skew of the loop |
+|---|---|---|---|---|---|---|---|---|
+| chosen, nrz with Rz | tt | 57.13 dB | -61.3 dBc | -77.9 dBc | 2.58, 4.39 | 61.01 +- 1.14 dB (58.03 to 63.32), HD2 -73.8 dBc | 56.53 +- 0.64 dB (54.84 to 58.24), HD2 -59.0 dBc | 58.98 +- 0.84 dB (57.00 to 60.84), HD2 -63.6 dBc |
+| chosen, nrz with Rz | slow | 58.62 dB | -63.4 dBc | -79.9 dBc | 2.62, 3.17 | 58.94 +- 1.27 dB (55.99 to 62.90), HD2 -79.7 dBc | 54.92 +- 0.65 dB (53.45 to 56.16), HD2 -57.5 dBc | 57.93 +- 1.00 dB (54.96 to 60.03), HD2 -65.0 dBc |
+| chosen, nrz with Rz | fast | 56.45 dB | -61.5 dBc | -66.9 dBc | 2.59, 6.44 | 58.32 +- 1.14 dB (55.88 to 61.07), HD2 -66.3 dBc | 56.17 +- 1.11 dB (53.30 to 59.64), HD2 -59.7 dBc | 57.42 +- 1.31 dB (54.60 to 61.80), HD2 -62.9 dBc |
+| double integration, exact for 0.073 Ts | tt | 55.09 dB | -63.0 dBc | -68.9 dBc | 2.61, 4.78 | 55.79 +- 1.26 dB (52.26 to 59.55), HD2 -77.8 dBc | 54.37 +- 1.05 dB (50.60 to 56.44), HD2 -60.7 dBc | 55.14 +- 1.05 dB (52.75 to 57.84), HD2 -64.8 dBc |
 
-Runs: `python -m tinsel.closedloop --netlist NETLIST --corner tt --out FOLDER --a 0.99706 --c 1.70634
---tz 0.12444 --rho 0.0032223`, and `--a 1 --c 1.49813 --tz 0.07487 --rho 0` for the second, on the
-tinsel_qdac netlist that `signoff extract` wrote for the delay runs above, commit da309e8, 2026-12-20.
-Each took about 1040 core-seconds (99 core-seconds per microsecond) with reltol 1e-3, a 100 ps
-maximum step and chgtol 1e-16, because the first attempt without chgtol stopped early. HD2 and HD3
-of the transistor runs: `python -m tinsel.study bits` on their two bitstream files (the harmonic's
-five bins against the signal's). The DT model: `python -m tinsel.study transistor`, 100 seeds at tt
-with the measured pulses and no noise or jitter, because the transient has neither. Both at commit
-1868f2e, 2026-12-20.
+Runs at tt: `python -m tinsel.closedloop --netlist NETLIST --corner tt --out FOLDER --a 0.99706
+--c 1.70634 --tz 0.12444 --rho 0.0032223`, and `--a 1 --c 1.49813 --tz 0.07487 --rho 0` for the
+second, on the tinsel_qdac netlist that `signoff extract` wrote for the delay runs above, commit
+da309e8, 2026-12-20. Each took about 1040 core-seconds (99 core-seconds per microsecond) with reltol
+1e-3, a 100 ps maximum step and chgtol 1e-16, because the first attempt without chgtol stopped
+early. The slow and fast runs scale the testbench integrators by each corner's kit factors, as
+`Circuit.scaled` does for the DT model: `--corner slow --a 0.74048 --c 2.08825 --tz 0.15229 --rho
+0.0028969` and `--corner fast --a 1.38161 --c 1.36855 --tz 0.09981 --rho 0.003615`. The three runs of
+the chosen loop were repeated on a fresh extraction (`signoff extract signoff/photodiode_400m.toml
+tinsel_qdac`) at commit 49aa5f0 on 2026-12-20 and gave the figures of the table to the last digit, in
+357, 394 and 250 core-seconds at tt, slow and fast. HD2 and HD3 of the transistor runs: `python -m
+tinsel.study bits` on their bitstream files (the harmonic's five bins against the signal's). The DT
+model: `python -m tinsel.study transistor --corner CORNER`, commit 230a4cd, 2026-12-20, 100 seeds
+with the measured pulses and no noise or jitter, because the transient has neither. The columns with
+a skew take the pulse file's long-hold skew for every change, or the skew by run length of
+runs/loop_skews.txt.
 
-The chosen loop's transistor run fell 0.9 dB below the least of 100 DT runs with symmetric edges,
-and its spectrum showed a second harmonic at -61 dBc that the DT model did not have. That is how the
-skew of the measured steps was found. With the skew in the DT model both transistor runs lie inside
-its spread, 0.9 and 0.7 standard deviations above its mean, and their HD2 within 2.5 dB of it. The
-peak states of each single transistor run lie within 2 % of, or below, the DT model's largest over
-100 seeds (x1 2.58 against 2.54, xc 4.39 against 4.54 for the chosen loop).
+The chosen loop's first transistor run at tt fell 0.9 dB below the least of 100 DT runs with
+symmetric edges, and its spectrum showed a second harmonic at -61 dBc that the DT model did not
+have. That is how the skew of the measured steps was found. The long-hold skew then put the tt runs
+inside the model's spread, but the slow run lay 5.7 standard deviations above it. With the skew of
+the loop the slow run lies 0.7 standard deviations above the model, the fast run 0.7 below, and the
+double-integration run on the model's mean. The chosen loop at tt lies 2.2 standard deviations
+below, inside the range of its 100 seeds (The skew in the closed loop, below). The peak states of
+each transistor run lie within 2 % of, or below, the DT model's largest over 100 seeds. The
+testbench holds x1 in units of the corner's own C1, so x1 of the slow and fast runs is divided by
+the cap_cmim factor (1.10024 and 0.89979) for that comparison.
+
+## The skew in the closed loop
+
+The closed-loop runs at slow and fast did not follow the DT model with the long-hold skew of the
+pulse file. At slow the transistor run gave 58.62 dB with HD2 at -63.4 dBc, against 54.92 +- 0.65 dB
+and -57.5 dBc from the model. At fast it gave 56.45 dB and -61.5 dBc, inside the model's spread.
+Either the skew in the pulse file, the way the DT model applies it, or the testbench at slow was
+wrong. We separated them as follows.
+
+- The testbench. The repeated runs gave the same figures. The slow integrator coefficients are the
+  chosen values scaled as the DT model scales them (a = gm / (R C^2), b = dac2 / C, tz times kappa,
+  rho / R, with x1 in the units of the corner's own C1, where R and C are the rppd and cap_cmim
+  factors). The DAC currents at slow are 99.56 uA and 149.30 uA against the tt full scales that the
+  testbench divides by, so the slow run sits at -3.85 dBFS, which moves its SNDR by about 0.1 dB. The
+  smallest bitstream output at the reading time is 322 mV at slow and 267 mV at fast, so no decision
+  is misread. The spectrum is the code of the DT model.
+- The sign. The closed-loop runs show the rising edge before the falling one at every corner and run
+  length, as the pulse file has it. The kernel adds -skew |y - y_prev| / 2 for a rising edge late
+  by skew / 2 and a falling edge early by as much, and on a synthetic testbench wave with a known
+  skew the charge of each period matches that to 1e-9 (tests/test_closedloop.py). A skew of the
+  other sign only flips the sign of the even error, so it leaves the power of HD2 as it is.
+- The history. The skew lies in the output that turns on. Split by output, the long-hold steps of
+  DAC1 turn on 14.9 ps, 16.3 ps and 13.4 ps later into i1n than into i1p at tt, slow and fast, and
+  turn off within 1.3 ps to 3.7 ps of each other (50 % points, `tinsel design --testbench` on the
+  delay testbench folders of `signoff sim signoff/photodiode_400m.toml delay --samples 0`, commit
+  49aa5f0, 2026-12-20). The turn-on edge depends on how long the output was off (design review B4),
+  and the pulse file holds only the long hold, while the loop changes mostly after one or two equal
+  decisions.
+
+The closed-loop runs therefore measure the skew that the loop sees.
+`python -m tinsel.closedloop skews` fits the mean DAC current of every period between sampling edges
+by least squares to the pulse (a linear term in the last 12 decisions), an even and an odd charge of
+the changes after each run length, an even charge in each of the 12 periods after a change, and an
+offset. The skew of a run length is minus the even charge of its changes, the following periods
+included, which is the charge that the DT model adds for it. On synthetic testbench waves the fit
+returns the edges and skews it was given to 1e-9 and counts an even charge after the change in the
+skew (tests/test_closedloop.py).
+
+| corner | after 1 decision | after 2 | after 3 | after 4 or more | changes after 1 | long hold | charge the fit leaves |
+|---|---|---|---|---|---|---|---|
+| tt | -6.0 ps | -9.4 ps | -11.7 ps | -13.3 ps | 59 % | -8.8 ps | -71.9 dBFS |
+| slow | -5.6 ps | -8.5 ps | -10.8 ps | -12.8 ps | 62 % | -9.5 ps | -70.1 dBFS |
+| fast | -5.5 ps | -9.1 ps | -11.0 ps | -13.1 ps | 56 % | -7.9 ps | -68.5 dBFS |
+
+Run: `python -m tinsel.closedloop skews build/cl/tt build/cl/slow build/cl/fast --out
+runs/loop_skews.txt` on the folders of the three runs of the chosen loop, commit 230a4cd,
+2026-12-20. The skews are those of DAC1, and DAC2 has the same to 0.03 ps. The long hold is the
+pulse file's figure.
+
+Averaged over the changes of the loop the skew is 8.1 ps at tt, 7.4 ps at slow and 7.7 ps at fast,
+close to the long-hold figure at tt and fast but 2.1 ps below it at slow. It also grows with the run
+length. Near zero input the loop changes after almost every decision, with the smallest skew, and
+near the peaks it changes less often but after longer runs, with more. The even error then follows
+the signal less than a constant skew would, and HD2 falls further than the mean skew suggests. The
+mean edge of both directions moves with the run length as B4 describes, from 182.6 ps to 189.5 ps at
+tt, 213.6 ps to 220.4 ps at slow and 156.7 ps to 164.1 ps at fast, 10 ps to 18 ps before the
+long-hold pulse after one decision. The DT model does not carry that part (B4).
+
+The wrong part was therefore the skew of the pulse file, measured in a history that the loop rarely
+sees. The correction is in code. The DT kernel counts the run of equal decisions before each change
+and takes the skew of that run length (tests/test_dtsim.py checks it against the mean shift of a run
+and by hand), the closed-loop driver measures the skews, and the study reads them from
+runs/loop_skews.txt. tests/test_study.py keeps the three transistor bitstreams with copies of the
+pulse and skew files, holds each run within three standard deviations of the DT model with the skew
+of the loop, and checks that the long-hold skew puts the slow run outside that. When the DAC cell
+changes, the three closed-loop runs and the skew file must be made again with the pulse file.
+
+Two things remain. The chosen loop at tt lies 2.2 standard deviations below the model, and every
+transistor run holds 1.4 dB to 2.3 dB more HD2 than the model's mean. The fit also leaves -68.5 dBFS
+to -71.9 dBFS of charge error in band that the DT model does not carry, about the DAC1 tail noise
+(-73.6 dBFS) or more. By hand, added as white noise to the noise and distortion of the chosen values
+with the skew of the loop (Pulse sets), it would cost 0.5 dB of mean at tt and 0.8 dB at fast. It is
+not integration noise. The tt run repeated with reltol 1e-4 (the driver's deck with only reltol
+changed, `ngspice -b`, 818 core-seconds, 2026-12-20) left -69.9 dBFS, gave skews within 0.7 ps of
+those above, and gave 58.13 dB with HD2 at -63.4 dBc, 1.0 standard deviation below the model. A
+change of tolerance thus moves a single run by about the spread of the seeds. A probe that was not
+committed found part of that charge to follow the comparator input at the sampling edge, which
+points at a decision time that depends on the overdrive. It is not priced yet.
 
 ## Tuning the bandpass loop
 
