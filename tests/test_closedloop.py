@@ -454,3 +454,15 @@ def test_a_skew_just_inside_half_a_period_is_read(tmp_path):
 def test_a_missing_skew_file_fails(tmp_path):
     with pytest.raises(closedloop.BenchError, match="was not found"):
         closedloop.read_skews(tmp_path / "none.txt")
+
+
+@pytest.mark.parametrize("osr, refused", [(63, True), (62, False)])
+def test_the_fitted_periods_must_hold_a_band(osr, refused):
+    # 130 decisions less 4 settling and 1 tail leave 125 fitted periods, one band of 2 x 62 but none of 2 x 63.
+    bits = np.array([-1] * 4 + [1, 1, 1, -1, -1, -1] * 21)
+    time, columns = edged(bits, (0.0,))
+    if refused:
+        with pytest.raises(closedloop.BenchError, match="125 fitted periods hold no band"):
+            closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 4, lengths=1, tail=1, osr=osr)
+    else:
+        assert closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 4, lengths=1, tail=1, osr=osr).rises[0] == 20

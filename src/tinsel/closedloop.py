@@ -237,7 +237,7 @@ def dac_edges(time, columns, bits, positive, negative, settle, lengths=RUN_LENGT
                              f"{FEWEST_CHANGES} of each needed to time the DAC edges")
         counts.append((up, down))
 
-    # LEAST SQUARES
+    # charge fit
     pulse = [bits[index - lag] for lag in range(tail + 1)]
     even = [np.abs(change[index]) * (history[index] == length) for length in range(1, lengths + 1)]
     odd = [change[index] * (history[index] == length) for length in range(1, lengths)]
@@ -255,6 +255,8 @@ def dac_edges(time, columns, bits, positive, negative, settle, lengths=RUN_LENGT
     trailing = np.sum(solution[tail + 2 * lengths:-1])
     residual = current[index] / full - terms @ solution
     kept = 2 * osr * (residual.size // (2 * osr))
+    if not kept:
+        raise BenchError(f"{residual.size} fitted periods hold no band of fs / (2 x {osr})")
     power = spectrum.in_band_power(spectrum.power_spectrum(residual[-kept:] - np.mean(residual[-kept:])), osr)
     return Edges(1 - solution[0] - 0.5 * odd_charge, -(even_charge + trailing),
                  np.array([up for up, _ in counts]), np.array([down for _, down in counts]),
