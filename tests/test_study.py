@@ -1,9 +1,13 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tinsel import dtsim, loop, spectrum, study
+from tinsel import closedloop, delay, dtsim, kit, loop, spectrum, study
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "tests" / "cases" / "closed_loop_runs"
 
 
 def ideal_corner(delay=0.1, name="tt", resistance=1.0, capacitance=1.0):
@@ -61,11 +65,25 @@ def test_transistor_lines_give_a_row_per_run_with_and_without_skew():
     assert "| -10.0 ps |" in lines[3] and "| 0.0 ps |" in lines[2]
 
 
+def test_transistor_lines_at_another_corner_add_the_skew_by_run_length():
+    times, values = (0.0, 0.09, 0.09, 1.09, 1.09), (0.0, 0.0, 1.0, 1.0, 0.0)
+    pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)},
+              "slow": {"dac1": (times, values), "dac2": (times, values)}}
+    factors = {"tt": (1.0, 1.0), "slow": (1.11, 1.10)}
+    skews = {name: {"dac1": -0.004, "dac2": -0.004} for name in pulses}
+    loop_skews = {name: {"dac1": np.array([-0.002, -0.004]), "dac2": np.array([-0.002, -0.004])} for name in pulses}
+    lines = study.transistor_lines(pulses, factors, skews, seeds=4, corner="slow", loop_skews=loop_skews)
+    assert len(lines) == 2 + 3 * len(study.TRANSISTOR_RUNS)
+    assert "| -5.0 / -10.0 ps |" in lines[4]
+
+
 def test_corners_take_the_skew_of_dac1():
     times, values = (0.0, 0.1, 1.0, 1.1), (0.0, 1.0, 1.0, 0.0)
     pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
     corners = study.corners_from(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.003, "dac2": -0.002}})
     assert corners[0].skew == -0.003
+    table = {"tt": {"dac1": np.array([-0.001, -0.003]), "dac2": np.array([-0.001, -0.002])}}
+    assert study.corners_from(pulses, {"tt": (1.0, 1.0)}, table)[0].skew == (-0.001, -0.003)
 
 
 @pytest.mark.parametrize("offset", [-0.05, 0.05])
@@ -81,8 +99,9 @@ def test_skew_lines_cover_every_skew_and_corner(monkeypatch):
     monkeypatch.setattr(study, "SKEWS_PS", (0.0, 8.8))
     times, values = (0.0, 0.08, 0.08, 1.08, 1.08), (0.0, 0.0, 1.0, 1.0, 0.0)
     pulses = {"tt": {"dac1": (times, values), "dac2": (times, values)}}
-    lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.0035, "dac2": -0.0035}}, seeds=4)
-    assert len(lines) == 5 and lines[4].startswith("| measured | tt |")
+    lines = study.skew_lines(pulses, {"tt": (1.0, 1.0)}, {"tt": {"dac1": -0.0035, "dac2": -0.0035}}, seeds=4,
+                             loop_skews={"tt": {"dac1": np.array([-0.002, -0.004]), "dac2": np.array([-0.002, -0.004])}})
+    assert len(lines) == 6 and lines[4].startswith("| long hold | tt |") and lines[5].startswith("| in the loop | tt |")
     assert float(lines[3].split("|")[6]) > float(lines[2].split("|")[6]) + 10.0  # HD2 grows with the skew
 
 
@@ -107,3 +126,44 @@ def test_short_or_garbled_bitstream_fails(tmp_path, content):
     path.write_text(content)
     with pytest.raises(ValueError):
         study.bitstream_lines([path])
+
+
+# THE DT MODEL AGAINST THE CLOSED-LOOP TRANSISTOR RUNS
+
+def model_at(corner, skews):
+    """Mean and standard deviation of the chosen loop's DT SNDR at a corner, as the transistor runs have it."""
+    pulses = delay.read_pulses(RUNS / "delay_pulses.txt")
+    factors = kit.corner_factors(ROOT / "signoff" / "photodiode_400m.limits.toml",
+                                 kit.KitFiles.flat(ROOT / "tests" / "fixtures" / "kit"))
+    case = {item.name: item for item in study.corners_from(pulses, factors, skews)}[corner]
+    runs = dtsim.circuit_runs(study.CHOSEN, case, -4.0, 100, jitter=0.0, noise=0.0, peaks=False)
+    return spectrum.summary(runs.sndr_db[np.isfinite(runs.sndr_db)])[:2]
+
+
+def transistor_sndr(corner):
+    bits = np.loadtxt(RUNS / f"{corner}.txt", ndmin=1)
+    return spectrum.sndr(bits[128:128 + 4096], 11, 32, 4096).sndr_db
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_the_dt_model_with_the_skew_of_the_loop_holds_each_transistor_run(corner):
+    mean, spread = model_at(corner, closedloop.read_skews(RUNS / "loop_skews.txt"))
+    assert abs(transistor_sndr(corner) - mean) < 3 * spread
+
+
+def test_the_long_hold_skew_puts_the_slow_transistor_run_outside_the_model():
+    # The pulse file's skew is that of a change after a long hold. Taken for every change it put the
+    # slow run 5.7 standard deviations above the model, which is how the skew by run length was found.
+    mean, spread = model_at("slow", delay.read_skews(RUNS / "delay_pulses.txt"))
+    assert transistor_sndr("slow") - mean > 3 * spread
+
+
+def test_the_skew_parts_need_the_skew_of_the_loop(tmp_path):
+    with pytest.raises(closedloop.BenchError, match="was not found"):
+        study.main(["skew", "--pulses", str(RUNS / "delay_pulses.txt"), "--loop-skews", str(tmp_path / "none.txt")])
+
+
+def test_the_skew_of_the_loop_covers_every_corner_of_the_pulse_file():
+    pulses = delay.read_pulses(ROOT / "runs" / "delay_pulses.txt")
+    skews = closedloop.read_skews(ROOT / "runs" / "loop_skews.txt")
+    assert sorted(skews) == sorted(pulses)

@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
+from datetime import date
 from pathlib import Path
 
 import numpy as np
@@ -31,6 +32,7 @@ LEVEL = -4.0
 ATTEMPTS = (("", "100p"), ("chgtol=1e-16", "100p"))
 WAVE = "closed_loop_wave.txt"
 COLUMNS = ("out", "clk", "x1", "xc", "q", "ivcc", "i1p", "i1n", "i2p", "i2n")
+BRANCHES = {"dac1": ("i1p", "i1n"), "dac2": ("i2p", "i2n")}
 
 
 class BenchError(RuntimeError):
@@ -175,6 +177,92 @@ def dac_current(time, columns, bits, positive, negative, settle):
     return float(np.median(current[held] * bits[held]))
 
 
+# DAC EDGES BY HISTORY
+
+RUN_LENGTHS = 4  # runs of 1, 2 and 3 equal decisions, and of 4 or more
+TAIL = 12  # periods after a decision over which its pulse and its even charge are fitted
+FEWEST_CHANGES = 20  # rises and falls that every run length needs
+
+
+@dataclass(frozen=True)
+class Edges:
+    centroid: np.ndarray  # share of a decision's charge that comes after its own period, by run length
+    skew: np.ndarray  # rising minus falling edge that gives the even charge of a change, tail included, periods
+    rises: np.ndarray
+    falls: np.ndarray
+    unexplained_dbfs: float  # in-band power of the period charge that the fit leaves, against FS**2 / 2
+
+
+def period_means(time, signal, edges):
+    """Mean of a piecewise-linear signal between each pair of consecutive edges."""
+    points = np.union1d(time, edges)
+    values = np.interp(points, time, signal)
+    total = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(points))))
+    return np.diff(np.interp(edges, points, total)) / np.diff(edges)
+
+
+def run_lengths(bits):
+    """Number of equal decisions just before each decision, 0 for the first."""
+    bits = np.asarray(bits)
+    index = np.arange(bits.size)
+    starts = np.maximum.accumulate(np.where(np.concatenate(([True], bits[1:] != bits[:-1])), index, 0))
+    lengths = np.zeros(bits.size, dtype=int)
+    lengths[1:] = index[1:] - starts[:-1]
+    return lengths
+
+
+def dac_edges(time, columns, bits, positive, negative, settle, lengths=RUN_LENGTHS, tail=TAIL, osr=Record().osr):
+    """Edge centroid and rising minus falling skew of one DAC by the run of equal decisions before the change,
+    one value for each run length from 1 to lengths - 1 and the last for lengths or more.
+
+    The mean current of each period between sampling edges is fitted by least squares to the pulse (a linear
+    term in the last `tail` decisions), an even and an odd charge of the changes after each run length (the
+    odd one of the longest runs is the pulse's own), an even charge in each of the `tail` periods after a
+    change and an offset. The skew is minus the even charge of a change, tail included, because an edge late
+    by skew / 2 on a rise and early by as much on a fall leaves -skew, as the DT model adds it."""
+    bits = np.asarray(bits)
+    edges = FIRST_EDGE + (np.arange(bits.size + 1) + 1) * PERIOD
+    current = period_means(time, columns[negative] - columns[positive], edges)
+    history = np.minimum(run_lengths(bits), lengths)
+    change = np.zeros(bits.size)
+    change[1:] = 0.5 * (bits[1:] - bits[:-1])
+    index = np.arange(max(settle, 1) + tail, bits.size)
+    counts = []
+    for length in range(1, lengths + 1):
+        name = f"{length}" if length < lengths else f"{length} or more"
+        up = int(np.sum((change[index] > 0) & (history[index] == length)))
+        down = int(np.sum((change[index] < 0) & (history[index] == length)))
+        if min(up, down) < FEWEST_CHANGES:
+            raise BenchError(f"{up} rises and {down} falls after a run of {name} equal decisions, "
+                             f"{FEWEST_CHANGES} of each needed to time the DAC edges")
+        counts.append((up, down))
+
+    # charge fit
+    pulse = [bits[index - lag] for lag in range(tail + 1)]
+    even = [np.abs(change[index]) * (history[index] == length) for length in range(1, lengths + 1)]
+    odd = [change[index] * (history[index] == length) for length in range(1, lengths)]
+    after = [np.abs(change[index - lag]) for lag in range(1, tail + 1)]
+    terms = np.column_stack(pulse + even + odd + after + [np.ones(index.size)])
+    solution, _, rank, _ = np.linalg.lstsq(terms, current[index], rcond=None)
+    if rank < terms.shape[1]:
+        raise BenchError(f"the decisions do not separate the {terms.shape[1]} terms of the DAC charge fit")
+    full = np.sum(solution[:tail + 1])
+    if not full > 0:
+        raise BenchError("the DAC current opposes the decisions, so its edges cannot be timed")
+    solution = solution / full
+    even_charge = solution[tail + 1:tail + 1 + lengths]
+    odd_charge = np.append(solution[tail + 1 + lengths:tail + 2 * lengths], 0.0)
+    trailing = np.sum(solution[tail + 2 * lengths:-1])
+    residual = current[index] / full - terms @ solution
+    kept = 2 * osr * (residual.size // (2 * osr))
+    if not kept:
+        raise BenchError(f"{residual.size} fitted periods hold no band of fs / (2 x {osr})")
+    power = spectrum.in_band_power(spectrum.power_spectrum(residual[-kept:] - np.mean(residual[-kept:])), osr)
+    return Edges(1 - solution[0] - 0.5 * odd_charge, -(even_charge + trailing),
+                 np.array([up for up, _ in counts]), np.array([down for _, down in counts]),
+                 10 * math.log10(power / 0.5) if power > 0 else -math.inf)
+
+
 def figures(time, columns, cycles, record=Record()):
     bits, out = bitstream(time, columns, cycles)
     settle = record.settle if cycles > record.settle else 0  # a run shorter than the settling is measured whole
@@ -201,6 +289,109 @@ def figures(time, columns, cycles, record=Record()):
     results["ones_pct"] = 100 * float(np.mean(bits[settle:] > 0))
     results["cycles"] = cycles
     return results, bits
+
+
+# SKEW FILE
+
+def write_skews(path, folders, record=Record()):
+    """Writes the DAC1 and DAC2 skew by run length of each corner's run folder (corner: folder); returns
+    {corner: {branch: Edges}}."""
+    measured = {}
+    for corner, folder in folders.items():
+        folder = Path(folder)
+        header = folder / "header.spice"
+        if not header.is_file():
+            raise BenchError(f"{folder} holds no header.spice, so its corner is unknown")
+        first = header.read_text().splitlines()[:1]
+        if first != [f"* {corner} corner"]:
+            raise BenchError(f"{header} is not the header of corner {corner}")
+        recorded = folder / "closed_loop_bits.txt"
+        if not recorded.is_file():
+            raise BenchError(f"{recorded} was not written")
+        try:
+            bits = np.loadtxt(recorded, dtype=int, ndmin=1)
+        except ValueError as error:
+            raise BenchError(f"{recorded} is garbled: {error}") from None
+        time, columns = read_wave(folder / WAVE)
+        read, _ = bitstream(time, columns, bits.size)
+        if not np.array_equal(read, bits):
+            raise BenchError(f"{recorded} does not hold the decisions of {WAVE} in {folder}")
+        measured[corner] = {branch: dac_edges(time, columns, bits, positive, negative, record.settle)
+                            for branch, (positive, negative) in BRANCHES.items()}
+    lines = [f"# generated by python -m tinsel.closedloop skews from "
+             f"{' '.join(str(folder) for folder in folders.values())}, {date.today().isoformat()}",
+             f"# corner branch: rising minus falling DAC edge in periods, with the even charge that follows each "
+             f"change, after runs of {', '.join(str(length) for length in range(1, RUN_LENGTHS))} and {RUN_LENGTHS} "
+             f"or more equal decisions"]
+    for corner in sorted(measured):
+        for branch in BRANCHES:
+            values = " ".join(f"{value + 0.0:.6g}" for value in measured[corner][branch].skew)
+            lines.append(f"{corner} {branch} {values}")
+    Path(path).write_text("\n".join(lines) + "\n")
+    return measured
+
+
+def read_skews(path):
+    """{corner: {branch: skews by run length}} from a file of write_skews."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"skew file {path} was not found")
+    skews, width = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        where = f"{path.name} line {number}"
+        if len(fields) < 3 or fields[1] not in BRANCHES:
+            raise BenchError(f"{where} is garbled: a corner, dac1 or dac2 and the skews expected")
+        try:
+            values = np.array([float(field) for field in fields[2:]])
+        except ValueError:
+            raise BenchError(f"{where}: {' '.join(fields[2:])} are not all numbers") from None
+        if not np.all(np.isfinite(values)) or np.any(np.abs(values) >= 0.5):
+            raise BenchError(f"{where}: a skew is not a finite part of half a period")
+        if width is not None and values.size != width:
+            raise BenchError(f"{where}: {values.size} skews, {width} on the lines before")
+        width = values.size
+        if fields[1] in skews.get(fields[0], {}):
+            raise BenchError(f"{where}: a second line for {fields[0]} {fields[1]}")
+        skews.setdefault(fields[0], {})[fields[1]] = values
+    if not skews:
+        raise BenchError(f"{path.name} holds no skews")
+    for corner, branches in skews.items():
+        for branch in BRANCHES:
+            if branch not in branches:
+                raise BenchError(f"{path.name}: no skews for {corner} {branch}")
+    return skews
+
+
+def main_skews(argv):
+    parser = argparse.ArgumentParser(prog="python -m tinsel.closedloop skews",
+                                     description="DAC edge skew by run length from closed-loop run folders")
+    parser.add_argument("folders", nargs="+", metavar="FOLDER", help="run folders, named after their corner")
+    parser.add_argument("--out", required=True, metavar="FILE", help="skew file to write")
+    options = parser.parse_args(argv)
+    folders = {}
+    try:
+        for folder in options.folders:
+            corner = Path(folder).resolve().name
+            if corner in folders:
+                raise BenchError(f"two run folders for corner {corner}")
+            folders[corner] = folder
+        measured = write_skews(options.out, folders)
+    except (BenchError, OSError) as error:
+        print(f"closedloop: {error}", file=sys.stderr)
+        return 1
+    lengths = [f"{length}" for length in range(1, RUN_LENGTHS)] + [f"{RUN_LENGTHS}+"]
+    print(f"{'corner':8}{'branch':8}{'after':>7}{'edge':>10}{'skew':>10}{'rises':>7}{'falls':>7}")
+    for corner, branches in measured.items():
+        for branch, edges in branches.items():
+            for index, length in enumerate(lengths):
+                print(f"{corner:8}{branch:8}{length:>7}{edges.centroid[index] * PERIOD * 1e12:7.1f} ps"
+                      f"{edges.skew[index] * PERIOD * 1e12:7.2f} ps{edges.rises[index]:7d}{edges.falls[index]:7d}")
+            print(f"{corner:8}{branch:8}  charge the fit leaves in band: {edges.unexplained_dbfs:.1f} dBFS")
+    print(f"skews written to {options.out}")
+    return 0
 
 
 # RUNS
@@ -252,7 +443,8 @@ def simulate(loop, cycles, netlist, corner, folder, pdk_root, full=(FULL1, FULL2
 def parse(argv):
     tz, c = compensated()
     parser = argparse.ArgumentParser(prog="python -m tinsel.closedloop",
-                                     description="Closed-loop transient of tinsel_qdac with ideal integrators")
+                                     description="Closed-loop transient of tinsel_qdac with ideal integrators. "
+                                     "'skews FOLDER... --out FILE' times the DAC edges of finished runs instead.")
     parser.add_argument("--netlist", required=True, help="tinsel_qdac netlist, extracted or schematic")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True, help="run folder")
@@ -275,6 +467,9 @@ def parse(argv):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["skews"]:
+        return main_skews(argv[1:])
     args = parse(argv)
     loop = Loop(args.a, args.c, args.tz, args.rho, args.vu, args.level)
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
