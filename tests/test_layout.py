@@ -171,3 +171,59 @@ def test_rows_fold_and_stack():
     assert {(t.net, t.channel) for t in result.trunks} == {("a", 1), ("a", 2), ("b", 1), ("b", 3)}
     spine = [x for net, x, _, _ in result.columns if net == "b"]
     assert len(spine) == 1 and not 4.0 - COLUMN_PITCH < spine[0] < 8.0 + COLUMN_PITCH
+
+
+# BIAS NETS
+
+def tracks_of(trunks):
+    return {trunk.net: trunk.track for trunk in trunks}
+
+
+def test_bias_trunk_runs_between_the_supplies():
+    trunks = [Trunk("a", 1, 0, 5, 0.3), Trunk("bias", 1, 0, 9, 0.3), Trunk("vss", 1, 0, 9, 1.0),
+              Trunk("vcc", 1, 0, 9, 1.0)]
+    assert assign_tracks(trunks, quiet={"bias"}) == 4
+    assert tracks_of(trunks) == {"a": 0, "vcc": 1, "bias": 2, "vss": 3}
+
+
+@pytest.mark.parametrize("supply, expected", [("vss", {"bias": 2, "vss": 3}), ("vcc", {"vcc": 1, "bias": 2})])
+def test_bias_trunk_keeps_an_empty_track_where_a_supply_is_missing(supply, expected):
+    trunks = [Trunk("a", 1, 0, 5, 0.3), Trunk("bias", 1, 0, 9, 0.3), Trunk(supply, 1, 0, 9, 1.0)]
+    assert assign_tracks(trunks, quiet={"bias"}) == 4
+    assert {net: track for net, track in tracks_of(trunks).items() if net != "a"} == expected
+
+
+def test_bias_column_stands_between_the_supply_columns():
+    pins = [Pin("bias", 2.0, 1.0, "up"), Pin("bias", 3.0, 1.0, "down"), Pin("sig", 2.4, 1.0, "up"),
+            Pin("sig", 2.6, 1.0, "down"), Pin("vcc", 6.0, 1.0, "up"), Pin("vcc", 7.0, 1.0, "down"),
+            Pin("vss", 8.0, 1.0, "up"), Pin("vss", 9.0, 1.0, "down")]
+    result = route([(pins, (0.0, 0.0, 10.0, 2.0))], ports=["bias", "sig", "vcc", "vss"], quiet={"bias"})
+    columns = {net: x for net, x, _, _ in result.columns}
+    assert columns["vcc"] == pytest.approx(columns["bias"] - COLUMN_PITCH)
+    assert columns["vss"] == pytest.approx(columns["bias"] + COLUMN_PITCH)
+    assert abs(columns["sig"] - columns["bias"]) >= 2 * COLUMN_PITCH - 1e-9
+
+
+def test_without_bias_nets_the_supplies_find_their_own_columns():
+    pins = [Pin("bias", 2.0, 1.0, "up"), Pin("bias", 3.0, 1.0, "down"), Pin("vcc", 6.0, 1.0, "up"),
+            Pin("vcc", 7.0, 1.0, "down"), Pin("vss", 8.0, 1.0, "up"), Pin("vss", 9.0, 1.0, "down")]
+    result = route([(pins, (0.0, 0.0, 10.0, 2.0))], ports=["bias", "vcc", "vss"])
+    columns = {net: x for net, x, _, _ in result.columns}
+    assert abs(columns["vcc"] - columns["bias"]) > COLUMN_PITCH + 1e-9
+
+
+def test_bias_nets_are_gates_diode_drains_and_bias_ports():
+    from tinsel.layout.draw import bias_nets
+
+    text = LATCH + """.subckt top in1 in2 o1 o2 ref vcc vss
+XMR ref ref vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+X1 in1 in2 o1 o2 ref vcc vss latch
+.ends
+"""
+    circuits = read_netlist(text, "top.spice", strict=True)
+    inner = bias_nets(circuits["latch"], circuits["latch"].devices, {})
+    assert inner == {"vbias"}
+    generated = {"latch": (None, None, None, circuits["latch"].ports, inner)}
+    assert bias_nets(circuits["top"], circuits["top"].devices, generated) == {"ref"}
+    generated = {"latch": (None, None, None, circuits["latch"].ports, set())}
+    assert bias_nets(circuits["top"], circuits["top"].devices, generated) == set()

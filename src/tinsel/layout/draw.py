@@ -3,7 +3,7 @@ from pathlib import Path
 from ..spice import expand_multipliers, read_cell
 from .devices import LayoutError, PCELLS, pcell_parameters, snap
 from .place import RING_WIDTH, ROW_ASPECT, Footprint, Pin, build_units, place_rows, row_box, row_width
-from .route import route
+from .route import SUPPLIES, route
 
 LIBRARY = "SG13_dev"
 SUBSTRATE = "vss"
@@ -225,6 +225,20 @@ def draw_ring(drawing, top, ring, x, y):
         drawing.rect(top, "M1", tuple(snap(v) for v in b))
 
 
+def bias_nets(circuit, devices, generated):
+    """Nets that only set a bias: MOS gates, the drain of a diode-connected MOS and the bias ports of cells."""
+    roles = {}
+    for device in devices:
+        for terminal, net in device.nets.items():
+            gate = device.kind in ("nmos", "pmos") and (terminal == "g" or device.nets["g"] == device.nets["d"] == net)
+            roles.setdefault(net, []).append(gate)
+    for instance in circuit.calls:
+        _, _, _, names, quiet = generated[instance.model]
+        for port, net in zip(names, instance.nodes):
+            roles.setdefault(net, []).append(port in quiet)
+    return {net for net, gates in roles.items() if net not in SUPPLIES and all(gates)}
+
+
 def make_cell(drawing, circuit, generated, aspect=ROW_ASPECT):
     layout = drawing.layout
     top = layout.create_cell(circuit.name)
@@ -237,7 +251,7 @@ def make_cell(drawing, circuit, generated, aspect=ROW_ASPECT):
         pcells[device.name] = cell
     children = {}
     for instance in circuit.calls:
-        child, box, ports, names = generated[instance.model]
+        child, box, ports, names, _ = generated[instance.model]
         mapping = dict(zip(names, instance.nodes))
         pins = [Pin(mapping[net], x, y, "up", "M4") for net, x, y in ports]
         footprints[instance.name] = Footprint(box, pins)
@@ -246,10 +260,12 @@ def make_cell(drawing, circuit, generated, aspect=ROW_ASPECT):
 
     units = build_units(circuit, devices, footprints, tie, SUBSTRATE)
     rows = place_rows(units, row_width(units, aspect))
+    quiet = bias_nets(circuit, devices, generated)
     routing = route([([pin for unit in row for pin in unit.placed().pins], row_box(row)) for row in rows],
                     ports=circuit.ports,
                     blocked=[[(unit.placed().box[0], unit.placed().box[2]) for unit in row if unit.kind == "cell"]
-                             for row in rows])
+                             for row in rows],
+                    quiet=quiet)
     for unit in units:
         unit.y = snap(unit.y + routing.offsets[unit.row])
 
@@ -280,7 +296,7 @@ def make_cell(drawing, circuit, generated, aspect=ROW_ASPECT):
     for net, metal, b in routing.labels:
         drawing.label(top, net, metal, b)
 
-    return top, drawing.bbox(top), routing.ports
+    return top, drawing.bbox(top), routing.ports, quiet
 
 
 def dependency_order(circuits):
@@ -315,14 +331,14 @@ def build(names, cells_folder, out_folder, aspect=ROW_ASPECT):
     drawing = Drawing(pya)
     generated = {}
     for name in dependency_order(circuits):
-        top, box, ports = make_cell(drawing, circuits[name], generated, aspect)
-        generated[name] = (top, box, ports, circuits[name].ports)
+        top, box, ports, quiet = make_cell(drawing, circuits[name], generated, aspect)
+        generated[name] = (top, box, ports, circuits[name].ports, quiet & set(circuits[name].ports))
 
     out = Path(out_folder)
     out.mkdir(parents=True, exist_ok=True)
     sizes = {}
     for name in names:
-        top, box, _, _ = generated[name]
+        top, box, _, _, _ = generated[name]
         options = pya.SaveLayoutOptions()
         options.format = "GDS2"
         options.gds2_write_timestamps = False

@@ -43,10 +43,15 @@ def box(x0, y0, x1, y1):
     return (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
 
 
-def assign_tracks(trunks):
-    """Left-edge channel assignment; supply trunks get the outermost tracks of their own."""
+def assign_tracks(trunks, quiet=()):
+    """Left-edge channel assignment; supply trunks get the outermost tracks of their own.
+
+    A quiet trunk (a bias net) gets a track of its own between the vcc and vss trunks. Where the
+    channel lacks a supply, an empty track takes its place, so no signal trunk runs beside it.
+    """
     tracks = []
-    ordinary = sorted((t for t in trunks if t.net not in SUPPLIES), key=lambda t: (t.x0, t.x1, t.net))
+    ordinary = sorted((t for t in trunks if t.net not in SUPPLIES and t.net not in quiet),
+                      key=lambda t: (t.x0, t.x1, t.net))
     for trunk in ordinary:
         for index, ends in enumerate(tracks):
             if ends is not None and trunk.x0 - ends >= SPACE + 1e-9:
@@ -56,8 +61,16 @@ def assign_tracks(trunks):
         else:
             trunk.track = len(tracks)
             tracks.append(trunk.x1)
-    for trunk in sorted((t for t in trunks if t.net in SUPPLIES), key=lambda t: SUPPLIES.index(t.net)):
-        trunk.track = len(tracks)
+    supplies = {t.net: t for t in trunks if t.net in SUPPLIES}
+    biases = sorted((t for t in trunks if t.net in quiet), key=lambda t: t.net)
+    order = [supplies.get(net) for net in SUPPLIES]
+    if biases:
+        order = order[:1] + biases + order[1:]
+    else:
+        order = [trunk for trunk in order if trunk is not None]
+    for trunk in order:
+        if trunk is not None:
+            trunk.track = len(tracks)
         tracks.append(None)
     return len(tracks)
 
@@ -109,6 +122,29 @@ class Columns:
                     return False
         return True
 
+    def shielded(self, net, near, span, sides):
+        """A column for a bias net over span with a supply column or a kept-free place on each side.
+
+        sides: (supply, its span or None) for the left and the right neighbour.
+        """
+        base = snap(round(near / COLUMN_PITCH) * COLUMN_PITCH)
+        for step in range(0, 100000):
+            for sign in ((0,) if step == 0 else (-1, 1)):
+                x = snap(base + sign * step * COLUMN_PITCH)
+                places = [(x, span)]
+                for (_, side_span), offset in zip(sides, (-COLUMN_PITCH, COLUMN_PITCH)):
+                    places.append((snap(x + offset), span))
+                    if side_span is not None:
+                        places.append((snap(x + offset), side_span))
+                if all(self.free(place, *levels) for place, levels in places):
+                    self.take(net, x, *span)
+                    for (supply, side_span), offset in zip(sides, (-COLUMN_PITCH, COLUMN_PITCH)):
+                        self.take(supply if side_span is not None else "kept free", snap(x + offset), *span)
+                        if side_span is not None:
+                            self.take(supply, snap(x + offset), *side_span)
+                    return x
+        raise LayoutError(f"no Metal4 column left for {net} between the supplies")
+
     def find(self, net, near, low, high):
         base = snap(round(near / COLUMN_PITCH) * COLUMN_PITCH)
         for step in range(0, 100000):
@@ -128,12 +164,13 @@ def level_of(channel):
     return 3 * (channel // 2) + (2 if channel % 2 else 0)
 
 
-def route(rows, ports=(), blocked=None):
+def route(rows, ports=(), blocked=None, quiet=()):
     """Channel routing of the pins of stacked rows, each row with a channel below and above.
 
     rows: (pins, box) per row, both relative to the row's own origin; ports: the
     nets brought to the top edge on Metal4; blocked: per row, x ranges that a
-    column crossing the row must avoid (cell instances). Rows are stacked from the
+    column crossing the row must avoid (cell instances); quiet: bias nets, whose
+    columns and trunks are placed between the supplies'. Rows are stacked from the
     bottom and their offsets returned in Routing.offsets.
     """
     result = Routing()
@@ -160,7 +197,7 @@ def route(rows, ports=(), blocked=None):
             if pin.layer == "M4":
                 columns.take(pin.net, pin.x, 3 * row + 1, 3 * row + 2)
 
-    plan = {}
+    needs = {}
     for net in nets:
         placed = by_net[net]
         if len(placed) < 2 and net not in ports:
@@ -171,12 +208,38 @@ def route(rows, ports=(), blocked=None):
         centre = (sum(pin.x for _, pin in placed) / len(placed) if placed
                   else sum(b[0] + b[2] for _, b in rows) / (2 * count))
         low, high = level_of(min(channels)), level_of(max(channels))
-        spine = port = None
+        span = None
         if len(channels) > 1:
-            spine = columns.find(net, centre, low, top_level if net in ports else high)
+            span = (low, top_level if net in ports else high)
+        elif net in ports:
+            span = (level_of(top_channel), top_level)
+        needs[net] = (sorted(channels), centre, span)
+
+    # A switching net beside a bias column kicks the bias of every mirror on it, so each bias column
+    # is placed between the vcc and vss columns, or beside a kept-free place where a supply has none.
+    reserved = {}
+    for net in sorted(net for net in needs if net in quiet and needs[net][2] is not None):
+        _, centre, span = needs[net]
+        sides = [(supply, needs[supply][2] if supply in needs and supply not in reserved else None)
+                 for supply in SUPPLIES]
+        x = columns.shielded(net, centre, span, sides)
+        reserved[net] = x
+        for (supply, supply_span), offset in zip(sides, (-COLUMN_PITCH, COLUMN_PITCH)):
+            if supply_span is not None:
+                reserved[supply] = snap(x + offset)
+
+    plan = {}
+    for net, (channels, centre, span) in needs.items():
+        spine = port = column = None
+        if net in reserved:
+            column = reserved[net]
+        elif span is not None:
+            column = columns.find(net, centre, *span)
+        if len(channels) > 1:
+            spine = column
         if net in ports:
-            port = spine if spine is not None else columns.find(net, centre, level_of(top_channel), top_level)
-        plan[net] = (sorted(channels), spine, port)
+            port = column
+        plan[net] = (channels, spine, port)
 
     trunks = []
     for net, (channels, spine, port) in plan.items():
@@ -195,13 +258,13 @@ def route(rows, ports=(), blocked=None):
     for row, (_, row_box) in enumerate(rows):
         below = [t for t in trunks if t.channel == channel_of(row, "down")]
         above = [t for t in trunks if t.channel == channel_of(row, "up")]
-        tracks = assign_tracks(below)
+        tracks = assign_tracks(below, quiet)
         height = channel_height(below, tracks)
         track_positions(below, tracks, snap(y + height), -1)
         bottom = snap(y + height + CHANNEL_CLEARANCE)
         offsets.append(snap(bottom - row_box[1]))
         start = snap(bottom + row_box[3] - row_box[1] + CHANNEL_CLEARANCE)
-        y = track_positions(above, assign_tracks(above), start, 1)
+        y = track_positions(above, assign_tracks(above, quiet), start, 1)
         if row < count - 1:
             y = snap(y + CHANNEL_CLEARANCE)
     cell_top = snap(y + EDGE_MARGIN)
