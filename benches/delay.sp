@@ -11,7 +11,8 @@
 .param vswing=0.3
 .param vcm_in=@VCM_IN@
 .param vdac=@VDAC@
-.param vpre=-50m
+.param downward=0
+.param vpre={100m*downward-50m}
 .param vtest=0
 
 * SUPPLIES AND REFERENCE
@@ -28,6 +29,11 @@ Iref ref ibias 50u
 * Both directions then start from the settled state of a long run of equal bits, where the cascode
 * source of the off DAC output has floated to its highest level.
 .ic v(@MASTER_P@)={vdd-0.15+3*vpre} v(@MASTER_N@)={vdd-0.15-3*vpre}
+
+* OPERATING POINT OF THE FIRST PASS
+* Newton fails from zero under the .ic, and gmin stepping then takes nearly as long as a search run,
+* so every node starts from the first pass's solution for its direction.
+.include "@NODESETS@"
 
 * CML CLOCK, CLKP RISING IS THE SAMPLING EDGE, FIRST RISING EDGE AT TCLK + PERIOD
 Vclkp clkp 0 PULSE({vdd} {vdd-vswing} {tclk+0.5*period-15p} 30p 30p {0.5*period-30p} {period})
@@ -58,55 +64,120 @@ set noaskquit
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-let tread = @TREAD@
+
+* FIRST PASS, THE OPERATING POINT OF EACH DIRECTION
+if @FIRST_PASS@
+  foreach side 0 1
+    alterparam downward = $side
+    reset
+    tran 1p 1p
+    echo operating point $side
+  end
+  quit
+end
 
 * THRESHOLD SEARCH, PREVIOUS DECISION LOW THEN HIGH
+* Bisection narrows the window, then regula falsi (Illinois) on the signed regeneration speed of the
+* master latch closes in. The speed is exp(-(t - tfrom)/tau), t the time at which |map - man|
+* reaches qread, and the threshold is interpolated on it between the last low and high decisions.
+let tfrom = @TFROM@
+let tread = @TREAD@
+let qread = @QREAD@
+let tau = @TAU@
 foreach direction up down
   strcmp other $direction up
   if $other = 0
-    alterparam vpre = -50m
+    alterparam downward = 0
   else
-    alterparam vpre = 50m
+    alterparam downward = 1
   end
   let lo = -@WINDOW@
   let hi = @WINDOW@
+  let slo = -1
+  let shi = 1
+  let flo = slo
+  let fhi = shi
+  let moved = 0
   let step = 0
   while step < @STEPS@
-    let mid = 0.5*(lo+hi)
+    let width = hi - lo
+    if step < @HALVINGS@
+      let mid = 0.5*(lo+hi)
+    else
+      let mid = lo - flo*width/(fhi-flo)
+      if mid < lo + width/16
+        let mid = lo + width/16
+      end
+      if mid > hi - width/16
+        let mid = hi - width/16
+      end
+    end
     alterparam vtest = $&mid
     reset
-    tran 2p @TSEARCH@ 0 @MAXSTEP@
-    let out = v(outp) - v(outn)
-    meas tran decision find out at=$&tread
+    tran 2p @TSEARCH@ 0 @SEARCH_MAXSTEP@
+    let q = v(@MASTER_P@) - v(@MASTER_N@)
+    let aq = abs(q)
+    meas tran decision find q at=$&tread
+    meas tran qfrom find aq at=$&tfrom
+    meas tran qend find aq at=$&tread
+    let regenerated = tread
+    if qfrom >= qread
+      let regenerated = tfrom
+    else
+      if qend >= qread
+        * A from= bound makes this when report out of interval, so the last rising crossing is
+        * taken. It comes after tfrom, where |q| is still below qread.
+        meas tran crossing when aq=$&qread rise=last
+        let regenerated = crossing
+      end
+    end
     set last = $curplot
     setplot const
     let verdict = {$last}.decision
-    echo search $direction $&mid $&verdict
+    let speed = exp((tfrom - {$last}.regenerated)/tau)
+    destroy {$last}
     if verdict > 0
       let hi = mid
+      let shi = speed
+      let fhi = speed
+      if moved > 0
+        let flo = 0.5*flo
+      end
+      let moved = 1
     else
+      let speed = -speed
       let lo = mid
+      let slo = speed
+      let flo = speed
+      if moved < 0
+        let fhi = 0.5*fhi
+      end
+      let moved = -1
     end
-    destroy {$last}
+    if step < @HALVINGS@
+      let moved = 0
+    end
+    echo search $direction $&mid $&verdict $&speed
     let step = step + 1
   end
   if $other = 0
-    let vth_up = 0.5*(lo+hi)
+    let vth_up = lo - slo*(hi-lo)/(shi-slo)
+    echo threshold up $&vth_up
   else
-    let vth_down = 0.5*(lo+hi)
+    let vth_down = lo - slo*(hi-lo)/(shi-slo)
+    echo threshold down $&vth_down
   end
 end
-echo threshold $&vth_up $&vth_down
 
 * EDGES AT EACH OVERDRIVE AND DIRECTION
 foreach overdrive @OVERDRIVES@
   foreach direction up down
     strcmp other $direction up
     if $other = 0
-      alterparam vpre = -50m
+      alterparam downward = 0
       let level = vth_up + $overdrive
     else
-      alterparam vpre = 50m
+      alterparam downward = 1
       let level = vth_down - $overdrive
     end
     alterparam vtest = $&level

@@ -60,45 +60,131 @@ def test_no_step_fails():
         delay.edge_delays(time, columns)
 
 
-def search_log(up_values, down_values):
-    lines = [f"search up {m:.6g} {v:.6g}" for m, v in up_values]
-    lines += [f"search down {m:.6g} {v:.6E}" for m, v in down_values]
+def search_log(up_rows, down_rows, thresholds=None):
+    """Search and threshold lines as the deck prints them; the thresholds default to the rows' own."""
+    lines = [f"search up {m:.6g} {v:.6g} {s:.6g}" for m, v, s in up_rows]
+    lines += [f"search down {m:.6g} {v:.6E} {s:.6g}" for m, v, s in down_rows]
+    for direction, rows in (("up", up_rows), ("down", down_rows)):
+        try:
+            value = delay.interpolated_threshold(rows) if thresholds is None else thresholds[direction]
+        except delay.BenchError:
+            value = 0.0
+        lines.append(f"threshold {direction} {value:.6g}")
     return "\n".join(lines)
 
 
-def bisect(threshold, after_high):
-    lo, hi, rows = -delay.WINDOW, delay.WINDOW, []
-    for _ in range(delay.STEPS):
-        mid = 0.5 * (lo + hi)
-        verdict = 0.3 if (mid > threshold) == after_high else -0.3
-        rows.append((mid, verdict))
-        if verdict > 0:
-            hi = mid
+def speed_of(level, threshold, width=0.5e-3):
+    """Signed regeneration speed of a latch whose decision flips at threshold."""
+    return float(np.clip((level - threshold) / width, -1, 1)) or -1e-6
+
+
+def search(threshold, window=delay.WINDOW):
+    """The deck's search: bisection, then regula falsi (Illinois) on the speed, kept inside the bracket."""
+    lo, hi, slo, shi, moved, rows = -window, window, -1.0, 1.0, 0, []
+    flo, fhi = slo, shi
+    for step in range(delay.STEPS):
+        width = hi - lo
+        mid = 0.5 * (lo + hi) if step < delay.HALVINGS else lo - flo * width / (fhi - flo)
+        mid = min(max(mid, lo + width / 16), hi - width / 16)
+        speed = speed_of(mid, threshold)
+        rows.append((mid, 0.3 if speed > 0 else -0.3, speed))
+        if speed > 0:
+            hi, shi, fhi = mid, speed, speed
+            flo = 0.5 * flo if moved > 0 else flo
+            moved = 1
         else:
-            lo = mid
+            lo, slo, flo = mid, speed, speed
+            fhi = 0.5 * fhi if moved < 0 else fhi
+            moved = -1
+        moved = 0 if step < delay.HALVINGS else moved
     return rows
 
 
 def test_thresholds_of_both_directions():
-    thresholds = delay.read_thresholds(search_log(bisect(1.3e-3, True), bisect(-0.7e-3, True)))
+    thresholds = delay.read_thresholds(search_log(search(1.3e-3), search(-0.7e-3)))
     assert thresholds["up"] == pytest.approx(1.3e-3, abs=1e-5)
     assert thresholds["down"] == pytest.approx(-0.7e-3, abs=1e-5)
 
 
 def test_a_search_that_never_crossed_fails():
-    rows = [(0.001 * k, -0.3) for k in range(delay.STEPS)]
+    rows = [(0.001 * k, -0.3, -0.5) for k in range(delay.STEPS)]
     with pytest.raises(delay.BenchError, match="never changed"):
-        delay.read_thresholds(search_log(rows, bisect(0.0, True)))
+        delay.read_thresholds(search_log(rows, search(0.0)))
 
 
 def test_a_short_search_fails():
     with pytest.raises(delay.BenchError, match="steps in the log"):
-        delay.read_thresholds(search_log(bisect(0.0, True)[:-2], bisect(0.0, True)))
+        delay.read_thresholds(search_log(search(0.0)[:-2], search(0.0)))
 
 
 def test_missing_log_lines_fail():
     with pytest.raises(delay.BenchError):
         delay.read_thresholds("ngspice stopped early\n")
+
+
+def test_the_threshold_is_the_zero_of_the_speed_between_the_last_low_and_high():
+    rows = [(0.0, -0.3, -1.0), (2e-3, 0.3, 0.8), (1e-3, -0.3, -0.2), (1.5e-3, 0.3, 0.3)]
+    assert delay.interpolated_threshold(rows) == pytest.approx(1e-3 + 0.5e-3 * 0.2 / 0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_nearest_low_and_high_are_taken_in_either_order(order):
+    rows = [(-4e-3, -0.3, -1.0), (-1e-3, -0.3, -0.4), (3e-3, 0.3, 1.0), (1e-3, 0.3, 0.6)][::order]
+    assert delay.interpolated_threshold(rows) == pytest.approx(-1e-3 + 2e-3 * 0.4 / 1.0)
+
+
+@pytest.mark.parametrize("speed, refused", [(1.0, False), (1.0001, True), (1e-9, False), (0.0, True)])
+def test_a_speed_just_past_its_range_fails(speed, refused):
+    rows = [(0.0, -0.3, -0.5), (1e-3, 0.3, speed)]
+    if refused:
+        with pytest.raises(delay.BenchError, match="garbled"):
+            delay.interpolated_threshold(rows)
+    else:
+        assert 0.0 <= delay.interpolated_threshold(rows) <= 1e-3
+
+
+@pytest.mark.parametrize("row", [(1e-3, 0.3, -0.5), (1e-3, -0.3, 0.5), (float("nan"), 0.3, 0.5), (1e-3, float("inf"), 0.5)])
+def test_a_garbled_search_step_fails(row):
+    with pytest.raises(delay.BenchError):
+        delay.interpolated_threshold([(0.0, -0.3, -0.5), row])
+
+
+def test_a_low_decision_above_a_high_one_fails():
+    with pytest.raises(delay.BenchError, match="lies above"):
+        delay.interpolated_threshold([(0.0, 0.3, 0.5), (1e-3, -0.3, -0.5)])
+
+
+@pytest.mark.parametrize("shift, refused", [(0.9, False), (1.1, True), (-1.1, True)])
+def test_the_deck_threshold_must_agree_with_the_search_lines(shift, refused):
+    up, down = search(1.3e-3), search(-0.7e-3)
+    down_threshold = delay.interpolated_threshold(down) + shift * delay.THRESHOLD_AGREEMENT
+    log = search_log(up, down, {"up": delay.interpolated_threshold(up), "down": down_threshold})
+    if refused:
+        with pytest.raises(delay.BenchError, match="placed its edges"):
+            delay.read_thresholds(log)
+    else:
+        assert delay.read_thresholds(log)["down"] == pytest.approx(delay.interpolated_threshold(down), abs=1e-12)
+
+
+@pytest.mark.parametrize("name", delay.SEARCH_MEASURES)
+def test_a_failed_search_measure_fails(name):
+    log = search_log(search(1.3e-3), search(-0.7e-3)) + f"\n meas tran {name} when aq=0.1 rise=last failed!\n"
+    with pytest.raises(delay.BenchError, match=f"measure {name} failed"):
+        delay.read_thresholds(log)
+
+
+def test_a_failed_vce_measure_is_not_a_search_failure():
+    log = search_log(search(1.3e-3), search(-0.7e-3)) + "\n meas tran vce_xdut_xq1 max par('v(a)-v(b)') failed!\n"
+    assert delay.read_thresholds(log)["up"] == pytest.approx(1.3e-3, abs=1e-5)
+
+
+@pytest.mark.parametrize("lines", [0, 2])
+def test_a_missing_or_repeated_threshold_line_fails(lines):
+    log = search_log(search(1.3e-3), search(-0.7e-3)).splitlines()
+    threshold = [line for line in log if line.startswith("threshold up")][0]
+    log = [line for line in log if not line.startswith("threshold up")] + [threshold] * lines
+    with pytest.raises(delay.BenchError, match="threshold lines"):
+        delay.read_thresholds("\n".join(log))
 
 
 def write_edges(folder, delays):
@@ -112,7 +198,7 @@ def write_edges(folder, delays):
 def test_figures_from_a_whole_run(tmp_path):
     write_edges(tmp_path, {"dac1": 200e-12, "dac2": 330e-12})
     probes = [spice.Probe("xdut.xq1", "a", "b")]
-    log = search_log(bisect(1e-3, True), bisect(-1e-3, True)) + "\nvce_xdut_xq1 = 1.234e+00 at= 1e-9\n"
+    log = search_log(search(1e-3), search(-1e-3)) + "\nvce_xdut_xq1 = 1.234e+00 at= 1e-9\n"
     results, where, hottest = delay.figures(tmp_path, log, probes)
     assert results["loop_delay_pct"] == pytest.approx(100 * 330e-12 / PERIOD, abs=0.05)
     assert where[1] == "dac2"
@@ -124,7 +210,7 @@ def test_figures_from_a_whole_run(tmp_path):
 def test_missing_edge_file_fails(tmp_path):
     write_edges(tmp_path, {"dac1": 200e-12, "dac2": 200e-12})
     (tmp_path / "edge_down_0.01.txt").unlink()
-    log = search_log(bisect(0.0, True), bisect(0.0, True)) + "\nvce_xdut_xq1 = 1.0\n"
+    log = search_log(search(0.0), search(0.0)) + "\nvce_xdut_xq1 = 1.0\n"
     with pytest.raises(delay.BenchError, match="was not written"):
         delay.figures(tmp_path, log, [spice.Probe("xdut.xq1", "a", "b")])
 
@@ -132,7 +218,7 @@ def test_missing_edge_file_fails(tmp_path):
 def test_garbled_edge_file_fails(tmp_path):
     write_edges(tmp_path, {"dac1": 200e-12, "dac2": 200e-12})
     (tmp_path / "edge_up_0.001.txt").write_text("time clk\n1e-9 oops\n")
-    log = search_log(bisect(0.0, True), bisect(0.0, True)) + "\nvce_xdut_xq1 = 1.0\n"
+    log = search_log(search(0.0), search(0.0)) + "\nvce_xdut_xq1 = 1.0\n"
     with pytest.raises(delay.BenchError, match="garbled"):
         delay.figures(tmp_path, log, [spice.Probe("xdut.xq1", "a", "b")])
 
@@ -182,6 +268,80 @@ def test_deck_sets_the_master_from_the_previous_decision(tmp_path):
                             ("xdut.xcmp.map", "xdut.xcmp.man")).read_text()
     assert ".ic v(xdut.xcmp.map)={vdd-0.15+3*vpre} v(xdut.xcmp.man)={vdd-0.15-3*vpre}" in deck
     assert deck.splitlines()[0].startswith("* tinsel delay testbench")
+
+
+
+def write_pass(folder, **passes):
+    template = (Path(__file__).resolve().parents[1] / "benches" / "delay.sp").read_text()
+    return delay.write_deck(template, folder, "h.spice", "n.spice", 3.3, 2.7, 2.7, [spice.Probe("xdut.xq1", "a", "b")],
+                            ("xdut.xcmp.map", "xdut.xcmp.man"), **passes)
+
+
+def test_the_first_pass_solves_the_operating_points_only(tmp_path):
+    deck = write_pass(tmp_path, first_pass=True)
+    assert deck.name == "delay_op.sp"
+    assert "if 1\n" in deck.read_text()
+    assert not [line for line in (tmp_path / "nodeset.inc").read_text().splitlines() if line.startswith(".nodeset")]
+
+
+def test_the_second_pass_starts_from_the_nodesets(tmp_path):
+    deck = write_pass(tmp_path, nodesets=[".nodeset v(xdut.a)={1.2+0.3*downward}"]).read_text()
+    assert "if 0\n" in deck
+    assert f'.include "{(tmp_path / "nodeset.inc").resolve()}"' in deck
+    assert ".nodeset v(xdut.a)={1.2+0.3*downward}" in (tmp_path / "nodeset.inc").read_text()
+
+
+def operating_point_log(tables, marks=("0", "1")):
+    """A first-pass log with one initial transient solution per table ({node: text of its voltage})."""
+    text = ""
+    for table, mark in zip(tables, list(marks) + [None] * len(tables)):
+        rows = "\n".join(f"{name:30}{value:>20}" for name, value in table.items())
+        text += f"\nInitial Transient Solution\n--------------------------\n\nNode{'Voltage':>36}\n----{'-------':>36}\n{rows}\n\n"
+        text += f" Reference value :  0.00000e+00\n" + (f"operating point {mark}\n" if mark else "")
+    return text
+
+
+UP = {"vcc": "3.3", "xdut.xcmp_slp": "3.0063", "xdut.x0.dt": "0", "vvcc#branch": "-0.00434381"}
+DOWN = {"vcc": "3.3", "xdut.xcmp_slp": "3.29939", "xdut.x0.dt": "0", "vvcc#branch": "-0.00434381"}
+
+
+def test_operating_points_of_both_directions():
+    up, down = delay.read_operating_points(operating_point_log([UP, DOWN]))
+    assert up == {"vcc": 3.3, "xdut.xcmp_slp": 3.0063, "xdut.x0.dt": 0.0}
+    assert down["xdut.xcmp_slp"] == pytest.approx(3.29939)
+
+
+@pytest.mark.parametrize("tables, marks", [([UP], ("0",)), ([UP, DOWN, UP], ("0", "1", "0")), ([UP, DOWN], ("0",)),
+                                           ([UP, DOWN], ("1", "0")), ([{}, DOWN], ("0", "1"))])
+def test_a_missing_or_extra_operating_point_fails(tables, marks):
+    with pytest.raises(delay.BenchError, match="operating points"):
+        delay.read_operating_points(operating_point_log(tables, marks))
+
+
+@pytest.mark.parametrize("value", ["-nan", "oops", "3.3 V"])
+def test_a_garbled_operating_point_fails(value):
+    with pytest.raises(delay.BenchError, match="garbled"):
+        delay.read_operating_points(operating_point_log([{**UP, "xdut.xcmp_sln": value}, DOWN]))
+
+
+def test_an_operating_point_without_its_table_fails():
+    with pytest.raises(delay.BenchError, match="node table"):
+        delay.read_operating_points("Initial Transient Solution\nERROR: fatal error in ngspice\n")
+
+
+@pytest.mark.parametrize("downward, expected", [(0, 3.0063), (1, 3.29939)])
+def test_nodesets_give_each_direction_its_own_voltage(downward, expected):
+    up, down = delay.read_operating_points(operating_point_log([UP, DOWN]))
+    lines = delay.nodeset_lines(up, down, skip=("XDUT.X0.DT",))
+    assert len(lines) == 2 and not any("x0.dt" in line for line in lines)
+    line = [line for line in lines if "xcmp_slp" in line][0]
+    assert line.startswith(".nodeset v(xdut.xcmp_slp)={")
+    assert eval(line.split("={")[1].rstrip("}").replace("downward", str(downward))) == pytest.approx(expected)
+
+
+def test_nodesets_of_unequal_node_lists_fail():
+    with pytest.raises(delay.BenchError, match="different nodes"):
+        delay.nodeset_lines({"a": 1.0, "b": 2.0}, {"a": 1.0})
 
 
 # OPTION SETS

@@ -114,6 +114,7 @@ def test_a_branch_that_does_not_switch_fails():
 def test_testbench_edge_files_are_split(tmp_path):
     bits = [-0.05] * delay.TEST_EDGE + [0.05, 0.05]
     time, columns = waveforms(bits, 140e-12, 75e-12)
+    time = time + delay.Timing().edge - design.edge_time(delay.TEST_EDGE)
     table = np.column_stack([time] + [columns[name] for name in delay.COLUMNS])
     np.savetxt(tmp_path / "edge_up_0.001.txt", table, header="time " + " ".join(delay.COLUMNS), comments="")
     row = design.testbench_edges(tmp_path).splitlines()[2].split("|")

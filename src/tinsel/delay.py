@@ -14,19 +14,30 @@ from tinsel import spice
 
 PERIOD = 2.5e-9
 FIRST_EDGE = 0.5e-9
+# The testbench's own clock starts 0.6 periods sooner, so its first clkp fall comes 0.235 ns into the
+# run. The held state before that fall is the operating point and needs no simulated time.
+BENCH_CLOCK = FIRST_EDGE - 0.6 * PERIOD
 TEST_EDGE = 2  # settling edges before the one under test
 OVERDRIVES = (0.001, 0.01)
 WINDOW = 0.016  # threshold search range, V either side of zero
-STEPS = 10
+HALVINGS = 5  # bisection steps of the search, down to a 1 mV window
+STEPS = 7  # all steps of the search, the rest by regula falsi
+REGENERATED = 0.1  # |map - man| at which a decision counts as made, V
+SPEED_FROM = 10e-12  # after the sampling edge, where the clock's kick leaves the master latch nearest zero
+DECISION = 150e-12  # after the sampling edge, where a search run reads its decision
+TAU = 10e-12  # time constant of the regeneration speed, near the master latch's own
 # The npn13G2 followers stop some runs with a time step too small at a clock edge, depending on
 # corner, sample and integration settings. The deck is run again with the next set until one ends.
-ATTEMPTS = (("chgtol=1e-16", "5p"), ("xmu=0.4", "5p"), ("", "2p"))
+# Each set is (options, maximum step of the edge runs, maximum step of the search runs).
+ATTEMPTS = (("chgtol=1e-16", "5p", "20p"), ("xmu=0.4", "5p", "5p"), ("", "2p", "2p"))
 ABORTED = ("Timestep too small", "simulation(s) aborted", "could not be simulated")
 BRANCHES = ("dac1", "dac2")
 SMALLEST_STEP = 100e-6  # DAC1's full scale; each branch must step by at least half of it
 INPUT_BELOW_VCC = 0.6  # comparator input common mode
 DAC_BELOW_VCC = 0.6  # integrator common mode at the DAC outputs
 COLUMNS = ("clk", "out", "i1p", "i1n", "i2p", "i2n", "ivcc")
+THRESHOLD_AGREEMENT = 1e-7  # V, deck against search lines; both are printed with six digits
+SEARCH_MEASURES = ("decision", "qfrom", "qend", "crossing")
 MASTER = ("xcmp", "map", "man")  # comparator instance and its master latch outputs
 FLOAT = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -37,15 +48,19 @@ class BenchError(RuntimeError):
 
 @dataclass
 class Timing:
-    edge: float = FIRST_EDGE + TEST_EDGE * PERIOD
+    edge: float = BENCH_CLOCK + TEST_EDGE * PERIOD
 
     @property
     def step(self):
         return self.edge - 0.9 * PERIOD
 
     @property
-    def read(self):
-        return self.edge + 0.5 * PERIOD
+    def speed_from(self):
+        return self.edge + SPEED_FROM
+
+    @property
+    def decision(self):
+        return self.edge + DECISION
 
     @property
     def stop(self):
@@ -71,20 +86,28 @@ def master_nodes(subcircuits, top, instance="xdut"):
     raise spice.NetlistError(f"the master latch outputs {positive} and {negative} of {comparator} are not in {top}")
 
 
-def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, masters, attempt=ATTEMPTS[0]):
+def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, masters, attempt=ATTEMPTS[0],
+               first_pass=False, nodesets=()):
+    """The first pass only solves the operating point of each direction, for the nodesets of the second."""
+    folder = Path(folder)
     timing = Timing()
-    vce = Path(folder) / "vce.inc"
+    vce = folder / "vce.inc"
     vce.write_text("\n".join(spice.vce_measures(probes)) + "\n")
+    starts = folder / "nodeset.inc"
+    starts.write_text("\n".join(["* nodesets from the first pass of the delay testbench", *nodesets]) + "\n")
     fields = {
-        "HEADER": header, "NETLIST": netlist, "VCE": str(vce.resolve()), "VDD": f"{vdd:g}",
-        "TCLK": f"{FIRST_EDGE:g}", "TSTEP": f"{timing.step:g}", "TSTOP": f"{timing.stop:g}",
-        "TSEARCH": f"{timing.read + 0.05 * PERIOD:g}",
-        "TREAD": f"{timing.read:g}", "VCM_IN": f"{vcm_in:g}", "VDAC": f"{vdac:g}",
-        "WINDOW": f"{WINDOW:g}", "STEPS": str(STEPS), "OPTIONS": attempt[0], "MAXSTEP": attempt[1],
+        "HEADER": header, "NETLIST": netlist, "VCE": str(vce.resolve()), "NODESETS": str(starts.resolve()),
+        "VDD": f"{vdd:g}", "TCLK": f"{BENCH_CLOCK:g}", "TSTEP": f"{timing.step:g}", "TSTOP": f"{timing.stop:g}",
+        "FIRST_PASS": "1" if first_pass else "0",
+        "TFROM": f"{timing.speed_from:g}", "TREAD": f"{timing.decision:g}",
+        "TSEARCH": f"{timing.decision + 10e-12:g}", "QREAD": f"{REGENERATED:g}", "TAU": f"{TAU:g}",
+        "VCM_IN": f"{vcm_in:g}", "VDAC": f"{vdac:g}",
+        "WINDOW": f"{WINDOW:g}", "HALVINGS": str(HALVINGS), "STEPS": str(STEPS),
+        "OPTIONS": attempt[0], "MAXSTEP": attempt[1], "SEARCH_MAXSTEP": attempt[2],
         "OVERDRIVES": " ".join(f"{o:g}" for o in OVERDRIVES),
         "MASTER_P": masters[0], "MASTER_N": masters[1],
     }
-    path = Path(folder) / "delay_run.sp"
+    path = folder / ("delay_op.sp" if first_pass else "delay_run.sp")
     path.write_text(fill(template, fields))
     return path
 
@@ -100,19 +123,85 @@ def fill(template, fields):
 
 
 def read_thresholds(log_text):
-    """Threshold of each direction from the search lines, refusing a search that never crossed."""
+    """Threshold of each direction, interpolated on the regeneration speed between its last low and high
+    decisions, refusing a search that never crossed or that disagrees with the deck's own threshold."""
+    failed = re.findall(rf"^\s*meas tran ({'|'.join(SEARCH_MEASURES)}) .*failed", log_text, re.MULTILINE)
+    if failed:
+        raise BenchError(f"the search measure {failed[0]} failed")
     thresholds = {}
     for direction in ("up", "down"):
-        rows = [(float(m), float(v)) for m, v in re.findall(rf"^search {direction} ({FLOAT}) ({FLOAT})", log_text, re.MULTILINE)]
+        rows = [tuple(float(value) for value in row)
+                for row in re.findall(rf"^search {direction} ({FLOAT}) ({FLOAT}) ({FLOAT})\s*$", log_text, re.MULTILINE)]
         if len(rows) != STEPS:
             raise BenchError(f"search {direction}: {len(rows)} steps in the log, {STEPS} expected")
-        signs = {v > 0 for _, v in rows}
-        if len(signs) < 2:
-            raise BenchError(f"search {direction}: the decision never changed inside +-{WINDOW} V")
-        highs = [m for m, v in rows if v > 0]
-        lows = [m for m, v in rows if v <= 0]
-        thresholds[direction] = 0.5 * (min(highs) + max(lows))
+        thresholds[direction] = interpolated_threshold(rows, direction)
+        decks = re.findall(rf"^threshold {direction} ({FLOAT})\s*$", log_text, re.MULTILINE)
+        if len(decks) != 1:
+            raise BenchError(f"search {direction}: {len(decks)} threshold lines in the log, 1 expected")
+        if abs(float(decks[0]) - thresholds[direction]) > THRESHOLD_AGREEMENT:
+            raise BenchError(f"search {direction}: the deck placed its edges from {float(decks[0]):.6g} V, "
+                             f"the search lines give {thresholds[direction]:.6g} V")
     return thresholds
+
+
+def interpolated_threshold(rows, direction="up"):
+    """Zero of the signed regeneration speed between the highest low and the lowest high decision.
+
+    rows holds (input, decision, speed); the speed carries the decision's sign and lies in (0, 1].
+    """
+    for level, verdict, speed in rows:
+        if not (np.isfinite(level) and np.isfinite(verdict) and 0 < abs(speed) <= 1):
+            raise BenchError(f"search {direction}: the step at {level:.6g} V is garbled ({verdict:.6g}, {speed:.6g})")
+        if (speed > 0) != (verdict > 0):
+            raise BenchError(f"search {direction}: at {level:.6g} V the speed {speed:.6g} has not the sign of the decision")
+    highs = [(level, speed) for level, verdict, speed in rows if verdict > 0]
+    lows = [(level, speed) for level, verdict, speed in rows if verdict <= 0]
+    if not highs or not lows:
+        raise BenchError(f"search {direction}: the decision never changed inside +-{WINDOW} V")
+    (high, high_speed), (low, low_speed) = min(highs), max(lows)
+    if low >= high:
+        raise BenchError(f"search {direction}: a low decision at {low:.6g} V lies above a high one at {high:.6g} V")
+    return low - low_speed * (high - low) / (high_speed - low_speed)
+
+
+def read_operating_points(log_text):
+    """Node voltages of the first pass, for the up and then the down direction."""
+    points = []
+    for block in log_text.split("Initial Transient Solution")[1:]:
+        lines = iter(block.splitlines())
+        for line in lines:
+            if line.split()[:2] == ["Node", "Voltage"]:
+                break
+        else:
+            raise BenchError("an initial transient solution without its node table")
+        next(lines, None)
+        voltages = {}
+        for line in lines:
+            fields = line.split()
+            if not fields:
+                break
+            try:
+                value = float(fields[-1])
+            except ValueError:
+                value = np.nan
+            if len(fields) != 2 or not np.isfinite(value):
+                raise BenchError(f"initial transient solution: '{line.strip()}' is garbled")
+            if "#" not in fields[0]:
+                voltages[fields[0]] = value
+        points.append(voltages)
+    marks = re.findall(r"^operating point (\S+)\s*$", log_text, re.MULTILINE)
+    if len(points) != 2 or marks != ["0", "1"] or not all(points):
+        raise BenchError(f"the first pass gave {len(points)} operating points, one for each direction expected")
+    return points
+
+
+def nodeset_lines(up, down, skip=()):
+    """A .nodeset for every node, from its voltage in each direction (param downward 0 or 1)."""
+    if set(up) != set(down):
+        raise BenchError("the operating points of the two directions hold different nodes")
+    skip = {name.lower() for name in skip}
+    return [f".nodeset v({name})={{{up[name]:.6g}{down[name] - up[name]:+.6g}*downward}}"
+            for name in up if name.lower() not in skip]
 
 
 def crossing(time, signal, level, start):
@@ -245,9 +334,16 @@ def main(argv=None):
         masters = master_nodes(subcircuits, "tinsel_qdac")
         kit = Path(environment.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
         shutil.copy(kit, folder / ".spiceinit")
-        attempt, log_text = run_attempts(lambda attempt: write_deck(
-            template, folder, header, netlist, vdd, vdd - INPUT_BELOW_VCC, vdd - DAC_BELOW_VCC, probes, masters,
-            attempt))
+
+        def write(attempt, **passes):
+            return write_deck(template, folder, header, netlist, vdd, vdd - INPUT_BELOW_VCC, vdd - DAC_BELOW_VCC,
+                              probes, masters, attempt, **passes)
+
+        first = run_deck(write(ATTEMPTS[0], first_pass=True))
+        if any(mark in first for mark in ABORTED):
+            raise BenchError("the first pass found no operating point; see delay_op.out")
+        nodesets = nodeset_lines(*read_operating_points(first), skip=masters)
+        attempt, log_text = run_attempts(lambda attempt: write(attempt, nodesets=nodesets))
         results, where, hottest = figures(folder, log_text, probes)
     except (BenchError, spice.NetlistError, subprocess.TimeoutExpired, OSError) as error:
         print(f"delay: {error}", file=sys.stderr)
