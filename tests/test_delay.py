@@ -143,7 +143,7 @@ def test_a_speed_just_past_its_range_fails(speed, refused):
         assert 0.0 <= delay.interpolated_threshold(rows) <= 1e-3
 
 
-@pytest.mark.parametrize("row", [(1e-3, 0.3, -0.5), (1e-3, -0.3, 0.5), (float("nan"), 0.3, 0.5), (1e-3, float("inf"), 0.5)])
+@pytest.mark.parametrize("row", [(1e-3, 0.3, -0.5), (1e-3, -0.3, 0.5), (np.nan, 0.3, 0.5), (1e-3, np.inf, 0.5)])
 def test_a_garbled_search_step_fails(row):
     with pytest.raises(delay.BenchError):
         delay.interpolated_threshold([(0.0, -0.3, -0.5), row])
@@ -296,7 +296,8 @@ def operating_point_log(tables, marks=("0", "1")):
     text = ""
     for table, mark in zip(tables, list(marks) + [None] * len(tables)):
         rows = "\n".join(f"{name:30}{value:>20}" for name, value in table.items())
-        text += f"\nInitial Transient Solution\n--------------------------\n\nNode{'Voltage':>36}\n----{'-------':>36}\n{rows}\n\n"
+        text += "\nInitial Transient Solution\n--------------------------\n\n"
+        text += f"Node{'Voltage':>36}\n----{'-------':>36}\n{rows}\n\n"
         text += f" Reference value :  0.00000e+00\n" + (f"operating point {mark}\n" if mark else "")
     return text
 
@@ -342,6 +343,51 @@ def test_nodesets_give_each_direction_its_own_voltage(downward, expected):
 def test_nodesets_of_unequal_node_lists_fail():
     with pytest.raises(delay.BenchError, match="different nodes"):
         delay.nodeset_lines({"a": 1.0, "b": 2.0}, {"a": 1.0})
+
+
+def signoff_environment(tmp_path, monkeypatch):
+    """The variables that signoff sets for a command bench, with a kit that holds only its .spiceinit."""
+    kit = tmp_path / "pdk" / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit.mkdir(parents=True)
+    (kit / ".spiceinit").write_text("* kit\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "n.spice").write_text(HIERARCHICAL)
+    variables = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": tmp_path / "h.spice", "SIGNOFF_NETLIST": tmp_path / "n.spice",
+                 "SIGNOFF_VDD": "3.3", "PDK_ROOT": tmp_path / "pdk"}
+    for key, value in variables.items():
+        monkeypatch.setenv(key, str(value))
+    return folder
+
+
+def test_main_runs_the_first_pass_then_the_search_and_edges(tmp_path, monkeypatch, capsys):
+    folder = signoff_environment(tmp_path, monkeypatch)
+    probes = spice.hbt_probes(spice.read_netlist(HIERARCHICAL), "tinsel_qdac")
+    decks = []
+
+    def run_deck(deck):
+        decks.append(deck.name)
+        if deck.name == "delay_op.sp":
+            return operating_point_log([UP, DOWN])
+        write_edges(folder, {"dac1": 200e-12, "dac2": 230e-12})
+        return search_log(search(1e-3), search(-1e-3)) + "".join(f"\n{p.meas_name} = 1.1" for p in probes) + "\n"
+
+    monkeypatch.setattr(delay, "run_deck", run_deck)
+    assert delay.main() == 0
+    assert decks == ["delay_op.sp", "delay_run.sp"]
+    assert ".nodeset v(xdut.xcmp_slp)=" in (folder / "nodeset.inc").read_text()
+    assert "loop_delay_pct = 9.2" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log, message", [
+    ("Error: The operating point could not be simulated successfully.\n", "no operating point"),
+    ("ngspice stopped\n", "operating points"),
+])
+def test_main_fails_without_the_first_pass(tmp_path, monkeypatch, capsys, log, message):
+    signoff_environment(tmp_path, monkeypatch)
+    monkeypatch.setattr(delay, "run_deck", lambda deck: log)
+    assert delay.main() == 1
+    assert message in capsys.readouterr().err
 
 
 # OPTION SETS

@@ -28,7 +28,8 @@ DECISION = 150e-12  # after the sampling edge, where a search run reads its deci
 TAU = 10e-12  # time constant of the regeneration speed, near the master latch's own
 # The npn13G2 followers stop some runs with a time step too small at a clock edge, depending on
 # corner, sample and integration settings. The deck is run again with the next set until one ends.
-# Each set is (options, maximum step of the edge runs, maximum step of the search runs).
+# Each set is (options, maximum step of the edge runs, maximum step of the search runs). Only the
+# first set searches with 20 ps, because with xmu = 0.4 a 20 ps search run stopped at tt.
 ATTEMPTS = (("chgtol=1e-16", "5p", "20p"), ("xmu=0.4", "5p", "5p"), ("", "2p", "2p"))
 ABORTED = ("Timestep too small", "simulation(s) aborted", "could not be simulated")
 BRANCHES = ("dac1", "dac2")
@@ -130,8 +131,8 @@ def read_thresholds(log_text):
         raise BenchError(f"the search measure {failed[0]} failed")
     thresholds = {}
     for direction in ("up", "down"):
-        rows = [tuple(float(value) for value in row)
-                for row in re.findall(rf"^search {direction} ({FLOAT}) ({FLOAT}) ({FLOAT})\s*$", log_text, re.MULTILINE)]
+        pattern = rf"^search {direction} ({FLOAT}) ({FLOAT}) ({FLOAT})\s*$"
+        rows = [tuple(float(value) for value in row) for row in re.findall(pattern, log_text, re.MULTILINE)]
         if len(rows) != STEPS:
             raise BenchError(f"search {direction}: {len(rows)} steps in the log, {STEPS} expected")
         thresholds[direction] = interpolated_threshold(rows, direction)
@@ -153,7 +154,7 @@ def interpolated_threshold(rows, direction="up"):
         if not (np.isfinite(level) and np.isfinite(verdict) and 0 < abs(speed) <= 1):
             raise BenchError(f"search {direction}: the step at {level:.6g} V is garbled ({verdict:.6g}, {speed:.6g})")
         if (speed > 0) != (verdict > 0):
-            raise BenchError(f"search {direction}: at {level:.6g} V the speed {speed:.6g} has not the sign of the decision")
+            raise BenchError(f"search {direction}: at {level:.6g} V the speed {speed:.6g} has not the decision's sign")
     highs = [(level, speed) for level, verdict, speed in rows if verdict > 0]
     lows = [(level, speed) for level, verdict, speed in rows if verdict <= 0]
     if not highs or not lows:
