@@ -151,8 +151,8 @@ plan's target is 6 mA.
 The sign-off configuration extracts wiring capacitance only (parasitics "c"). We measured once what
 wire resistance adds, with the delay testbench on the extracted tinsel_qdac at tt. The study
 configuration signoff/study_rc.toml includes the locked limits and the same delay bench and sets
-parasitics "rc". It also raises patience, because the rc run takes about 11 minutes, longer than
-the bench's 10.
+parasitics "rc". It also raises patience, because the rc run costs about five times as much as the
+c run and comes near the bench's own time-out on a slower machine.
 
 | parasitics | loop delay at tt | worst edge | largest VCE | vcc current | ngspice CPU | devices | nets |
 |---|---|---|---|---|---|---|---|
@@ -199,3 +199,73 @@ and the bias cell will add to that. Three corners would then take at least 30 mi
 two cores. The sndr issue must therefore choose its tolerances by the waveform comparison of design
 review R4 (reltol 1e-3 halves the cost, but its accuracy has not been checked) and may need a
 comparator with fewer devices. This is the largest open risk to the CI time budget.
+
+## Run time of the delay testbench
+
+One run of the delay testbench (one corner or one mismatch sample of the extracted tinsel_qdac) costs
+about 20 core-seconds, against 47 to 60 before. Every edge that the loop delay row reads stays
+within 0.08 ps of the earlier run, and the largest VCE within 1.5 mV.
+
+| run | core-seconds before | core-seconds after | latest edge before | latest edge after | largest change of an edge | largest VCE before | largest VCE after |
+|---|---|---|---|---|---|---|---|
+| tt | 49.1 | 18.5 | 245.2 ps (9.81 %) | 245.1 ps (9.80 %) | 0.06 ps | 1.2748 V | 1.2748 V |
+| slow | 60.5 | 20.7 | 284.9 ps (11.40 %) | 284.8 ps (11.39 %) | 0.06 ps | 1.2777 V | 1.2771 V |
+| fast | 59.3 | 22.2 | 208.6 ps (8.34 %) | 208.6 ps (8.34 %) | 0.03 ps | 1.3189 V | 1.3204 V |
+| tt, 10 mismatch samples | 47.4 to 59.0 | 19.3 to 26.3 | 237.5 to 249.3 ps | 237.5 to 249.3 ps | 0.08 ps | 1.2615 V to 1.2812 V | 1.2616 V to 1.2812 V |
+
+The change of an edge is taken for each of the four 1 mV edges (DAC1 and DAC2, rising and falling)
+of a run against the same run before, and the table gives the largest. The 10 mV edges moved by at
+most 0.03 ps, and the largest VCE of a mismatch sample by at most 0.7 mV.
+
+Runs: `signoff sim signoff/photodiode_400m.toml delay --samples 0 -j 2 --out FOLDER` for the corners
+and `signoff sim signoff/photodiode_400m.toml delay --corner tt --samples 10 -j 2 --out FOLDER` for
+the samples, both under `taskset -c 2,3`, before at commit 49aa5f0 and after at commit b781c73,
+2026-12-20. The machine is an 8-core AMD EPYC shared with other runs. The core-seconds are the user
+time of `/usr/bin/time` around each ngspice call (a wrapper ahead of ngspice on the path), summed
+over the calls of a run. The 13 runs took 690 core-seconds before and 282 after, and signoff's own
+wall time fell from 111 s to 43 s for the corners and from 314 s to 136 s for the samples.
+
+The user time moves with the load of the machine, which other runs share. The kept decks of the
+tt, slow and fast runs were timed again, with the old and the new deck of a corner side by side or
+one after the other on one core. The old decks then took 54 s to 86 s and the new ones 16 s to 24 s,
+a ratio of 3.0 to 4.3 corner by corner. The 130 core-seconds of the earlier sign-off run were
+measured on another machine, where the same deck took about 2.6 times as long (129 s at tt, Wire
+resistance). By the ratios of these repeated timings a run should cost 30 s to 43 s there. The
+signoff runs in the table, made at different loads, give ratios of 2.1 to 2.9 run by run, and the
+lowest of them would put a run at 63 s.
+
+The earlier run held 24 transients at a 5 ps maximum step: 20 search runs of 6.9 ns (10 bisection
+steps for each direction, the decision read at the bitstream output 1.25 ns after the sampling edge)
+and 4 edge runs of 8 ns. Every transient began with an operating point that needed gmin stepping
+(0.4 s, 1200 Newton iterations), because Newton fails from zero under the `.ic` of the master latch.
+At tt a search run took 2.26 s and an edge run 2.27 s (ngspice's `rusage`, one core). The run now
+differs as follows.
+
+- A first pass solves the operating point of each direction once (about 1 s). Every node of the
+  main pass starts from it by `.nodeset`, and its operating points converge without gmin stepping.
+- Each direction takes 5 bisection steps down to a 1 mV window and then 2 regula falsi (Illinois)
+  steps on the signed regeneration speed of the master latch, exp(-(t - t0) / 10 ps). Here t is the
+  time at which |map - man| reaches 0.1 V and t0 lies 10 ps after the sampling edge. The threshold
+  is interpolated on the speed between the last low and the last high decision.
+- A search run reads its decision from the master latch 150 ps after the sampling edge, ends 10 ps
+  later and uses a 20 ps maximum step. It costs about 0.55 s.
+- The clock starts 1.5 ns sooner, because the held state before its first falling edge is already
+  the operating point. With only this change and fixed thresholds, the edges at tt moved by 0.002 ps.
+- The edge runs keep their 5 ps maximum step, overdrives and load. They are 6.5 ns long and cost
+  about 1.7 s each.
+
+A 17-step bisection (0.24 uV) at tt, slow, fast and mismatch samples 3 and 5 placed the thresholds
+within 9 uV of the interpolated ones (decks not committed). The earlier search read the middle of a
+31 uV bracket, so the thresholds moved by up to 16 uV, which shifts a 1 mV edge by less than 0.05 ps
+at its slope of about 3 ps per mV. The mean vcc current of the edge runs reads about 0.004 mA lower
+in every run (4.304 mA at tt), because the runs hold the quiet state 1.5 ns less.
+
+The bench's time-out is 5 minutes. A run that needs every option set costs about 100 core-seconds
+here (at tt, the second set 25 s and the third, with a 2 ps maximum step throughout, 52 s), which is
+about 4.3 minutes at the 2.6 times slower machine. None of the 13 runs needed more than the first
+set.
+
+The rc study (Wire resistance) now costs 106 core-seconds at tt, 9 s of them in the first pass
+(`signoff sim signoff/study_rc.toml delay --corner tt --samples 0`, commit b781c73 with the bench's
+time-out in signoff/study_rc.toml also set to 5 minutes, 2026-12-20). It reads 264.5 ps (10.58 %,
+DAC1 falling), 1.257 V and 3.72 mA, as in the table of that section.

@@ -292,10 +292,12 @@ tinsel_dac:
 
 The sign-off testbench benches/delay.sp measures the same edges by another method. Its operating
 point is solved with the master latch holding and its outputs set by `.ic` from the previous
-decision, so that decision has been held since long before the run, and the first sampling edge
-follows one period later. The input steps one period before the edge under test, the threshold of
-each direction is searched by bisection inside the run, and each bitstream output carries 1 pF. Each
-DAC output is timed on its own and the later output of a branch counts. On the schematic it gives:
+decision, so that decision has been held since long before the run. The clock's first falling edge
+comes 0.235 ns into the run, and the edge under test is the second sampling edge. The input steps
+one period before it, and each bitstream output carries 1 pF. The threshold of each direction is
+searched inside the run, first by bisection down to a 1 mV window and then by regula falsi on the
+regeneration speed of the master latch (Budget, Run time of the delay testbench). Each DAC output
+is timed on its own and the later output of a branch counts. On the schematic it gives:
 
 | corner | latest edge, 1 mV | latest edge, 10 mV | loop delay | largest VCE | vcc current |
 |---|---|---|---|---|---|
