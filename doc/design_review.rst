@@ -4,8 +4,8 @@ Design review
 The architecture was read by three reviewers before any cell was drawn (findings R1 to R12), and a
 second reading of the plan and the specification added S1 to S3. The review of the changed plan
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
-while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 by the
-closed-loop transistor run of the compensation study. Each
+while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 and B7
+by closed-loop transistor runs. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -235,9 +235,10 @@ Findings
      - A bleed of about 3 uA on each cascode source of tinsel_dac (XMBP, XMBN) keeps the cascode of
        the off side conducting, so its source sits at a level that the bleed sets instead of
        floating up. The turn-on edges after one, sixteen and a long run of equal decisions agree
-       within 0.2 ps on the schematic and within 1.6 ps on the extracted tinsel_qdac at every
-       corner, against 2.5 ps allowed, and come 15 ps to 40 ps sooner on the schematic. The bleeds
-       cost 32 uA of DAC output current and 0.1 dB of DAC1 noise.
+       within 0.2 ps on the schematic and within 0.3 ps on the extracted tinsel_qdac at every
+       corner, against 2.5 ps allowed, and come 15 ps to 40 ps sooner on the schematic. The
+       latest edge of the delay testbench falls by 52 ps to 58 ps. The bleeds cost 32 uA of DAC
+       output current and 0.1 dB of DAC1 noise.
      - history tables of doc/sizing_qdac.md (Off time of the DAC outputs: ``tinsel design --parts
        history --histories 1,16,long`` on the schematic and with ``--netlist`` on signoff's
        extraction, tt, slow and fast); the loop_delay rows
@@ -281,6 +282,21 @@ Findings
        (test_the_dt_model_with_the_skew_of_the_loop_holds_each_transistor_run,
        test_the_long_hold_skew_puts_the_slow_transistor_run_outside_the_model)
      - open; the A* router is not built yet
+   * - B7
+     - The first layout with the cascode bleeds routed the tail mirror's gate (ibias, vbn in the
+       cells) beside drvn over about 100 um in tinsel_qdac, 61 fF against 9 fF beside drvp. Every
+       decision kicked the gates of all DAC tails in its own direction, the new on current settled
+       over about five periods, and the DAC error was even in the data. The closed-loop transistor
+       runs gave 44.1 dB to 44.9 dB with HD2 of -43 dBc to -45 dBc at the three corners.
+     - high
+     - The router runs every bias net (only MOS gates, diode-connected drains and the bias ports of
+       cells) between the vcc and vss columns and trunks, or beside an empty place where a
+       supply has none. The coupling to ibias falls to 1.1 fF from drvp and 1.4 fF from drvn, and
+       the on current of the extracted cell settles like the schematic's.
+     - tests/test_layout.py (test_bias_column_stands_between_the_supply_columns and the bias trunk
+       tests); ``tinsel design --parts history`` on the extraction (doc/sizing_qdac.md, Off time
+       of the DAC outputs); the closed-loop transistor runs of doc/eld_study.md
+     - fixed in the router
 
 Also found
 ----------

@@ -8,25 +8,28 @@ HD3) are added with those parts.
 ## Loop delay
 
 The loop delay row allows 25 % of Ts (625 ps). The delay testbench on the extracted tinsel_qdac
-gives the figures below (`signoff run signoff/photodiode_400m.toml`, commit 60b8726 with only
-documents and a test changed in the work tree, 2026-12-19). The latest edge is the later output of either DAC
-branch, either direction, 1 mV beyond the comparator's own threshold, with 1 pF on each bitstream
-output, after a long run of equal decisions.
+gives the figures below (`signoff run signoff/photodiode_400m.toml`, commit dd36214, 2026-12-20).
+The latest edge is the later output of either DAC branch, either direction, 1 mV beyond the
+comparator's own threshold, with 1 pF on each bitstream output, after a long run of equal decisions.
 
-| corner | latest edge | loop delay | at 10 mV |
-|---|---|---|---|
-| tt | 245.2 ps | 9.81 % | 9.53 % |
-| slow | 284.9 ps | 11.40 % | 10.98 % |
-| fast | 208.6 ps | 8.34 % | 8.21 % |
-| tt, 10 mismatch samples | 237.5 to 249.3 ps | 9.50 % to 9.97 % | 9.26 % to 9.69 % |
+| corner | latest edge | loop delay | at 10 mV | largest VCE | vcc current |
+|---|---|---|---|---|---|
+| tt | 190.9 ps | 7.63 % | 7.38 % | 1.28 V | 4.32 mA |
+| slow | 226.9 ps | 9.08 % | 8.67 % | 1.29 V | 4.33 mA |
+| fast | 156.9 ps | 6.27 % | 6.15 % | 1.32 V | 4.26 mA |
+| tt, 10 mismatch samples | 192.1 to 199.2 ps | 7.68 % to 7.97 % | 7.41 % to 7.67 % | 1.27 V to 1.29 V | 4.17 mA to 4.36 mA |
 
-The testbench before commit 3b84f31 read 216.0 ps, 255.3 ps and 179.4 ps, because its operating
-point left the output that turns on with a short off time (doc/sizing_qdac.md, The two delay
-questions). The present figures are the slowest case, and after one period off the turn-on edge
-comes about 19 ps sooner on the schematic. Extraction adds about 130 ps at tt to the schematic's
-114.8 ps. The extracted tinsel_qdac carries 871 fF of wiring capacitance (signoff's pex figure of
-the same run). The margin to the row is left to the compensation study, which solves the
-coefficients for the measured edges.
+The cascode bleeds of tinsel_dac (design review B4) took 52 ps to 58 ps off the latest edge at every
+corner. Before them the same testbench read 245.2 ps (9.81 %), 284.9 ps (11.40 %) and 208.6 ps
+(8.34 %), and 9.50 % to 9.97 % over the samples (commit 60b8726, 2026-12-19), because the output
+that turns on after a long hold had to pull its floating cascode source down first. With the bleeds
+the long hold is no longer the slowest history, and the edge after one period off agrees with it
+within 0.3 ps (doc/sizing_qdac.md, Off time of the DAC outputs). The turn-on edge on the schematic
+is 79.2 ps at tt, so extraction adds about 110 ps. The extracted tinsel_qdac carries 1028 fF of
+wiring capacitance (signoff's pex figure of the same run, 871 fF before the bleeds and the routing
+of the bias nets between the supplies). The vcc current does not include the DAC tails and bleeds,
+which the testbench feeds from its own sources. The margin to the row is left to the compensation
+study, which solves the coefficients for the measured edges.
 
 ## SNDR statistics of the DT model
 
@@ -147,9 +150,10 @@ margin on a busy machine.
 
 ## Supply current
 
-tinsel_qdac draws 4.31 mA at tt, 4.32 mA at slow and 4.25 mA at fast, and 4.20 mA to 4.32 mA over the
-mismatch samples (same runs, mean over the edge transients). The block's limit is 8 mA, and the
-plan's target is 6 mA.
+tinsel_qdac draws 4.32 mA at tt, 4.33 mA at slow and 4.26 mA at fast, and 4.17 mA to 4.36 mA over the
+mismatch samples (the runs of Loop delay, mean over the edge transients). The DAC tails (0.25 mA) and
+the cascode bleeds (32 uA at tt, 38 uA at fast) are drawn through the DAC outputs, so in the block
+they come from the integrator loads. The block's limit is 8 mA, and the plan's target is 6 mA.
 
 ## Wire resistance
 

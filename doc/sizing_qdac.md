@@ -224,28 +224,37 @@ Extracted tinsel_qdac, ps after the sampling edge:
 
 | corner | equal decisions before | without bleeds, to + | to - | with bleeds, to + | to - | with bleeds, turning off, to + | to - |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 198.5 | 203.2 | 183.1 | 184.9 | 145.9 | 144.6 |
-| tt | 16 | 212.8 | 222.0 | 184.1 | 183.5 | 146.8 | 143.5 |
-| tt | long | 224.6 | 239.1 | 184.2 | 183.6 | 146.9 | 143.5 |
-| slow | 1 | 231.0 | 236.7 | 214.7 | 217.7 | 169.2 | 169.3 |
-| slow | 16 | 248.7 | 259.8 | 216.0 | 216.1 | 170.4 | 168.0 |
-| slow | long | 252.9 | 267.2 | 216.1 | 216.4 | 170.6 | 168.2 |
-| fast | 1 | 167.7 | 171.4 | 152.9 | 153.4 | 124.1 | 121.6 |
-| fast | 16 | 178.6 | 185.8 | 153.7 | 152.3 | 124.9 | 120.6 |
-| fast | long | 199.1 | 214.1 | 153.7 | 152.2 | 125.0 | 120.6 |
+| tt | 1 | 198.5 | 203.2 | 185.0 | 184.2 | 151.3 | 141.7 |
+| tt | 16 | 212.8 | 222.0 | 184.8 | 183.9 | 151.2 | 141.4 |
+| tt | long | 224.6 | 239.1 | 185.0 | 184.1 | 151.4 | 141.7 |
+| slow | 1 | 231.0 | 236.7 | 216.9 | 216.6 | 175.7 | 166.0 |
+| slow | 16 | 248.7 | 259.8 | 216.6 | 216.3 | 175.6 | 165.9 |
+| slow | long | 252.9 | 267.2 | 216.9 | 216.6 | 175.8 | 166.1 |
+| fast | 1 | 167.7 | 171.4 | 154.4 | 153.0 | 128.6 | 119.2 |
+| fast | 16 | 178.6 | 185.8 | 154.3 | 152.8 | 128.4 | 118.9 |
+| fast | long | 199.1 | 214.1 | 154.5 | 153.0 | 128.6 | 119.1 |
 
-Runs: with the bleeds, `make design JOBS=2` (schematic) and `tinsel design --corners tt,slow,fast
---parts history --histories 1,16,long --netlist build/b4/ext_after/tinsel_qdac.spice` (extraction
-written by `signoff extract ... --to build/b4/ext_after`), both at commit e854112; without them, the
-same two commands on the cells of commit 49aa5f0 with the decks of commit 13b7b67; 2026-12-20.
+Runs: with the bleeds, `make design JOBS=2` (schematic) at commit e854112 and `tinsel design --corners
+tt,slow,fast --parts history --histories 1,16,long --netlist build/b4/ext_shield/tinsel_qdac.spice`
+(extraction written by `signoff extract signoff/photodiode_400m.toml tinsel_qdac --to build/b4/ext_shield`)
+at commit dd36214; without them, the same two commands on the cells of commit 49aa5f0 with the decks
+of commit 13b7b67; 2026-12-20.
 
 With the bleeds the turn-on edges of the three histories agree within 0.2 ps on the schematic and
-within 1.4 ps (tt), 1.6 ps (slow) and 1.2 ps (fast) in each direction on the extracted cell, against
-the 2.5 ps that design review B4 allows. The cascode source before the edge is the same after every
-history to 1 mV (2.295 V at tt, 1.962 V at slow and 2.631 V at fast). On the extracted cell the two
-directions of the turn-on edge now differ by at most 3 ps, where they differed by 4 ps to 15 ps
-without the bleeds, so much of the edge skew of design review B6 came from the same floating node.
-The turn-off edges still differ by up to 4.4 ps between the directions.
+within 0.3 ps in each direction on the extracted cell at every corner, against the 2.5 ps that design
+review B4 allows. The cascode source before the edge is the same after every history to 1 mV
+(2.294 V at tt, 1.962 V at slow and 2.631 V at fast). On the extracted cell the two directions of the
+turn-on edge now differ by at most 1.5 ps, where they differed by 4 ps to 15 ps without the bleeds,
+so much of the edge skew of design review B6 came from the same floating node. The turn-off edges
+differ by 9.5 ps between the directions in the present layout, which B6 keeps open.
+
+The first layout with the bleeds put the tail mirror's gate line (ibias, vbn in the cells) beside
+drvn over about 100 um of Metal4 and Metal3 in tinsel_qdac, 61 fF against 9 fF beside drvp. Each
+decision then kicked the gate of every DAC tail in the direction of the decision, the new on current
+settled over about five periods, and the turn-on edges of the extracted cell still moved by 1.6 ps
+with the history. In the closed loop this was an even error of the DAC that gave HD2 of -43 dBc to
+-45 dBc (design review B7). The router now runs every bias net between the vcc and vss columns and
+trunks, which leaves 1.1 fF beside drvp and 1.4 fF beside drvn.
 
 The bleeds move the turn-on edge 15 ps to 40 ps earlier on the schematic, because the cascode source
 has less to fall. Their cost is small:
