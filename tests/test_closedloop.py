@@ -472,5 +472,5 @@ def test_the_fitted_periods_must_hold_a_band(osr, refused):
 def test_a_netlist_without_the_slave_outputs_fails(tmp_path):
     kit, netlist = fake_kit(tmp_path)
     netlist.write_text(".subckt tinsel_qdac vcc vss\nX0 xcmp_man xcmp_map e vss npn13G2\n.ends\n")
-    with pytest.raises(closedloop.BenchError, match="tinsel_qdac.spice: net xcmp.slp is not in tinsel_qdac"):
+    with pytest.raises(closedloop.BenchError, match="flat.spice: net xcmp.slp is not in tinsel_qdac"):
         closedloop.simulate(closedloop.Loop(1.0, 1.5, 0.07), 10, netlist, "tt", tmp_path / "run", kit)
