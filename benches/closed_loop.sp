@@ -32,10 +32,9 @@ Vclkp clkp 0 PULSE({vdd} {vdd-vswing} {tclk+0.5*period-15p} 30p 30p {0.5*period-
 Vclkn clkn 0 PULSE({vdd-vswing} {vdd} {tclk+0.5*period-15p} 30p 30p {0.5*period-30p} {period})
 
 * FIRST DECISION
-* The master latch, holding while clkp is high, and the transparent slave start from a low decision
-* (q < 0), and the integrators start empty. A slave left undecided by the operating point stopped
-* some runs in their first picosecond.
-.ic v(@MASTER_P@)={vdd-0.3} v(@MASTER_N@)={vdd} v(@SLAVE_P@)={vdd-0.3} v(@SLAVE_N@)={vdd} v(x1)=0 v(xc)=0
+* The operating point leaves the slave latch undecided, so the master latch, holding while clkp is
+* high, starts from a low decision (q < 0) and the integrators start empty.
+.ic v(@MASTER_P@)={vdd-0.3} v(@MASTER_N@)={vdd} v(x1)=0 v(xc)=0
 
 * DAC OUTPUTS HELD AT THE INTEGRATOR COMMON MODE
 Vi1p i1p 0 {vcm}

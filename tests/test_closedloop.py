@@ -12,7 +12,7 @@ WAVE = CASES / "closed_loop_wave.txt"
 PERIOD = closedloop.PERIOD
 SMALL = closedloop.Record(settle=8, points=64, signal_bin=5, osr=2)
 CYCLES = SMALL.cycles
-FLAT = ".subckt tinsel_qdac vcc vss\nX0 xcmp_man xcmp_map e vss npn13G2\nX1 xcmp_sln xcmp_slp e vss npn13G2\n.ends\n"
+FLAT = ".subckt tinsel_qdac vcc vss\nX0 xcmp_man xcmp_map e vss npn13G2\n.ends\n"
 
 
 def mod2(cycles, points, signal_bin, amplitude=0.5):
@@ -57,12 +57,11 @@ def test_the_template_is_filled_completely():
     tz, c = closedloop.compensated()
     loop = closedloop.Loop(1.0, c, tz)
     fields = closedloop.deck_fields(loop, 200, "/run/header.spice", "/run/tinsel_qdac.spice", 3.3,
-                                    ("xdut.xcmp_map", "xdut.xcmp_man", "xdut.xcmp_slp", "xdut.xcmp_sln"))
+                                    ("xdut.xcmp_map", "xdut.xcmp_man"))
     deck = closedloop.fill(closedloop.TEMPLATE.read_text(), fields)
     assert "@" not in deck
     assert deck.splitlines()[0].startswith("* tinsel closed-loop testbench")
-    assert (".ic v(xdut.xcmp_map)={vdd-0.3} v(xdut.xcmp_man)={vdd} v(xdut.xcmp_slp)={vdd-0.3} "
-            "v(xdut.xcmp_sln)={vdd} v(x1)=0 v(xc)=0") in deck
+    assert ".ic v(xdut.xcmp_map)={vdd-0.3} v(xdut.xcmp_man)={vdd} v(x1)=0 v(xc)=0" in deck
     assert f".param b={loop.c:.9g}" in deck
     assert f"tran 2p {closedloop.stop_time(200):.6g} 0 100p" in deck
     assert ".param frequency=1074218.75" in deck
@@ -467,10 +466,3 @@ def test_the_fitted_periods_must_hold_a_band(osr, refused):
             closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 4, lengths=1, tail=1, osr=osr)
     else:
         assert closedloop.dac_edges(time, columns, bits, "i1p", "i1n", 4, lengths=1, tail=1, osr=osr).rises[0] == 20
-
-
-def test_a_netlist_without_the_slave_outputs_fails(tmp_path):
-    kit, netlist = fake_kit(tmp_path)
-    netlist.write_text(".subckt tinsel_qdac vcc vss\nX0 xcmp_man xcmp_map e vss npn13G2\n.ends\n")
-    with pytest.raises(closedloop.BenchError, match="flat.spice: net xcmp.slp is not in tinsel_qdac"):
-        closedloop.simulate(closedloop.Loop(1.0, 1.5, 0.07), 10, netlist, "tt", tmp_path / "run", kit)

@@ -95,12 +95,11 @@ def stop_time(cycles):
     return FIRST_EDGE + (cycles + 1) * PERIOD
 
 
-def deck_fields(loop, cycles, header, netlist, vdd, latches, attempt=ATTEMPTS[0], full=(FULL1, FULL2), record=Record()):
-    """latches: the master and slave latch outputs (map, man, slp, sln) as ngspice names."""
+def deck_fields(loop, cycles, header, netlist, vdd, masters, attempt=ATTEMPTS[0], full=(FULL1, FULL2), record=Record()):
     return {
         "HEADER": header, "NETLIST": netlist, "VDD": f"{vdd:g}", "TCLK": f"{FIRST_EDGE:g}",
         "TSTOP": f"{stop_time(cycles):.6g}", "OPTIONS": attempt[0], "MAXSTEP": attempt[1],
-        "MASTER_P": latches[0], "MASTER_N": latches[1], "SLAVE_P": latches[2], "SLAVE_N": latches[3],
+        "MASTER_P": masters[0], "MASTER_N": masters[1],
         "A": f"{loop.a:.9g}", "B": f"{loop.b:.9g}", "TZ": f"{loop.tz:.9g}", "RHO": f"{loop.rho:.9g}",
         "VU": f"{loop.vu:.9g}", "FULL1": f"{full[0]:.6g}", "FULL2": f"{full[1]:.6g}",
         "AMPLITUDE": f"{loop.amplitude:.9g}",
@@ -423,11 +422,7 @@ def simulate(loop, cycles, netlist, corner, folder, pdk_root, full=(FULL1, FULL2
     local = folder / "tinsel_qdac.spice"
     if Path(netlist).resolve() != local:
         shutil.copy(netlist, local)
-    subcircuits = spice.read_netlist(local.read_text(), str(local))
-    try:
-        latches = tuple(design.inner_node(subcircuits, path, TOP) for path in design.LATCHES)
-    except design.DesignError as error:
-        raise BenchError(f"{local}: {error}") from None
+    masters = delay.master_nodes(spice.read_netlist(local.read_text(), str(local)), TOP)
     text, vdd = corner_header(corner, pdk_root)
     header = folder / "header.spice"
     header.write_text(text)
@@ -437,7 +432,7 @@ def simulate(loop, cycles, netlist, corner, folder, pdk_root, full=(FULL1, FULL2
     for index, attempt in enumerate(ATTEMPTS):
         (folder / WAVE).unlink(missing_ok=True)
         deck = folder / f"closed_loop_run{index}.sp"
-        deck.write_text(fill(template, deck_fields(loop, cycles, header, local, vdd, latches, attempt, full)))
+        deck.write_text(fill(template, deck_fields(loop, cycles, header, local, vdd, masters, attempt, full)))
         log_text, seconds = run_deck(deck)
         cpu.append(seconds)
         if not stopped_early(log_text):
