@@ -215,6 +215,17 @@ def test_a_stopped_run_is_repeated_with_chgtol(tmp_path, monkeypatch):
     assert (tmp_path / "run" / "tinsel_qdac.spice").read_text() == FLAT
 
 
+def test_a_run_stopped_twice_is_repeated_with_the_gear_method(tmp_path, monkeypatch):
+    kit, netlist = fake_kit(tmp_path)
+    logs = iter([("tran simulation(s) aborted\n", 1.0), ("doAnalyses: TRAN:  Timestep too small\n", 2.0),
+                 ("done\n", 3.0)])
+    decks = []
+    monkeypatch.setattr(closedloop, "run_deck", lambda deck: decks.append(deck.read_text()) or next(logs))
+    attempt, cpu = closedloop.simulate(closedloop.Loop(1.0, 1.5, 0.07), 10, netlist, "tt", tmp_path / "run", kit)
+    assert attempt == closedloop.ATTEMPTS[2] and cpu == [1.0, 2.0, 3.0]
+    assert "method=gear" not in decks[1] and "method=gear trtol=1" in decks[2]
+
+
 def test_every_stopped_run_fails(tmp_path, monkeypatch):
     kit, netlist = fake_kit(tmp_path)
     monkeypatch.setattr(closedloop, "run_deck", lambda deck: ("tran simulation(s) aborted\n", 1.0))

@@ -29,7 +29,9 @@ FULL1 = 101.33e-6  # settled differential DAC currents of the extracted tinsel_q
 FULL2 = 151.98e-6
 VU = 0.125  # volts per unit at the comparator input
 LEVEL = -4.0
-ATTEMPTS = (("", "100p"), ("chgtol=1e-16", "100p"))
+# The extraction with the cascode bleeds stopped at slow and fast under the first two sets, at a clock
+# edge or in the first picosecond, and ran with the gear method and a tight truncation error.
+ATTEMPTS = (("", "100p"), ("chgtol=1e-16", "100p"), ("method=gear trtol=1", "100p"))
 WAVE = "closed_loop_wave.txt"
 COLUMNS = ("out", "clk", "x1", "xc", "q", "ivcc", "i1p", "i1n", "i2p", "i2n")
 BRANCHES = {"dac1": ("i1p", "i1n"), "dac2": ("i2p", "i2n")}

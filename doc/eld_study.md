@@ -92,20 +92,27 @@ over four filters, four pulses and four delays, and a ramped pulse matches scipy
 
 | corner | DAC | 50 % point | centroid | up minus down |
 |---|---|---|---|---|
-| tt | DAC1 | 219.0 ps (8.76 %) | 197.3 ps (7.89 %) | -8.8 ps |
-| tt | DAC2 | 219.6 ps (8.79 %) | 199.5 ps (7.98 %) | -8.8 ps |
-| slow | DAC1 | 255.3 ps (10.21 %) | 231.5 ps (9.26 %) | -9.5 ps |
-| slow | DAC2 | 256.1 ps (10.24 %) | 234.0 ps (9.36 %) | -9.3 ps |
-| fast | DAC1 | 185.5 ps (7.42 %) | 166.2 ps (6.65 %) | -7.9 ps |
-| fast | DAC2 | 186.1 ps (7.44 %) | 168.1 ps (6.73 %) | -7.9 ps |
+| tt | DAC1 | 182.1 ps (7.28 %) | 173.3 ps (6.93 %) | +6.0 ps |
+| tt | DAC2 | 178.6 ps (7.14 %) | 160.6 ps (6.43 %) | +6.0 ps |
+| slow | DAC1 | 216.5 ps (8.66 %) | 207.5 ps (8.30 %) | +5.6 ps |
+| slow | DAC2 | 212.5 ps (8.50 %) | 193.4 ps (7.74 %) | +5.6 ps |
+| fast | DAC1 | 149.4 ps (5.98 %) | 141.2 ps (5.65 %) | +6.7 ps |
+| fast | DAC2 | 146.5 ps (5.86 %) | 130.1 ps (5.20 %) | +6.7 ps |
 
-Runs: `signoff sim signoff/photodiode_400m.toml delay --samples 0` on the extracted tinsel_qdac at
-commit 2b34b76, then `tinsel delay --from` its three corner folders at commit e89ce21, 2026-12-20. The pulses are in
-runs/delay_pulses.txt. The centroid is the delay of the rectangle with the same area and first
-moment. The 50 % points here are those of the differential current, so they read about 25 ps below
-the loop_delay row, which takes the later of the two single-ended outputs. The differential current
-starts to move at the clock edge (s = 0.19 at 100 ps at tt), so the centroid lies about 20 ps before
-the 50 % point. The coefficients come from the pulses, and the row is left as it is.
+Runs: `signoff sim signoff/photodiode_400m.toml delay --samples 0` on the extracted tinsel_qdac with
+the cascode bleeds and the bias nets routed between the supplies, then `tinsel delay --from` its three
+corner folders, commit dd36214, 2026-12-20. The pulses are in runs/delay_pulses.txt. The centroid is
+the delay of the rectangle with the same area and first moment. The 50 % points here are those of
+the differential current, so they read 8 ps to 14 ps below the loop_delay row, which takes the later of
+the two single-ended outputs. The differential current starts to move soon after the clock edge
+(s = 0.17 for DAC1 and 0.23 for DAC2 at 100 ps at tt), so the centroid lies 8 ps to 19 ps before the
+50 % point, more for DAC2, whose step starts earlier in the present layout. The coefficients come
+from the pulses, and the row is left as it is.
+
+The pulses of the cell before the bleeds (commit 2b34b76) had their 50 % points 36 ps to 39 ps later
+(219.0 ps, 255.3 ps and 185.5 ps for DAC1) and the opposite skew (-8.8 ps, -9.5 ps and -7.9 ps),
+because the output that turned on after a long hold had to pull its floating cascode source down
+first (design review B4). The tables below that name an earlier commit were made with those pulses.
 
 ## RC spread from the kit
 
