@@ -167,3 +167,19 @@ def test_the_skew_of_the_loop_covers_every_corner_of_the_pulse_file():
     pulses = delay.read_pulses(ROOT / "runs" / "delay_pulses.txt")
     skews = closedloop.read_skews(ROOT / "runs" / "loop_skews.txt")
     assert sorted(skews) == sorted(pulses)
+
+
+def test_a_corner_without_a_skew_fails():
+    pulses = delay.read_pulses(RUNS / "delay_pulses.txt")
+    factors = {name: (1.0, 1.0) for name in pulses}
+    skews = {"tt": {"dac1": 0.002, "dac2": 0.002}}
+    with pytest.raises(ValueError, match="no corner (fast|slow)"):
+        study.corners_from(pulses, factors, skews)
+
+
+def test_none_takes_the_long_hold_skew_of_the_pulse_file(monkeypatch, capsys):
+    taken = {}
+    monkeypatch.setattr(study, "skew_lines", lambda pulses, factors, skews, seeds, loop_skews: taken.update(
+        long=skews, loop=loop_skews) or ["done"])
+    assert study.main(["skew", "--pulses", str(RUNS / "delay_pulses.txt"), "--loop-skews", "none"]) == 0
+    assert taken["loop"] is taken["long"] and sorted(taken["long"]) == ["fast", "slow", "tt"]

@@ -100,6 +100,8 @@ def corners_from(pulses, kappa_factors, skews=None):
     for name, branches in pulses.items():
         resistance, capacitance = kappa_factors[name]
         shapes = [loop.Piecewise(tuple(times), tuple(values)) for times, values in (branches["dac1"], branches["dac2"])]
+        if skews and name not in skews:
+            raise ValueError(f"the skews hold no corner {name}, which the pulses hold")
         skew = skews[name]["dac1"] if skews else 0.0
         skew = tuple(float(value) for value in skew) if np.ndim(skew) else skew
         corners.append(dtsim.Corner(name, shapes[0], shapes[1], 0.0, 0.0, resistance, capacitance, skew))
@@ -372,7 +374,8 @@ def main(argv=None):
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
     command.add_argument("--loop-skews", default="runs/loop_skews.txt",
-                         help="DAC edge skew by run length (python -m tinsel.closedloop skews)")
+                         help="DAC edge skew by run length (python -m tinsel.closedloop skews), or none for the "
+                         "pulse file's long-hold skew at every run length")
     command.add_argument("--corner", default="tt", help="corner of the transistor part")
     options = command.parse_args(argv)
     if options.part == "eq38":
@@ -388,7 +391,7 @@ def main(argv=None):
         skews = delay.read_skews(options.pulses)
         # The pulse file's skew is that of a flip after a long hold. The loop flips mostly after one or two
         # equal decisions, where the skew is smaller, so the model takes the skew by run length.
-        loop_skews = closedloop.read_skews(options.loop_skews)
+        loop_skews = skews if options.loop_skews == "none" else closedloop.read_skews(options.loop_skews)
         factors = kit.corner_factors(options.limits)
         if options.part == "transistor":
             print("\n".join(transistor_lines(pulses, factors, skews, options.seeds, corner=options.corner,
