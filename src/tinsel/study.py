@@ -373,9 +373,9 @@ def main(argv=None):
     command.add_argument("--pulses", default="runs/delay_pulses.txt", help="measured pulses (tinsel delay)")
     command.add_argument("--limits", default="signoff/photodiode_400m.limits.toml", help="corners")
     command.add_argument("--seeds", type=int, default=100)
-    command.add_argument("--loop-skews", default="runs/loop_skews.txt",
-                         help="DAC edge skew by run length (python -m tinsel.closedloop skews), or none for the "
-                         "pulse file's long-hold skew at every run length")
+    command.add_argument("--loop-skews", default="none",
+                         help="DAC edge skew by run length from a file of python -m tinsel.closedloop skews "
+                         "(runs/loop_skews.txt), or none for the pulse file's long-hold skew at every run length")
     command.add_argument("--corner", default="tt", help="corner of the transistor part")
     options = command.parse_args(argv)
     if options.part == "eq38":
@@ -389,8 +389,10 @@ def main(argv=None):
 
         pulses = delay.read_pulses(options.pulses)
         skews = delay.read_skews(options.pulses)
-        # The pulse file's skew is that of a flip after a long hold. The loop flips mostly after one or two
-        # equal decisions, where the skew is smaller, so the model takes the skew by run length.
+        # The pulse file's skew is that of a flip after a long hold. Before the cascode bleeds the loop saw a
+        # skew that grew with the run of equal decisions, and the model took it by run length from the
+        # closed-loop runs. With the bleeds it is flat within 1 ps and 1 ps to 2.5 ps above the long-hold
+        # figure at tt and fast, and the slow run does not finish, so the long-hold skew is the default.
         loop_skews = skews if options.loop_skews == "none" else closedloop.read_skews(options.loop_skews)
         factors = kit.corner_factors(options.limits)
         if options.part == "transistor":
