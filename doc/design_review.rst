@@ -181,8 +181,10 @@ Findings
        measured pulses and its kappa from the kit (0.802 to 1.224). The chosen values put c at 1.137
        times and tz at 1.526 times their values exact at tt. The centring costs 1.0 dB of mean at
        fast against that corner's own exact values. With symmetric DAC edges the worst corner keeps
-       mean - 3 sigma at 54.6 dB and needs no trim. With the edge skew that the loop sees (B6) it
-       keeps 53.8 dB, and a capacitor trim in 5 % steps would bring it to 54.4 dB.
+       mean - 3 sigma at 54.6 dB and needs no trim. With the pulses and edge skew of the cell with the
+       cascode bleeds (B4, B6) the chosen values keep 53.4 dB at fast, a tune on those pulses moves
+       c by -0.5 % and tz by +0.7 %, and a capacitor trim in 5 % steps would bring the worst corner
+       to 54.0 dB.
      - pulse-set study in doc/eld_study.md (``python -m tinsel.study pulses``); the sndr row at
        three corners (not built)
      - coefficients chosen; the sndr row is not built yet
@@ -257,24 +259,24 @@ Findings
 
    * - B6
      - The extracted tinsel_qdac switches its DAC current sooner in one direction than in the
-       other, where the schematic has no difference. After a long hold the skew is 8.8 ps at tt
-       (9.5 ps at slow, 7.9 ps at fast). It lies in the output that turns on, so it grows with the
-       run of equal decisions before a change (B4): in the closed loop it is 5.5 ps to 6.0 ps after
-       one decision and 12.8 ps to 13.3 ps after four or more, counting the even charge that
-       follows the change. An nrz DAC then adds charge at every change of the data, which shows as
-       HD2 of -63 dBc to -65 dBc and costs the chosen loop 0.9 dB to 1.6 dB of mean SNDR. A
-       closed-loop transistor run found it: 57.1 dB against a DT spread of 58.0 dB to 63.3 dB
-       without the skew, with HD2 at -61 dBc. The long-hold skew in the DT model put the slow
-       corner 5.7 standard deviations below its transistor run.
+       other, where the schematic has no difference. Before the cascode bleeds the skew lay in the
+       output that turns on and grew with the run of equal decisions (B4), from 5.5 ps after one
+       decision to 13.3 ps after four or more in the closed loop, and the long-hold figure of the
+       pulse file (7.9 ps to 9.5 ps) put the slow corner 5.7 standard deviations below its
+       transistor run. With the bleeds it has the other sign and no longer grows with the run: 6.0 ps,
+       5.6 ps and 6.7 ps after a long hold, 7.2 ps to 8.8 ps in the closed loop at tt and fast. It
+       follows the drive nets' wiring, 82 fF on drvp against 124 fF on drvn (137 fF against 87 fF
+       before). An nrz DAC then adds charge at every change of the data, which shows as HD2 of about
+       -62 dBc and costs the chosen loop 1.4 dB to 1.9 dB of mean SNDR.
      - high
-     - The DT model takes the skew by run length that the closed-loop transistor runs show at each
-       corner. The layout must route the differential drive and output nets of the DAC slices with
-       equal length, so that the skew stays below about 2.5 ps. With the present skew the chosen
-       loop keeps mean - 3 sigma at 53.8 dB, and a capacitor trim in 5 % steps would bring it to
-       54.4 dB. An rz DAC turns the skew into an offset and is the fallback.
-     - runs/loop_skews.txt (``python -m tinsel.closedloop skews``) and the skew lines of
-       runs/delay_pulses.txt (``tinsel delay``); the closed-loop transistor runs and the skew table
-       of doc/eld_study.md; tests/test_dtsim.py
+     - The DT model takes the skew of each corner, by run length where the closed-loop runs give it.
+       The layout must route the differential drive and output nets of the DAC slices with equal
+       length and load, so that the skew stays below about 2.5 ps. With the present skew the chosen
+       loop keeps mean - 3 sigma at 53.4 dB (fast), and a capacitor trim in 5 % steps would bring it
+       to 54.0 dB. An rz DAC turns the skew into an offset and is the fallback.
+     - skew lines of runs/delay_pulses.txt (``tinsel delay``) and runs/loop_skews.txt (``python -m
+       tinsel.closedloop skews``); the closed-loop transistor runs and the skew table of
+       doc/eld_study.md; tests/test_dtsim.py
        (test_edge_skew_of_an_rz_dac_is_an_offset_without_second_harmonic,
        test_skew_by_run_length_shifts_the_mean_output_by_its_mean_charge); tests/test_closedloop.py
        (test_the_bench_charge_of_a_skew_is_the_edge_error_of_the_dt_model,
@@ -291,8 +293,10 @@ Findings
      - high
      - The router runs every bias net (only MOS gates, diode-connected drains and the bias ports of
        cells) between the vcc and vss columns and trunks, or beside an empty place where a
-       supply has none. The coupling to ibias falls to 1.1 fF from drvp and 1.4 fF from drvn, and
-       the on current of the extracted cell settles like the schematic's.
+       supply has none. The coupling to ibias falls to 1.1 fF from drvp and 1.4 fF from drvn, the
+       on current of the extracted cell settles like the schematic's, and the closed-loop runs give
+       58.24 dB at tt and 55.48 dB at fast with HD2 at -60.5 dBc and -60.3 dBc. The run at slow
+       stops early under every option set tried, which is open.
      - tests/test_layout.py (test_bias_column_stands_between_the_supply_columns and the bias trunk
        tests); ``tinsel design --parts history`` on the extraction (doc/sizing_qdac.md, Off time
        of the DAC outputs); the closed-loop transistor runs of doc/eld_study.md

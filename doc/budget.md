@@ -84,51 +84,57 @@ the table.
 
 The chosen loop (doc/eld_study.md, Pulse sets) has nrz DACs with k0 through Rz and coefficients
 centred for the RC spread (k2 = -0.99706, k1 = -1.82539, k0 = -0.21172, spread-zero resonator
-3.22e-3). The DT model runs it with the measured pulses and kappa of each corner, the DAC1 tail noise
-and 1 ps rms of jitter on every DAC edge, over 100 seeds at -4 dBFS.
+3.22e-3). The DT model runs it with the measured pulses, long-hold skew and kappa of each corner,
+the DAC1 noise and 1 ps rms of jitter on every DAC edge, over 100 seeds at -4 dBFS. The pulse-set
+study tunes the coefficients again on the pulses of the cell with the cascode bleeds and lands
+within 0.7 % of the chosen values (dac2 1.69287 and tz 0.12530 against 1.70132 and 0.12444):
 
-| corner | kappa | mean | standard deviation | worst of 100 | mean - 3 sigma | MSA | peak x1 | peak xc | peak x |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.000 | 60.08 dB | 0.95 dB | 57.45 dB | 57.23 dB | -0.50 dBFS | 2.55 | 4.59 | 4.60 |
-| slow | 1.224 | 58.47 dB | 1.28 dB | 54.62 dB | 54.63 dB | -0.27 dBFS | 2.37 | 3.29 | 3.29 |
-| fast | 0.802 | 58.26 dB | 1.19 dB | 55.24 dB | 54.67 dB | -1.28 dBFS | 2.90 | 7.39 | 7.40 |
+| corner | kappa | mean | standard deviation | worst of 100 | mean - 3 sigma | MSA | HD2 | peak x1 | peak xc | peak x |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.000 | 57.87 dB | 0.80 dB | 56.19 dB | 55.48 dB | -0.53 dBFS | -61.9 dBc | 2.54 | 4.60 | 4.60 |
+| slow | 1.224 | 56.88 dB | 0.85 dB | 54.33 dB | 54.32 dB | -0.27 dBFS | -61.8 dBc | 2.36 | 3.29 | 3.30 |
+| fast | 0.802 | 56.81 dB | 1.07 dB | 53.44 dB | 53.61 dB | -1.22 dBFS | -61.3 dBc | 2.84 | 7.07 | 7.07 |
 
-Run: `python -m tinsel.study pulses`, commit 81416bf, 2026-12-20, with the mean of the rising and
-falling steps at every DAC edge. x1 is in DAC1 steps per period
-(I_DAC1 Ts / C1), xc (the C2 voltage) and x (the quantizer input) in quantizer units. The clamp
-windows and the volts per unit of the integrators are set from the fast corner's 2.90 and 7.40 times
-the clamp margin (design review C2).
+Run: `python -m tinsel.study pulses --loop-skews none`, commit 66d5250, 2026-12-20, the tuned rows of
+the set nrz with Rz. x1 is in DAC1 steps per period (I_DAC1 Ts / C1), xc (the C2 voltage) and x (the
+quantizer input) in quantizer units. The run of commit 81416bf, on the pulses before the bleeds with
+symmetric edges, gave 57.23 dB, 54.63 dB and 54.67 dB of mean - 3 sigma and the peaks |x1| = 2.90 and
+|xc| = 7.39 at fast, which set the clamp windows and the volts per unit of the integrators (design
+review C2). The new peaks are below those.
 
 | line | figure | allowance | source |
 |---|---|---|---|
-| coefficient drift over corners, after centring | 1.0 dB of mean at fast, 0.8 dB at slow | 2 dB | the same runs against each corner's own exact values |
-| DAC1 tail noise, in band | -73.6 dBFS (slow), -73.7 dBFS (tt), -74.1 dBFS (fast) | -70 dBFS | benches/dac_tail_noise.sp, doc/eld_study.md |
+| coefficient drift over corners, after centring | 0.7 dB of mean at fast, 1.1 dB at slow | 2 dB | the same run against each corner's own exact values |
+| DAC1 tail and bleed noise, in band | -73.50 dBFS (slow), -73.60 dBFS (tt), -73.98 dBFS (fast) | -70 dBFS | benches/dac_tail_noise.sp, doc/sizing_qdac.md (Off time of the DAC outputs) |
 | DAC2 tail noise, referred to the input | -94.6 dBFS | | hand calculation, doc/eld_study.md |
 | jitter, 1 ps rms on every DAC edge | -76.4 dBFS to -76.7 dBFS | -70 dBFS | 4 p sigma^2 / OSR, p = 0.53 to 0.58 at -4 dBFS |
-| HD2 from the skew of the DAC edges (5.5 ps to 13.3 ps by run length) | -62.9 dBc to -65.0 dBc | none yet | `python -m tinsel.study skew`, commit 230a4cd; design review B6 |
-| DAC charge error that the skew fit leaves, in band | -68.5 dBFS (fast) to -71.9 dBFS (tt) | none yet | `python -m tinsel.closedloop skews`, commit 230a4cd; doc/eld_study.md, The skew in the closed loop |
+| HD2 from the skew of the DAC edges (5.6 ps to 6.7 ps after a long hold) | -61.8 dBc to -62.2 dBc | none yet | `python -m tinsel.study skew --loop-skews none`, commit 66d5250; design review B6 |
+| DAC charge error that the skew fit leaves, in band | -69.8 dBFS (fast), -74.4 dBFS (tt), slow not run | none yet | `python -m tinsel.closedloop skews`, commit cbadcbe; doc/eld_study.md, The cell with the cascode bleeds |
 
 The noise figures come from `ngspice -b benches/dac_tail_noise.sp` (tt, and copies with the slow and
-fast model sections) on 2026-12-20. Noise and jitter together cost 0.9 dB of mean at tt (61.01 dB
-without them, `python -m tinsel.study transistor`, commit 1868f2e). The worst corner keeps mean - 3
-sigma at 54.6 dB, 2.6 dB above the row before the HD3 allowance.
+fast model sections) at commit e854112 on 2026-12-20. Noise and jitter together cost 0.9 dB of mean
+at tt (61.01 dB without them, `python -m tinsel.study transistor`, commit 1868f2e). The worst corner
+keeps mean - 3 sigma at 53.6 dB with the retuned values, 1.6 dB above the row before the HD3
+allowance.
 
 The extracted DAC slices switch faster in one direction than in the other (design review B6), and
-the skew adds HD2. The skew grows with the run of equal decisions before each change, so the model
-takes the skew that the closed-loop transistor runs show for each run length (doc/eld_study.md, The
-skew in the closed loop). The same coefficients then give:
+the skew adds HD2. With the cascode bleeds the skew no longer grows with the run of equal decisions
+(doc/eld_study.md, The cell with the cascode bleeds), so the model takes each corner's long-hold skew
+for every change. The chosen coefficients then give:
 
-| corner | skew after 1, 2, 3 and 4 or more equal decisions | mean | standard deviation | mean - 3 sigma | HD2 |
-|---|---|---|---|---|---|
-| tt | 6.0, 9.4, 11.7, 13.3 ps | 58.47 dB | 0.89 dB | 55.79 dB | -63.6 dBc |
-| slow | 5.6, 8.5, 10.8, 12.8 ps | 57.46 dB | 1.06 dB | 54.29 dB | -65.0 dBc |
-| fast | 5.5, 9.1, 11.0, 13.1 ps | 57.39 dB | 1.18 dB | 53.83 dB | -62.9 dBc |
+| corner | skew | mean | standard deviation | mean - 3 sigma | HD2 | without the skew |
+|---|---|---|---|---|---|---|
+| tt | 6.0 ps | 57.93 dB | 0.87 dB | 55.31 dB | -61.8 dBc | 59.82 dB, 56.16 dB |
+| slow | 5.6 ps | 56.72 dB | 1.04 dB | 53.60 dB | -61.8 dBc | 58.07 dB, 54.36 dB |
+| fast | 6.7 ps | 56.63 dB | 1.07 dB | 53.42 dB | -62.2 dBc | 58.18 dB, 54.90 dB |
 
-Run: `python -m tinsel.study skew`, commit 230a4cd, 2026-12-20. The margin to the row is 1.8 dB at
-fast, before the HD3 allowance and the charge error that the fit leaves (0.8 dB by hand at fast).
-The earlier run of commit 2608707 took the skew of a change after a long hold (8.8 ps, 9.5 ps and
-7.9 ps) for every change and gave 52.57 dB at fast and 52.82 dB at slow, which the closed-loop run
-at slow contradicted. A capacitor trim keeps 54.4 dB or more (doc/eld_study.md, Choice).
+Run: `python -m tinsel.study skew --loop-skews none`, commit 66d5250, 2026-12-20; the last column
+gives the mean and the mean - 3 sigma with symmetric edges. The margin to the row is 1.4 dB at fast,
+before the HD3 allowance and the charge error that the fit leaves. The closed loop sees 0.5 ps to
+2.8 ps more skew than the long hold at tt and fast, and 2 ps more cost 0.6 dB to 1.1 dB of mean in
+the same run. The runs of commit 230a4cd, with the cell before the bleeds and its skew by run length,
+gave 53.83 dB at fast and 54.29 dB at slow. A capacitor trim keeps 54.0 dB or more
+(doc/eld_study.md, Choice).
 
 ## Speed of the DT model
 

@@ -386,23 +386,31 @@ k2 = -0.99706, k1 = -1.82539 and k0 = -0.21172 (c = 1.70634). The centring puts 
 tz at 1.526 times their values exact at tt. With the DAC currents of tinsel_qdac (I_DAC2 / I_DAC1 =
 1.5) this is Gm2 Ts / C1 = 1.5 / c = 0.879 and Rz C2 = 0.124 Ts = 311 ps.
 
-With symmetric edges the worst corner is slow, with mean - 3 sigma = 54.63 dB, and no trim is needed.
-With the skew that the loop sees the chosen values keep 53.83 dB at fast, 1.8 dB above the row,
-before the HD3 allowance (-68 dBc at -4 dBFS). A capacitor trim would take back the drift: C1 and C2
-trimmed in 5 % steps over -18 % to +25 % leave at most 2.5 % of kappa, and with each corner's own
-exact values that keeps mean - 3 sigma at 54.4 dB or more with the skew.
+The pulses of the cell with the cascode bleeds are 36 ps to 39 ps earlier. Tuned on them, with the
+long-hold skew of each corner, the noise and the jitter, the same descent gives dac2 = 1.69287 and
+tz = 0.12530 (k1 = -1.81780, k0 = -0.21212, c = 1.69787), 0.5 % and 0.7 % from the chosen values, and
+mean - 3 sigma of 55.48 dB at tt, 54.32 dB at slow and 53.61 dB at fast (`python -m tinsel.study
+pulses --loop-skews none`, commit 66d5250, 2026-12-20, doc/budget.md). The chosen values are kept.
+
+With symmetric edges the worst corner is slow, with mean - 3 sigma = 54.63 dB, and no trim is needed
+(the pulses before the bleeds). With the pulses and the long-hold skew of the cell with the bleeds
+the chosen values keep 53.42 dB at fast, 1.4 dB above the row, before the HD3 allowance (-68 dBc at
+-4 dBFS). A capacitor trim would take back the drift: C1 and C2 trimmed in 5 % steps over -18 % to
++25 % leave at most 2.5 % of kappa, and with each corner's own exact values that keeps mean - 3 sigma
+at 54.0 dB or more with the skew.
 
 | corner | kappa left by the trim | mean | sigma | mean - 3 sigma |
 |---|---|---|---|---|
-| fast | 0.975 | 58.09 dB | 0.93 dB | 55.30 dB |
-| fast | 1.025 | 58.48 dB | 1.05 dB | 55.34 dB |
-| slow | 0.975 | 58.04 dB | 1.04 dB | 54.93 dB |
-| slow | 1.025 | 58.63 dB | 1.04 dB | 55.52 dB |
-| tt | 0.975 | 58.12 dB | 1.23 dB | 54.43 dB |
-| tt | 1.025 | 58.34 dB | 0.93 dB | 55.56 dB |
+| fast | 0.975 | 57.25 dB | 1.07 dB | 54.04 dB |
+| fast | 1.025 | 57.56 dB | 0.87 dB | 54.93 dB |
+| slow | 0.975 | 57.75 dB | 1.04 dB | 54.64 dB |
+| slow | 1.025 | 58.13 dB | 1.05 dB | 54.98 dB |
+| tt | 0.975 | 57.62 dB | 0.93 dB | 54.82 dB |
+| tt | 1.025 | 57.99 dB | 1.00 dB | 54.98 dB |
 
-Run: `python -m tinsel.study trim`, commit 230a4cd, 2026-12-20, with the skew by run length of
-runs/loop_skews.txt. The run of commit dfeb914 with the long-hold skew gave 53.4 dB or more.
+Run: `python -m tinsel.study trim --loop-skews none`, commit 66d5250, 2026-12-20. The runs of commit
+230a4cd with the cell before the bleeds and its skew by run length gave 54.4 dB or more, and the run
+of commit dfeb914 with its long-hold skew 53.4 dB or more.
 
 ## Closed-loop transistor run
 
@@ -525,6 +533,51 @@ those above, and gave 58.13 dB with HD2 at -63.4 dBc, 1.0 standard deviation bel
 change of tolerance thus moves a single run by about the spread of the seeds. A probe that was not
 committed found part of that charge to follow the comparator input at the sampling edge, which
 points at a decision time that depends on the overdrive. It is not priced yet.
+
+### The cell with the cascode bleeds
+
+The cascode bleeds of tinsel_dac (design review B4) hold the source of the off cascode, so the
+edge no longer depends on how long an output was off. The three runs of the chosen loop were made
+again on the extraction of the cell with the bleeds. The first extraction routed the DAC tails' gate
+line beside drvn and gave 44.14 dB, 44.91 dB and 43.20 dB at tt, slow and fast, each with HD2 near
+-44 dBc (design review B7). With the bias nets routed between the supplies:
+
+| corner | transistor run SNDR | HD2 | HD3 | peak x1, xc | option set | core-seconds | DT model, long-hold skew |
+|---|---|---|---|---|---|---|---|
+| tt | 58.24 dB | -60.5 dBc | -78.1 dBc | 2.40, 3.87 | reltol 1e-3 | 334 | 58.19 +- 0.86 dB (55.90 to 60.40), HD2 -61.8 dBc |
+| fast | 55.48 dB | -60.3 dBc | -67.2 dBc | 2.56, 6.27 | method=gear trtol=1 | 740 | 57.01 +- 1.10 dB (54.68 to 59.47), HD2 -62.2 dBc |
+
+Runs: `python -m tinsel.closedloop --netlist NETLIST --corner CORNER --out build/cl/final/CORNER` with
+the coefficients of each corner above, on the extraction that `signoff extract` wrote at commit
+dd36214 (tt with the driver of that commit, fast with the third option set of commit cbadcbe after
+the first two stopped early), and `python -m tinsel.study transistor --corner CORNER --loop-skews
+none` at commit 66d5250, 2026-12-20. The model has no noise and no jitter, as the transient has
+neither. The tt run lies 0.1 standard deviations above the model and the fast run 1.4 below it.
+
+The run at slow stopped early with a time step too small under 30 option sets (reltol 1e-3 and 1e-4,
+the trapezoidal and gear methods, trtol 1 to 20, chgtol 1e-16, xmu 0.3 to 0.45, gmin, abstol and
+vntol, maximum steps of 10 ps to 200 ps), either in its first picosecond or at a clock edge in the
+first 260 ns, at the output buffer (XQBB), the preamplifier or the ibias node. The cell before the bleeds ran
+at slow with the first set. The cause is not found, and the slow corner has no closed-loop figure.
+
+| corner | skew after 1 decision | after 2 | after 3 | after 4 or more | long hold | charge the fit leaves |
+|---|---|---|---|---|---|---|
+| tt | 7.8 ps | 8.1 ps | 8.4 ps | 8.8 ps | 6.0 ps | -74.4 dBFS |
+| fast | 7.2 ps | 7.7 ps | 8.1 ps | 7.7 ps | 6.7 ps | -69.8 dBFS |
+
+Run: `python -m tinsel.closedloop skews build/cl/final/tt build/cl/final/fast --out
+runs/loop_skews.txt` at commit cbadcbe, 2026-12-20. The skews are those of DAC1, and DAC2 has the
+same to 0.01 ps. The mean edge moves by 2.0 ps (tt) and 3.4 ps (fast) from one to four or more
+equal decisions, against 7 ps before the bleeds.
+
+With the bleeds the skew has the other sign, because it follows the wiring of the drive nets
+(82 fF on drvp against 124 fF on drvn, 137 fF against 87 fF before), and it no longer grows with the
+run. The loop sees 0.5 ps to 2.8 ps more than the long hold. Because the slow run is missing and the
+skew is flat, the study now takes the long-hold skew of the pulse file by default
+(`--loop-skews none`), and the model with it holds both runs above. A skew 2 ps larger costs 0.6 dB
+to 1.1 dB of mean (the skew table of doc/budget.md). runs/loop_skews.txt holds tt and fast only, which
+tests/test_study.py keeps as a listed miss. The charge that the fit leaves in band fell by 2.5 dB at
+tt and 1.3 dB at fast with the bleeds, and at fast it is still near the DAC1 noise.
 
 ## Tuning the bandpass loop
 
