@@ -70,21 +70,8 @@ class Timing:
 
 def master_nodes(subcircuits, top, instance="xdut"):
     """ngspice names of the master latch outputs, in a hierarchical schematic or a flat extraction."""
-    if top not in subcircuits:
-        raise spice.NetlistError(f"subcircuit {top} is not in the netlist")
-    cell = subcircuits[top]
     comparator, positive, negative = MASTER
-    calls = {item.name.lower(): item.model.lower() for item in cell.calls}
-    if comparator in calls:
-        inner = subcircuits.get(calls[comparator])
-        nets = {node for item in inner.instances for node in item.nodes} if inner else set()
-        if {positive, negative} <= nets:
-            return f"{instance}.{comparator}.{positive}", f"{instance}.{comparator}.{negative}"
-    nets = {node.lower() for item in cell.instances for node in item.nodes}
-    flat = (f"{comparator}_{positive}", f"{comparator}_{negative}")
-    if set(flat) <= nets:
-        return f"{instance}.{flat[0]}", f"{instance}.{flat[1]}"
-    raise spice.NetlistError(f"the master latch outputs {positive} and {negative} of {comparator} are not in {top}")
+    return tuple(spice.inner_net(subcircuits, top, f"{comparator}.{net}", instance) for net in (positive, negative))
 
 
 def write_deck(template, folder, header, netlist, vdd, vcm_in, vdac, probes, masters, attempt=ATTEMPTS[0],

@@ -26,8 +26,8 @@ INPUT_SLEW = 20e-12
 INPUT_BELOW_VCC = delay.INPUT_BELOW_VCC
 DAC_LEVELS = {"common": delay.DAC_BELOW_VCC, "railed": 0.0, "low": 0.9}  # DAC outputs below vcc
 PHASES = {"master tracks": ("{vdd-0.3}", "{vdd}"), "master holds": ("{vdd}", "{vdd-0.3}")}
-LATCH_OUTPUTS = ("xdut.xcmp.map", "xdut.xcmp.man", "xdut.xcmp.slp", "xdut.xcmp.sln")
 LATCHES = ("xcmp.map", "xcmp.man", "xcmp.slp", "xcmp.sln")
+LATCH_OUTPUTS = tuple(f"xdut.{path}" for path in LATCHES)
 SETTLE = "tran 10p 10n 9.9n 100p"
 
 SETTLE_BITS = 6
@@ -93,32 +93,12 @@ class Setup:
     header: Path
     cells: Path
     spiceinit: Path
-    latches: tuple = LATCH_OUTPUTS
-    sources: tuple = ("xdut.xdac1a.colp", "xdut.xdac1a.coln")
+    latches: tuple
+    sources: tuple
 
     @property
     def vdd(self):
         return float(self.corner["vdd"])
-
-
-def inner_node(subcircuits, path, top=TOP, instance="xdut"):
-    """ngspice name of a net inside the cell, in a hierarchical schematic (xcmp.map) or a flat extraction (xcmp_map)."""
-    if top not in subcircuits:
-        raise DesignError(f"subcircuit {top} is not in the netlist")
-    *calls, net = path.lower().split(".")
-    cell = subcircuits[top]
-    for call in calls:
-        found = {item.name.lower(): item.model.lower() for item in cell.calls}.get(call)
-        if found is None or found not in subcircuits:
-            break
-        cell = subcircuits[found]
-    else:
-        if net in {node for item in cell.instances for node in item.nodes}:
-            return f"{instance}.{path.lower()}"
-    flat = path.lower().replace(".", "_")
-    if flat in {node for item in subcircuits[top].instances for node in item.nodes}:
-        return f"{instance}.{flat}"
-    raise DesignError(f"net {path} is not in {top}")
 
 
 def cascode_source(subcircuits, output, top=TOP, instance="xdut"):
@@ -136,12 +116,15 @@ def cascode_source(subcircuits, output, top=TOP, instance="xdut"):
 
 def net_names(text):
     subcircuits = spice.read_netlist(text)
-    latches = tuple(inner_node(subcircuits, path) for path in LATCHES)
+    try:
+        latches = tuple(spice.inner_net(subcircuits, TOP, path) for path in LATCHES)
+    except spice.NetlistError as error:
+        raise DesignError(str(error)) from None
     sources = []
     for output, path in SOURCES.items():
         try:
-            sources.append(inner_node(subcircuits, path))
-        except DesignError:
+            sources.append(spice.inner_net(subcircuits, TOP, path))
+        except spice.NetlistError:
             sources.append(cascode_source(subcircuits, output))
     return latches, tuple(sources)
 

@@ -267,6 +267,26 @@ def expand_multipliers(devices):
 
 # HBT PROBES
 
+def inner_net(subcircuits, top, path, instance="xdut"):
+    """ngspice name of a net inside top, in a hierarchical schematic (xcmp.map) or a flat extraction (xcmp_map)."""
+    if top not in subcircuits:
+        raise NetlistError(f"subcircuit {top} is not in the netlist")
+    *calls, net = path.lower().split(".")
+    cell = subcircuits[top]
+    for call in calls:
+        found = {item.name.lower(): item.model.lower() for item in cell.calls}.get(call)
+        if found is None or found not in subcircuits:
+            break
+        cell = subcircuits[found]
+    else:
+        if net in {node.lower() for item in cell.instances for node in item.nodes}:
+            return f"{instance}.{path.lower()}"
+    flat = path.lower().replace(".", "_")
+    if flat in {node.lower() for item in subcircuits[top].instances for node in item.nodes}:
+        return f"{instance}.{flat}"
+    raise NetlistError(f"net {path} is not in {top}")
+
+
 def hbt_probes(subcircuits, top, instance="xdut", nets=None):
     """Every npn13G2 under one instance of top, with ngspice's names for its collector and emitter."""
     if top not in subcircuits:
