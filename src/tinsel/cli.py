@@ -3,7 +3,6 @@ import sys
 
 # Steps of the flow that are not built yet, with their pending rows
 NOT_BUILT = {
-    "size": ("cells/*.spice and the sizing table from a specification", "brief:size"),
     "layout": ("the block's layout from its netlist and sizing", "brief:layout"),
 }
 
@@ -15,6 +14,7 @@ def parser():
     commands = top.add_subparsers(dest="command", metavar="COMMAND")
     commands.add_parser("loop", help="H(s), H(z) for the delayed pulse, NTF and STF of a loop", add_help=False)
     commands.add_parser("design", help="run the design decks of tinsel_qdac on the schematic", add_help=False)
+    commands.add_parser("size", help="netlists and sizing table from a specification file", add_help=False)
     commands.add_parser("delay", help="DAC pulses measured by the delay testbench, for tune", add_help=False)
     commands.add_parser("tune", help="feedback gains for delayed pulses by steepest descent on DR", add_help=False)
     for name, (what, _) in NOT_BUILT.items():
@@ -33,6 +33,9 @@ def main(argv=None):
     if options.command == "design":
         from tinsel import design
         return design.main(arguments)
+    if options.command == "size":
+        from tinsel import size
+        return size.main(arguments)
     if options.command == "delay":
         from tinsel import delay
         return delay.main_pulses(arguments)

@@ -129,9 +129,9 @@ def net_names(text):
     return latches, tuple(sources)
 
 
-def prepare(name, out, pdk_root, cells_folder=ROOT / "cells", netlist=None):
+def prepare(name, out, pdk_root, cells_folder=ROOT / "cells", netlist=None, limits=LIMITS):
     """Header and netlist of one corner: the cells of cells_folder, or one netlist such as an extraction."""
-    corner = corner_of(name)
+    corner = corner_of(name, limits)
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     folder = (Path(out) / name).resolve()
