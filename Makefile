@@ -3,14 +3,15 @@ VENV := .venv
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := tinsel_cmp tinsel_dac tinsel_qdac
 CONFIG := signoff/photodiode_400m.toml
+SPEC := specs/photodiode_400m.toml
 
 DESIGN_CORNERS ?= tt,slow,fast
 JOBS ?= 2
 BENCH_CORE ?= 0
 
-.PHONY: demo check layout signoff venv clean runtime design benchmark
+.PHONY: demo check netlists layout signoff venv clean runtime design benchmark
 
-demo: venv layout signoff
+demo: venv netlists layout signoff
 
 venv: $(VENV)/.installed
 
@@ -21,6 +22,13 @@ $(VENV)/.installed: pyproject.toml
 
 check: venv
 	$(VENV)/bin/python -m pytest -q
+
+# Writes the netlists and the sizing table again from the specification and fails on any difference
+netlists: venv
+	@mkdir -p build/size
+	$(VENV)/bin/tinsel size $(SPEC) --out build/size/cells --table build/size/sizing.md
+	for cell in $(CELLS); do diff -u cells/$$cell.spice build/size/cells/$$cell.spice; done
+	diff -u doc/sizing_photodiode_400m.md build/size/sizing.md
 
 layout: build/gds/.built
 

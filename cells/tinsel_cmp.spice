@@ -1,3 +1,4 @@
+* written by tinsel size from specs/photodiode_400m.toml
 .subckt tinsel_cmp vcc vss vbn inp inn clkp clkn outp outn drvp drvn
 
 * CLOCK BUFFER

@@ -1,3 +1,4 @@
+* written by tinsel size from specs/photodiode_400m.toml
 .subckt tinsel_dac vcc vss vbn drvp drvn ioutp ioutn
 
 * SWITCH PAIR

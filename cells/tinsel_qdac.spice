@@ -1,3 +1,4 @@
+* written by tinsel size from specs/photodiode_400m.toml
 .subckt tinsel_qdac vcc vss ibias inp inn clkp clkn outp outn i1p i1n i2p i2n
 
 * BIAS REFERENCE

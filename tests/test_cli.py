@@ -13,7 +13,7 @@ QUICK = ["--ibn-runs", "4", "--msa-runs", "4"]
 def test_usage_names_the_steps_not_built(capsys):
     assert cli.main([]) == 2
     text = capsys.readouterr().out
-    assert "usage: tinsel" in text and "not built yet: size, layout" in text
+    assert "usage: tinsel" in text and "not built yet: layout" in text
 
 
 @pytest.mark.parametrize("command", sorted(cli.NOT_BUILT))
@@ -31,6 +31,11 @@ def test_unknown_command_fails():
     result = subprocess.run([sys.executable, "-m", "tinsel.cli", "synthesise"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "invalid choice" in result.stderr
+
+
+def test_size_passes_its_arguments_on(capsys):
+    assert cli.main(["size", "specs/nothing.toml"]) == 2
+    assert "specs/nothing.toml: no such specification file" in capsys.readouterr().err
 
 
 def test_design_passes_its_arguments_on(capsys):

@@ -1,0 +1,228 @@
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from tinsel import size, solution, spec
+from tinsel.transforms import Circuit
+
+ROOT = Path(__file__).resolve().parents[1]
+SPEC = ROOT / "specs" / "photodiode_400m.toml"
+SECOND = ROOT / "tests" / "cases" / "photodiode_200m.toml"
+RECORD = ROOT / "tests" / "cases" / "vce_record.txt"
+CORNERS = ["tt", "slow", "fast"]
+CHOSEN = Circuit(0.99706, 0.99706 * 1.70634, 0.12444, 0.0032223)
+FIGURES = {name: {"kappa": 1.0, "mean_db": 57.0, "sigma_db": 1.0, "worst_db": 55.0, "mean_minus_3_sigma_db": 54.0,
+                  "unstable": 0} for name in CORNERS}
+
+
+def loop_file(tmp_path, circuit=CHOSEN, dac1=2, dac2=3, name="loop.toml"):
+    path = tmp_path / name
+    solution.write(path, solution.Solution("specs/photodiode_400m.toml", "runs/delay_pulses.txt", circuit, dac1, dac2,
+                                           FIGURES))
+    return path
+
+
+def body(text):
+    first, rest = text.split("\n", 1)
+    assert first.startswith("* written by tinsel size from ")
+    return rest
+
+
+# NETLISTS
+
+def test_photodiode_400m_gives_the_committed_netlists(tmp_path):
+    sizing = size.size(spec.read(SPEC), solution.read(loop_file(tmp_path)))
+    texts = size.netlist_texts(sizing)
+    assert list(texts) == list(size.CELLS)
+    for name, text in texts.items():
+        assert text == (ROOT / "cells" / f"{name}.spice").read_text()
+        assert text.startswith("* written by tinsel size from specs/photodiode_400m.toml\n")
+
+
+def test_the_second_specification_differs_only_in_the_slice_counts(tmp_path):
+    first = size.netlist_texts(size.size(spec.read(SPEC), solution.read(loop_file(tmp_path))))
+    second_spec = spec.read(SECOND)
+    second = size.size(second_spec, solution.read(loop_file(tmp_path, dac1=3, dac2=5, name="second.toml")))
+    texts = size.netlist_texts(second)
+    assert texts["tinsel_cmp"].startswith("* written by tinsel size from tests/cases/photodiode_200m.toml\n")
+    for name in ("tinsel_cmp", "tinsel_dac"):
+        assert body(texts[name]) == body(first[name])
+    slices = re.findall(r"^XDAC(\d)\w+ .* tinsel_dac$", texts["tinsel_qdac"], re.MULTILINE)
+    assert slices.count("1") == 3 and slices.count("2") == 5
+    assert body(texts["tinsel_qdac"]).replace("XDAC1C vcc vss ibias drvp drvn i1p i1n tinsel_dac\n", "") \
+        .replace("XDAC2D vcc vss ibias drvp drvn i2p i2n tinsel_dac\nXDAC2E vcc vss ibias drvp drvn i2p i2n "
+                 "tinsel_dac\n", "") == body(first["tinsel_qdac"])
+
+
+def test_the_rounded_ratio_is_solved_again_for_gm2():
+    second = solution.Solution("tests/cases/photodiode_200m.toml", "pulses", CHOSEN, 3, 5, FIGURES)
+    assert second.ratio == pytest.approx(5 / 3)
+    assert second.gm2_ts_over_c1 == pytest.approx(5 / 3 / 1.70634, rel=1e-9)
+    # the loop is unchanged: c from the drawn ratio and Gm2 Ts / C1
+    assert second.ratio / second.gm2_ts_over_c1 == pytest.approx(CHOSEN.ratio, rel=1e-12)
+    sizing = size.size(spec.read(SECOND), second)
+    rows = {row[0]: row for row in sizing.computed}
+    assert rows["DAC2 slices"][3] == "5" and rows["Gm2 Ts / C1"][3] == f"{5 / 3 / 1.70634:.4f}"
+    assert rows["Ts"][3] == "5 ns" and rows["Rz C2"][3] == f"{0.12444 * 5000:.1f} ps"
+
+
+def test_a_loop_file_of_another_full_scale_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="tuned for 2 DAC1 slices.*gives 3"):
+        size.size(spec.read(SECOND), solution.read(loop_file(tmp_path)))
+
+
+def test_a_dac2_count_that_is_not_the_rounded_ratio_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="holds 4 DAC2 slices.*rounds to 3"):
+        size.size(spec.read(SPEC), solution.read(loop_file(tmp_path, dac2=4)))
+
+
+def test_an_rz_specification_is_refused(tmp_path):
+    rz = replace(spec.read(SPEC), loop=replace(spec.read(SPEC).loop, pulse="rz"))
+    with pytest.raises(size.SizeError, match="only the nrz DAC slice"):
+        size.size(rz, solution.read(loop_file(tmp_path, dac1=4, dac2=7)))
+
+
+@pytest.mark.parametrize("width, fingers", [(4, 1), (16, 1), (16.01, 2), (24, 2), (32, 2), (40, 4), (64, 4),
+                                            (64.5, 8)])
+def test_tail_fingers_are_the_least_power_of_two_within_the_finger_width(width, fingers):
+    assert size.tail_fingers(width) == fingers
+
+
+def test_a_width_off_the_grid_fails():
+    assert size.microns(0.45) == "0.45u" and size.microns(32.0) == "32u"
+    with pytest.raises(size.SizeError, match="grid"):
+        size.microns(0.4505)
+
+
+def test_every_choice_has_a_unit_and_a_reason():
+    for item in size.fields(size.CHOICES):
+        assert item.metadata["unit"] in ("uA", "um") and len(item.metadata["reason"]) > 5
+
+
+# VCE RECORD
+
+def record(tmp_path, change=None, text=None):
+    text = RECORD.read_text() if text is None else text
+    if change:
+        text = change(text)
+    path = tmp_path / "vce.txt"
+    path.write_text(text)
+    return path
+
+
+def set_value(device, corner, decision, value):
+    def change(text):
+        pattern = rf"^{re.escape(device)} {corner} \{decision} \S+$"
+        assert re.search(pattern, text, re.MULTILINE)
+        return re.sub(pattern, f"{device} {corner} {decision} {value}", text, flags=re.MULTILINE)
+    return change
+
+
+def test_the_recorded_table_is_read_whole():
+    vce = size.read_vce(RECORD, CORNERS)
+    assert len(vce.table) == 30 and vce.made.startswith("from specs/photodiode_400m.toml, commit ")
+    assert size.worst_vce(vce.table)[:2] == (pytest.approx(1.2037, abs=1e-4), "xdut.xcmp.xqpa")
+
+
+@pytest.mark.parametrize("value, over", [(1.41, True), (1.39, False)])
+def test_a_vce_just_past_the_bar_fails_and_just_below_passes(tmp_path, value, over):
+    path = record(tmp_path, set_value("xdut.xdac2c.xqb", "slow", "-", value))
+    worst = size.worst_vce(size.read_vce(path, CORNERS).table)
+    assert worst == (value, "xdut.xdac2c.xqb", "slow", "-")
+    assert (worst[0] > size.VCE_LIMIT) is over
+
+
+def test_the_worst_device_is_found_in_either_order(tmp_path):
+    text = set_value("xdut.xcmp.xqcp", "tt", "+", 1.30)(set_value("xdut.xdac1a.xqa", "fast", "-", 1.35)(
+        RECORD.read_text()))
+    head, data = text.split("\n", 3)[:3], text.split("\n", 3)[3]
+    for lines in (data.splitlines(), data.splitlines()[::-1]):
+        path = record(tmp_path, text="\n".join(head + lines) + "\n")
+        assert size.worst_vce(size.read_vce(path, CORNERS).table)[:2] == (1.35, "xdut.xdac1a.xqa")
+    assert size.worst_vce({"a": {("tt", "+"): 1.0}, "b": {("tt", "+"): 1.1}})[1] == "b"
+    assert size.worst_vce({"b": {("tt", "+"): 1.1}, "a": {("tt", "+"): 1.0}})[1] == "b"
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: re.sub(r"^xdut\.xcmp\.xqmt fast - .*\n", "", text, flags=re.MULTILINE), "xqmt at fast -"),
+    (lambda text: re.sub(r"^.* fast .*\n", "", text, flags=re.MULTILINE), "at fast"),
+    (lambda text: text + "xdut.xcmp.xqmt fast - 0.9 V\n", "line 184"),
+    (lambda text: text + "xdut.xcmp.xqmt fast 0.9\n", "line 184"),
+    (lambda text: text + "xdut.xcmp.xqmt ff - 0.9\n", "line 184"),
+    (lambda text: text + "xdut.xcmp.xqmt fast - nan\n", "line 184"),
+    (lambda text: text + "xdut.xcmp.xqmt fast - 0.9\n", "a second value"),
+    (lambda text: text.replace("netlists ", "netlist "), "line 3"),
+    (lambda text: re.sub(r"^netlists .*\n", "", text, flags=re.MULTILINE), "netlists line"),
+    (lambda text: text.split("\n", 1)[1], "first line"),
+    (lambda text: "\n".join(text.splitlines()[:3]) + "\n", "no VCE"),
+])
+def test_a_garbled_or_incomplete_record_fails(tmp_path, change, message):
+    with pytest.raises(size.SizeError, match=message):
+        size.read_vce(record(tmp_path, change), CORNERS)
+
+
+def test_a_missing_record_fails(tmp_path):
+    with pytest.raises(size.SizeError, match="no VCE record"):
+        size.read_vce(tmp_path / "absent.txt", CORNERS)
+
+
+# COMMAND
+
+def run(tmp_path, vce_change=None, spec_path=SPEC, loop=None, netlists=None):
+    loop = loop or loop_file(tmp_path)
+    texts = size.netlist_texts(size.size(spec.read(spec_path), solution.read(loop)))
+    digest = netlists or size.digest(texts)
+    path = record(tmp_path, lambda text: re.sub(r"^netlists .*$", f"netlists {digest}",
+                                                 vce_change(text) if vce_change else text, flags=re.MULTILINE))
+    arguments = [str(spec_path), "--loop", str(loop), "--out", str(tmp_path / "cells"), "--table",
+                 str(tmp_path / "table.md"), "--vce", str(path)]
+    return size.main(arguments), (tmp_path / "table.md").read_text() if (tmp_path / "table.md").exists() else ""
+
+
+def test_size_writes_the_netlists_and_the_table(tmp_path, capsys):
+    code, table = run(tmp_path)
+    assert code == 0
+    for name in size.CELLS:
+        assert (tmp_path / "cells" / f"{name}.spice").read_text() == (ROOT / "cells" / f"{name}.spice").read_text()
+    assert table.startswith("<!-- generated by tinsel size from specs/photodiode_400m.toml")
+    assert "| DAC2 slices | round(c x DAC1 slices) | c = 1.70634, 2 | 3 |" in table
+    assert "| XQA, every slice |" in table and "The largest VCE is 1.20 V (XQPA, fast -)" in table
+    assert "largest VCE 1.20 V" in capsys.readouterr().out
+
+
+def test_size_exits_non_zero_past_the_vce_bar(tmp_path, capsys):
+    code, table = run(tmp_path, set_value("xdut.xcmp.xqst", "fast", "+", 1.41))
+    assert code == 1 and "1.41 V (XQST, fast +) against 1.4 V: exceeded" in table
+    assert "VCE above 1.4 V" in capsys.readouterr().err
+
+
+def test_size_passes_just_below_the_vce_bar(tmp_path):
+    code, table = run(tmp_path, set_value("xdut.xcmp.xqst", "fast", "+", 1.39))
+    assert code == 0 and "1.39 V (XQST, fast +) against 1.4 V: met" in table
+
+
+def test_a_record_of_other_netlists_is_not_a_pass(tmp_path, capsys):
+    code, table = run(tmp_path, netlists="0123456789abcdef")
+    assert code == 1 and "Not checked: " in table and "0123456789abcdef" in capsys.readouterr().err
+    assert (tmp_path / "cells" / "tinsel_qdac.spice").is_file()
+
+
+def test_the_second_specification_writes_its_netlist_but_has_no_vce_run(tmp_path, capsys):
+    loop = loop_file(tmp_path, dac1=3, dac2=5, name="second.toml")
+    code, table = run(tmp_path, spec_path=SECOND, loop=loop, netlists="0123456789abcdef")
+    assert code == 1 and "XDAC2E" in (tmp_path / "cells" / "tinsel_qdac.spice").read_text()
+    assert "| DAC1 slices | DAC1 tail / slice | 150 uA, 50 uA | 3 |" in table
+
+
+@pytest.mark.parametrize("problem", ["spec", "loop"])
+def test_a_bad_specification_or_loop_file_writes_nothing(tmp_path, problem, capsys):
+    bad = tmp_path / "bad.toml"
+    bad.write_text("kit = 1\n")
+    arguments = [str(bad if problem == "spec" else SPEC), "--loop", str(bad if problem == "loop" else
+                                                                       loop_file(tmp_path)),
+                 "--out", str(tmp_path / "cells"), "--table", str(tmp_path / "table.md")]
+    assert size.main(arguments) == 2
+    assert not (tmp_path / "cells").exists() and not (tmp_path / "table.md").exists()
+    assert str(bad) in capsys.readouterr().err

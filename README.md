@@ -14,8 +14,9 @@ sign-off command passes. The first block is photodiode_400m, a second-order modu
 | tinsel_dac | one 50 uA DAC slice: npn13G2 pair on an sg13_hv_nmos tail, sg13_hv_nmos cascodes with a 3 uA bleed on each source |
 | tinsel_qdac | the bias reference, tinsel_cmp, DAC1 (two slices) and DAC2 (three slices) |
 
-The loop filter, the integrators and the top cell tinsel_pd400 come in later issues. What is not
-met or not built yet is listed in signoff/pending, which CI prints.
+`tinsel size` writes these netlists from the specification specs/photodiode_400m.toml and the
+loop file runs/loop_photodiode_400m.toml. The integrators and the top cell tinsel_pd400 come in
+later issues. What is not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Use on a fresh machine
 
@@ -24,11 +25,34 @@ make demo     # generates the layouts and runs the sign-off whole
 make check    # runs the tests
 ```
 
-Both need the machine's EDA tools on PATH (ngspice, KLayout, Magic, Netgen), the IHP kit under
+`make demo` first writes the netlists and the sizing table again from the specification into
+build/size and fails if they differ from the committed cells/*.spice and
+doc/sizing_photodiode_400m.md (`make netlists`). Both commands need the machine's EDA tools on PATH (ngspice, KLayout, Magic, Netgen), the IHP kit under
 PDK_ROOT, Python 3.11, and `signoff`, the project's sign-off command, installed on the machine.
 `make check` creates a virtual environment in .venv. Only a last line `SIGNOFF PASS` from
 `signoff run` means the block is signed off; `SIGNOFF OPEN` means that every failing item is on the
 pending list.
+
+## The flow
+
+A block is made from its specification file by these steps, each reading what the step before wrote:
+
+| command | writes |
+|---|---|
+| `tinsel size specs/photodiode_400m.toml` | cells/*.spice and doc/sizing_photodiode_400m.md |
+| `tinsel delay specs/photodiode_400m.toml` | runs/delay_pulses.txt, the measured DAC pulses of the extracted tinsel_qdac at every corner (`--schematic` for the schematic) |
+| `tinsel tune specs/photodiode_400m.toml` | runs/loop_photodiode_400m.toml, the loop tuned over the corners of those pulses, with the DAC slice counts |
+| `make layout` | build/gds/*.gds |
+| `make signoff` | build/signoff/, the verdict |
+
+`tinsel size` checks the VCE of every npn13G2 in both decisions at tt, slow and fast against 1.4 V,
+from runs/vce_photodiode_400m.txt, and exits non-zero when one exceeds it or when that record was
+made on other netlists. `tinsel size SPEC --operating-points` runs the operating-point decks of
+benches/design on the written netlists (about 45 core-seconds) and writes the record again. A
+second specification with another full scale or clock (tests/cases/photodiode_200m.toml) writes its
+own netlists in the same way.
+
+## Loop tools
 
 `tinsel loop` designs a loop filter in z, maps it to s for a DAC pulse with Table II of the ELD
 paper and back to z with the pulse delayed (Table III and the split of its eq. (15)), and prints

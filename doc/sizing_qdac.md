@@ -2,7 +2,17 @@
 
 tinsel_qdac is the feedback path of the second-order modulator: the ECL comparator tinsel_cmp and
 five DAC slices (tinsel_dac), two for DAC1 and three for DAC2, all biased from the one ibias input.
-We sized these cells by hand. `tinsel size` comes later and must reproduce or replace this table.
+We sized these cells by hand, and this note gives the reasons and the design decks' figures.
+`tinsel size specs/photodiode_400m.toml` now writes the three netlists from the specification and
+the loop file. The device sizes chosen here are named constants in src/tinsel/size.py (`Choices`),
+and the values that follow from the specification (the DAC slice counts, the tail widths from the
+branch currents) are computed. The generated table doc/sizing_photodiode_400m.md lists both, with
+the VCE of every npn13G2 at the three corners.
+
+The comparator keeps the currents of this note at any clock. A specification with a slower clock
+(the second specification in tests/cases runs at 200 MHz) gets the same comparator, which is then
+faster than it needs to be. Scaling its currents with the clock is left until a block at another
+clock is signed off.
 
 The figures below come from the design decks benches/design/op.sp and benches/design/tran.sp, which
 src/tinsel/design.py writes and runs on the schematic with ngspice-45 and the IHP SG13G2 corner
