@@ -226,3 +226,16 @@ def test_a_bad_specification_or_loop_file_writes_nothing(tmp_path, problem, caps
     assert size.main(arguments) == 2
     assert not (tmp_path / "cells").exists() and not (tmp_path / "table.md").exists()
     assert str(bad) in capsys.readouterr().err
+
+
+def test_the_record_keeps_the_larger_vce_of_the_phases_and_levels_in_either_order(tmp_path):
+    points = [{"corner": "tt", "decision": 1, "vce": {"q1": 0.8, "q2": 1.1}},
+              {"corner": "tt", "decision": 1, "vce": {"q1": 0.9, "q2": 1.0}},
+              {"corner": "tt", "decision": -1, "vce": {"q1": 1.2, "q2": 0.7}}]
+    for order in (points, points[::-1]):
+        assert size.vce_from_results(order) == {"q1": {("tt", "+"): 0.9, ("tt", "-"): 1.2},
+                                                "q2": {("tt", "+"): 1.1, ("tt", "-"): 0.7}}
+    path = tmp_path / "vce.txt"
+    path.write_text(size.vce_text(size.vce_from_results(points), "0123", "from a test"))
+    vce = size.read_vce(path, ["tt"])
+    assert vce.netlists == "0123" and vce.made == "from a test" and vce.table["q1"][("tt", "-")] == 1.2
