@@ -6,6 +6,7 @@ from dataclasses import replace
 import numpy as np
 
 from tinsel import dtsim, loop, paper, spectrum, tune
+from tinsel.tune import corners_from, noise_per_period
 
 DELAYS = (0.0, 0.1, 0.2, 0.3, 0.35, 0.4, 0.5)
 
@@ -93,21 +94,6 @@ def bandpass_lines(order, delays=DELAYS, iterations=20, ibn_runs=64, msa_runs=64
 
 # PULSE SETS OF THE PHOTODIODE LOOP
 
-def corners_from(pulses, kappa_factors, skews=None):
-    """dtsim.Corner of each measured corner: its DAC1 and DAC2 pulses, its rppd and cap_cmim factors and the
-    up minus down skew of DAC1, whose error dominates in band (one value, or one for each run length)."""
-    corners = []
-    for name, branches in pulses.items():
-        resistance, capacitance = kappa_factors[name]
-        shapes = [loop.Piecewise(tuple(times), tuple(values)) for times, values in (branches["dac1"], branches["dac2"])]
-        if skews and name not in skews:
-            raise ValueError(f"the skews hold no corner {name}, which the pulses hold")
-        skew = skews[name]["dac1"] if skews else 0.0
-        skew = tuple(float(value) for value in skew) if np.ndim(skew) else skew
-        corners.append(dtsim.Corner(name, shapes[0], shapes[1], 0.0, 0.0, resistance, capacitance, skew))
-    return corners
-
-
 def rz_corner(corner):
     """The same corner with rz DACs: each measured turn-on step s(t), and s(t - 0.5) off, because we assume that
     the return to zero is switched through the same path as the data."""
@@ -133,9 +119,9 @@ def rz_corner(corner):
 
 def exact_circuit(noise_transfer, corner, direct=True):
     """The circuit exact at one corner's pulses: with Rz (direct) or without it (rz pulses)."""
-    (shape1, delay1), (shape2, delay2) = corner.pulses
     if direct:
-        return loop.solve_circuit(noise_transfer, (shape1, delay1), (shape2, delay2)).circuit
+        return tune.exact_circuit(noise_transfer, corner)
+    (shape1, delay1), (shape2, delay2) = corner.pulses
     square = loop.resonance(loop.loop_filter(noise_transfer))
     trial = loop.Circuit(1.0, 0.0, 0.0, square)
     first, second = trial.paths()
@@ -155,17 +141,11 @@ def summary_line(name, corner, runs, msa, second):
             f"| {np.nanmax(runs.peaks['xc']):.2f} | {np.nanmax(runs.peaks['x']):.2f} |")
 
 
-# DAC1 tail noise in band (293 kHz to 6.25 MHz) at 0 dBFS = I_FS**2 / 2, benches/dac_tail_noise.sp at the slow
-# corner (the largest): two slices of own noise and the shared reference for nrz; four slices gated half the
-# time for rz with a 2 I_FS tail.
-TAIL_NOISE_DBFS = {"nrz": -73.6, "rz": -71.4}
+# DAC1 tail noise in band for rz with a 2 I_FS tail, as tune.NRZ_TAIL_NOISE_DBFS for nrz: four slices gated half
+# the time.
+TAIL_NOISE_DBFS = {"nrz": tune.NRZ_TAIL_NOISE_DBFS, "rz": -71.4}
 SETS = ("nrz with Rz", "rz", "nrz without Rz")
 MSA_RUNS = 50
-
-
-def noise_per_period(dbfs, osr=32):
-    """rms white input noise of one period with the same in-band power."""
-    return math.sqrt(10 ** (dbfs / 10) * 0.5 * osr)
 
 
 def pulse_sets(pulses, factors, skews=None, seeds=100, tune_seeds=40, iterations=15, level_dbfs=-4.0):

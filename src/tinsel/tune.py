@@ -154,6 +154,35 @@ def tune(filter_z, pulses=("nrz",), delay=0.0, start=None, direct=False, osr=64,
 # THE CIRCUIT OVER CORNERS
 
 FREE = ("dac2", "tz")
+# DAC1 tail noise in band (293 kHz to 6.25 MHz) at 0 dBFS = I_FS**2 / 2 for nrz, benches/dac_tail_noise.sp at the
+# slow corner (the largest): two slices of own noise and the shared reference.
+NRZ_TAIL_NOISE_DBFS = -73.6
+
+
+def noise_per_period(dbfs, osr=32):
+    """rms white input noise of one period with the same in-band power."""
+    return math.sqrt(10 ** (dbfs / 10) * 0.5 * osr)
+
+
+def corners_from(pulses, kappa_factors, skews=None):
+    """dtsim.Corner of each measured corner: its DAC1 and DAC2 pulses, its rppd and cap_cmim factors and the
+    up minus down skew of DAC1, whose error dominates in band (one value, or one for each run length)."""
+    corners = []
+    for name, branches in pulses.items():
+        resistance, capacitance = kappa_factors[name]
+        shapes = [loop.Piecewise(tuple(times), tuple(values)) for times, values in (branches["dac1"], branches["dac2"])]
+        if skews and name not in skews:
+            raise ValueError(f"the skews hold no corner {name}, which the pulses hold")
+        skew = skews[name]["dac1"] if skews else 0.0
+        skew = tuple(float(value) for value in skew) if np.ndim(skew) else skew
+        corners.append(dtsim.Corner(name, shapes[0], shapes[1], 0.0, 0.0, resistance, capacitance, skew))
+    return corners
+
+
+def exact_circuit(noise_transfer, corner):
+    """The circuit with Rz that is exact at one corner's pulses."""
+    (shape1, delay1), (shape2, delay2) = corner.pulses
+    return loop.solve_circuit(noise_transfer, (shape1, delay1), (shape2, delay2)).circuit
 
 
 def corner_figure(circuit, corners, seeds=40, level_dbfs=-4.0, jitter=dtsim.JITTER, noise=0.0, osr=32):
