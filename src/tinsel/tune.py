@@ -400,7 +400,7 @@ def main_spec(argv):
     print(f"tune: {names[0]} on {names[1]}, {len(corners)} corners, {options.tune_seeds} seeds per corner in the "
           f"descent, at most {options.iterations} iterations")
     print("\n".join(spec_lines(result, start, path, options.seeds)))
-    print(f"loop written to {out}")
+    print(f"loop written to {delay.project_path(out)}")
     return 0
 
 
