@@ -15,8 +15,8 @@ def parser():
     commands.add_parser("loop", help="H(s), H(z) for the delayed pulse, NTF and STF of a loop", add_help=False)
     commands.add_parser("design", help="run the design decks of tinsel_qdac on the schematic", add_help=False)
     commands.add_parser("size", help="netlists and sizing table from a specification file", add_help=False)
-    commands.add_parser("delay", help="DAC pulses measured by the delay testbench, for tune", add_help=False)
-    commands.add_parser("tune", help="feedback gains for delayed pulses by steepest descent on DR", add_help=False)
+    commands.add_parser("delay", help="DAC pulses measured by the delay testbench at every corner (SPEC, or --from run folders)", add_help=False)
+    commands.add_parser("tune", help="the loop file of a specification tuned on the measured pulses, or the ELD paper's DR descent", add_help=False)
     for name, (what, _) in NOT_BUILT.items():
         commands.add_parser(name, help=f"not built yet: {what}", add_help=False)
     return top

@@ -472,11 +472,15 @@ def sizing_table(sizing, vce, vce_path, corners, problem=None):
              "## Loop", "",
              "| k2 | k1 | k0 | c | tz | resonator |", "|---|---|---|---|---|---|",
              f"| {k2:.5f} | {k1:.5f} | {k0:.5f} | {circuit.ratio:.5f} | {circuit.tz:.5f} | {circuit.resonator:.5g} |",
-             "", f"From {solution.pulses}, tuned over the corners:", "",
-             "| corner | kappa | mean SNDR | sigma | mean - 3 sigma | unstable runs |", "|---|---|---|---|---|---|"]
+             "", f"`tinsel tune` moved c and tz for the least mean SNDR over the corners of the pulses measured "
+             f"in {solution.pulses}. Its DT model gives each corner its own pulses, edge skew and rppd and cap_cmim "
+             "factors (kappa is their product), with the DAC1 tail noise and 1 ps rms clock jitter, at -4 dBFS:",
+             "", "| corner | kappa | mean SNDR | sigma | worst | mean - 3 sigma | unstable runs |",
+             "|---|---|---|---|---|---|---|"]
     for name, figures in solution.corners.items():
         lines.append(f"| {name} | {figures['kappa']:.3f} | {figures['mean_db']:.2f} dB | {figures['sigma_db']:.2f} dB "
-                     f"| {figures['mean_minus_3_sigma_db']:.2f} dB | {figures['unstable']:g} |")
+                     f"| {figures['worst_db']:.2f} dB | {figures['mean_minus_3_sigma_db']:.2f} dB "
+                     f"| {figures['unstable']:g} |")
     lines += ["", "## Computed values", "", "| value | formula | inputs | result |", "|---|---|---|---|"]
     lines += [f"| {value} | {formula} | {inputs} | {result} |" for value, formula, inputs, result in sizing.computed]
     lines += ["", f"The branches draw {vcc_current() * 1e3:.2f} mA from vcc by design, without ibias and the DAC "

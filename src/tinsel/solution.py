@@ -41,7 +41,10 @@ class Solution:
 
 
 def _number(value):
-    return f"{float(value):.{DIGITS}g}" if isinstance(value, float) else str(value)
+    if not isinstance(value, float):
+        return str(value)
+    text = f"{value:.{DIGITS}g}"
+    return text if any(mark in text for mark in ".en") else text + ".0"  # a float stays a float in TOML
 
 
 def write(path, solution, made_from=""):

@@ -390,7 +390,12 @@ The pulses of the cell with the cascode bleeds are 36 ps to 39 ps earlier. Tuned
 long-hold skew of each corner, the noise and the jitter, the same descent gives dac2 = 1.69287 and
 tz = 0.12530 (k1 = -1.81780, k0 = -0.21212, c = 1.69787), 0.5 % and 0.7 % from the chosen values, and
 mean - 3 sigma of 55.48 dB at tt, 54.32 dB at slow and 53.61 dB at fast (`python -m tinsel.study
-pulses --loop-skews none`, commit 66d5250, 2026-12-20, doc/budget.md). The chosen values are kept.
+pulses --loop-skews none`, commit 66d5250, 2026-12-20, doc/budget.md). The closed-loop transistor
+runs below keep the chosen values. The flow now takes the retune: `tinsel tune
+specs/photodiode_400m.toml` repeats the same descent on runs/delay_pulses.txt, gives the same
+values and figures to every printed digit, and writes them to runs/loop_photodiode_400m.toml
+(commit 5e1f35f, 2026-12-20, 16 s on one core). `tinsel size` reads that file, so the integrators
+will be sized for the retuned values (Gm2 Ts / C1 = 1.5 / 1.69787 = 0.883, Rz C2 = 313 ps).
 
 With symmetric edges the worst corner is slow, with mean - 3 sigma = 54.63 dB, and no trim is needed
 (the pulses before the bleeds). With the pulses and the long-hold skew of the cell with the bleeds
