@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tinsel import cli, delay, solution, spec, tune
+from tinsel import cli, delay, solution, spec, tuning
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "photodiode_400m.toml"
@@ -87,7 +87,7 @@ def test_a_missing_or_garbled_pulse_file_writes_no_loop_file(case, pulses, tmp_p
     else:
         pulses.unlink()
     out = tmp_path / "loop.toml"
-    assert tune.main([str(SPEC), "--pulses", str(pulses), "--out", str(out), *QUICK]) == 2
+    assert tuning.main([str(SPEC), "--pulses", str(pulses), "--out", str(out), *QUICK]) == 2
     assert ("line 6 is garbled" if case == "garbled" else "pulses.txt was not found") in capsys.readouterr().err
     assert sorted(path.name for path in tmp_path.iterdir()) == (["pulses.txt"] if case == "garbled" else [])
 
@@ -96,7 +96,7 @@ def test_a_missing_or_garbled_pulse_file_writes_no_loop_file(case, pulses, tmp_p
 def test_a_pulse_file_missing_a_corner_fails(corner, pulses, tmp_path, capsys):
     kept = [line for line in pulses.read_text().splitlines() if not line.startswith(f"{corner} ")]
     pulses.write_text("\n".join(kept) + "\n")
-    assert tune.main([str(SPEC), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml"), *QUICK]) == 2
+    assert tuning.main([str(SPEC), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml"), *QUICK]) == 2
     assert f"no pulses for corner {corner}" in capsys.readouterr().err
     assert not (tmp_path / "loop.toml").exists()
 
@@ -105,7 +105,7 @@ def test_a_pulse_file_with_an_extra_corner_fails(pulses, tmp_path, capsys):
     text = pulses.read_text()
     pulses.write_text(text + "".join(line.replace("tt ", "typical ", 1) + "\n" for line in text.splitlines()
                                      if line.startswith("tt ")))
-    assert tune.main([str(SPEC), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml"), *QUICK]) == 2
+    assert tuning.main([str(SPEC), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml"), *QUICK]) == 2
     assert "corner typical is not a corner of" in capsys.readouterr().err
 
 
@@ -114,9 +114,9 @@ def test_a_pulse_file_with_an_extra_corner_fails(pulses, tmp_path, capsys):
 @pytest.mark.parametrize("clock", ["399.99", "400.01"])
 def test_another_clock_fails_tune_and_delay_before_any_run(clock, pulses, tmp_path, monkeypatch, capsys):
     path = respecified(tmp_path, "clock_mhz = 400.0", f"clock_mhz = {clock}")
-    monkeypatch.setattr(tune, "tune_circuit", no_simulation)
+    monkeypatch.setattr(tuning, "tune_circuit", no_simulation)
     monkeypatch.setattr(delay.subprocess, "run", no_simulation)
-    assert tune.main([str(path), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml")]) == 2
+    assert tuning.main([str(path), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml")]) == 2
     assert delay.main_pulses([str(path), "--folder", str(tmp_path / "run"), "--out", str(tmp_path / "p.txt")]) == 2
     errors = capsys.readouterr().err.splitlines()
     assert len(errors) == 2 and all(f"'clock_mhz' is {clock}" in line and "400 MHz" in line for line in errors)
@@ -126,22 +126,22 @@ def test_another_clock_fails_tune_and_delay_before_any_run(clock, pulses, tmp_pa
 @pytest.mark.parametrize("old, new", [('pulse = "nrz"', 'pulse = "rz"'),
                                       ('compensation = "k0 through Rz"', 'compensation = "none"')])
 def test_a_loop_without_cells_fails_tune(old, new, pulses, tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(tune, "tune_circuit", no_simulation)
+    monkeypatch.setattr(tuning, "tune_circuit", no_simulation)
     path = respecified(tmp_path, old, new)
-    assert tune.main([str(path), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml")]) == 2
+    assert tuning.main([str(path), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml")]) == 2
     assert "only nrz with 'k0 through Rz' has cells" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("option, value", [("--tune-seeds", "0"), ("--seeds", "1"), ("--iterations", "-1")])
 def test_counts_below_their_least_fail_tune(option, value, pulses, tmp_path, capsys):
-    assert tune.main([str(SPEC), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml"), option, value]) == 2
+    assert tuning.main([str(SPEC), "--pulses", str(pulses), "--out", str(tmp_path / "loop.toml"), option, value]) == 2
     assert option in capsys.readouterr().err
     assert not (tmp_path / "loop.toml").exists()
 
 
 def test_a_garbled_specification_fails_tune(tmp_path, capsys):
     path = respecified(tmp_path, "osr = 32", "osr = thirty-two")
-    assert tune.main([str(path), "--out", str(tmp_path / "loop.toml")]) == 2
+    assert tuning.main([str(path), "--out", str(tmp_path / "loop.toml")]) == 2
     assert str(path) in capsys.readouterr().err
 
 

@@ -39,6 +39,9 @@ def main(argv=None):
     if options.command == "delay":
         from tinsel import delay
         return delay.main_pulses(arguments)
+    if options.command == "tune" and arguments and arguments[0].endswith(".toml"):
+        from tinsel import tuning
+        return tuning.main(arguments)
     if options.command == "tune":
         from tinsel import tune
         return tune.main(arguments)

@@ -40,8 +40,8 @@ A block is made from its specification file by these steps, each reading what th
 | command | writes |
 |---|---|
 | `tinsel size specs/photodiode_400m.toml` | cells/*.spice and doc/sizing_photodiode_400m.md |
-| `tinsel delay specs/photodiode_400m.toml` | runs/delay_pulses.txt, the measured DAC pulses of the extracted tinsel_qdac at every corner (`--schematic` for the schematic) |
-| `tinsel tune specs/photodiode_400m.toml` | runs/loop_photodiode_400m.toml, the loop tuned over the corners of those pulses, with the DAC slice counts |
+| `tinsel delay specs/photodiode_400m.toml` | runs/delay_pulses.txt, the measured DAC pulses of the extracted tinsel_qdac at every corner through `signoff sim` (`--schematic` for the schematic; about 100 core-seconds) |
+| `tinsel tune specs/photodiode_400m.toml` | runs/loop_photodiode_400m.toml, the loop tuned over the corners of those pulses, with the DAC slice counts (about 20 s) |
 | `make layout` | build/gds/*.gds |
 | `make signoff` | build/signoff/, the verdict |
 
