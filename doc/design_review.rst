@@ -184,9 +184,11 @@ Findings
        mean - 3 sigma at 54.6 dB and needs no trim. With the pulses and edge skew of the cell with the
        cascode bleeds (B4, B6) the chosen values keep 53.4 dB at fast, a tune on those pulses moves
        c by -0.5 % and tz by +0.7 %, and a capacitor trim in 5 % steps would bring the worst corner
-       to 54.0 dB.
-     - pulse-set study in doc/eld_study.md (``python -m tinsel.study pulses``); the sndr row at
-       three corners (not built)
+       to 54.0 dB. ``tinsel tune specs/photodiode_400m.toml`` now writes that retune to the loop file
+       runs/loop_photodiode_400m.toml, from which ``tinsel size`` sizes the cells.
+     - pulse-set study in doc/eld_study.md (``python -m tinsel.study pulses``); the loop file and
+       its figures per corner (``tinsel tune``, tests/test_flow.py); the sndr row at three corners
+       (not built)
      - coefficients chosen; the sndr row is not built yet
    * - C4
      - Both Rz branches share tz, so k1 and k0 are bilinear in the coefficients and a linear

@@ -87,7 +87,9 @@ centred for the RC spread (k2 = -0.99706, k1 = -1.82539, k0 = -0.21172, spread-z
 3.22e-3). The DT model runs it with the measured pulses, long-hold skew and kappa of each corner,
 the DAC1 noise and 1 ps rms of jitter on every DAC edge, over 100 seeds at -4 dBFS. The pulse-set
 study tunes the coefficients again on the pulses of the cell with the cascode bleeds and lands
-within 0.7 % of the chosen values (dac2 1.69287 and tz 0.12530 against 1.70132 and 0.12444):
+within 0.7 % of the chosen values (dac2 1.69287 and tz 0.12530 against 1.70132 and 0.12444).
+`tinsel tune specs/photodiode_400m.toml` repeats that descent and writes the same values and
+figures to runs/loop_photodiode_400m.toml, the loop file that `tinsel size` reads:
 
 | corner | kappa | mean | standard deviation | worst of 100 | mean - 3 sigma | MSA | HD2 | peak x1 | peak xc | peak x |
 |---|---|---|---|---|---|---|---|---|---|---|
