@@ -156,3 +156,19 @@ def test_dac2_slices_round_to_the_nearest_slice(slices, ratio, expected):
 def test_dac2_slices_refuse_a_meaningless_ratio(slices, ratio):
     with pytest.raises(spec.SpecError):
         spec.dac2_slices(slices, ratio)
+
+
+def test_the_corners_of_the_limits_file_come_in_its_order():
+    assert list(spec.corners(ROOT / "signoff" / "photodiode_400m.limits.toml")) == ["tt", "slow", "fast"]
+
+
+@pytest.mark.parametrize("text, message", [("kind = 'analog'\n", r"no \[\[corner\]\] tables"),
+                                           ("[[corner]]\nvdd = 3.3\n", "corner 1 has no name"),
+                                           ("[[corner]\nname = 'tt'\n", r"limits.toml: .*line 1")])
+def test_a_limits_file_without_named_corners_fails(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(spec.SpecError, match=message):
+        spec.corners(path)
+    with pytest.raises(spec.SpecError, match="was not found"):
+        spec.corners(tmp_path / "absent.toml")

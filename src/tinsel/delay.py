@@ -682,12 +682,6 @@ def spec_parser():
     return parser
 
 
-def project_path(path):
-    """The path from the project root where it lies under it, else the absolute path."""
-    path = Path(path).resolve()
-    return str(path.relative_to(spec.ROOT)) if path.is_relative_to(spec.ROOT) else str(path)
-
-
 def check_configuration(specification):
     """The signoff configuration of the specification, which must include its limits file and run the delay
     testbench."""
@@ -710,16 +704,6 @@ def check_configuration(specification):
     return configuration
 
 
-def limits_corners(path):
-    try:
-        corners = [corner.get("name") for corner in tomllib.loads(Path(path).read_text()).get("corner", [])]
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: {error}") from None
-    if not corners or not all(isinstance(name, str) and name for name in corners):
-        raise BenchError(f"{path}: no [[corner]] tables with a name")
-    return corners
-
-
 def run_folder(folder, specification, schematic):
     """signoff empties its --out folder first, so a folder of the project outside build/ is refused."""
     default = spec.ROOT / "build" / "delay" / (specification.name + ("_schematic" if schematic else ""))
@@ -732,7 +716,7 @@ def run_folder(folder, specification, schematic):
 
 
 def sim_command(configuration, folder, jobs, schematic=False):
-    command = ["signoff", "sim", project_path(configuration), "delay", "--samples", "0", "--out", str(folder),
+    command = ["signoff", "sim", spec.project_path(configuration), "delay", "--samples", "0", "--out", str(folder),
                "-j", str(jobs)]
     return command + ["--schematic"] if schematic else command
 
@@ -789,21 +773,21 @@ def main_spec(argv):
         specification = spec.read(options.specification)
         check_clock(specification)
         configuration = check_configuration(specification)
-        corners = limits_corners(specification.limits)
+        corners = list(spec.corners(specification.limits))
         folder = run_folder(options.folder, specification, options.schematic)
         log = folder.with_name(folder.name + ".log")
         run_signoff(sim_command(configuration, folder, options.jobs, options.schematic), log)
         found = corner_folders(folder, corners)
         figures = {corner: bench_figures(path) for corner, path in found.items()}
         rows = pulse_table(found)
-        write_pulses(options.out, found, sources=[project_path(path) for path in found.values()])
+        write_pulses(options.out, found, sources=[spec.project_path(path) for path in found.values()])
     except (BenchError, spec.SpecError, OSError) as error:
         print(f"tinsel delay: {error}", file=sys.stderr)
         return 2
     print("\n".join(table_lines(rows)))
     print()
     print("\n".join(figure_lines(figures)))
-    print(f"pulses written to {project_path(options.out)}; signoff's output in {project_path(log)}")
+    print(f"pulses written to {spec.project_path(options.out)}; signoff's output in {spec.project_path(log)}")
     return 0
 
 

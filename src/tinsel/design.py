@@ -4,14 +4,13 @@ import os
 import re
 import shutil
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from tinsel import delay, spice
+from tinsel import delay, spec, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "photodiode_400m.limits.toml"
@@ -54,10 +53,9 @@ class DesignError(RuntimeError):
 
 def corners(path=LIMITS):
     try:
-        data = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DesignError(f"{path}: {error}") from None
-    return {corner["name"]: corner for corner in data.get("corner", [])}
+        return spec.corners(path)
+    except spec.SpecError as error:
+        raise DesignError(str(error)) from None
 
 
 def corner_of(name, path=LIMITS):

@@ -104,20 +104,46 @@ def _kit(name, where, pdk_root=None):
         raise SpecError(f"{where}: key 'kit': {name!r} is not under {root} (kits there: {', '.join(found) or 'none'})")
 
 
-def _limits(path, kit, vcc, where):
+def project_path(path):
+    """The path from the project root where it lies under it, else the absolute path."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def read_limits(path):
+    path = Path(path)
     if not path.is_file():
-        raise SpecError(f"{where}: key 'limits': {path} was not found")
+        raise SpecError(f"{path} was not found")
     try:
-        limits = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{where}: key 'limits': {path.name}: {error}") from None
+        raise SpecError(f"{path}: {error}") from None
+
+
+def corners(limits_path):
+    """{name: table} of the [[corner]] tables of a limits file, in its order."""
+    found = {}
+    for index, corner in enumerate(read_limits(limits_path).get("corner", []), start=1):
+        name = corner.get("name") if isinstance(corner, dict) else None
+        if not isinstance(name, str) or not name:
+            raise SpecError(f"{limits_path}: corner {index} has no name")
+        found[name] = corner
+    if not found:
+        raise SpecError(f"{limits_path}: no [[corner]] tables")
+    return found
+
+
+def _limits(path, kit, vcc, where):
+    try:
+        limits, typical = read_limits(path), corners(path).get("tt", {})
+    except SpecError as error:
+        raise SpecError(f"{where}: key 'limits': {error}") from None
     if limits.get("kit") != kit:
         raise SpecError(f"{where}: key 'kit': {kit!r}, but {path.name} is for {limits.get('kit')!r}")
-    typical = [corner for corner in limits.get("corner", []) if corner.get("name") == "tt"]
-    if not typical or "vdd" not in typical[0]:
+    if "vdd" not in typical:
         raise SpecError(f"{where}: key 'limits': {path.name} has no tt corner with a vdd")
-    if abs(typical[0]["vdd"] - vcc) > 1e-9:
-        raise SpecError(f"{where}: key 'vcc_v': {vcc:g} V, but the tt corner of {path.name} is at {typical[0]['vdd']:g} V")
+    if abs(typical["vdd"] - vcc) > 1e-9:
+        raise SpecError(f"{where}: key 'vcc_v': {vcc:g} V, but the tt corner of {path.name} is at {typical['vdd']:g} V")
 
 
 def read(path, pdk_root=None):

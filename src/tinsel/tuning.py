@@ -116,7 +116,7 @@ def main(argv=None):
             figures = evaluate(tuned, corners, options.seeds, noise, osr=osr)
         except (loop.LoopError, TuneError, dtsim.SimulationError, spectrum.SpectrumError) as error:
             raise TuneError(f"{specification.path} on {options.pulses}: {error}") from error
-        names = delay.project_path(specification.path), delay.project_path(options.pulses)
+        names = spec.project_path(specification.path), spec.project_path(options.pulses)
         result = solution.Solution(*names, tuned, specification.dac1_slices,
                                    spec.dac2_slices(specification.dac1_slices, tuned.ratio), figures)
         write_solution(out, result, f" from {names[0]} and {names[1]}")
@@ -127,7 +127,7 @@ def main(argv=None):
     print(f"tune: {names[0]} on {names[1]}, {len(corners)} corners, {options.tune_seeds} seeds per corner in the "
           f"descent, at most {options.iterations} iterations")
     print("\n".join(spec_lines(result, start, path, options.seeds)))
-    print(f"loop written to {delay.project_path(out)}")
+    print(f"loop written to {spec.project_path(out)}")
     return 0
 
 
