@@ -240,13 +240,10 @@ class Sizing:
 
 
 def branch_currents(choices=CHOICES):
-    """(branch, devices, count, current each) from vcc, in the order of the sizing note."""
-    return [("clock buffer", "XQCP, XQCN", 2, choices.clock_follower_current),
-            ("preamplifier", "XQPA, XQPB", 1, choices.preamp_current),
-            ("master latch", "XQMA to XQMH", 1, choices.latch_current),
-            ("slave latch", "XQSA to XQSH", 1, choices.latch_current),
-            ("DAC drive followers", "XQDP, XQDN", 2, choices.drive_current),
-            ("output buffer", "XQBA, XQBB", 1, choices.buffer_current)]
+    """(branch, count, current each) from vcc, in the order of the sizing note."""
+    return [("clock buffer", 2, choices.clock_follower_current), ("preamplifier", 1, choices.preamp_current),
+            ("master latch", 1, choices.latch_current), ("slave latch", 1, choices.latch_current),
+            ("DAC drive followers", 2, choices.drive_current), ("output buffer", 1, choices.buffer_current)]
 
 
 def size(spec, solution, choices=CHOICES):
@@ -274,7 +271,7 @@ def size(spec, solution, choices=CHOICES):
          f"{solution.gm2_ts_over_c1:.4f}"),
         ("Rz C2", "tz Ts", f"tz = {circuit.tz:.5f}, {ts * 1e9:.4g} ns", f"{circuit.tz * ts * 1e12:.1f} ps"),
     ]
-    for branch, _, count, current in branch_currents(choices):
+    for branch, _, current in branch_currents(choices):
         width = tail_width(current, choices)
         computed.append((f"{branch} tail", "reference width x I / reference current",
                          f"{current * 1e6:g} uA", f"w = {width:g} um, {tail_fingers(width, choices)} fingers"))
@@ -295,7 +292,7 @@ def digest(texts):
 
 
 def vcc_current(choices=CHOICES):
-    return sum(count * current for _, _, count, current in branch_currents(choices))
+    return sum(count * current for _, count, current in branch_currents(choices))
 
 
 # VCE OF THE OPERATING POINTS
