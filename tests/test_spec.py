@@ -164,6 +164,8 @@ def test_the_corners_of_the_limits_file_come_in_its_order():
 
 @pytest.mark.parametrize("text, message", [("kind = 'analog'\n", r"no \[\[corner\]\] tables"),
                                            ("[[corner]]\nvdd = 3.3\n", "corner 1 has no name"),
+                                           ("[[corner]]\nname = 'tt'\n[[corner]]\nname = 'tt'\n",
+                                            "corner tt given twice"),
                                            ("[[corner]\nname = 'tt'\n", r"limits.toml: .*line 1")])
 def test_a_limits_file_without_named_corners_fails(tmp_path, text, message):
     path = tmp_path / "limits.toml"

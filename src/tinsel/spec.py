@@ -127,6 +127,8 @@ def corners(limits_path):
         name = corner.get("name") if isinstance(corner, dict) else None
         if not isinstance(name, str) or not name:
             raise SpecError(f"{limits_path}: corner {index} has no name")
+        if name in found:
+            raise SpecError(f"{limits_path}: corner {name} given twice")
         found[name] = corner
     if not found:
         raise SpecError(f"{limits_path}: no [[corner]] tables")
