@@ -2,6 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := tinsel_cmp tinsel_dac tinsel_qdac
+NETLISTS := $(CELLS) tinsel_int1 tinsel_gm2 tinsel_bias
 CONFIG := signoff/photodiode_400m.toml
 SPEC := specs/photodiode_400m.toml
 
@@ -27,7 +28,7 @@ check: venv
 netlists: venv
 	@mkdir -p build/size
 	$(VENV)/bin/tinsel size $(SPEC) --out build/size/cells --table build/size/sizing.md
-	for cell in $(CELLS); do diff -u cells/$$cell.spice build/size/cells/$$cell.spice; done
+	for cell in $(NETLISTS); do diff -u cells/$$cell.spice build/size/cells/$$cell.spice || exit 1; done
 	diff -u doc/sizing_photodiode_400m.md build/size/sizing.md
 
 layout: build/gds/.built

@@ -5,6 +5,7 @@
 * CONDITIONS
 .param vdd=@VDD@
 .param decision=@DECISION@
+.param offset=@OFFSET@
 .param vcm_in=@VCM_IN@
 .param vdac=@VDAC@
 
@@ -17,11 +18,11 @@ Iref ref ibias 50u
 * LATCH STATES
 @STATE@
 
-* CLOCK HELD, INPUT 20 MV IN THE DIRECTION OF THE DECISION
+* CLOCK HELD, INPUT OFFSET ON EACH SIDE, POSITIVE IN THE DIRECTION OF THE DECISION
 Vclkp clkp 0 @CLKP@
 Vclkn clkn 0 @CLKN@
-Vinp inp 0 {vcm_in+0.01*decision}
-Vinn inn 0 {vcm_in-0.01*decision}
+Vinp inp 0 {vcm_in+offset*decision}
+Vinn inn 0 {vcm_in-offset*decision}
 
 * DAC OUTPUTS
 Vi1p i1p 0 {vdac}

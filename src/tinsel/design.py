@@ -23,6 +23,7 @@ FIRST_EDGE = delay.FIRST_EDGE
 INPUT_CHANGE = 0.2e-9  # after each sampling edge
 INPUT_SLEW = 20e-12
 INPUT_BELOW_VCC = delay.INPUT_BELOW_VCC
+NEAR_OFFSET = 0.01  # V on each side of the comparator input, in the direction of the decision
 DAC_LEVELS = {"common": delay.DAC_BELOW_VCC, "railed": 0.0, "low": 0.9}  # DAC outputs below vcc
 PHASES = {"master tracks": ("{vdd-0.3}", "{vdd}"), "master holds": ("{vdd}", "{vdd-0.3}")}
 LATCHES = ("xcmp.map", "xcmp.man", "xcmp.slp", "xcmp.sln")
@@ -187,25 +188,28 @@ def read_ascii_raw(path):
     return [(name, kind, value) for (name, kind), value in zip(variables, last)]
 
 
-def op_deck(setup, decision, phase, dac_level, state, analysis):
+def op_deck(setup, decision, phase, dac_level, state, analysis, offset=NEAR_OFFSET):
     clkp, clkn = PHASES[phase]
     return fill((TEMPLATES / "op.sp").read_text(), {
         "HEADER": setup.header, "CELLS": setup.cells, "VDD": f"{setup.vdd:g}", "DECISION": decision,
+        "OFFSET": f"{offset:.6g}",
         "VCM_IN": f"{setup.vdd - INPUT_BELOW_VCC:g}", "VDAC": f"{setup.vdd - DAC_LEVELS[dac_level]:g}",
         "STATE": state, "CLKP": clkp, "CLKN": clkn, "ANALYSIS": analysis,
     })
 
 
-def operating_point(setup, decision, phase, dac_level):
+def operating_point(setup, decision, phase, dac_level, offset=NEAR_OFFSET):
     """A short transient picks the latch states, then the operating point is solved from its last point.
 
     A plain operating point lands on either state of the holding latch, or on its metastable point.
     """
     tag = f"op_{'p' if decision > 0 else 'n'}_{phase.split()[1]}_{dac_level}"
+    if offset != NEAR_OFFSET:
+        tag += f"_{offset * 1e3:+.0f}mV"
     folder = run_folder(setup, tag)
     settle = folder / "settle.sp"
     settle.write_text(op_deck(setup, decision, phase, dac_level, state_lines(decision, setup.latches),
-                              f"{SETTLE}\nwrite settle.raw"))
+                              f"{SETTLE}\nwrite settle.raw", offset))
     delay.run_deck(settle)
     nodes = [f".nodeset {name}={value:.9g}" for name, kind, value in read_ascii_raw(folder / "settle.raw")
              if kind == "voltage" and "#" not in name]
@@ -217,12 +221,14 @@ def operating_point(setup, decision, phase, dac_level):
     prints += [f"let swing = v({setup.latches[2]})-v({setup.latches[3]})", "print swing",
                "print i(vvcc) i(vi1p) i(vi1n) i(vi2p) i(vi2n)"]
     deck = folder / "op.sp"
-    deck.write_text(op_deck(setup, decision, phase, dac_level, ".include nodes.inc", "op\n" + "\n".join(prints)))
+    deck.write_text(op_deck(setup, decision, phase, dac_level, ".include nodes.inc", "op\n" + "\n".join(prints),
+                            offset))
     log = delay.run_deck(deck)
 
     values = {name.lower(): float(value) for name, value in
               re.findall(rf"^\s*(\S+)\s*=\s*({spice.NUMBER})\s*$", log, re.MULTILINE)}
-    result = {"corner": setup.corner["name"], "decision": decision, "phase": phase, "dac_level": dac_level}
+    result = {"corner": setup.corner["name"], "decision": decision, "phase": phase, "dac_level": dac_level,
+              "offset": offset}
     wanted = ["swing", "i(vvcc)", "i(vi1p)", "i(vi1n)", "i(vi2p)", "i(vi2n)"] + [p.meas_name for p in probes]
     missing = [name for name in wanted if name not in values]
     if missing:
@@ -523,13 +529,14 @@ def history_table(results):
 
 # MAIN
 
-def jobs(setups, parts, histories=HISTORIES):
+def jobs(setups, parts, histories=HISTORIES, offsets=(NEAR_OFFSET,)):
     for name, setup in setups.items():
         if "op" in parts:
             for decision in (1, -1):
                 for phase in PHASES:
                     for level in DAC_LEVELS:
-                        yield "op", (operating_point, setup, decision, phase, level)
+                        for offset in offsets:
+                            yield "op", (operating_point, setup, decision, phase, level, offset)
         if "alternating" in parts:
             for load in LOADS:
                 yield "alternating", (search_and_time, setup, load)

@@ -9,12 +9,15 @@ from dataclasses import dataclass, field, fields
 from datetime import date
 from pathlib import Path
 
+from tinsel import integrators, spice
 from tinsel import solution as loopfile
 from tinsel import spec as specification
 
 ROOT = specification.ROOT
-CELLS = ("tinsel_cmp", "tinsel_dac", "tinsel_qdac")
+CELLS = ("tinsel_cmp", "tinsel_dac", "tinsel_qdac", "tinsel_int1", "tinsel_gm2", "tinsel_bias")
 VCE_LIMIT = 1.4  # V, the design's own bar, below the specification's 1.5 V
+LOOP_AGREEMENT = 1e-3  # k2, k1 and k0 of the drawn values against the loop file
+UNIT_SCALES = {"uA": 1e6, "mV": 1e3, "fF": 1e15, "kohm": 1e-3}
 DECISIONS = ("+", "-")
 SLICE_LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
 
@@ -132,6 +135,20 @@ def rppd(name, plus, minus, length, choices=CHOICES):
                   (("w", microns(choices.resistor_width)), ("l", microns(length)), ("b", "0"), ("m", "1")))
 
 
+def pmos(name, drain, gate, source, width, length, fingers=1):
+    return Device(name, (drain, gate, source, "vcc"), "sg13_hv_pmos",
+                  (("w", microns(width)), ("l", microns(length)), ("ng", str(fingers)), ("m", "1")))
+
+
+def resistor(name, plus, minus, width, length):
+    return Device(name, (plus, minus, "vss"), "rppd",
+                  (("w", microns(width)), ("l", microns(length)), ("b", "0"), ("m", "1")))
+
+
+def capacitor(name, plus, minus, side):
+    return Device(name, (plus, minus), "cap_cmim", (("w", microns(side)), ("l", microns(side))))
+
+
 def tail_width(current, choices=CHOICES):
     return choices.reference_width * current / choices.reference_current
 
@@ -229,6 +246,125 @@ def quantizer(dac1_slices, dac2_slices, choices=CHOICES):
     ))
 
 
+@dataclass(frozen=True)
+class Feedback:
+    tail: float
+    ratio: float
+    degeneration: float
+    averaging: float
+    diode: float
+
+    @property
+    def controlled(self):
+        return self.ratio * self.tail / 2
+
+
+def feedback(choices, index):
+    c = choices
+    return Feedback(*(getattr(c, f"cmfb{index}_{name}") for name in ("tail", "ratio", "degeneration", "averaging",
+                                                                     "diode_width")))
+
+
+def common_mode_feedback(nodes, reference, loop, sheet, choices):
+    """Followers average the two nodes, a pair compares the average with a replica of the reference, and a
+    diode mirrors the pair's output into one controlled load on each node."""
+    c = choices
+    p, n = nodes
+    wide = c.wide_resistor_width
+    averaging = integrators.rppd_length(loop.averaging, wide, sheet)
+    shift = integrators.rppd_length(c.cmfb_collector_drop / (loop.tail / 2), wide, sheet)
+    return Group("COMMON-MODE FEEDBACK", (), (
+        hbt("XQFP", "fc", p, "fp"), hbt("XQFN", "fc", n, "fn"), hbt("XQFR", "fc", reference, "fr"),
+        tail("XMFP", "fp", c.follower_current), tail("XMFN", "fn", c.follower_current),
+        tail("XMFR", "fr", c.follower_current),
+        resistor("XRFC", "vcc", "fc", wide,
+                 integrators.rppd_length(c.follower_drop / (3 * c.follower_current), wide, sheet)),
+        resistor("XRAP", "fp", "cm", wide, averaging), resistor("XRAN", "fn", "cm", wide, averaging),
+        hbt("XQCA", "qx", "cm", "cea"), hbt("XQCB", "qy", "fr", "ceb"),
+        resistor("XRSX", "cx", "qx", wide, shift), resistor("XRSY", "cy", "qy", wide, shift),
+        resistor("XRCD", "cea", "ceb", wide, integrators.rppd_length(loop.degeneration, wide, sheet)),
+        tail("XMCA", "cea", loop.tail / 2), tail("XMCB", "ceb", loop.tail / 2),
+        pmos("XMDX", "cx", "cx", "vcc", loop.diode, c.cmfb_diode_length),
+        pmos("XMDY", "cy", "cy", "vcc", loop.diode, c.cmfb_diode_length),
+        pmos("XMCP", p, "cy", "vcc", loop.ratio * loop.diode, c.cmfb_diode_length),
+        pmos("XMCN", n, "cy", "vcc", loop.ratio * loop.diode, c.cmfb_diode_length)))
+
+
+def pmos_fingers(width, unit):
+    """Fingers near the width of the diode the load copies."""
+    return max(1, round(width / unit))
+
+
+def first_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
+    c, sheet = choices, values.sheet
+    loop = feedback(c, 1)
+    fixed = values.i_dac1 / 2 + values.photocurrent + c.resonator_tail + values.i_dac1 / specification.SLICE_CURRENT * c.bleed_current \
+        - loop.controlled
+    width = round(c.load1_overdrive_width * fixed / (c.bias_current * c.copy_gain), 2)
+    fingers = pmos_fingers(width, c.load1_overdrive_width)
+    return Cell("tinsel_int1", ("vcc", "vss", "vbn", "vbp1", "vcm1", "x1p", "x1n"), (
+        Group("INTEGRATING CAPACITOR", ("The input currents, DAC1 and the resonator join at x1p and x1n.",), (
+            capacitor("XC1", "x1p", "x1n", values.c1_side),)),
+        Group("LOADS", (), (pmos("XMLP", "x1p", "vbp1", "vcc", width, c.load1_length, fingers),
+                            pmos("XMLN", "x1n", "vbp1", "vcc", width, c.load1_length, fingers))),
+        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, sheet, c),
+        Group("CLAMPS", ("Each clamp starts to conduct about 0.3 V below the window's bottom.",), (
+            nmos("XMKP", "vcc", "vcc", "x1p", c.clamp1_width, c.clamp_length),
+            nmos("XMKN", "vcc", "vcc", "x1n", c.clamp1_width, c.clamp_length))),
+    ))
+
+
+def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
+    c, sheet = choices, values.sheet
+    loop = feedback(c, 2)
+    fixed = c.gm2_tail + values.i_dac2 / 2 + values.i_dac2 / specification.SLICE_CURRENT * c.bleed_current \
+        - loop.controlled
+    width = round(c.load2_overdrive_width * fixed / (c.bias_current * c.copy_gain), 2)
+    fingers = pmos_fingers(width, c.load2_overdrive_width)
+    cascode_fingers = tail_fingers(c.cascode_width)
+    resonator = integrators.rppd_length(values.resonator_degeneration, c.resonator_width, sheet)
+    return Cell("tinsel_gm2", ("vcc", "vss", "vbn", "vbp2", "vcm2", "x1p", "x1n", "x2p", "x2n"), (
+        Group("TRANSCONDUCTOR", (), (
+            hbt("XQGA", "ga", "x1p", "ea"), hbt("XQGB", "gb", "x1n", "eb"),
+            resistor("XRE", "ea", "eb", c.degeneration_width, values.degeneration_length),
+            tail("XMTA", "ea", c.gm2_tail), tail("XMTB", "eb", c.gm2_tail))),
+        Group("CASCODES", ("Gates on vcc hold the pair's collectors about 1.1 V below vcc.",), (
+            nmos("XMGA", "x2n", "vcc", "ga", c.cascode_width, c.cascode_length, cascode_fingers),
+            nmos("XMGB", "x2p", "vcc", "gb", c.cascode_width, c.cascode_length, cascode_fingers))),
+        Group("INTEGRATING CAPACITOR AND RZ", ("DAC2 joins at x2p and x2n.",), (
+            resistor("XRZP", "x2p", "za", c.rz_width, values.rz_length),
+            capacitor("XC2", "za", "zb", values.c2_side),
+            resistor("XRZN", "zb", "x2n", c.rz_width, values.rz_length))),
+        Group("RESONATOR", ("A rise of x2p pulls x1p down.",), (
+            nmos("XMRA", "x1p", "x2p", "ra", 4.0, 1.0), nmos("XMRB", "x1n", "x2n", "rb", 4.0, 1.0),
+            resistor("XRR", "ra", "rb", c.resonator_width, resonator),
+            tail("XMRTA", "ra", c.resonator_tail), tail("XMRTB", "rb", c.resonator_tail))),
+        Group("LOADS", (), (pmos("XMLP", "x2p", "vbp2", "vcc", width, c.load2_length, fingers),
+                            pmos("XMLN", "x2n", "vbp2", "vcc", width, c.load2_length, fingers))),
+        common_mode_feedback(("x2p", "x2n"), "vcm2", loop, sheet, c),
+        Group("CLAMPS", (), (nmos("XMKP", "vcc", "vcc", "x2p", c.clamp2_width, c.clamp_length),
+                             nmos("XMKN", "vcc", "vcc", "x2n", c.clamp2_width, c.clamp_length))),
+    ))
+
+
+def bias(sheet, choices=integrators.INTEGRATOR_CHOICES):
+    c = choices
+    wide = c.wide_resistor_width
+    string = c.bias_current * c.copy_gain
+    return Cell("tinsel_bias", ("vcc", "vss", "vbn", "vbp1", "vbp2", "vcm1", "vcm2"), (
+        Group("LOAD BIAS", ("vbn is the gate line of the ibias diode in tinsel_qdac.",), (
+            tail("XMB1", "vbp1", c.bias_current), pmos("XMP1", "vbp1", "vbp1", "vcc", c.load1_overdrive_width,
+                                                       c.load1_length),
+            tail("XMB2", "vbp2", c.bias_current), pmos("XMP2", "vbp2", "vbp2", "vcc", c.load2_overdrive_width,
+                                                       c.load2_length))),
+        Group("COMMON-MODE REFERENCES", (), (
+            resistor("XRR2", "vcc", "vcm2", wide, integrators.rppd_length(c.cm2_below_vcc / string, wide, sheet)),
+            resistor("XRR1", "vcm2", "vcm1", wide,
+                     integrators.rppd_length((c.cm1_below_vcc - c.cm2_below_vcc) / string, wide, sheet)),
+            tail("XMB3", "vcm1", c.bias_current))),
+    ))
+
+
 # SIZING
 
 @dataclass(frozen=True)
@@ -237,6 +373,7 @@ class Sizing:
     solution: object
     cells: dict  # {name: Cell}
     computed: list  # (value, formula, inputs, result)
+    loop_filter: object  # integrators.Values
 
 
 def branch_currents(choices=CHOICES):
@@ -246,7 +383,7 @@ def branch_currents(choices=CHOICES):
             ("DAC drive followers", 2, choices.drive_current), ("output buffer", 1, choices.buffer_current)]
 
 
-def size(spec, solution, choices=CHOICES):
+def size(spec, solution, choices=CHOICES, integrator_choices=integrators.INTEGRATOR_CHOICES):
     if spec.loop.pulse != "nrz":
         raise SizeError(f"{spec.path}: pulse {spec.loop.pulse}: only the nrz DAC slice is built")
     if solution.dac1_slices != spec.dac1_slices:
@@ -275,9 +412,14 @@ def size(spec, solution, choices=CHOICES):
         width = tail_width(current, choices)
         computed.append((f"{branch} tail", "reference width x I / reference current",
                          f"{current * 1e6:g} uA", f"w = {width:g} um, {tail_fingers(width, choices)} fingers"))
+    loop_filter = integrators.values(spec, solution, integrator_choices)
+    computed += loop_filter.rows
     cells = {cell.name: cell for cell in (comparator(choices), dac_slice(choices),
-                                          quantizer(spec.dac1_slices, solution.dac2_slices, choices))}
-    return Sizing(spec, solution, cells, computed)
+                                          quantizer(spec.dac1_slices, solution.dac2_slices, choices),
+                                          first_integrator(loop_filter, integrator_choices),
+                                          second_integrator(loop_filter, integrator_choices),
+                                          bias(loop_filter.sheet, integrator_choices))}
+    return Sizing(spec, solution, cells, computed, loop_filter)
 
 
 def netlist_texts(sizing):
@@ -309,10 +451,21 @@ def vce_from_results(operating_points):
     return table
 
 
-def vce_text(table, netlists, made):
+def supplies_from_results(operating_points):
+    """{corner: largest vcc current of tinsel_qdac in mA over its operating points}."""
+    supplies = {}
+    for point in operating_points:
+        supplies[point["corner"]] = max(supplies.get(point["corner"], -math.inf), point["ivcc_ma"])
+    return supplies
+
+
+def vce_text(table, netlists, made, supplies):
     lines = [f"# generated by tinsel size --operating-points {made}",
-             "# largest VCE over both clock phases and the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V",
+             "# largest VCE over both clock phases, the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, and the "
+             "comparator input 20 mV or the xc window's edge on either side of its common mode",
              f"netlists {netlists}"]
+    for corner, current in supplies.items():
+        lines.append(f"supply {corner} {current:.4f}")
     for device, cell in table.items():
         for (corner, decision), value in cell.items():
             lines.append(f"{device} {corner} {decision} {value:.4f}")
@@ -324,6 +477,7 @@ class VceRecord:
     made: str  # the run, from the first line
     netlists: str  # digest of the netlists it was made on
     table: dict
+    supplies: dict  # {corner: vcc current of tinsel_qdac in mA}
 
 
 def read_vce(path, corners):
@@ -331,7 +485,7 @@ def read_vce(path, corners):
     path = Path(path)
     if not path.is_file():
         raise SizeError(f"{path}: no VCE record; run tinsel size with --operating-points")
-    made, netlists, table = "", None, {}
+    made, netlists, table, supplies = "", None, {}, {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         fields = line.split()
         if number == 1 and line.startswith("# generated by tinsel size --operating-points"):
@@ -343,13 +497,21 @@ def read_vce(path, corners):
             netlists = fields[1]
             continue
         try:
+            if fields[0] == "supply":
+                if len(fields) != 3 or fields[1] not in corners or fields[1] in supplies:
+                    raise ValueError
+                supplies[fields[1]] = float(fields[2])
+                if not math.isfinite(supplies[fields[1]]):
+                    raise ValueError
+                continue
             if len(fields) != 4 or fields[2] not in DECISIONS or fields[1] not in corners:
                 raise ValueError
             value = float(fields[3])
             if not math.isfinite(value):
                 raise ValueError
         except ValueError:
-            raise SizeError(f"{path.name} line {number} is not 'device corner +|- volts': {line.strip()}") from None
+            raise SizeError(f"{path.name} line {number} is not 'device corner +|- volts' or 'supply corner mA': "
+                            f"{line.strip()}") from None
         cell = table.setdefault(fields[0], {})
         if (fields[1], fields[2]) in cell:
             raise SizeError(f"{path.name} line {number}: a second value for {fields[0]} {fields[1]} {fields[2]}")
@@ -363,7 +525,10 @@ def read_vce(path, corners):
                    if (corner, decision) not in cell]
         if missing:
             raise SizeError(f"{path.name}: no VCE for {device} at {missing[0]}")
-    return VceRecord(made, netlists, table)
+    missing = [corner for corner in corners if corner not in supplies]
+    if missing:
+        raise SizeError(f"{path.name}: no supply current at {missing[0]}")
+    return VceRecord(made, netlists, table, supplies)
 
 
 def worst_vce(table):
@@ -378,8 +543,9 @@ def worst_vce(table):
     return worst
 
 
-def operating_points(texts, corners, limits, folder, jobs=2, pdk_root=None):
-    """Runs the operating-point decks of benches/design on the written netlists at every corner."""
+def operating_points(texts, corners, limits, folder, edge, jobs=2, pdk_root=None):
+    """Runs the operating-point decks of benches/design on the written netlists at every corner, with the
+    comparator input near its threshold and at the window's edge (edge volts on each side) both ways."""
     from tinsel import design
 
     cells = Path(folder) / "cells"
@@ -389,10 +555,10 @@ def operating_points(texts, corners, limits, folder, jobs=2, pdk_root=None):
     root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     setups = {name: design.prepare(name, Path(folder) / "design", root, cells_folder=cells, limits=limits)
               for name in corners}
-    work = [call for _, call in design.jobs(setups, ["op"])]
+    work = [call for _, call in design.jobs(setups, ["op"], offsets=(design.NEAR_OFFSET, edge, -edge))]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         results = [future.result() for future in [pool.submit(call[0], *call[1:]) for call in work]]
-    return vce_from_results(results)
+    return vce_from_results(results), supplies_from_results(results)
 
 
 def commit_of(root=ROOT):
@@ -428,7 +594,8 @@ def vce_rows(table, corners):
     return rows
 
 
-def sizing_table(sizing, vce, vce_path, corners, problem=None):
+def sizing_table(sizing, vce, vce_path, corners, problem=None, cells=None, cells_path=None, rows=(),
+                 cell_problem=None):
     spec, solution = sizing.spec, sizing.solution
     circuit = solution.circuit
     k2, k1, k0 = circuit.coefficients()
@@ -463,13 +630,19 @@ def sizing_table(sizing, vce, vce_path, corners, problem=None):
                      f"| {figures['unstable']:g} |")
     lines += ["", "## Computed values", "", "| value | formula | inputs | result |", "|---|---|---|---|"]
     lines += [f"| {value} | {formula} | {inputs} | {result} |" for value, formula, inputs, result in sizing.computed]
-    lines += ["", f"The branches draw {vcc_current() * 1e3:.2f} mA from vcc by design, without ibias and the DAC "
-              "tails.", "", "## Choices", "", "| choice | value | reason |", "|---|---|---|"]
-    for item in fields(CHOICES):
-        value = getattr(CHOICES, item.name)
-        scale = 1e6 if item.metadata["unit"] == "uA" else 1.0
-        lines.append(f"| {item.name.replace('_', ' ')} | {value * scale:g} {item.metadata['unit']} "
-                     f"| {item.metadata['reason']} |")
+    drawn = sizing.loop_filter.drawn.coefficients()
+    lines += ["", f"The comparator's branches draw {vcc_current() * 1e3:.2f} mA from vcc by design, without ibias "
+              "and the DAC tails.", "",
+              "The loop of the drawn values (the capacitors and resistors on their grid, with the node capacitance "
+              "of the choices) gives k2, k1 and k0 = " + ", ".join(f"{value:.5f}" for value in drawn) +
+              f", within {max(abs(a - b) for a, b in zip(drawn, circuit.coefficients())):.1e} of the loop file "
+              f"(the bar is {LOOP_AGREEMENT:g}).", "", "## Choices", "", "| choice | value | reason |", "|---|---|---|"]
+    for choices in (CHOICES, integrators.INTEGRATOR_CHOICES):
+        for item in fields(choices):
+            value = getattr(choices, item.name)
+            unit = item.metadata["unit"]
+            lines.append(f"| {item.name.replace('_', ' ')} | {value * UNIT_SCALES.get(unit, 1.0):g} {unit} ".replace("  ", " ")
+                         + f"| {item.metadata['reason']} |")
     lines += ["", "## VCE", ""]
     if problem:
         lines += [f"Not checked: {problem}", ""]
@@ -484,6 +657,21 @@ def sizing_table(sizing, vce, vce_path, corners, problem=None):
         verdict = "met" if worst[0] <= VCE_LIMIT else "exceeded"
         lines += ["", f"The largest VCE is {worst[0]:.2f} V ({device_name(worst[1])}, {worst[2]} {worst[3]}) against "
                   f"{VCE_LIMIT:g} V: {verdict}.", ""]
+    lines += ["## Loop filter on the schematic", ""]
+    if cell_problem:
+        lines += [f"Not measured: {cell_problem}", ""]
+    else:
+        lines += ["The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices "
+                  "at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients "
+                  "at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim "
+                  f"factors give, which the loop study assumed. Run: `tinsel size {source} --cell-benches`, "
+                  f"{cells.made} ({specification.project_path(cells_path)}).", "",
+                  "| figure | " + " | ".join(corners) + " | bar | verdict |", "|---|" + "---|" * (len(corners) + 2)]
+        for row in rows:
+            verdict = "" if row.met is None else ("met" if row.met else "not met")
+            lines.append(f"| {row.label} | " + " | ".join(row.values[corner] for corner in corners)
+                         + f" | {row.bar} | {verdict} |")
+        lines.append("")
     return "\n".join(lines)
 
 
@@ -498,6 +686,11 @@ def parser():
     command.add_argument("--vce", metavar="FILE", help="VCE record (default runs/vce_NAME.txt)")
     command.add_argument("--operating-points", action="store_true",
                          help="run the operating-point decks on the written netlists and write the VCE record first")
+    command.add_argument("--cells-record", metavar="FILE", help="record of the cell testbenches (default "
+                         "runs/cells_NAME.txt)")
+    command.add_argument("--cell-benches", action="store_true",
+                         help="run the testbenches of the loop-filter cells on the written netlists and write their "
+                              "record first")
     command.add_argument("-j", "--jobs", type=int, default=2, help="decks at a time (default 2)")
     return command
 
@@ -518,17 +711,30 @@ def main(argv=None):
     table_path = Path(options.table) if options.table else ROOT / "doc" / f"sizing_{spec.name}.md"
     vce_path = Path(options.vce) if options.vce else ROOT / "runs" / f"vce_{spec.name}.txt"
 
+    cells_path = Path(options.cells_record) if options.cells_record else ROOT / "runs" / f"cells_{spec.name}.txt"
+    made = f"from {specification.project_path(spec.path)}, {commit_of()}, {date.today().isoformat()}"
+    from tinsel import cellbench, delay, design, kit
+
     # OPERATING POINTS
     if options.operating_points:
-        from tinsel import delay, design
-
         try:
-            table = operating_points(texts, corners, spec.limits, ROOT / "build" / "size" / spec.name, options.jobs)
+            edge = cellbench.windows(sizing.loop_filter)[1] / 2
+            table, supplies = operating_points(texts, corners, spec.limits, ROOT / "build" / "size" / spec.name, edge,
+                                               options.jobs)
         except (design.DesignError, delay.BenchError, OSError) as error:
             print(f"tinsel size: operating points: {error}", file=sys.stderr)
             return 1
-        vce_path.write_text(vce_text(table, netlists, f"from {specification.project_path(spec.path)}, {commit_of()}, "
-                                                      f"{date.today().isoformat()}"))
+        vce_path.write_text(vce_text(table, netlists, made, supplies))
+
+    # CELL TESTBENCHES
+    if options.cell_benches:
+        try:
+            results = cellbench.run_all(texts, sizing.loop_filter, spec, corners, spec.limits,
+                                        ROOT / "build" / "size" / spec.name / "cells", options.jobs)
+        except (cellbench.CellBenchError, design.DesignError, spice.NetlistError, OSError) as error:
+            print(f"tinsel size: cell testbenches: {error}", file=sys.stderr)
+            return 1
+        cells_path.write_text(cellbench.record_text(results, netlists, made))
 
     # NETLISTS AND TABLE
     problem, vce = None, None
@@ -539,11 +745,25 @@ def main(argv=None):
                        "run tinsel size with --operating-points")
     except SizeError as error:
         problem = str(error)
+    cell_problem, cells, rows = None, None, []
+    try:
+        cells = cellbench.read_record(cells_path, corners, cellbench.FIGURES)
+        if cells.netlists != netlists:
+            raise cellbench.CellBenchError(f"{specification.project_path(cells_path)} was made on netlists "
+                                           f"{cells.netlists}, and these are {netlists}; run tinsel size with "
+                                           "--cell-benches")
+        if problem:
+            raise cellbench.CellBenchError(f"the VCE record holds tinsel_qdac's supply current: {problem}")
+        rows = cellbench.assessment(cells, corners, sizing.loop_filter, solution.circuit,
+                                    kit.corner_factors(spec.limits), vce.supplies, supply_limit(spec.limits), VCE_LIMIT)
+    except (cellbench.CellBenchError, kit.KitError, SizeError, specification.SpecError) as error:
+        cell_problem = str(error)
     out.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         (out / f"{name}.spice").write_text(text)
     table_path.parent.mkdir(parents=True, exist_ok=True)
-    table_path.write_text(sizing_table(sizing, vce, vce_path, corners, problem))
+    table_path.write_text(sizing_table(sizing, vce, vce_path, corners, problem, cells, cells_path, rows,
+                                       cell_problem))
     print(f"tinsel size: {', '.join(texts)} written to {out}, sizing table {table_path}")
     if problem:
         print(f"tinsel size: VCE not checked: {problem}", file=sys.stderr)
@@ -554,7 +774,24 @@ def main(argv=None):
     if worst[0] > VCE_LIMIT:
         print(f"tinsel size: VCE above {VCE_LIMIT:g} V", file=sys.stderr)
         return 1
+    if cell_problem:
+        print(f"tinsel size: loop filter not checked: {cell_problem}", file=sys.stderr)
+        return 1
+    unmet = [row for row in rows if row.met is False]
+    for row in unmet:
+        print(f"tinsel size: not met: {row.label}: " + ", ".join(f"{corner} {row.values[corner]}" for corner in corners)
+              + f" against {row.bar}", file=sys.stderr)
+    print(f"tinsel size: loop filter {len(rows) - len(unmet)} of {len(rows)} rows met or reported, "
+          f"{len(unmet)} not met (signoff/pending lists them)")
     return 0
+
+
+def supply_limit(limits_path):
+    """The vcc current limit of the specification, in mA."""
+    for row in specification.read_limits(limits_path).get("spec", []):
+        if row.get("name") == "supply_current" and "max" in row:
+            return float(row["max"])
+    raise SizeError(f"{limits_path}: no supply_current row with a max")
 
 
 if __name__ == "__main__":

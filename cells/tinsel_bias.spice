@@ -1,0 +1,15 @@
+* written by tinsel size from specs/photodiode_400m.toml
+.subckt tinsel_bias vcc vss vbn vbp1 vbp2 vcm1 vcm2
+
+* LOAD BIAS
+* vbn is the gate line of the ibias diode in tinsel_qdac.
+XMB1 vbp1 vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XMP1 vbp1 vbp1 vcc vcc sg13_hv_pmos w=28u l=2u ng=1 m=1
+XMB2 vbp2 vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XMP2 vbp2 vbp2 vcc vcc sg13_hv_pmos w=22u l=0.5u ng=1 m=1
+
+* COMMON-MODE REFERENCES
+XRR2 vcc vcm2 vss rppd w=1u l=40.264u b=0 m=1
+XRR1 vcm2 vcm1 vss rppd w=1u l=6.362u b=0 m=1
+XMB3 vcm1 vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+.ends tinsel_bias
