@@ -5,7 +5,7 @@ The architecture was read by three reviewers before any cell was drawn (findings
 second reading of the plan and the specification added S1 to S3. The review of the changed plan
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
 while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 and B7
-by closed-loop transistor runs. Each
+by closed-loop transistor runs. The review of the integrator plan added D1 to D5. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -303,6 +303,56 @@ Findings
        tests); ``tinsel design --parts history`` on the extraction (doc/sizing_qdac.md, Off time
        of the DAC outputs); the closed-loop transistor runs of doc/eld_study.md
      - fixed in the router
+
+   * - D1
+     - The quantizer input window did not fit the preamplifier's VCE limit. At +-1.0 V differential
+       the off collector of the preamplifier pair sees 1.59 V at fast once the Gm2 and DAC2 loads
+       keep 0.2 V.
+     - high
+     - V_unit is bounded by the preamplifier as well as by the window. The window's fit between the
+       DAC2 cascodes (vcc - 0.88 V) and Gm2's loads with the 10 % spread of the rppd reference
+       binds first, so V_unit is 40 mV (+-0.22 V a node around vcc - 0.55 V). The operating points
+       of benches/design hold the comparator input at the window's edge in both directions.
+     - VCE table of doc/sizing_photodiode_400m.md (``tinsel size --operating-points``: largest
+       1.20 V, XQPA at fast); headroom rows of the same table (``--cell-benches``)
+     - fixed in the sizing
+   * - D2
+     - The plan's capacitor formulas were off by two for floating capacitors and left out the
+       input's 0.5 pF, so gm fell to 0.50 and the DT model lost 5 dB to 7 dB.
+     - high
+     - C1 = I_DAC1 Ts / (2 V1) - C_in / 2 - C_node / 2 and C2 = I_DAC2 Ts / (2 dac2 V_unit) -
+       C_node / 2, with the device capacitance of each node measured at tt. Rz is referred to the
+       floating C2 alone.
+     - step.sp: V1 within 0.2 % and dac2 within 0.1 % at tt; tests/test_integrators.py
+       (test_the_floating_capacitors_follow_the_hand_numbers); planted fault floating_c1 in
+       ``signoff run``
+     - fixed in tinsel size
+   * - D3
+     - The plan mapped k2 to I_DAC1 Ts / (C1 V_unit), which gives 1.28 and leaves out Gm2 and C2.
+     - medium
+     - k2 = -(I_DAC1 Ts / 2 C1)(Gm2 Ts / 2 C2) / V_unit. The sizing table recomputes k2, k1 and k0
+       from the drawn values, and the loop of the measured V1, Gm2, dac2 and tz is shown at every
+       corner.
+     - tests/test_integrators.py (test_the_drawn_values_return_the_loop_file_within_1e_3,
+       test_k2_follows_the_plan_formula_from_the_drawn_devices); tests/test_cellbench.py
+       (test_the_measured_loop_of_the_targets_is_the_loop_file)
+     - fixed in tinsel size
+   * - D4
+     - The sndr run of the extracted block cannot fit its 10 core-minutes at the measured cost of
+       the extracted tinsel_qdac once the loop filter is added.
+     - medium
+     - The sndr run is held to 10 core-minutes, measured first on the schematic block; the
+       inner-DAC-sign fault runs at one corner; the delay testbench drops to 60 core-seconds a run.
+     - the closed loop of the schematic block (next issue)
+     - open; the top cell tinsel_pd400 is not built yet
+   * - D5
+     - The windows might cover only 1.35 times the peak states in volts at fast, if the peaks were
+       in DAC steps.
+     - rejected
+     - None. The study's ``Circuit.scaled`` keeps states in nominal units, so the peaks of 2.90 and
+       7.39 units already hold the capacitor spread.
+     - the headroom rows at fast use the nominal-unit windows (``--cell-benches``)
+     - rejected with its reason
 
 Also found
 ----------

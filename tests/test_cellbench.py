@@ -280,3 +280,31 @@ def test_a_garbled_or_short_record_fails(tmp_path, change, message):
 def test_a_missing_record_fails(tmp_path):
     with pytest.raises(cellbench.CellBenchError, match="no record"):
         cellbench.read_record(tmp_path / "absent.txt", CORNERS)
+
+
+# THE COMMITTED RECORD
+
+GM2_SETTLING = "tinsel_gm2 CM current step, settled to 5 %"
+
+
+def committed_rows(sized):
+    from tinsel import kit
+
+    sizing, _, chosen = sized
+    record = cellbench.read_record(ROOT / "runs" / "cells_photodiode_400m.txt", CORNERS, cellbench.FIGURES)
+    supplies = size.read_vce(ROOT / "runs" / "vce_photodiode_400m.txt", CORNERS).supplies
+    rows = cellbench.assessment(record, CORNERS, sizing.loop_filter, chosen.circuit,
+                                kit.corner_factors(ROOT / "signoff" / "photodiode_400m.limits.toml"), supplies, 8.0)
+    return {row.label: row for row in rows}
+
+
+def test_the_committed_record_meets_every_row_but_the_listed_misses(sized):
+    rows = committed_rows(sized)
+    assert {label for label, row in rows.items() if row.met is False} <= {GM2_SETTLING}
+    assert sum(row.met is True for row in rows.values()) == 16
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the common mode of tinsel_gm2 settles in 3.2 ns to 3.6 ns after "
+                                       "a current step, past one period (signoff/pending, brief:size)")
+def test_the_common_mode_of_gm2_settles_within_one_period(sized):
+    assert committed_rows(sized)[GM2_SETTLING].met is True

@@ -13,10 +13,15 @@ sign-off command passes. The first block is photodiode_400m, a second-order modu
 | tinsel_cmp | ECL latched comparator at CML levels: preamplifier, master and slave latches, clock buffer, DAC drive followers |
 | tinsel_dac | one 50 uA DAC slice: npn13G2 pair on an sg13_hv_nmos tail, sg13_hv_nmos cascodes with a 3 uA bleed on each source |
 | tinsel_qdac | the bias reference, tinsel_cmp, DAC1 (two slices) and DAC2 (three slices) |
+| tinsel_int1 | the first integrator: C1 on cap_cmim between the input nodes, sg13_hv_pmos loads, CMFB, clamps |
+| tinsel_gm2 | the second integrator: a degenerated npn13G2 pair cascoded into C2 and Rz, the resonator, loads, CMFB, clamps |
+| tinsel_bias | the load bias lines and common-mode references, mirrored from the ibias line |
 
 `tinsel size` writes these netlists from the specification specs/photodiode_400m.toml and the
-loop file runs/loop_photodiode_400m.toml. The integrators and the top cell tinsel_pd400 come in
-later issues. What is not met or not built yet is listed in signoff/pending, which CI prints.
+loop file runs/loop_photodiode_400m.toml (doc/sizing_qdac.md and doc/sizing_integrators.md give
+the reasons). The loop filter is so far proved on the schematic cell by cell; its layout and the top
+cell tinsel_pd400 come in later issues. What is not met or not built yet is listed in
+signoff/pending, which CI prints.
 
 ## Use on a fresh machine
 
@@ -48,7 +53,12 @@ A block is made from its specification file by these steps, each reading what th
 `tinsel size` checks the VCE of every npn13G2 in both decisions at tt, slow and fast against 1.4 V,
 from runs/vce_photodiode_400m.txt, and exits non-zero when one exceeds it or when that record was
 made on other netlists. `tinsel size SPEC --operating-points` runs the operating-point decks of
-benches/design on the written netlists (about 45 core-seconds) and writes the record again. A
+benches/design on the written netlists (about 45 core-seconds) and writes the record again.
+`--cell-benches` runs the testbenches of the loop filter (benches/cells, about 1.5 minutes on five
+cores with `-j 5`) and writes runs/cells_photodiode_400m.txt, from which the table shows headroom,
+coefficients, CMFB, clamps, noise and current at every corner against their bars. A figure that is
+not met is printed and listed in signoff/pending; a record made on other netlists, or one that lacks
+a figure, makes `tinsel size` exit non-zero. A
 second specification with another full scale or clock (tests/cases/photodiode_200m.toml) writes its
 own netlists in the same way.
 
