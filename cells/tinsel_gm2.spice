@@ -41,6 +41,8 @@ XMFR fr vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 XRFC vcc fc vss rppd w=1u l=39.711u b=0 m=1
 XRAP fp cm vss rppd w=1u l=77.114u b=0 m=1
 XRAN fn cm vss rppd w=1u l=77.114u b=0 m=1
+XCAP cm fp cap_cmim w=8.11u l=8.11u
+XCAN cm fn cap_cmim w=8.11u l=8.11u
 XQCA qx cm cea vss npn13G2 Nx=1
 XQCB qy fr ceb vss npn13G2 Nx=1
 XRSX cx qx vss rppd w=1u l=57.768u b=0 m=1

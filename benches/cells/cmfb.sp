@@ -58,13 +58,21 @@ Ist2n 0 x2n PULSE({held2*cm_step} {step2*cm_step} {tstep} 10p 10p 1 2)
 set num_threads=1
 
 * LOOP GAIN OF TINSEL_INT1
-* A unit current into qyb returns i(v.xi1.vbrk) from the collector, so T = -i / (1 + i), and negative
-* feedback shows as a positive real T at low frequency.
+* A unit current into qyb returns i(v.xi1.vbrk) from the collector, and a unit voltage across vbrk leaves
+* v(xi1.qyb) on the resistor side. The two runs give 1 / (1 + T) = 1 + i - v whatever the impedance on
+* either side of the break, so T = (v - i) / (1 + i - v), and negative feedback shows as a positive real T
+* at low frequency.
 alterparam inj1=1
 reset
 ac dec 50 1 10g
 let back = i(v.xi1.vbrk)
-let loop = -back / (1 + back)
+set forward = $curplot
+alterparam inj1=0
+reset
+alter @v.xi1.vbrk[acmag] = 1
+ac dec 50 1 10g
+let back = {$forward}.back
+let loop = (v(xi1.qyb) - back) / (1 + back - v(xi1.qyb))
 let gain = db(loop)
 let phase = 180 / pi * cph(loop)
 let negative = real(loop[0]) gt 0
@@ -88,12 +96,17 @@ end
 destroy all
 
 * LOOP GAIN OF TINSEL_GM2
-alterparam inj1=0
 alterparam inj2=1
 reset
 ac dec 50 1 10g
 let back = i(v.xg2.vbrk)
-let loop = -back / (1 + back)
+set forward = $curplot
+alterparam inj2=0
+reset
+alter @v.xg2.vbrk[acmag] = 1
+ac dec 50 1 10g
+let back = {$forward}.back
+let loop = (v(xg2.qyb) - back) / (1 + back - v(xg2.qyb))
 let gain = db(loop)
 let phase = 180 / pi * cph(loop)
 let negative = real(loop[0]) gt 0
@@ -117,7 +130,6 @@ end
 destroy all
 
 * SETTLED STEP ON TINSEL_INT1
-alterparam inj2=0
 alterparam held1=1
 reset
 op

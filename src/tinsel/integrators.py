@@ -70,6 +70,7 @@ class IntegratorChoices:
     cmfb1_averaging: float = choice(
         15e3, "kohm", "each averaging resistor of the first integrator, low for a fast common-mode node")
     cmfb1_diode_width: float = choice(7.0, "um", "first integrator's CMFB diode, about 0.37 V of overdrive")
+    cmfb1_averaging_capacitance: float = choice(0.0, "fF", "across each averaging resistor of the first integrator")
     cmfb2_tail: float = choice(
         60e-6, "uA", "Gm2's CMFB pair, two tails of half this; the loads' gate line adds about 1 pF to the C2 nodes' "
                      "common mode")
@@ -77,6 +78,8 @@ class IntegratorChoices:
     cmfb2_degeneration: float = choice(0.5e3, "kohm", "between Gm2's CMFB emitters")
     cmfb2_averaging: float = choice(
         20e3, "kohm", "each averaging resistor of Gm2, high enough that the followers stay on at the xc window edge")
+    cmfb2_averaging_capacitance: float = choice(
+        100e-15, "fF", "across each averaging resistor of Gm2, a zero that cancels the averaging node's pole")
     cmfb2_diode_width: float = choice(
         13.5, "um", "Gm2's CMFB diode, about 0.25 V of overdrive, so the controlled loads stay saturated at the "
                     "window's top")
@@ -87,8 +90,11 @@ class IntegratorChoices:
                     "overdrive, so their current noise stays low")
     load2_length: float = choice(0.5, "um", "Gm2's fixed loads")
     load2_overdrive_width: float = choice(
-        22.0, "um", "width of the 50 uA diode that biases Gm2's fixed loads, about 0.25 V of overdrive for the "
+        44.0, "um", "width of the 100 uA diode that biases Gm2's fixed loads, about 0.25 V of overdrive for the "
                     "window's top at vcc - 0.32 V")
+    load2_bias_current: float = choice(
+        100e-6, "uA", "Gm2's load diode, two copies of ibias; the C2 nodes' common mode couples into its gate line, "
+                      "which must follow quickly")
     bias_current: float = choice(50e-6, "uA", "each branch of tinsel_bias, a copy of ibias on a device equal to "
                                              "the reference diode")
     copy_gain: float = choice(
@@ -162,6 +168,7 @@ class Values:
     drawn: Circuit  # the loop recomputed from the drawn values
     rows: list  # (value, formula, inputs, result)
     sheet: float  # ohm per square of rppd at tt
+    area: float  # F per um2 of cap_cmim at tt
 
 
 def emitter_resistance(current, choices):
@@ -241,4 +248,4 @@ def values(spec, solution, choices=INTEGRATOR_CHOICES, pdk_root=None):
     ]
     return Values(ts, i_dac1, i_dac2, c_in, spec.photocurrent_a, v1, v_unit, c1, c2, gm2, degeneration, rz, resonator,
                   resonator_degeneration, c1_side, c2_side, degeneration_length, rz_length, resonator_length, drawn,
-                  rows, sheet)
+                  rows, sheet, area)

@@ -253,6 +253,7 @@ class Feedback:
     degeneration: float
     averaging: float
     diode: float
+    averaging_capacitance: float
 
     @property
     def controlled(self):
@@ -262,10 +263,10 @@ class Feedback:
 def feedback(choices, index):
     c = choices
     return Feedback(*(getattr(c, f"cmfb{index}_{name}") for name in ("tail", "ratio", "degeneration", "averaging",
-                                                                     "diode_width")))
+                                                                     "diode_width", "averaging_capacitance")))
 
 
-def common_mode_feedback(nodes, reference, loop, sheet, choices):
+def common_mode_feedback(nodes, reference, loop, area, sheet, choices):
     """Followers average the two nodes, a pair compares the average with a replica of the reference, and a
     diode mirrors the pair's output into one controlled load on each node."""
     c = choices
@@ -273,13 +274,17 @@ def common_mode_feedback(nodes, reference, loop, sheet, choices):
     wide = c.wide_resistor_width
     averaging = integrators.rppd_length(loop.averaging, wide, sheet)
     shift = integrators.rppd_length(c.cmfb_collector_drop / (loop.tail / 2), wide, sheet)
+    bypass = ()
+    if loop.averaging_capacitance:
+        side = integrators.cmim_side(loop.averaging_capacitance, area)
+        bypass = (capacitor("XCAP", "cm", "fp", side), capacitor("XCAN", "cm", "fn", side))
     return Group("COMMON-MODE FEEDBACK", (), (
         hbt("XQFP", "fc", p, "fp"), hbt("XQFN", "fc", n, "fn"), hbt("XQFR", "fc", reference, "fr"),
         tail("XMFP", "fp", c.follower_current), tail("XMFN", "fn", c.follower_current),
         tail("XMFR", "fr", c.follower_current),
         resistor("XRFC", "vcc", "fc", wide,
                  integrators.rppd_length(c.follower_drop / (3 * c.follower_current), wide, sheet)),
-        resistor("XRAP", "fp", "cm", wide, averaging), resistor("XRAN", "fn", "cm", wide, averaging),
+        resistor("XRAP", "fp", "cm", wide, averaging), resistor("XRAN", "fn", "cm", wide, averaging), *bypass,
         hbt("XQCA", "qx", "cm", "cea"), hbt("XQCB", "qy", "fr", "ceb"),
         resistor("XRSX", "cx", "qx", wide, shift), resistor("XRSY", "cy", "qy", wide, shift),
         resistor("XRCD", "cea", "ceb", wide, integrators.rppd_length(loop.degeneration, wide, sheet)),
@@ -307,7 +312,7 @@ def first_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
             capacitor("XC1", "x1p", "x1n", values.c1_side),)),
         Group("LOADS", (), (pmos("XMLP", "x1p", "vbp1", "vcc", width, c.load1_length, fingers),
                             pmos("XMLN", "x1n", "vbp1", "vcc", width, c.load1_length, fingers))),
-        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, sheet, c),
+        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, values.area, sheet, c),
         Group("CLAMPS", ("Each clamp starts to conduct about 0.3 V below the window's bottom.",), (
             nmos("XMKP", "vcc", "vcc", "x1p", c.clamp1_width, c.clamp_length),
             nmos("XMKN", "vcc", "vcc", "x1n", c.clamp1_width, c.clamp_length))),
@@ -319,8 +324,8 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     loop = feedback(c, 2)
     fixed = c.gm2_tail + values.i_dac2 / 2 + values.i_dac2 / specification.SLICE_CURRENT * c.bleed_current \
         - loop.controlled
-    width = round(c.load2_overdrive_width * fixed / (c.bias_current * c.copy_gain), 2)
-    fingers = pmos_fingers(width, c.load2_overdrive_width)
+    width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain), 2)
+    fingers = pmos_fingers(width, c.load2_overdrive_width / copies(c.load2_bias_current))
     cascode_fingers = tail_fingers(c.cascode_width)
     resonator = integrators.rppd_length(values.resonator_degeneration, c.resonator_width, sheet)
     return Cell("tinsel_gm2", ("vcc", "vss", "vbn", "vbp2", "vcm2", "x1p", "x1n", "x2p", "x2n"), (
@@ -341,10 +346,24 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
             tail("XMRTA", "ra", c.resonator_tail), tail("XMRTB", "rb", c.resonator_tail))),
         Group("LOADS", (), (pmos("XMLP", "x2p", "vbp2", "vcc", width, c.load2_length, fingers),
                             pmos("XMLN", "x2n", "vbp2", "vcc", width, c.load2_length, fingers))),
-        common_mode_feedback(("x2p", "x2n"), "vcm2", loop, sheet, c),
+        common_mode_feedback(("x2p", "x2n"), "vcm2", loop, values.area, sheet, c),
         Group("CLAMPS", (), (nmos("XMKP", "vcc", "vcc", "x2p", c.clamp2_width, c.clamp_length),
                              nmos("XMKN", "vcc", "vcc", "x2n", c.clamp2_width, c.clamp_length))),
     ))
+
+
+def copies(current, choices=CHOICES):
+    """Whole copies of the reference current in current."""
+    count = current / choices.reference_current
+    if abs(count - round(count)) > 1e-9 or round(count) < 1:
+        raise SizeError(f"{current * 1e6:g} uA is not a whole number of {choices.reference_current * 1e6:g} uA copies")
+    return round(count)
+
+
+def unit_copies(name, drain, current, choices=CHOICES):
+    """A mirror of whole reference devices, one finger each, so the ratio follows the finger count."""
+    count = copies(current, choices)
+    return nmos(name, drain, "vbn", "vss", choices.reference_width * count, choices.tail_length, count)
 
 
 def bias(sheet, choices=integrators.INTEGRATOR_CHOICES):
@@ -355,8 +374,9 @@ def bias(sheet, choices=integrators.INTEGRATOR_CHOICES):
         Group("LOAD BIAS", ("vbn is the gate line of the ibias diode in tinsel_qdac.",), (
             tail("XMB1", "vbp1", c.bias_current), pmos("XMP1", "vbp1", "vbp1", "vcc", c.load1_overdrive_width,
                                                        c.load1_length),
-            tail("XMB2", "vbp2", c.bias_current), pmos("XMP2", "vbp2", "vbp2", "vcc", c.load2_overdrive_width,
-                                                       c.load2_length))),
+            unit_copies("XMB2", "vbp2", c.load2_bias_current),
+            pmos("XMP2", "vbp2", "vbp2", "vcc", c.load2_overdrive_width, c.load2_length,
+                 copies(c.load2_bias_current)))),
         Group("COMMON-MODE REFERENCES", (), (
             resistor("XRR2", "vcc", "vcm2", wide, integrators.rppd_length(c.cm2_below_vcc / string, wide, sheet)),
             resistor("XRR1", "vcm2", "vcm1", wide,
