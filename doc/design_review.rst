@@ -357,5 +357,12 @@ Findings
 Also found
 ----------
 
+The first CMFB testbench measured the loop gain with a current injection alone at the pair's output
+collector. On tinsel_gm2 it read the phase margin 7 to 10 degrees high, because the resistor and
+diode beside the break are not small against the collector at 200 MHz, and it showed 78 degrees
+for a loop whose step overshot by a third. cmfb.sp now adds a voltage run at the same break (double
+injection), which a second break at the base of the pair's input transistor confirmed within
+0.5 degree on that sizing (doc/sizing_integrators.md).
+
 A PCell fault list was misquoted in the plan. The layout generator refuses the parameters that
 ``signoff help drawn`` lists as PCell faults before it draws anything.

@@ -284,9 +284,6 @@ def test_a_missing_record_fails(tmp_path):
 
 # THE COMMITTED RECORD
 
-GM2_SETTLING = "tinsel_gm2 CM current step, settled to 5 %"
-
-
 def committed_rows(sized):
     from tinsel import kit
 
@@ -298,13 +295,7 @@ def committed_rows(sized):
     return {row.label: row for row in rows}
 
 
-def test_the_committed_record_meets_every_row_but_the_listed_misses(sized):
+def test_the_committed_record_meets_every_row(sized):
     rows = committed_rows(sized)
-    assert {label for label, row in rows.items() if row.met is False} <= {GM2_SETTLING}
-    assert sum(row.met is True for row in rows.values()) == 16
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss: the common mode of tinsel_gm2 settles in 3.2 ns to 3.6 ns after "
-                                       "a current step, past one period (signoff/pending, brief:size)")
-def test_the_common_mode_of_gm2_settles_within_one_period(sized):
-    assert committed_rows(sized)[GM2_SETTLING].met is True
+    assert [label for label, row in rows.items() if row.met is False] == []
+    assert sum(row.met is True for row in rows.values()) == 17

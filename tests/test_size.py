@@ -266,12 +266,20 @@ def test_a_missing_or_garbled_supply_line_fails(tmp_path, change, message):
         size.read_vce(record(tmp_path, change), CORNERS)
 
 
-def test_the_loop_filter_rows_are_written_and_a_miss_is_printed(tmp_path, capsys):
+def test_the_loop_filter_rows_are_written(tmp_path, capsys):
     code, table = run(tmp_path)
     assert code == 0 and "## Loop filter on the schematic" in table
     assert "| V1, target 60 mV | 59.89 mV (-0.18 %)" in table
-    assert "| tinsel_gm2 CM current step, settled to 5 % | 3.19 ns | 3.63 ns | 3.28 ns | <= 2.5 ns | not met |" in table
-    assert "not met: tinsel_gm2 CM current step" in capsys.readouterr().err
+    assert "| tinsel_gm2 CM current step, settled to 5 % | 1.60 ns | 1.69 ns | 2.11 ns | <= 2.5 ns | met |" in table
+    assert "28 of 28 rows met or reported\n" in capsys.readouterr().out
+
+
+def test_a_miss_of_the_loop_filter_is_printed_and_tabled(tmp_path, capsys):
+    code, table = run(tmp_path, cells_change=lambda text: text.replace("slow cmfb2_settle_s 1.68898e-09", "slow cmfb2_settle_s 2.6e-09"))
+    assert code == 0 and "| 1.60 ns | 2.60 ns | 2.11 ns | <= 2.5 ns | not met |" in table
+    captured = capsys.readouterr()
+    assert "not met: tinsel_gm2 CM current step, settled to 5 %: tt 1.60 ns, slow 2.60 ns" in captured.err
+    assert "1 not met, which signoff/pending must list" in captured.out
 
 
 def test_a_cell_record_of_other_netlists_is_not_a_pass(tmp_path, capsys):

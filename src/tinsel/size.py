@@ -801,8 +801,8 @@ def main(argv=None):
     for row in unmet:
         print(f"tinsel size: not met: {row.label}: " + ", ".join(f"{corner} {row.values[corner]}" for corner in corners)
               + f" against {row.bar}", file=sys.stderr)
-    print(f"tinsel size: loop filter {len(rows) - len(unmet)} of {len(rows)} rows met or reported, "
-          f"{len(unmet)} not met (signoff/pending lists them)")
+    print(f"tinsel size: loop filter {len(rows) - len(unmet)} of {len(rows)} rows met or reported"
+          + (f", {len(unmet)} not met, which signoff/pending must list" if unmet else ""))
     return 0
 
 

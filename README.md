@@ -53,9 +53,8 @@ A block is made from its specification file by these steps, each reading what th
 `tinsel size` checks the VCE of every npn13G2 in both decisions at tt, slow and fast against 1.4 V,
 from runs/vce_photodiode_400m.txt, and exits non-zero when one exceeds it or when that record was
 made on other netlists. `tinsel size SPEC --operating-points` runs the operating-point decks of
-benches/design on the written netlists (about 45 core-seconds) and writes the record again.
-`--cell-benches` runs the testbenches of the loop filter (benches/cells, about 1.5 minutes on five
-cores with `-j 5`) and writes runs/cells_photodiode_400m.txt, from which the table shows headroom,
+benches/design on the written netlists (about 120 core-seconds) and writes the record again.
+`--cell-benches` runs the testbenches of the loop filter (benches/cells, about 145 core-seconds) and writes runs/cells_photodiode_400m.txt, from which the table shows headroom,
 coefficients, CMFB, clamps, noise and current at every corner against their bars. A figure that is
 not met is printed and listed in signoff/pending; a record made on other netlists, or one that lacks
 a figure, makes `tinsel size` exit non-zero. A

@@ -87,10 +87,10 @@ in it. The cascodes have their gates on vcc. C2 sits between the two halves of R
 sg13_hv_nmos pair with 10 uA tails and 204 kohm between its sources. Its drains pull x1p down when
 x2p rises, which gives the sign of rho. Its signal current at the xc window's edge is 3.6 uA.
 
-tinsel_bias copies ibias three times on devices equal to the reference diode: into the vbp1 diode
-(28/2 um), into the vbp2 diode (22/0.5 um), and down the rppd string that makes vcm2 and vcm1. The
-copies run about 5 % high at their 2.2 V to 2.5 V of drain voltage, and the loads and the string
-are sized for that.
+tinsel_bias copies ibias on devices equal to the reference diode: once into the vbp1 diode
+(28/2 um), twice into the vbp2 diode (two fingers of 22/0.5 um), and once down the rppd string that
+makes vcm2 and vcm1. The copies run about 5 % high at their 2.2 V to 2.5 V of drain voltage, and the
+loads and the string are sized for that.
 
 A clamp on each node is an sg13_hv_nmos with its gate and drain on vcc. It leaks 0.24 uA at most
 inside the windows (slow corner) and holds a node in overload, with the loop open and the decision
@@ -100,8 +100,7 @@ loads, and no HBT sees more VCE there.
 ## Testbenches
 
 The testbenches of benches/cells run the three cells with the DAC slices at every corner of the
-limits file (`tinsel size specs/photodiode_400m.toml --cell-benches`, about 1.5 minutes on five
-cores). Ideal sources appear only in the testbenches: the ibias reference with a stand-in diode,
+limits file (`tinsel size specs/photodiode_400m.toml --cell-benches`, about 145 core-seconds). Ideal sources appear only in the testbenches: the ibias reference with a stand-in diode,
 the input capacitance and photocurrent, the held DAC drive, and slow differential servos that hold
 the DC of an integrator without touching its common mode.
 
@@ -110,7 +109,7 @@ the DC of an integrator without touching its common mode.
 | headroom.sp | the operating point with x1 and xc at both ends of their windows in both decisions (8 cases), a rest case and two overload cases with the servos off; VCE of every HBT, Vds - Vdsat of every load and current source, clamp currents, node levels, each cell's vcc current |
 | step.sp | V1 from a differential current step into x1, tz and dac2 from a step into x2 (line fitted 0.5 ns to 3 ns after the step), each integrator's leak from its admittance at 10 kHz and 10 MHz |
 | transconductors.sp | Gm2 and the resonator swept over their windows with both integrators held; slope at zero and departure from the line |
-| cmfb.sp | loop gain, unity-gain frequency and phase margin of each CMFB loop, broken at the pair's output collector, and a 5 uA common-mode current step on each integrator |
+| cmfb.sp | loop gain, unity-gain frequency and phase margin of each CMFB loop by double injection at the pair's output collector, and a 5 uA common-mode current step on each integrator |
 | noise.sp | static .noise of tinsel_int1 with DAC1 and Gm2 in each decision, input-referred and integrated from 2.5 FFT bins to 6.25 MHz, with a hand figure from the operating point's gm |
 
 The comparator's preamplifier is checked at the xc window's edge by the operating points of
@@ -133,23 +132,32 @@ and the simulated density at 5 MHz is 1.22 times it at tt (the model's factor is
 flicker is still 19 % of the density there). A filtered tail gate line would remove most of the
 reference's share.
 
-The block draws 5.7 mA at every corner: tinsel_qdac 4.3 mA, tinsel_int1 0.31 mA with DAC1 and the
-photocurrent through its loads, tinsel_gm2 0.91 mA with DAC2, and tinsel_bias 0.16 mA.
+Both CMFB loops keep more than 58 degrees of phase margin and settle a common-mode current step to
+5 % within one period at every corner.
 
-## Open
+The block draws 5.8 mA at every corner: tinsel_qdac 4.3 mA, tinsel_int1 0.31 mA with DAC1 and the
+photocurrent through its loads, tinsel_gm2 0.91 mA with DAC2, and tinsel_bias 0.21 mA.
 
-The common mode of the C2 nodes settles to 5 % in 3.2 ns to 3.6 ns after a current step, against
-one period (2.5 ns). Its capacitance is small, but the fixed loads' gate line vbp2 couples about 1 pF
-onto it through their gate-drain capacitance, and the CMFB's diode node and averaging node are
-within a factor of three of the unity-gain frequency. Three sizings were run:
+## Common-mode feedback of Gm2
 
-| sizing of the tinsel_gm2 CMFB | unity | phase margin | settling |
-|---|---|---|---|
-| 40 uA pair tail, 2 kohm degeneration, 30 kohm averaging, load ratio 1.5 | 55 to 67 MHz | 92 to 94 deg | 5.2 ns to 12.8 ns |
-| 60 uA, 0.5 kohm, 20 kohm, ratio 1 (drawn) | 160 to 198 MHz | 78 to 84 deg | 3.2 ns to 3.6 ns |
-| 80 uA, 0.5 kohm, 20 kohm, ratio 1 | 218 to 294 MHz | 61 to 70 deg | 2.6 ns to 3.4 ns |
+The C2 nodes carry little capacitance of their own, but the fixed loads' gate line vbp2 couples
+about 0.65 pF onto their common mode through the loads' gate-drain capacitance. The CMFB's diode
+node and its averaging node then sit within a factor of two of the unity-gain frequency, and the
+loop rang. We ran four sizings before the drawn one (settling to 5 % of a 5 uA step):
 
-A fourth, with the vbp2 diode at 100 uA to speed the gate line, gave 3.1 ns to 3.6 ns. The step at
-tt overshoots by a third before it settles, which a phase margin near 78 degrees does not explain,
-so the loop-gain figure of this loop is being checked with a double injection. The item stays in
-signoff/pending.
+| sizing of the tinsel_gm2 CMFB | settling |
+|---|---|
+| 40 uA pair tail, 2 kohm degeneration, 30 kohm averaging, load ratio 1.5 | 5.2 ns to 12.8 ns, overdamped |
+| 60 uA, 0.5 kohm, 20 kohm, ratio 1 | 3.2 ns to 3.6 ns, a third of overshoot |
+| 80 uA, 0.5 kohm, 20 kohm, ratio 1 | 2.6 ns to 3.4 ns |
+| 60 uA with the vbp2 diode at 100 uA | 3.1 ns to 3.6 ns |
+| 60 uA, 100 fF across each averaging resistor and the vbp2 diode at 100 uA (drawn) | 1.6 ns to 2.1 ns |
+
+The capacitors put a zero on the averaging node's pole, and the stronger vbp2 diode lets the gate
+line follow the common mode quickly. Either one alone did not settle in a period. The loop gain is
+measured by a double injection at the pair's output collector (a current run and a voltage run at
+the same break, T = (v - i) / (1 + i - v)). On the second sizing of the table a current injection
+alone read the phase margin of this loop 7 to 10 degrees high (78 degrees where the double
+injection gave 69), because the resistor and diode beside the break are not small against the
+collector at 200 MHz. A second break at the base of XQCA agreed with the double injection within
+0.5 degree at every corner on that sizing; it was not repeated on the drawn one.

@@ -134,8 +134,66 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 
 ## VCE
 
-Not checked: runs/vce_photodiode_400m.txt was made on netlists b6596c88bf645d1b, and these are 80809a2f84a02c92; run tinsel size with --operating-points
+Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit d31a769, 2026-12-20 (runs/vce_photodiode_400m.txt).
+
+| device | tt + | tt - | slow + | slow - | fast + | fast - |
+|---|---|---|---|---|---|---|
+| XQCP | 1.14 | 1.14 | 1.10 | 1.10 | 1.18 | 1.18 |
+| XQCN | 1.14 | 1.14 | 1.10 | 1.10 | 1.18 | 1.18 |
+| XQPA | 1.02 | 1.11 | 0.97 | 1.03 | 1.10 | 1.20 |
+| XQPB | 1.11 | 1.02 | 1.03 | 0.97 | 1.20 | 1.10 |
+| XQMA | 1.07 | 1.15 | 1.06 | 1.13 | 1.09 | 1.16 |
+| XQMB | 1.15 | 1.07 | 1.13 | 1.06 | 1.16 | 1.09 |
+| XQMC | 0.57 | 0.87 | 0.54 | 0.84 | 0.64 | 0.91 |
+| XQMD | 0.87 | 0.57 | 0.84 | 0.54 | 0.91 | 0.64 |
+| XQMT | 0.93 | 0.93 | 0.88 | 0.88 | 1.00 | 1.00 |
+| XQMH | 1.14 | 1.14 | 1.10 | 1.10 | 1.18 | 1.18 |
+| XQSA | 0.57 | 0.87 | 0.52 | 0.84 | 0.64 | 0.91 |
+| XQSB | 0.87 | 0.57 | 0.84 | 0.52 | 0.91 | 0.64 |
+| XQSC | 0.57 | 0.87 | 0.52 | 0.84 | 0.64 | 0.91 |
+| XQSD | 0.87 | 0.57 | 0.84 | 0.52 | 0.91 | 0.64 |
+| XQST | 1.14 | 1.14 | 1.10 | 1.10 | 1.18 | 1.18 |
+| XQSH | 1.13 | 1.13 | 1.10 | 1.10 | 1.18 | 1.18 |
+| XQDP | 0.83 | 1.12 | 0.79 | 1.11 | 0.88 | 1.14 |
+| XQDN | 1.12 | 0.83 | 1.11 | 0.79 | 1.14 | 0.88 |
+| XQBA | 0.57 | 0.87 | 0.51 | 0.84 | 0.64 | 0.91 |
+| XQBB | 0.87 | 0.57 | 0.84 | 0.51 | 0.91 | 0.64 |
+| XQA, every slice | 0.64 | 0.81 | 0.54 | 0.74 | 0.76 | 0.91 |
+| XQB, every slice | 0.81 | 0.64 | 0.74 | 0.54 | 0.91 | 0.76 |
+
+The largest VCE is 1.20 V (XQPA, fast -) against 1.4 V: met.
 
 ## Loop filter on the schematic
 
-Not measured: runs/cells_photodiode_400m.txt was made on netlists b6596c88bf645d1b, and these are 80809a2f84a02c92; run tinsel size with --cell-benches
+The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit d31a769 with uncommitted changes, 2026-12-20 (runs/cells_photodiode_400m.txt).
+
+| figure | tt | slow | fast | bar | verdict |
+|---|---|---|---|---|---|
+| largest VCE, every node at both ends of its window, both decisions | 0.89 V (xg2.xqca, x1+x2+d-) | 0.88 V (xg2.xqca, x1-x2+d-) | 0.95 V (xi1.xqca, x1+x2+d-) | <= 1.4 V | met |
+| smallest Vds - Vdsat of a load or current source | 92 mV (xdac2a.xmcn, x1+x2+d+) | 14 mV (xdac2a.xmcn, x1+x2+d+) | 94 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
+| largest clamp current inside the windows | 13.2 nA (xg2.xmkn, x1+x2+d-) | 242.8 nA (xg2.xmkn, x1+x2+d-) | 0.2 nA (xg2.xmkn, x1+x2+d-) | <= 1 uA | met |
+| largest VCE in overload, loop open, nodes on their clamps | 1.28 V (xi1.xqca, overload+) | 1.13 V (xi1.xqca, overload+) | 1.38 V (xi1.xqca, overload+) | <= 1.4 V | met |
+| largest clamp current in overload | 337 uA (xg2.xmkp, overload+) | 308 uA (xg2.xmkp, overload+) | 323 uA (xg2.xmkp, overload+) |  |  |
+| V1, target 60 mV | 59.89 mV (-0.18 %) | 55.01 mV (x0.918, kit x0.909) | 65.66 mV (x1.096, kit x1.111) | within 2 % at tt | met |
+| Gm2, target 1.4724 mS | 1.473 mS (+0.05 %) | 1.306 mS (x0.887, kit x0.899) | 1.686 mS (x1.144, kit x1.122) | within 2 % at tt | met |
+| tz = Rz C2 / Ts, target 0.1253 | 0.1245 (-0.64 %) | 0.1482 (x1.190, kit x1.224) | 0.1037 (x0.833, kit x0.802) | within 2 % at tt | met |
+| dac2 (C2), target 1.6929 | 1.693 (+0.01 %) | 1.544 (x0.912, kit x0.909) | 1.872 (x1.106, kit x1.111) | within 2 % at tt | met |
+| resonator, target 8.0556 uS | 8.104 uS (+0.60 %) | 7.161 uS (x0.884, kit x0.899) | 9.402 uS (x1.160, kit x1.122) | within 2 % at tt | met |
+| Gm2 departure from its line at the x1 window edge | 3.08 % | 4.36 % | 2.83 % |  |  |
+| resonator departure at the xc window edge | 0.02 % | 0.02 % | 0.02 % |  |  |
+| k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9960, -1.8171, -0.2108 | -0.7398, -1.6541, -0.2289 | -1.3816, -2.0154, -0.1941 |  |  |
+| first integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0035 | 0.0046 | 0.0031 | <= 0.0113 | met |
+| second integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0131 | 0.0106 | 0.0167 |  |  |
+| tinsel_int1 CMFB loop gain, unity-gain frequency | 42.9 dB, 151 MHz | 41.4 dB, 125 MHz | 44.2 dB, 192 MHz |  |  |
+| tinsel_int1 CMFB phase margin | 61.2 deg | 62.6 deg | 58.7 deg | >= 45 deg | met |
+| tinsel_int1 CM current step, settled to 5 % | 1.34 ns | 1.66 ns | 2.03 ns | <= 2.5 ns | met |
+| tinsel_gm2 CMFB loop gain, unity-gain frequency | 23.3 dB, 228 MHz | 22.7 dB, 192 MHz | 22.5 dB, 216 MHz |  |  |
+| tinsel_gm2 CMFB phase margin | 73.5 deg | 76.4 deg | 72.0 deg | >= 45 deg | met |
+| tinsel_gm2 CM current step, settled to 5 % | 1.60 ns | 1.69 ns | 2.11 ns | <= 2.5 ns | met |
+| input-referred noise of tinsel_int1 with DAC1 in 6.25 MHz | -71.6 dBFS | -71.5 dBFS | -71.7 dBFS | <= -70 dBFS | met |
+| noise power at 5 MHz over the hand calculation | 1.22 | 1.25 | 1.21 | 0.71 to 1.41 at tt | met |
+| tinsel_int1 vcc current | 0.311 mA | 0.300 mA | 0.334 mA |  |  |
+| tinsel_gm2 vcc current | 0.905 mA | 0.893 mA | 0.919 mA |  |  |
+| tinsel_bias vcc current | 0.211 mA | 0.207 mA | 0.216 mA |  |  |
+| tinsel_qdac vcc current, largest operating point | 4.332 mA | 4.347 mA | 4.272 mA |  |  |
+| block vcc current (DAC tails and photocurrent through the loads) | 5.76 mA | 5.75 mA | 5.74 mA | <= 8 mA (target 6) | met |
