@@ -10,7 +10,7 @@ DESIGN_CORNERS ?= tt,slow,fast
 JOBS ?= 2
 BENCH_CORE ?= 0
 
-.PHONY: demo check netlists layout signoff venv clean runtime design benchmark
+.PHONY: demo check netlists records layout signoff venv clean runtime design benchmark
 
 demo: venv netlists layout signoff
 
@@ -30,6 +30,19 @@ netlists: venv
 	$(VENV)/bin/tinsel size $(SPEC) --out build/size/cells --table build/size/sizing.md
 	for cell in $(NETLISTS); do diff -u cells/$$cell.spice build/size/cells/$$cell.spice || exit 1; done
 	diff -u doc/sizing_photodiode_400m.md build/size/sizing.md
+
+# Runs the operating points and the loop filter's testbenches again on the written netlists and fails
+# when a figure of runs/ differs; only the first line, which names the run, may differ
+records: venv
+	@mkdir -p build/size/records
+	$(VENV)/bin/tinsel size $(SPEC) --out build/size/records/cells --table build/size/records/sizing.md \
+	  --vce build/size/records/vce.txt --cells-record build/size/records/cells.txt \
+	  --operating-points --cell-benches -j $(JOBS)
+	for record in vce cells; do \
+	  tail -n +2 runs/$${record}_photodiode_400m.txt > build/size/records/$$record.committed; \
+	  tail -n +2 build/size/records/$$record.txt > build/size/records/$$record.again; \
+	  diff -u build/size/records/$$record.committed build/size/records/$$record.again || exit 1; \
+	done
 
 layout: build/gds/.built
 

@@ -57,7 +57,8 @@ benches/design on the written netlists (about 120 core-seconds) and writes the r
 `--cell-benches` runs the testbenches of the loop filter (benches/cells, about 145 core-seconds) and writes runs/cells_photodiode_400m.txt, from which the table shows headroom,
 coefficients, CMFB, clamps, noise and current at every corner against their bars. A figure that is
 not met is printed and listed in signoff/pending; a record made on other netlists, or one that lacks
-a figure, makes `tinsel size` exit non-zero. A
+a figure, makes `tinsel size` exit non-zero. `make records` runs both again into build/size/records
+and fails when a figure differs from the committed record; CI runs it. A
 second specification with another full scale or clock (tests/cases/photodiode_200m.toml) writes its
 own netlists in the same way.
 

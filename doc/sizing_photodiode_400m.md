@@ -134,7 +134,7 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 
 ## VCE
 
-Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit d31a769, 2026-12-20 (runs/vce_photodiode_400m.txt).
+Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit 853be27, 2026-12-20 (runs/vce_photodiode_400m.txt).
 
 | device | tt + | tt - | slow + | slow - | fast + | fast - |
 |---|---|---|---|---|---|---|
@@ -165,7 +165,7 @@ The largest VCE is 1.20 V (XQPA, fast -) against 1.4 V: met.
 
 ## Loop filter on the schematic
 
-The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit d31a769 with uncommitted changes, 2026-12-20 (runs/cells_photodiode_400m.txt).
+The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit 853be27, 2026-12-20 (runs/cells_photodiode_400m.txt).
 
 | figure | tt | slow | fast | bar | verdict |
 |---|---|---|---|---|---|
