@@ -1,11 +1,10 @@
 import math
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tinsel import cellbench, integrators, size, solution, spec
+from tinsel import cellbench, size, solution, spec
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = ROOT / "specs" / "photodiode_400m.toml"

@@ -5,7 +5,7 @@ import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, fields
+from dataclasses import dataclass, fields
 from datetime import date
 from pathlib import Path
 
@@ -28,8 +28,7 @@ class SizeError(ValueError):
 
 # CHOICES
 
-def choice(value, unit, reason):
-    return field(default=value, metadata={"unit": unit, "reason": reason})
+choice = integrators.choice
 
 
 @dataclass(frozen=True)
