@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
@@ -7,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from tinsel import delay, design, spice
+from tinsel import delay, design, integrators, spice
 from tinsel import spec as specification
 
 ROOT = specification.ROOT
 TEMPLATES = ROOT / "benches" / "cells"
-DECKS = ("headroom", "step", "transconductors", "cmfb", "noise")
 BENCH_CELLS = ("tinsel_dac", "tinsel_int1", "tinsel_gm2", "tinsel_bias")
 FIGURE = re.compile(rf"^figure (\S+) ({spice.NUMBER})\s*$", re.MULTILINE)
 
@@ -55,8 +55,6 @@ def value_lines(loop_filter, spec):
 
 def windows(loop_filter):
     """Differential half-widths of the x1 and xc windows, in volts."""
-    from tinsel import integrators
-
     return (integrators.WINDOW_MARGIN * integrators.X1_PEAK * loop_filter.v1,
             integrators.WINDOW_MARGIN * integrators.XC_PEAK * loop_filter.v_unit)
 
@@ -357,8 +355,6 @@ NOISE_FIGURES = ("noise_plus_a2", "noise_minus_a2", "noise_dbfs", "noise_density
 
 def run_all(texts, loop_filter, spec, corners, limits, folder, jobs_at_once=2, pdk_root=None):
     """{corner: {figure: (value, device, case)}} of every testbench at every corner."""
-    import os
-
     root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
     probes = headroom_probes("\n".join(texts[name] for name in BENCH_CELLS))
     setups = {name: prepare(name, folder, texts, limits, root) for name in corners}

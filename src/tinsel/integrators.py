@@ -48,6 +48,8 @@ class IntegratorChoices:
         300e-6, "uA", "each of Gm2's two tails; 600 uA in all is 1.5 times the 382 uA of the x1 window edge")
     resonator_tail: float = choice(
         10e-6, "uA", "each of the resonator's two tails, several times its signal current at the xc window edge")
+    resonator_device_width: float = choice(4.0, "um", "resonator nmos, near weak inversion at 10 uA")
+    resonator_device_length: float = choice(1.0, "um", "resonator nmos")
     resonator_source_resistance: float = choice(
         22.3e3, "kohm", "1 / gm of each resonator nmos with its body effect, at tt (transconductors testbench)")
     emitter_extra: float = choice(

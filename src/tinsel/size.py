@@ -302,8 +302,8 @@ def pmos_fingers(width, unit):
 def first_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     c, sheet = choices, values.sheet
     loop = feedback(c, 1)
-    fixed = values.i_dac1 / 2 + values.photocurrent + c.resonator_tail + values.i_dac1 / specification.SLICE_CURRENT * c.bleed_current \
-        - loop.controlled
+    bleeds = values.i_dac1 / specification.SLICE_CURRENT * c.bleed_current
+    fixed = values.i_dac1 / 2 + values.photocurrent + c.resonator_tail + bleeds - loop.controlled
     width = round(c.load1_overdrive_width * fixed / (c.bias_current * c.copy_gain), 2)
     fingers = pmos_fingers(width, c.load1_overdrive_width)
     return Cell("tinsel_int1", ("vcc", "vss", "vbn", "vbp1", "vcm1", "x1p", "x1n"), (
@@ -321,8 +321,8 @@ def first_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
 def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     c, sheet = choices, values.sheet
     loop = feedback(c, 2)
-    fixed = c.gm2_tail + values.i_dac2 / 2 + values.i_dac2 / specification.SLICE_CURRENT * c.bleed_current \
-        - loop.controlled
+    bleeds = values.i_dac2 / specification.SLICE_CURRENT * c.bleed_current
+    fixed = c.gm2_tail + values.i_dac2 / 2 + bleeds - loop.controlled
     width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain), 2)
     fingers = pmos_fingers(width, c.load2_overdrive_width / copies(c.load2_bias_current))
     cascode_fingers = tail_fingers(c.cascode_width)
@@ -340,7 +340,8 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
             capacitor("XC2", "za", "zb", values.c2_side),
             resistor("XRZN", "zb", "x2n", c.rz_width, values.rz_length))),
         Group("RESONATOR", ("A rise of x2p pulls x1p down.",), (
-            nmos("XMRA", "x1p", "x2p", "ra", 4.0, 1.0), nmos("XMRB", "x1n", "x2n", "rb", 4.0, 1.0),
+            nmos("XMRA", "x1p", "x2p", "ra", c.resonator_device_width, c.resonator_device_length),
+            nmos("XMRB", "x1n", "x2n", "rb", c.resonator_device_width, c.resonator_device_length),
             resistor("XRR", "ra", "rb", c.resonator_width, resonator),
             tail("XMRTA", "ra", c.resonator_tail), tail("XMRTB", "rb", c.resonator_tail))),
         Group("LOADS", (), (pmos("XMLP", "x2p", "vbp2", "vcc", width, c.load2_length, fingers),

@@ -96,6 +96,8 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 | c2 node parasitic | 190 fF | device capacitance on each C2 node to ground, from the ramp of the C2 step at tt (step testbench) |
 | gm2 tail | 300 uA | each of Gm2's two tails; 600 uA in all is 1.5 times the 382 uA of the x1 window edge |
 | resonator tail | 10 uA | each of the resonator's two tails, several times its signal current at the xc window edge |
+| resonator device width | 4 um | resonator nmos, near weak inversion at 10 uA |
+| resonator device length | 1 um | resonator nmos |
 | resonator source resistance | 22.3 kohm | 1 / gm of each resonator nmos with its body effect, at tt (transconductors testbench) |
 | emitter extra | 36 ohm | npn13G2 emitter and base resistance seen by Gm2 at 300 uA, beside VT / I (transconductors testbench at tt) |
 | follower current | 20 uA | each CMFB follower, well above the current its averaging resistors take at the window edge |
