@@ -388,22 +388,31 @@ def record_text(results, netlists, made):
     return "\n".join(lines) + "\n"
 
 
+def record_rows(text, head):
+    """(the run named on the first line, the netlists digest, [(line number, line, fields)] of the other
+    lines) of a record; a missing first line or netlists line gives an empty run or None."""
+    made, netlists, rows = "", None, []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if number == 1 and line.startswith(head):
+            made = line.removeprefix(head).strip()
+        elif not fields or line.startswith("#"):
+            continue
+        elif fields[0] == "netlists" and len(fields) == 2 and netlists is None:
+            netlists = fields[1]
+        else:
+            rows.append((number, line, fields))
+    return made, netlists, rows
+
+
 def read_record(path, corners, names=None):
     """The record at path, with every figure of names (default: the figures of the first corner) at every corner."""
     path = Path(path)
     if not path.is_file():
         raise CellBenchError(f"{path}: no record of the cell testbenches; run tinsel size with --cell-benches")
-    made, netlists, results = "", None, {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if number == 1 and line.startswith(RECORD_HEAD):
-            made = line.removeprefix(RECORD_HEAD).strip()
-            continue
-        if not fields or line.startswith("#"):
-            continue
-        if fields[0] == "netlists" and len(fields) == 2 and netlists is None:
-            netlists = fields[1]
-            continue
+    made, netlists, rows = record_rows(path.read_text(), RECORD_HEAD)
+    results = {}
+    for number, line, fields in rows:
         try:
             if not 3 <= len(fields) <= 5 or fields[0] not in corners:
                 raise ValueError
