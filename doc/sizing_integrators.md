@@ -124,6 +124,13 @@ cap_cmim because the node capacitance and the contacts do not scale. The loop of
 at fast gives k2 = -1.38 against -1.37 for the loop file scaled by the kit's factors. The first integrator's leak pole
 sits at omega Ts = 0.003 to 0.005, a sixteenth to a twelfth of the spread zero's 0.057.
 
+Two figures were held against a hand calculation at tt in the rest case of headroom.sp. The Gm2
+pair's VCE is the cascode's source (vcc - 1.17 V, its Vgs at 300 uA) less the emitter (x1 at
+vcc - 0.65 V less a Vbe of 0.825 V), 0.305 V, and the testbench gives 0.305 V. The output
+conductance of the loads on x1p (0.54 uS fixed, 3.88 uS controlled, from the operating point) and
+of the degenerated resonator drain (about 0.1 uS) gives omega Ts = g Ts / (2 C1_total) = 0.0027
+against 0.0035 from the admittance, the rest coming from Gm2's base and the followers.
+
 The noise meets -70 dBFS with 1.5 dB to spare at every corner. At tt the reference diode, whose
 noise reaches both DAC1 tails in phase, gives 42 % of it, the DAC1 tails 21 %, the controlled loads
 14 % and the fixed loads 9 %, and about 40 % of the band's noise is flicker. The hand figure takes
