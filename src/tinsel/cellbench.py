@@ -304,7 +304,14 @@ def reduce_headroom(results):
 
 # RUNS
 
-def jobs(setup, loop_filter, spec, probes):
+def sweep(window):
+    """ngspice dc sweep limits and step: SWEEP_POINTS across 1.1 times the window either side of zero."""
+    half = SWEEP_POINTS // 2
+    step = 1.1 * window / half
+    return f"{-step * half:.9g} {step * half:.9g} {step:.9g}"
+
+
+def jobs(loop_filter, spec, probes):
     window1, window2 = windows(loop_filter)
     values = value_lines(loop_filter, spec)
     for case in headroom_cases(loop_filter):
@@ -312,10 +319,8 @@ def jobs(setup, loop_filter, spec, probes):
             "VALUES": values, "X1": f"{case.x1:.6g}", "X2": f"{case.x2:.6g}", "DECISION": case.decision,
             "SERVO": case.servo, "PROBES": probes})
     yield ("step", ""), ("step", "step", {"VALUES": values})
-    step1, step2 = 1.1 * window1 / (SWEEP_POINTS // 2), 1.1 * window2 / (SWEEP_POINTS // 2)
     yield ("transconductors", ""), ("transconductors", "transconductors", {
-        "VALUES": values, "SWEEP1": f"{-step1 * (SWEEP_POINTS // 2):.9g} {step1 * (SWEEP_POINTS // 2):.9g} {step1:.9g}",
-        "SWEEP2": f"{-step2 * (SWEEP_POINTS // 2):.9g} {step2 * (SWEEP_POINTS // 2):.9g} {step2:.9g}"})
+        "VALUES": values, "SWEEP1": sweep(window1), "SWEEP2": sweep(window2)})
     yield ("cmfb", ""), ("cmfb", "cmfb", {"VALUES": values})
     yield ("noise", ""), ("noise", "noise", {"VALUES": values})
 
@@ -359,7 +364,7 @@ def run_all(texts, loop_filter, spec, corners, limits, folder, jobs_at_once=2, p
     probes = headroom_probes("\n".join(texts[name] for name in BENCH_CELLS))
     setups = {name: prepare(name, folder, texts, limits, root) for name in corners}
     work = [(name, key, call) for name, setup in setups.items()
-            for key, call in jobs(setup, loop_filter, spec, probes)]
+            for key, call in jobs(loop_filter, spec, probes)]
     with ThreadPoolExecutor(max_workers=jobs_at_once) as pool:
         futures = [(name, key, pool.submit(run, setups[name], *call)) for name, key, call in work]
         runs = {}

@@ -205,8 +205,8 @@ def values(spec, solution, choices=INTEGRATOR_CHOICES, pdk_root=None):
 
     # THE LOOP OF THE DRAWN VALUES
     c1_drawn = cmim_capacitance(c1_side, area) + c_in / 2 + choices.c1_node_parasitic / 2
-    c2_drawn = cmim_capacitance(c2_side, area) + choices.c2_node_parasitic / 2
     c2_floating = cmim_capacitance(c2_side, area)
+    c2_drawn = c2_floating + choices.c2_node_parasitic / 2
     gm2_drawn = 1 / (rppd_resistance(choices.degeneration_width, degeneration_length, sheet) / 2
                      + emitter_resistance(choices.gm2_tail, choices))
     rz_drawn = 2 * rppd_resistance(choices.rz_width, rz_length, sheet)

@@ -327,7 +327,6 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain), 2)
     fingers = pmos_fingers(width, c.load2_overdrive_width / copies(c.load2_bias_current))
     cascode_fingers = tail_fingers(c.cascode_width)
-    resonator = integrators.rppd_length(values.resonator_degeneration, c.resonator_width, sheet)
     return Cell("tinsel_gm2", ("vcc", "vss", "vbn", "vbp2", "vcm2", "x1p", "x1n", "x2p", "x2n"), (
         Group("TRANSCONDUCTOR", (), (
             hbt("XQGA", "ga", "x1p", "ea"), hbt("XQGB", "gb", "x1n", "eb"),
@@ -343,7 +342,7 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
         Group("RESONATOR", ("A rise of x2p pulls x1p down.",), (
             nmos("XMRA", "x1p", "x2p", "ra", c.resonator_device_width, c.resonator_device_length),
             nmos("XMRB", "x1n", "x2n", "rb", c.resonator_device_width, c.resonator_device_length),
-            resistor("XRR", "ra", "rb", c.resonator_width, resonator),
+            resistor("XRR", "ra", "rb", c.resonator_width, values.resonator_length),
             tail("XMRTA", "ra", c.resonator_tail), tail("XMRTB", "rb", c.resonator_tail))),
         Group("LOADS", (), (pmos("XMLP", "x2p", "vbp2", "vcc", width, c.load2_length, fingers),
                             pmos("XMLN", "x2n", "vbp2", "vcc", width, c.load2_length, fingers))),
