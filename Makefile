@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS := tinsel_cmp tinsel_dac tinsel_qdac
-NETLISTS := $(CELLS) tinsel_int1 tinsel_gm2 tinsel_bias
+NETLISTS := $(CELLS) tinsel_int1 tinsel_gm2 tinsel_bias tinsel_pd400
 CONFIG := signoff/photodiode_400m.toml
 SPEC := specs/photodiode_400m.toml
 

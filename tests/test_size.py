@@ -37,10 +37,30 @@ def body(text):
 def test_photodiode_400m_gives_the_committed_netlists():
     sizing = size.size(spec.read(SPEC), solution.read(LOOP))
     texts = size.netlist_texts(sizing)
-    assert list(texts) == list(size.CELLS)
+    assert list(texts) == [*size.CELLS, "tinsel_pd400"]
     for name, text in texts.items():
         assert text == (ROOT / "cells" / f"{name}.spice").read_text()
         assert text.startswith("* written by tinsel size from specs/photodiode_400m.toml\n")
+
+
+def test_the_block_wires_the_loop_of_the_plan():
+    text = size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP)))["tinsel_pd400"]
+    assert ".subckt tinsel_pd400 vcc vss ibias iinp iinn clkp clkn outp outn\n" in text
+    calls = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("X")}
+    assert calls["XQDAC"] == ["vcc", "vss", "ibias", "x2p", "x2n", "clkp", "clkn", "outp", "outn",
+                              "iinp", "iinn", "x2p", "x2n", "tinsel_qdac"]
+    assert calls["XINT1"][-3:] == ["iinp", "iinn", "tinsel_int1"]
+    assert calls["XGM2"][-5:] == ["iinp", "iinn", "x2p", "x2n", "tinsel_gm2"]
+    assert calls["XBIAS"] == ["vcc", "vss", "ibias", "vbp1", "vbp2", "vcm1", "vcm2", "tinsel_bias"]
+    for name in ("XINT1", "XGM2"):
+        assert calls[name][:3] == ["vcc", "vss", "ibias"]  # vbn is the gate line of the ibias diode
+
+
+def test_the_top_cell_takes_the_specification_s_name(tmp_path):
+    second = size.size(spec.read(SECOND), solution.read(loop_file(tmp_path, dac1=3, dac2=5, name="second.toml")))
+    texts = size.netlist_texts(second)
+    assert list(texts)[-1] == "tinsel_pd200"
+    assert ".subckt tinsel_pd200 vcc vss ibias" in texts["tinsel_pd200"]
 
 
 def test_the_second_specification_differs_only_in_the_slice_counts(tmp_path):

@@ -14,7 +14,7 @@ from tinsel import solution as loopfile
 from tinsel import spec as specification
 
 ROOT = specification.ROOT
-CELLS = ("tinsel_cmp", "tinsel_dac", "tinsel_qdac", "tinsel_int1", "tinsel_gm2", "tinsel_bias")
+CELLS = ("tinsel_cmp", "tinsel_dac", "tinsel_qdac", "tinsel_int1", "tinsel_gm2", "tinsel_bias")  # and the top cell
 VCE_LIMIT = 1.4  # V, the design's own bar, below the specification's 1.5 V
 LOOP_AGREEMENT = 1e-3  # k2, k1 and k0 of the drawn values against the loop file
 UNIT_SCALES = {"uA": 1e6, "mV": 1e3, "fF": 1e15, "kohm": 1e-3}
@@ -385,6 +385,23 @@ def bias(sheet, choices=integrators.INTEGRATOR_CHOICES):
     ))
 
 
+def block(name):
+    """The loop of the plan: the input currents and DAC1 at the first integrator's nodes, Gm2, DAC2 and the
+    resonator at the second's, and the second integrator's nodes at the comparator's input."""
+    return Cell(name, ("vcc", "vss", "ibias", "iinp", "iinn", "clkp", "clkn", "outp", "outn"), (
+        Group("BIAS", ("ibias feeds the reference diode in tinsel_qdac; its gate line is vbn of the other cells.",), (
+            Device("XBIAS", ("vcc", "vss", "ibias", "vbp1", "vbp2", "vcm1", "vcm2"), "tinsel_bias", ()),)),
+        Group("FIRST INTEGRATOR", ("The input currents enter at iinp and iinn, the nodes of C1.",), (
+            Device("XINT1", ("vcc", "vss", "ibias", "vbp1", "vcm1", "iinp", "iinn"), "tinsel_int1", ()),)),
+        Group("SECOND INTEGRATOR", (), (
+            Device("XGM2", ("vcc", "vss", "ibias", "vbp2", "vcm2", "iinp", "iinn", "x2p", "x2n"), "tinsel_gm2", ()),)),
+        Group("QUANTIZER AND DACS", ("A decision with x2p above x2n sinks DAC1 from iinp and DAC2 from x2p.",
+                                     "The DAC1 pins (iinp iinn) and the DAC2 pins (x2p x2n) are the last four.",), (
+            Device("XQDAC", ("vcc", "vss", "ibias", "x2p", "x2n", "clkp", "clkn", "outp", "outn",
+                             "iinp", "iinn", "x2p", "x2n"), "tinsel_qdac", ()),)),
+    ))
+
+
 # SIZING
 
 @dataclass(frozen=True)
@@ -438,7 +455,7 @@ def size(spec, solution, choices=CHOICES, integrator_choices=integrators.INTEGRA
                                           quantizer(spec.dac1_slices, solution.dac2_slices, choices),
                                           first_integrator(loop_filter, integrator_choices),
                                           second_integrator(loop_filter, integrator_choices),
-                                          bias(loop_filter.sheet, integrator_choices))}
+                                          bias(loop_filter.sheet, integrator_choices), block(spec.cell))}
     return Sizing(spec, solution, cells, computed, loop_filter)
 
 
