@@ -153,8 +153,8 @@ def interpolated_threshold(rows, direction="up"):
     return low - low_speed * (high - low) / (high_speed - low_speed)
 
 
-def read_operating_points(log_text):
-    """Node voltages of the first pass, for the up and then the down direction."""
+def initial_solutions(log_text):
+    """Node voltages of every initial transient solution that a log prints, in order."""
     points = []
     for block in log_text.split("Initial Transient Solution")[1:]:
         lines = iter(block.splitlines())
@@ -178,6 +178,12 @@ def read_operating_points(log_text):
             if "#" not in fields[0]:
                 voltages[fields[0]] = value
         points.append(voltages)
+    return points
+
+
+def read_operating_points(log_text):
+    """Node voltages of the first pass, for the up and then the down direction."""
+    points = initial_solutions(log_text)
     marks = re.findall(r"^operating point (\S+)\s*$", log_text, re.MULTILINE)
     if len(points) != 2 or marks != ["0", "1"] or not all(points):
         raise BenchError(f"the first pass gave {len(points)} operating points, one for each direction expected")
