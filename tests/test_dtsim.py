@@ -329,3 +329,28 @@ def test_skew_by_run_length_shifts_the_mean_output_by_its_mean_charge(table):
     reversed_table = -np.mean(dtsim.edge_error(output, 1.0, np.zeros(output.size), table[::-1]))
     assert abs(expected - reversed_table) > 0.2 * abs(expected)
     assert np.mean(output) - np.mean(reference) == pytest.approx(expected, rel=0.05)
+
+
+def test_circuit_runs_keep_the_harmonics_of_each_seed():
+    circuit, _ = compensated(0.1)
+    corner = dtsim.Corner("tt", "nrz", "nrz", 0.1, 0.1, skew=0.004)
+    runs = dtsim.circuit_runs(circuit, corner, seeds=3, jitter=0.0, peaks=False)
+    seed = 2
+    generator = np.random.default_rng(seed)
+    drive = np.concatenate((generator.uniform(-0.5, 0.5, dtsim.WARM_UP), dtsim.sine(-4.0, 11, 4096, 128)))
+    output, first = dtsim.circuit_modulator(circuit, corner).run(drive)
+    assert first < 0
+    expected = spectrum.sndr(output[dtsim.WARM_UP + 128:], 11, 32, 4096)
+    assert runs.sndr_db[seed] == pytest.approx(expected.sndr_db, rel=1e-12)
+    assert runs.hd2_dbc[seed] == pytest.approx(expected.hd2_dbc, rel=1e-12)
+    assert runs.hd3_dbc[seed] == pytest.approx(expected.hd3_dbc, rel=1e-12)
+    assert np.all(np.isfinite(runs.hd2_dbc)) and len(set(runs.hd2_dbc)) == 3
+
+
+def test_an_unstable_seed_has_no_sndr_and_no_harmonics():
+    # At -1 dBFS some seeds of this loop stay stable and some do not.
+    runs = dtsim.circuit_runs(*compensated(), level_dbfs=-1.0, seeds=4, jitter=0.0)
+    unstable = np.isnan(runs.sndr_db)
+    assert 0 < np.sum(unstable) < 4
+    assert np.array_equal(np.isnan(runs.hd2_dbc), unstable) and np.array_equal(np.isnan(runs.hd3_dbc), unstable)
+    assert np.array_equal(np.isnan(runs.peaks["x"]), unstable)

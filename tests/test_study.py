@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tinsel import closedloop, delay, dtsim, kit, loop, spectrum, study
+from tinsel import closedloop, delay, dtsim, kit, loop, solution, spectrum, study
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "tests" / "cases" / "closed_loop_runs"
@@ -126,6 +126,96 @@ def test_short_or_garbled_bitstream_fails(tmp_path, content):
     path.write_text(content)
     with pytest.raises(ValueError):
         study.bitstream_lines([path])
+
+
+# DT MODEL OF THE BLOCK
+
+def rectangles(*names):
+    times, values = (0.0, 0.0789, 0.0789, 1.0789, 1.0789), (0.0, 0.0, 1.0, 1.0, 0.0)
+    return {name: {"dac1": (times, values), "dac2": (times, values)} for name in names}
+
+
+def fake_runs(sndr, hd2, hd3, peak):
+    return dtsim.CircuitRuns(np.array(sndr), {name: np.array(peak) for name in study.STATES}, np.array(hd2),
+                             np.array(hd3))
+
+
+def test_block_lines_give_a_row_per_corner_and_case():
+    factors = {"tt": (1.0, 1.0), "slow": (1.11, 1.10)}
+    skews = {name: {"dac1": 0.0024, "dac2": 0.0024} for name in factors}
+    lines = study.block_lines(study.CHOSEN, rectangles("slow", "tt"), factors, skews, seeds=2, earlier_ps=50.0)
+    assert len(lines) == 2 + 3 * len(factors)
+    assert all(line.count("|") == 19 for line in lines)
+    cells = [[cell.strip() for cell in line.split("|")[1:5]] for line in lines[2:]]
+    assert cells[:3] == [["tt", "1.000", "measured", "0.0 ps"], ["tt", "1.000", "measured", "6.0 ps"],
+                         ["tt", "1.000", "50 ps earlier", "6.0 ps"]]
+    assert [row[0] for row in cells[3:]] == ["slow"] * 3
+
+
+def test_block_cases_move_every_edge_earlier():
+    skews = {"tt": {"dac1": 0.0024, "dac2": 0.0024}}
+    cases = study.block_cases(rectangles("tt"), {"tt": (1.0, 1.0)}, skews, earlier_ps=50.0)
+    assert [edges for edges, _ in cases] == ["measured", "measured", "50 ps earlier"]
+    measured, earlier = cases[1][1], cases[2][1]
+    for branch in ("dac1", "dac2"):
+        assert getattr(measured, branch).edge - getattr(earlier, branch).edge == pytest.approx(50e-12 / dtsim.PERIOD)
+    assert cases[2][1].skew == cases[1][1].skew == 0.0024
+
+
+@pytest.mark.parametrize("earlier", [-10.0, float("nan")])
+def test_block_cases_refuse_a_later_or_garbled_offset(earlier):
+    with pytest.raises(ValueError, match="earlier"):
+        study.block_cases(rectangles("tt"), {"tt": (1.0, 1.0)}, {"tt": {"dac1": 0.0, "dac2": 0.0}}, earlier)
+
+
+def test_block_cases_need_the_pulses_of_every_corner_of_the_limits():
+    with pytest.raises(KeyError):
+        study.block_cases(rectangles("tt", "fast"), {"tt": (1.0, 1.0)}, None)
+    factors = {"tt": (1.0, 1.0), "fast": (0.9, 0.9)}
+    with pytest.raises(ValueError, match="no corner fast"):
+        study.block_cases(rectangles("tt"), factors, {"tt": {"dac1": 0.0, "dac2": 0.0}})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_figures_of_a_known_set(order):
+    runs = fake_runs([50.0, 53.0, np.nan, 51.0][::order], [-70.0, -80.0, np.nan, -75.0][::order],
+                     [-60.0, -64.0, np.nan, -62.0][::order], [3.5, 2.0, np.nan, 2.5][::order])
+    figures = study.run_figures(runs)
+    assert figures["sndr"] == pytest.approx((51.0 + 1 / 3, math.sqrt(7 / 3), 50.0))
+    assert figures["hd2"] == pytest.approx((-75.0, -70.0))
+    assert figures["hd3"] == pytest.approx((-62.0, -60.0))
+    assert figures["x1"] == figures["x"] == pytest.approx((8 / 3, 3.5))
+    assert figures["unstable"] == 1
+
+
+def test_run_figures_without_a_stable_seed_count_only_the_unstable():
+    runs = fake_runs([np.nan, np.nan], [np.nan, np.nan], [np.nan, np.nan], [np.nan, np.nan])
+    assert study.run_figures(runs) == {"unstable": 2}
+
+
+def test_block_takes_the_loop_file_and_the_offset(monkeypatch, capsys):
+    taken = {}
+    monkeypatch.setattr(study, "block_lines", lambda circuit, pulses, factors, skews, seeds, earlier_ps: taken.update(
+        circuit=circuit, seeds=seeds, earlier=earlier_ps) or ["done"])
+    monkeypatch.setattr(kit, "corner_factors", lambda path: {"tt": (1.0, 1.0), "slow": (1.1, 1.1),
+                                                             "fast": (0.9, 0.9)})
+    loop_file = ROOT / "runs" / "loop_photodiode_400m.toml"
+    assert study.main(["block", "--pulses", str(RUNS / "delay_pulses.txt"), "--loop", str(loop_file),
+                       "--earlier", "110", "--seeds", "7"]) == 0
+    assert taken["circuit"] == solution.read(loop_file).circuit != study.CHOSEN
+    assert (taken["seeds"], taken["earlier"]) == (7, 110.0)
+    assert capsys.readouterr().out.startswith("done\n")
+
+
+def test_block_without_its_loop_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "corner_factors", lambda path: {"tt": (1.0, 1.0)})
+    with pytest.raises(solution.SolutionError, match="no loop file"):
+        study.main(["block", "--pulses", str(RUNS / "delay_pulses.txt"), "--loop", str(tmp_path / "none.toml")])
+
+
+def test_block_with_a_garbled_offset_fails():
+    with pytest.raises(SystemExit):
+        study.main(["block", "--earlier", "soon"])
 
 
 # THE DT MODEL AGAINST THE CLOSED-LOOP TRANSISTOR RUNS

@@ -442,11 +442,13 @@ def states(paths, bits, drive, error=None):
 class CircuitRuns:
     sndr_db: np.ndarray  # NaN where a run went unstable
     peaks: dict  # state name: largest magnitude of each run after settling
+    hd2_dbc: np.ndarray  # as sndr_db
+    hd3_dbc: np.ndarray
 
 
 def circuit_runs(circuit, corner, level_dbfs=-4.0, seeds=100, jitter=JITTER, noise=0.0, points=4096,
                  signal_bin=11, settle=128, osr=32, levels=2, peaks=True):
-    """SNDR and peak states over seeds, each run from rest through WARM_UP samples of random input.
+    """SNDR, HD2, HD3 and peak states over seeds, each run from rest through WARM_UP samples of random input.
 
     jitter is the rms error of every DAC edge in periods, noise the rms input-referred DAC1 tail noise of
     one period in full-scale units."""
@@ -457,7 +459,7 @@ def circuit_runs(circuit, corner, level_dbfs=-4.0, seeds=100, jitter=JITTER, noi
     sine_drive = sine(level_dbfs, signal_bin, points, settle)
     total = WARM_UP + sine_drive.size
     edge_spread = jitter * (1.0 if modulator.memory else math.sqrt(2.0))
-    values = np.full(seeds, np.nan)
+    values, second, third = (np.full(seeds, np.nan) for _ in range(3))
     largest = {name: np.full(seeds, np.nan) for name in ("x1", "xc", "x")}
     for seed in range(seeds):
         generator = np.random.default_rng(seed)
@@ -467,9 +469,10 @@ def circuit_runs(circuit, corner, level_dbfs=-4.0, seeds=100, jitter=JITTER, noi
         output, first = modulator.run(drive, jitter=edges)
         if first >= 0:
             continue
-        values[seed] = spectrum.sndr(output[WARM_UP + settle:], signal_bin, osr, points).sndr_db
+        result = spectrum.sndr(output[WARM_UP + settle:], signal_bin, osr, points)
+        values[seed], second[seed], third[seed] = result.sndr_db, result.hd2_dbc, result.hd3_dbc
         error = edge_error(output, modulator.memory, edges, modulator.skew)
         for (name, _), samples in states(paths, output, drive, error).items():
             peak = np.max(np.abs(samples[WARM_UP + settle:]))
             largest[name][seed] = np.fmax(largest[name][seed], peak)
-    return CircuitRuns(values, largest)
+    return CircuitRuns(values, largest, second, third)

@@ -277,6 +277,64 @@ def second_harmonic(circuit, corner, level_dbfs=-4.0, seeds=20, signal_bin=11, p
     return 10 * math.log10(np.mean(ratios))
 
 
+# DT MODEL OF THE BLOCK'S CLOSED-LOOP RUNS
+
+LOOP_FILE = "runs/loop_photodiode_400m.toml"
+STATES = ("x1", "xc", "x")
+
+
+def run_figures(runs):
+    """SNDR (mean, standard deviation, least), HD2 and HD3 (mean, largest) and each state's peak (mean,
+    greatest) over the stable seeds, and the count of unstable seeds."""
+    stable = np.isfinite(runs.sndr_db)
+    figures = {"unstable": int(np.sum(~stable))}
+    if not np.any(stable):
+        return figures
+    figures["sndr"] = spectrum.summary(runs.sndr_db[stable])
+    for name, values in (("hd2", runs.hd2_dbc), ("hd3", runs.hd3_dbc)):
+        figures[name] = float(np.mean(values[stable])), float(np.max(values[stable]))
+    for name in STATES:
+        figures[name] = float(np.mean(runs.peaks[name][stable])), float(np.max(runs.peaks[name][stable]))
+    return figures
+
+
+def block_cases(pulses, factors, skews, earlier_ps=0.0):
+    """(edges, corner) for every corner of factors, in their order: the measured pulses without skew and with
+    the long-hold skew, then, when earlier_ps is given, with that skew and every DAC edge earlier_ps sooner."""
+    if not (math.isfinite(earlier_ps) and earlier_ps >= 0):
+        raise ValueError(f"the edges can be moved earlier by zero or more picoseconds, not {earlier_ps}")
+    measured = {item.name: item for item in corners_from(pulses, factors, skews)}
+    cases = []
+    for name in factors:
+        if name not in measured:
+            raise ValueError(f"the pulses hold no corner {name}, which the limits hold")
+        corner = measured[name]
+        cases += [("measured", replace(corner, skew=0.0)), ("measured", corner)]
+        if earlier_ps:
+            cases.append((f"{earlier_ps:g} ps earlier", shifted(corner, -earlier_ps * 1e-12 / dtsim.PERIOD)))
+    return cases
+
+
+def block_lines(circuit, pulses, factors, skews, seeds=100, level_dbfs=-4.0, earlier_ps=0.0):
+    """The DT model of the block's closed-loop transistor runs, with no noise and no jitter, because the
+    transient has neither."""
+    lines = ["| corner | kappa | edges | skew | mean dB | sigma dB | least dB | mean HD2 dBc | worst HD2 dBc "
+             "| mean HD3 dBc | worst HD3 dBc | mean x1 | peak x1 | mean xc | peak xc | mean x | peak x | unstable |",
+             "|---" * 18 + "|"]
+    for edges, corner in block_cases(pulses, factors, skews, earlier_ps):
+        runs = dtsim.circuit_runs(circuit, corner, level_dbfs, seeds, jitter=0.0, noise=0.0)
+        figures = run_figures(runs)
+        if "sndr" in figures:
+            cells = [f"{value:.2f}" for value in figures["sndr"]]
+            cells += [f"{value:.1f}" for name in ("hd2", "hd3") for value in figures[name]]
+            cells += [f"{value:.2f}" for name in STATES for value in figures[name]]
+        else:
+            cells = ["-"] * 13
+        lines.append(f"| {corner.name} | {corner.kappa:.3f} | {edges} | {skew_label(corner.skew)} | "
+                     + " | ".join(cells) + f" | {figures['unstable']} |")
+    return lines
+
+
 def bitstream_lines(paths, settle=128, points=4096, signal_bin=11, osr=32):
     """SNDR, HD2 and HD3 of recorded bitstreams, one value per line, as the closed-loop driver writes them."""
     lines = ["| bitstream | SNDR dB | HD2 dBc | HD3 dBc |", "|---" * 4 + "|"]
@@ -344,8 +402,8 @@ def solved_lines(pulses, factors):
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python -m tinsel.study",
                                       description="The runs behind doc/eld_study.md: the bandpass tune table.")
-    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "skew", "trim", "bits",
-                                          "eq38"))
+    command.add_argument("part", choices=("bandpass2", "bandpass4", "pulses", "transistor", "block", "skew", "trim",
+                                          "bits", "eq38"))
     command.add_argument("files", nargs="*", help="bitstream files of the closed-loop driver, for bits")
     command.add_argument("--iterations", type=int, default=20)
     command.add_argument("--ibn-runs", type=int, default=64)
@@ -357,6 +415,9 @@ def main(argv=None):
                          help="DAC edge skew by run length from a file of python -m tinsel.closedloop skews "
                          "(runs/loop_skews.txt), or none for the pulse file's long-hold skew at every run length")
     command.add_argument("--corner", default="tt", help="corner of the transistor part")
+    command.add_argument("--loop", default=LOOP_FILE, help="loop file of tinsel tune, for block")
+    command.add_argument("--earlier", type=float, default=0.0, metavar="PS",
+                         help="for block, a further case with every DAC edge PS picoseconds earlier (0: none)")
     options = command.parse_args(argv)
     if options.part == "eq38":
         print("\n".join(eq38_lines()))
@@ -364,7 +425,7 @@ def main(argv=None):
     if options.part == "bits":
         print("\n".join(bitstream_lines(options.files)))
         return 0
-    if options.part in ("pulses", "transistor", "skew", "trim"):
+    if options.part in ("pulses", "transistor", "block", "skew", "trim"):
         from tinsel import closedloop, delay, kit
 
         pulses = delay.read_pulses(options.pulses)
@@ -378,6 +439,15 @@ def main(argv=None):
         if options.part == "transistor":
             print("\n".join(transistor_lines(pulses, factors, skews, options.seeds, corner=options.corner,
                                               loop_skews=loop_skews)))
+            return 0
+        if options.part == "block":
+            from tinsel import solution
+
+            circuit = solution.read(options.loop).circuit
+            print("\n".join(block_lines(circuit, pulses, factors, skews, options.seeds, earlier_ps=options.earlier)))
+            print(f"\n{options.loop}: gm {circuit.gm:.6g}, dac2 {circuit.dac2:.6g}, tz {circuit.tz:.6g}, "
+                  f"resonator {circuit.resonator:.6g}; {options.seeds} seeds, pulses and long-hold skew of "
+                  f"{options.pulses}")
             return 0
         if options.part == "skew":
             print("\n".join(skew_lines(pulses, factors, skews, options.seeds, loop_skews=loop_skews)))
