@@ -446,8 +446,8 @@ def main(argv=None):
             circuit = solution.read(options.loop).circuit
             print("\n".join(block_lines(circuit, pulses, factors, skews, options.seeds, earlier_ps=options.earlier)))
             print(f"\n{options.loop}: gm {circuit.gm:.6g}, dac2 {circuit.dac2:.6g}, tz {circuit.tz:.6g}, "
-                  f"resonator {circuit.resonator:.6g}; {options.seeds} seeds, pulses and long-hold skew of "
-                  f"{options.pulses}")
+                  f"resonator {circuit.resonator:.6g}; {options.seeds} seeds at -4 dBFS, no noise and no jitter, "
+                  f"pulses and long-hold skew of {options.pulses}")
             return 0
         if options.part == "skew":
             print("\n".join(skew_lines(pulses, factors, skews, options.seeds, loop_skews=loop_skews)))

@@ -83,6 +83,9 @@ pulses, and `tinsel tune` retunes the feedback gains of a delayed loop by steepe
 for example `tinsel tune --delay 0.25 --direct`. `python -m tinsel.study pulses` repeats the
 pulse-set study of doc/eld_study.md over the three corners (a few minutes), and
 `python -m tinsel.study bandpass4` the bandpass table beside the multi-feedback paper.
+`python -m tinsel.study block` gives the DT model's spread over 100 seeds for the closed-loop runs of
+tinsel_pd400 at every corner, from the loop file of `tinsel tune` and the measured pulses, with and
+without their skew. `--earlier PS` adds a case with every DAC edge PS picoseconds earlier.
 `python -m tinsel.closedloop --netlist NETLIST --out FOLDER` runs tinsel_qdac in a closed loop of
 ideal testbench integrators (benches/closed_loop.sp, about 18 core-minutes for 4224 cycles) and
 prints its SNDR from the same spectrum code. `python -m tinsel.closedloop skews FOLDER... --out FILE`
