@@ -10,7 +10,7 @@ DESIGN_CORNERS ?= tt,slow,fast
 JOBS ?= 2
 BENCH_CORE ?= 0
 
-.PHONY: demo check netlists records layout signoff venv clean runtime design benchmark sndr
+.PHONY: demo check netlists records layout signoff venv clean runtime design benchmark sndr sndr-probe overload
 
 demo: venv netlists layout signoff
 
@@ -44,22 +44,29 @@ records: venv
 	  diff -u build/size/records/$$record.committed build/size/records/$$record.again || exit 1; \
 	done
 
-# Closed-loop runs of the block on the schematic, each on its own core, and their record; about an hour
-# (doc/budget.md, Run time of the block)
+# Closed-loop runs of the block on the schematic, each corner on its own core, and their record; about
+# half an hour (doc/budget.md, Run time of the block)
 SNDR_CORNERS ?= tt slow fast
-OVERLOAD_CORNERS ?= slow fast
 sndr: venv
 	@mkdir -p build/sndr
 	for corner in $(SNDR_CORNERS); do \
 	  $(VENV)/bin/python -m tinsel.sndr --corner $$corner --out build/sndr/sndr_$$corner > build/sndr/sndr_$$corner.txt 2>&1 & \
 	done; \
+	wait
+	$(VENV)/bin/python -m tinsel.sndr record $(SNDR_CORNERS:%=build/sndr/sndr_%) --out runs/sndr_photodiode_400m.txt
+
+# The overload runs, +3 dBFS for 400 cycles and then zero, at slow and fast
+OVERLOAD_CORNERS ?= slow fast
+overload: venv
+	@mkdir -p build/sndr
 	for corner in $(OVERLOAD_CORNERS); do \
-	  $(VENV)/bin/python -m tinsel.sndr --overload --corner $$corner --out build/sndr/overload_$$corner \
-	    > build/sndr/overload_$$corner.txt 2>&1 & \
+	  $(VENV)/bin/python -m tinsel.sndr --overload --corner $$corner --out build/sndr/overload_$$corner & \
 	done; \
 	wait
-	$(VENV)/bin/python -m tinsel.sndr record $(SNDR_CORNERS:%=build/sndr/sndr_%) $(OVERLOAD_CORNERS:%=build/sndr/overload_%) \
-	  --out runs/sndr_photodiode_400m.txt
+
+# The first 20 cycles of the sndr testbench at tt, which CI runs (about 15 core-seconds)
+sndr-probe: venv
+	$(VENV)/bin/python -m tinsel.sndr --cycles 20 --attempt 0 --out build/sndr/probe_tt
 
 layout: build/gds/.built
 

@@ -144,22 +144,23 @@ def test_block_lines_give_a_row_per_corner_and_case():
     factors = {"tt": (1.0, 1.0), "slow": (1.11, 1.10)}
     skews = {name: {"dac1": 0.0024, "dac2": 0.0024} for name in factors}
     lines = study.block_lines(study.CHOSEN, rectangles("slow", "tt"), factors, skews, seeds=2, earlier_ps=50.0)
-    assert len(lines) == 2 + 3 * len(factors)
+    assert len(lines) == 2 + 4 * len(factors)
     assert all(line.count("|") == 19 for line in lines)
     cells = [[cell.strip() for cell in line.split("|")[1:5]] for line in lines[2:]]
-    assert cells[:3] == [["tt", "1.000", "measured", "0.0 ps"], ["tt", "1.000", "measured", "6.0 ps"],
-                         ["tt", "1.000", "50 ps earlier", "6.0 ps"]]
-    assert [row[0] for row in cells[3:]] == ["slow"] * 3
+    assert cells[:4] == [["tt", "1.000", "measured", "0.0 ps"], ["tt", "1.000", "measured", "6.0 ps"],
+                         ["tt", "1.000", "50 ps earlier", "0.0 ps"], ["tt", "1.000", "50 ps earlier", "6.0 ps"]]
+    assert [row[0] for row in cells[4:]] == ["slow"] * 4
 
 
 def test_block_cases_move_every_edge_earlier():
     skews = {"tt": {"dac1": 0.0024, "dac2": 0.0024}}
     cases = study.block_cases(rectangles("tt"), {"tt": (1.0, 1.0)}, skews, earlier_ps=50.0)
-    assert [edges for edges, _ in cases] == ["measured", "measured", "50 ps earlier"]
-    measured, earlier = cases[1][1], cases[2][1]
+    assert [edges for edges, _ in cases] == ["measured", "measured", "50 ps earlier", "50 ps earlier"]
+    measured, earlier = cases[1][1], cases[3][1]
     for branch in ("dac1", "dac2"):
         assert getattr(measured, branch).edge - getattr(earlier, branch).edge == pytest.approx(50e-12 / dtsim.PERIOD)
-    assert cases[2][1].skew == cases[1][1].skew == 0.0024
+    assert cases[3][1].skew == cases[1][1].skew == 0.0024
+    assert cases[2][1].skew == cases[0][1].skew == 0.0
 
 
 @pytest.mark.parametrize("earlier", [-10.0, float("nan")])

@@ -30,9 +30,10 @@ OFF_SLEW = 10e-12  # time constant of the overload input's end
 WAVE = "sndr_wave.txt"
 COLUMNS = ("out", "clk", "x1", "xc", "x", "ivcc")
 INTEGRATOR_NODES = {"x2p": "x2p", "x2n": "x2n", "za": "xgm2.za", "zb": "xgm2.zb"}
-# Option sets tried in turn until a run ends: (options, maximum step). The first is the setting that the
-# time-step study accepted (doc/budget.md, Time step of the block).
-ATTEMPTS = (("reltol=1e-4 chgtol=1e-16", "100p"), ("reltol=1e-4 chgtol=1e-16 method=gear", "100p"),
+# Option sets tried in turn until a run ends: (options, maximum step), each accepted by the time-step study
+# (doc/budget.md, Time step of the block). The first is the cheapest; it lies next to sets that stop early,
+# so the others stand behind it.
+ATTEMPTS = (("reltol=1e-4 chgtol=1e-16 trtol=20", "250p"), ("reltol=1e-4 chgtol=1e-16", "100p"),
             ("reltol=1e-4 chgtol=1e-16", "25p"))
 PATTERN_PINS = ("qinp", "qinn")
 PATTERN_SWING = 0.1  # V, differential, at the comparator input of the time-step study
@@ -40,8 +41,10 @@ PATTERN_CHANGE = 0.2e-9  # after a sampling edge
 PATTERN_SLEW = 20e-12
 STUDY_CYCLES = 100
 REFERENCE = ("reltol=1e-5 chgtol=1e-16", "5p")
-STUDY_SETTINGS = (ATTEMPTS[0], ("reltol=1e-4 chgtol=1e-16", "25p"), ("reltol=1e-3 chgtol=1e-16", "100p"),
-                  ("reltol=1e-3 chgtol=1e-16 method=gear", "100p"))
+STUDY_SETTINGS = (ATTEMPTS[1], ATTEMPTS[2],
+                  ("reltol=1e-3 chgtol=1e-16", "100p"), ("reltol=1e-3 chgtol=1e-16 method=gear", "100p"),
+                  ("reltol=1e-4 chgtol=1e-16 trtol=20", "100p"), ATTEMPTS[0],
+                  ("reltol=1e-4 chgtol=1e-16 trtol=20 klu", "250p"))
 ACCEPTED_ERROR = 0.01  # units of x1, xc and x at the sampling edges, against the reference
 # Options of the operating-point pass, tried in turn. The opened block of the time-step study converged only
 # with a gmin below the default 1e-12.

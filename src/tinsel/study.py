@@ -300,7 +300,8 @@ def run_figures(runs):
 
 def block_cases(pulses, factors, skews, earlier_ps=0.0):
     """(edges, corner) for every corner of factors, in their order: the measured pulses without skew and with
-    the long-hold skew, then, when earlier_ps is given, with that skew and every DAC edge earlier_ps sooner."""
+    the long-hold skew, then, when earlier_ps is given, every DAC edge earlier_ps sooner without and with that
+    skew, as the schematic's edges are earlier than the extraction's that the pulse file holds."""
     if not (math.isfinite(earlier_ps) and earlier_ps >= 0):
         raise ValueError(f"the edges can be moved earlier by zero or more picoseconds, not {earlier_ps}")
     measured = {item.name: item for item in corners_from(pulses, factors, skews)}
@@ -311,7 +312,8 @@ def block_cases(pulses, factors, skews, earlier_ps=0.0):
         corner = measured[name]
         cases += [("measured", replace(corner, skew=0.0)), ("measured", corner)]
         if earlier_ps:
-            cases.append((f"{earlier_ps:g} ps earlier", shifted(corner, -earlier_ps * 1e-12 / dtsim.PERIOD)))
+            early = shifted(corner, -earlier_ps * 1e-12 / dtsim.PERIOD)
+            cases += [(f"{earlier_ps:g} ps earlier", replace(early, skew=0.0)), (f"{earlier_ps:g} ps earlier", early)]
     return cases
 
 
