@@ -100,8 +100,8 @@ def test_the_template_is_filled_completely(block, tmp_path):
     assert "@" not in deck
     assert deck.splitlines()[0].startswith("* tinsel sndr testbench")
     assert ".ic v(xdut.xqdac.xcmp.map)={vdd-0.3} v(xdut.xqdac.xcmp.man)={vdd}" in deck
-    assert f"tran 2p {sndr.stop_time(4224):.9g} 0 250p" in deck
-    assert ".options reltol=1e-4 chgtol=1e-16 trtol=20" in deck
+    assert f"tran 2p {sndr.stop_time(4224):.9g} 0 100p" in deck
+    assert ".options reltol=1e-4 chgtol=1e-16\n" in deck
     assert "XDUT vcc vss ibias iinp iinn clkp clkn outp outn  tinsel_pd400" in deck
     assert deck.count("meas tran vce_") == 42
     assert "let d_vce_xdut_xqdac_xdac2c_xqb = v(xdut.xqdac.xdac2c.coln) - v(xdut.xqdac.xdac2c.tail)" in deck

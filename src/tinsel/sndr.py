@@ -31,19 +31,19 @@ WAVE = "sndr_wave.txt"
 COLUMNS = ("out", "clk", "x1", "xc", "x", "ivcc")
 INTEGRATOR_NODES = {"x2p": "x2p", "x2n": "x2n", "za": "xgm2.za", "zb": "xgm2.zb"}
 # Option sets tried in turn until a run ends: (options, maximum step), each accepted by the time-step study
-# (doc/budget.md, Time step of the block). The first is the cheapest; it lies next to sets that stop early,
-# so the others stand behind it.
-ATTEMPTS = (("reltol=1e-4 chgtol=1e-16 trtol=20", "250p"), ("reltol=1e-4 chgtol=1e-16", "100p"),
-            ("reltol=1e-4 chgtol=1e-16", "25p"))
+# (doc/budget.md, Time step of the block). trtol=20 with a 250 ps step is a third cheaper and was accepted
+# too, but it stopped early within 260 ns of the sndr run at tt and slow, so it is not among them.
+ATTEMPTS = (("reltol=1e-4 chgtol=1e-16", "100p"), ("reltol=1e-4 chgtol=1e-16", "25p"))
+CHEAPER = ("reltol=1e-4 chgtol=1e-16 trtol=20", "250p")
 PATTERN_PINS = ("qinp", "qinn")
 PATTERN_SWING = 0.1  # V, differential, at the comparator input of the time-step study
 PATTERN_CHANGE = 0.2e-9  # after a sampling edge
 PATTERN_SLEW = 20e-12
 STUDY_CYCLES = 100
 REFERENCE = ("reltol=1e-5 chgtol=1e-16", "5p")
-STUDY_SETTINGS = (ATTEMPTS[1], ATTEMPTS[2],
+STUDY_SETTINGS = (ATTEMPTS[0], ATTEMPTS[1],
                   ("reltol=1e-3 chgtol=1e-16", "100p"), ("reltol=1e-3 chgtol=1e-16 method=gear", "100p"),
-                  ("reltol=1e-4 chgtol=1e-16 trtol=20", "100p"), ATTEMPTS[0],
+                  ("reltol=1e-4 chgtol=1e-16 trtol=20", "100p"), CHEAPER,
                   ("reltol=1e-4 chgtol=1e-16 trtol=20 klu", "250p"))
 ACCEPTED_ERROR = 0.01  # units of x1, xc and x at the sampling edges, against the reference
 # Options of the operating-point pass, tried in turn. The opened block of the time-step study converged only
