@@ -1,3 +1,4 @@
+import argparse
 import math
 from pathlib import Path
 
@@ -145,7 +146,7 @@ def test_block_lines_give_a_row_per_corner_and_case():
     skews = {name: {"dac1": 0.0024, "dac2": 0.0024} for name in factors}
     lines = study.block_lines(study.CHOSEN, rectangles("slow", "tt"), factors, skews, seeds=2, earlier_ps=50.0)
     assert len(lines) == 2 + 4 * len(factors)
-    assert all(line.count("|") == 19 for line in lines)
+    assert all(line.count("|") == 12 for line in lines)
     cells = [[cell.strip() for cell in line.split("|")[1:5]] for line in lines[2:]]
     assert cells[:4] == [["tt", "1.000", "measured", "0.0 ps"], ["tt", "1.000", "measured", "6.0 ps"],
                          ["tt", "1.000", "50 ps earlier", "0.0 ps"], ["tt", "1.000", "50 ps earlier", "6.0 ps"]]
@@ -183,9 +184,9 @@ def test_run_figures_of_a_known_set(order):
                      [-60.0, -64.0, np.nan, -62.0][::order], [3.5, 2.0, np.nan, 2.5][::order])
     figures = study.run_figures(runs)
     assert figures["sndr"] == pytest.approx((51.0 + 1 / 3, math.sqrt(7 / 3), 50.0))
-    assert figures["hd2"] == pytest.approx((-75.0, -70.0))
-    assert figures["hd3"] == pytest.approx((-62.0, -60.0))
-    assert figures["x1"] == figures["x"] == pytest.approx((8 / 3, 3.5))
+    assert figures["hd2"] == pytest.approx((-75.0, -80.0, -70.0))
+    assert figures["hd3"] == pytest.approx((-62.0, -64.0, -60.0))
+    assert figures["x1"] == figures["x"] == pytest.approx((8 / 3, 2.0, 3.5))
     assert figures["unstable"] == 1
 
 
@@ -279,3 +280,18 @@ def test_the_skew_of_the_loop_covers_every_corner_of_the_pulse_file():
     pulses = delay.read_pulses(ROOT / "runs" / "delay_pulses.txt")
     skews = closedloop.read_skews(ROOT / "runs" / "loop_skews.txt")
     assert sorted(skews) == sorted(pulses)
+
+
+def test_the_offsets_may_differ_by_corner():
+    assert study.earlier_offsets("110") == 110.0
+    assert study.earlier_offsets("tt=111.7, slow=127.8,fast=95") == {"tt": 111.7, "slow": 127.8, "fast": 95.0}
+    for garbled in ("tt=1,tt=2", "tt=", "=5", "fast", "tt:5"):
+        with pytest.raises(argparse.ArgumentTypeError):
+            study.earlier_offsets(garbled)
+    skews = {name: {"dac1": 0.0024, "dac2": 0.0024} for name in ("tt", "slow")}
+    cases = study.block_cases(rectangles("tt", "slow"), {"tt": (1.0, 1.0), "slow": (1.1, 1.1)}, skews,
+                              earlier_ps={"tt": 50.0, "slow": 20.0})
+    assert [edges for edges, _ in cases] == ["measured"] * 2 + ["50 ps earlier"] * 2 + ["measured"] * 2 + \
+        ["20 ps earlier"] * 2
+    with pytest.raises(ValueError, match="zero or more"):
+        study.block_cases(rectangles("tt"), {"tt": (1.0, 1.0)}, {"tt": skews["tt"]}, earlier_ps={"tt": -1.0})

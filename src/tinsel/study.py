@@ -284,17 +284,18 @@ STATES = ("x1", "xc", "x")
 
 
 def run_figures(runs):
-    """SNDR (mean, standard deviation, least), HD2 and HD3 (mean, largest) and each state's peak (mean,
-    greatest) over the stable seeds, and the count of unstable seeds."""
+    """SNDR (mean, standard deviation, least), HD2 and HD3 (mean, least, largest) and each state's peak
+    (mean, least, greatest) over the stable seeds, and the count of unstable seeds."""
     stable = np.isfinite(runs.sndr_db)
     figures = {"unstable": int(np.sum(~stable))}
     if not np.any(stable):
         return figures
     figures["sndr"] = spectrum.summary(runs.sndr_db[stable])
     for name, values in (("hd2", runs.hd2_dbc), ("hd3", runs.hd3_dbc)):
-        figures[name] = float(np.mean(values[stable])), float(np.max(values[stable]))
+        figures[name] = float(np.mean(values[stable])), float(np.min(values[stable])), float(np.max(values[stable]))
     for name in STATES:
-        figures[name] = float(np.mean(runs.peaks[name][stable])), float(np.max(runs.peaks[name][stable]))
+        peaks = runs.peaks[name][stable]
+        figures[name] = float(np.mean(peaks)), float(np.min(peaks)), float(np.max(peaks))
     return figures
 
 
@@ -302,8 +303,10 @@ def block_cases(pulses, factors, skews, earlier_ps=0.0):
     """(edges, corner) for every corner of factors, in their order: the measured pulses without skew and with
     the long-hold skew, then, when earlier_ps is given, every DAC edge earlier_ps sooner without and with that
     skew, as the schematic's edges are earlier than the extraction's that the pulse file holds."""
-    if not (math.isfinite(earlier_ps) and earlier_ps >= 0):
-        raise ValueError(f"the edges can be moved earlier by zero or more picoseconds, not {earlier_ps}")
+    offsets = earlier_ps if isinstance(earlier_ps, dict) else {name: earlier_ps for name in factors}
+    for offset in offsets.values():
+        if not (math.isfinite(offset) and offset >= 0):
+            raise ValueError(f"the edges can be moved earlier by zero or more picoseconds, not {offset}")
     measured = {item.name: item for item in corners_from(pulses, factors, skews)}
     cases = []
     for name in factors:
@@ -311,27 +314,28 @@ def block_cases(pulses, factors, skews, earlier_ps=0.0):
             raise ValueError(f"the pulses hold no corner {name}, which the limits hold")
         corner = measured[name]
         cases += [("measured", replace(corner, skew=0.0)), ("measured", corner)]
-        if earlier_ps:
-            early = shifted(corner, -earlier_ps * 1e-12 / dtsim.PERIOD)
-            cases += [(f"{earlier_ps:g} ps earlier", replace(early, skew=0.0)), (f"{earlier_ps:g} ps earlier", early)]
+        offset = offsets.get(name, 0.0)
+        if offset:
+            early = shifted(corner, -offset * 1e-12 / dtsim.PERIOD)
+            cases += [(f"{offset:g} ps earlier", replace(early, skew=0.0)), (f"{offset:g} ps earlier", early)]
     return cases
 
 
 def block_lines(circuit, pulses, factors, skews, seeds=100, level_dbfs=-4.0, earlier_ps=0.0):
     """The DT model of the block's closed-loop transistor runs, with no noise and no jitter, because the
     transient has neither."""
-    lines = ["| corner | kappa | edges | skew | mean dB | sigma dB | least dB | mean HD2 dBc | worst HD2 dBc "
-             "| mean HD3 dBc | worst HD3 dBc | mean x1 | peak x1 | mean xc | peak xc | mean x | peak x | unstable |",
-             "|---" * 18 + "|"]
+    lines = ["| corner | kappa | edges | skew | SNDR mean, sigma, least (dB) | HD2 mean, least, largest (dBc) "
+             "| HD3 mean, least, largest (dBc) | peak x1 mean, least, greatest | peak xc | peak x | unstable |",
+             "|---" * 11 + "|"]
     for edges, corner in block_cases(pulses, factors, skews, earlier_ps):
         runs = dtsim.circuit_runs(circuit, corner, level_dbfs, seeds, jitter=0.0, noise=0.0)
         figures = run_figures(runs)
         if "sndr" in figures:
-            cells = [f"{value:.2f}" for value in figures["sndr"]]
-            cells += [f"{value:.1f}" for name in ("hd2", "hd3") for value in figures[name]]
-            cells += [f"{value:.2f}" for name in STATES for value in figures[name]]
+            cells = [", ".join(f"{value:.2f}" for value in figures["sndr"])]
+            cells += [", ".join(f"{value:.1f}" for value in figures[name]) for name in ("hd2", "hd3")]
+            cells += [", ".join(f"{value:.2f}" for value in figures[name]) for name in STATES]
         else:
-            cells = ["-"] * 13
+            cells = ["-"] * 6
         lines.append(f"| {corner.name} | {corner.kappa:.3f} | {edges} | {skew_label(corner.skew)} | "
                      + " | ".join(cells) + f" | {figures['unstable']} |")
     return lines
@@ -401,6 +405,22 @@ def solved_lines(pulses, factors):
     return lines
 
 
+def earlier_offsets(text):
+    """PS, or CORNER=PS,... for --earlier."""
+    try:
+        if "=" not in text:
+            return float(text)
+        offsets = {}
+        for item in text.split(","):
+            name, value = item.split("=")
+            if not name.strip() or name.strip() in offsets:
+                raise ValueError(item)
+            offsets[name.strip()] = float(value)
+        return offsets
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is neither picoseconds nor CORNER=PS,...") from None
+
+
 def main(argv=None):
     command = argparse.ArgumentParser(prog="python -m tinsel.study",
                                       description="The runs behind doc/eld_study.md: the bandpass tune table.")
@@ -418,8 +438,9 @@ def main(argv=None):
                          "(runs/loop_skews.txt), or none for the pulse file's long-hold skew at every run length")
     command.add_argument("--corner", default="tt", help="corner of the transistor part")
     command.add_argument("--loop", default=LOOP_FILE, help="loop file of tinsel tune, for block")
-    command.add_argument("--earlier", type=float, default=0.0, metavar="PS",
-                         help="for block, a further case with every DAC edge PS picoseconds earlier (0: none)")
+    command.add_argument("--earlier", type=earlier_offsets, default=0.0, metavar="PS",
+                         help="for block, further cases with every DAC edge PS picoseconds earlier, one figure or "
+                         "one for each corner (tt=111.7,slow=127.8,fast=95); 0: none")
     options = command.parse_args(argv)
     if options.part == "eq38":
         print("\n".join(eq38_lines()))
