@@ -7,6 +7,7 @@
 .param period=2.5n
 .param tclk=@TCLK@
 .param vswing=0.3
+.param edge=@EDGE@
 .param full_scale=@FULL_SCALE@
 .param i_photo=@PHOTOCURRENT@
 .param c_in=@INPUT_CAPACITANCE@
@@ -21,8 +22,8 @@ Vvss vss 0 0
 Iref vcc ibias 50u
 
 * CML CLOCK, CLKP RISING IS THE SAMPLING EDGE, FIRST RISING EDGE AT TCLK + PERIOD
-Vclkp clkp 0 PULSE({vdd} {vdd-vswing} {tclk+0.5*period-15p} 30p 30p {0.5*period-30p} {period})
-Vclkn clkn 0 PULSE({vdd-vswing} {vdd} {tclk+0.5*period-15p} 30p 30p {0.5*period-30p} {period})
+Vclkp clkp 0 PULSE({vdd} {vdd-vswing} {tclk+0.5*period-0.5*edge} {edge} {edge} {0.5*period-edge} {period})
+Vclkn clkn 0 PULSE({vdd-vswing} {vdd} {tclk+0.5*period-0.5*edge} {edge} {edge} {0.5*period-edge} {period})
 
 * FIRST DECISION AND EMPTY INTEGRATORS
 * The master latch, holding while clkp is high, starts from a low decision (x2p below x2n). In the
@@ -39,10 +40,10 @@ Bservo2 @X2P@ @X2N@ I = (time < 1f ? 1 : 0) * v(@X2P@, @X2N@)
 
 * INPUTS
 * Each source sinks the photocurrent and half of the differential signal, so a positive signal raises iinp
-* and its differential current into the block is amplitude x full_scale x sin. The signal stops at t_off
-* (overload run) over 20 ps.
-Binp iinp 0 I = i_photo - 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * @GATE@
-Binn iinn 0 I = i_photo + 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * @GATE@
+* and its differential current into the block is amplitude x full_scale x sin. The overload run holds
+* the peak of its sine instead and stops it at t_off over about 20 ps.
+Binp iinp 0 I = i_photo - 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@
+Binn iinn 0 I = i_photo + 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@
 Cinp iinp 0 {c_in}
 Cinn iinn 0 {c_in}
 

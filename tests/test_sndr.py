@@ -106,6 +106,8 @@ def test_the_template_is_filled_completely(block, tmp_path):
     assert deck.count("meas tran vce_") == 42
     assert "let d_vce_xdut_xqdac_xdac2c_xqb = v(xdut.xqdac.xdac2c.coln) - v(xdut.xqdac.xdac2c.tail)" in deck
     assert "Iref vcc ibias 50u" in deck
+    assert "I = i_photo - 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * 1" in deck
+    assert ".param edge=3e-11" in deck and "{tclk+0.5*period-0.5*edge} {edge} {edge}" in deck
 
 
 def test_the_overload_deck_stops_its_input(block, tmp_path):
@@ -114,6 +116,7 @@ def test_the_overload_deck_stops_its_input(block, tmp_path):
     assert f".param t_off={sndr.edge_time(400):.9g}" in deck
     assert "tanh((time - t_off)" in deck
     assert ".param amplitude=1.41253754" in deck
+    assert "I = i_photo - 0.5 * amplitude * full_scale * 1 * 0.5 * (1 - tanh(" in deck
 
 
 # WAVEFORMS
@@ -382,6 +385,8 @@ def test_an_unfinished_or_garbled_run_fails(tmp_path):
 
 def test_a_garbled_record_fails(tmp_path):
     path = tmp_path / "record.txt"
+    with pytest.raises(sndr.BenchError, match="No such file"):
+        sndr.read_record(path)
     path.write_text("tt sndr sndr_db 57\n")
     with pytest.raises(sndr.BenchError, match="not a record"):
         sndr.read_record(path)
@@ -419,3 +424,37 @@ def test_a_missing_measure_fails():
     results = {"peak_x1": 0.174 / 0.06, "peak_xc": 0.3 / 0.04, "peak_x": 0.35 / 0.04}
     with pytest.raises(sndr.BenchError, match="no xc_high or xc_low"):
         sndr.check_peaks(results, measure_log().replace("xc_high", "xc_hig"), BENCH)
+
+
+# THE RECORD OF THE SCHEMATIC RUNS
+
+RECORD = ROOT / "runs" / "sndr_photodiode_400m.txt"
+CORNERS = ("tt", "slow", "fast")
+
+
+def operating_point_current_ma(corner):
+    """tinsel_qdac's and the loop filter cells' vcc currents at their operating points, and ibias."""
+    from tinsel import cellbench, size
+
+    qdac = size.read_vce(ROOT / "runs" / "vce_photodiode_400m.txt", list(CORNERS)).supplies[corner]
+    cells = cellbench.read_record(ROOT / "runs" / "cells_photodiode_400m.txt", list(CORNERS), cellbench.FIGURES)
+    filters = sum(value[0] for name, value in cells.results[corner].items() if name.startswith("supply:"))
+    return qdac + 1e3 * filters + 1e3 * sndr.BIAS_CURRENT
+
+
+def test_the_record_was_made_on_the_written_cells(tmp_path):
+    digest, found = sndr.read_record(RECORD)
+    assert digest == sndr.netlist_digest(sndr.schematic(tmp_path))
+    assert set(found) == {(corner, "sndr") for corner in CORNERS}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_the_block_current_is_the_sum_of_the_cells_operating_points(corner):
+    _, found = sndr.read_record(RECORD)
+    assert found[corner, "sndr"]["ivcc_ma"] == pytest.approx(operating_point_current_ma(corner), rel=0.02)
+
+
+def test_the_sum_of_the_operating_points_tells_a_factor_of_two_and_a_sign():
+    total = operating_point_current_ma("tt")
+    assert 5.6 < total < 6.0
+    assert 2 * total != pytest.approx(total, rel=0.02) and -total != pytest.approx(total, rel=0.02)

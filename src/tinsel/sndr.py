@@ -25,6 +25,7 @@ SPEC = ROOT / "specs" / "photodiode_400m.toml"
 PERIOD = delay.PERIOD
 FIRST_EDGE = delay.FIRST_EDGE  # the first sampling edge is one period later
 SAMPLE_AFTER = 0.75  # periods after a sampling edge at which the bitstream is read
+CLOCK_EDGE = 30e-12  # as in the delay testbench
 BIAS_CURRENT = 50e-6  # ibias, from an ideal source in the bench
 OFF_SLEW = 10e-12  # time constant of the overload input's end
 WAVE = "sndr_wave.txt"
@@ -75,6 +76,7 @@ class Run:
     osr: int = 32
     off: int = 0  # 0: the input runs to the end
     total: int = 0  # 0: settle + points
+    edge: float = CLOCK_EDGE  # rise and fall time of the clock
 
     @property
     def cycles(self):
@@ -161,6 +163,11 @@ def bench_of(spec, loop_filter, choices=integrators.INTEGRATOR_CHOICES):
                  (choices.cm1_below_vcc, choices.cm2_below_vcc))
 
 
+def shape(run):
+    """A sine, or for the overload run its peak held, which overloads the loop for every cycle of it."""
+    return "1" if run.off else "sin(2 * pi * frequency * time)"
+
+
 def gate(run):
     if not run.off:
         return "1"
@@ -196,7 +203,7 @@ def deck_fields(run, bench, netlist, header, vdd, attempt=ATTEMPTS[0], pattern=N
         "FULL_SCALE": f"{bench.full_scale:.9g}", "PHOTOCURRENT": f"{bench.photocurrent:.9g}",
         "INPUT_CAPACITANCE": f"{bench.input_capacitance:.9g}", "AMPLITUDE": f"{run.amplitude:.9g}",
         "FREQUENCY": f"{run.frequency:.12g}", "TOFF": f"{edge_time(run.off) if run.off else 0:.9g}",
-        "GATE": gate(run), "CM1": f"{bench.common_modes[0]:g}", "CM2": f"{bench.common_modes[1]:g}",  "MASTER_P": netlist.masters[0], "MASTER_N": netlist.masters[1], "VCE": vce_lines(netlist.probes),
+        "EDGE": f"{run.edge:g}", "SHAPE": shape(run), "GATE": gate(run), "CM1": f"{bench.common_modes[0]:g}", "CM2": f"{bench.common_modes[1]:g}",  "MASTER_P": netlist.masters[0], "MASTER_N": netlist.masters[1], "VCE": vce_lines(netlist.probes),
         "FROM": f"{measured_from(run):.9g}", "OPTIONS": attempt[0], "TSTEP": "2p", "TSTOP": f"{stop_time(run.cycles):.9g}", "MAXSTEP": attempt[1],
         "X2P": netlist.nodes["x2p"], "X2N": netlist.nodes["x2n"], "ZA": netlist.nodes["za"],
         "ZB": netlist.nodes["zb"], "SAVES": " ".join(saved_nodes(netlist)), "WAVE": WAVE,
@@ -601,11 +608,12 @@ def parse(argv):
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--netlist", help="one netlist holding the top cell (default: the cells of cells/)")
     parser.add_argument("--spec", default=str(SPEC))
-    parser.add_argument("--overload", action="store_true", help=f"+{OVERLOAD_RUN.level:g} dBFS for "
+    parser.add_argument("--overload", action="store_true", help=f"the peak of a +{OVERLOAD_RUN.level:g} dBFS sine for "
                         f"{OVERLOAD_RUN.off} cycles, then zero, {OVERLOAD_RUN.cycles} cycles in all")
     parser.add_argument("--cycles", type=int, help="a shorter run, for probes; no spectrum below "
                         f"{SNDR_RUN.cycles}")
     parser.add_argument("--attempt", type=int, help="only this option set (0 is the accepted one)")
+    parser.add_argument("--edge", type=float, help="clock rise and fall time, s (default: the run's)")
     args = parser.parse_args(argv)
     if args.cycles is not None and args.cycles < 2:
         parser.error(f"--cycles {args.cycles} is fewer than 2")
@@ -664,7 +672,10 @@ def record_text(folders, made):
 
 def read_record(path):
     """(netlists digest, {(corner, bench): {figure: value}}) of a record."""
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BenchError(f"{path}: {error.strerror}") from None
     if len(lines) < 2 or not lines[0].startswith(RECORD_HEAD) or not lines[1].startswith("netlists "):
         raise BenchError(f"{path} is not a record of python -m tinsel.sndr record")
     found = {}
@@ -761,6 +772,8 @@ def main(argv=None):
     run = OVERLOAD_RUN if args.overload else SNDR_RUN
     if args.cycles:
         run = replace(run, total=args.cycles)
+    if args.edge:
+        run = replace(run, edge=args.edge)
     attempts = ATTEMPTS if args.attempt is None else (ATTEMPTS[args.attempt],)
     try:
         setup = prepare(args.corner, args.out, args.spec, args.netlist)
