@@ -403,7 +403,8 @@ def test_a_garbled_record_fails(tmp_path):
 def measure_log(x1=(0.15, -0.174), xc=(0.3, -0.2), x=(0.31, -0.35)):
     lines = []
     for name, (high, low) in (("x1", x1), ("xc", xc), ("x", x)):
-        lines += [f"{name}_high              =  {high:.6e} at=  1.0e-06", f"{name}_low               =  {low:.6e} at= 2e-6"]
+        lines += [f"{name}_high              =  {high:.6e} at=  1.0e-06",
+                  f"{name}_low               =  {low:.6e} at= 2e-6"]
     return "\n".join(lines) + "\n"
 
 

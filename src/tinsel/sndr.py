@@ -1,4 +1,3 @@
-"""The closed-loop testbenches of the block: the sndr run, the overload run and the time-step study."""
 import argparse
 import hashlib
 import math
@@ -195,18 +194,23 @@ def vce_lines(probes):
 
 
 def deck_fields(run, bench, netlist, header, vdd, attempt=ATTEMPTS[0], pattern=None, nodesets=None):
+    opened_input = pattern is not None
     return {
-        "NODESETS": str(nodesets) if nodesets else str(EMPTY),
-        "PINS": " ".join(PATTERN_PINS) if pattern is not None else "",
-        "PATTERN": pattern_lines(pattern, vdd - bench.common_modes[1]) if pattern is not None else "* the block's own x2p and x2n",
         "HEADER": str(header), "NETLIST": str(netlist.path), "VDD": f"{vdd:g}", "TCLK": f"{FIRST_EDGE:g}",
-        "FULL_SCALE": f"{bench.full_scale:.9g}", "PHOTOCURRENT": f"{bench.photocurrent:.9g}",
+        "EDGE": f"{run.edge:g}", "FULL_SCALE": f"{bench.full_scale:.9g}", "PHOTOCURRENT": f"{bench.photocurrent:.9g}",
         "INPUT_CAPACITANCE": f"{bench.input_capacitance:.9g}", "AMPLITUDE": f"{run.amplitude:.9g}",
         "FREQUENCY": f"{run.frequency:.12g}", "TOFF": f"{edge_time(run.off) if run.off else 0:.9g}",
-        "EDGE": f"{run.edge:g}", "SHAPE": shape(run), "GATE": gate(run), "CM1": f"{bench.common_modes[0]:g}", "CM2": f"{bench.common_modes[1]:g}",  "MASTER_P": netlist.masters[0], "MASTER_N": netlist.masters[1], "VCE": vce_lines(netlist.probes),
-        "FROM": f"{measured_from(run):.9g}", "OPTIONS": attempt[0], "TSTEP": "2p", "TSTOP": f"{stop_time(run.cycles):.9g}", "MAXSTEP": attempt[1],
-        "X2P": netlist.nodes["x2p"], "X2N": netlist.nodes["x2n"], "ZA": netlist.nodes["za"],
-        "ZB": netlist.nodes["zb"], "SAVES": " ".join(saved_nodes(netlist)), "WAVE": WAVE,
+        "SHAPE": shape(run), "GATE": gate(run),
+        "MASTER_P": netlist.masters[0], "MASTER_N": netlist.masters[1],
+        "CM1": f"{bench.common_modes[0]:g}", "CM2": f"{bench.common_modes[1]:g}",
+        "NODESETS": str(nodesets or EMPTY),
+        "PINS": " ".join(PATTERN_PINS) if opened_input else "",
+        "PATTERN": pattern_lines(pattern, vdd - bench.common_modes[1]) if opened_input
+        else "* the block's own x2p and x2n",
+        "X2P": netlist.nodes["x2p"], "X2N": netlist.nodes["x2n"], "ZA": netlist.nodes["za"], "ZB": netlist.nodes["zb"],
+        "OPTIONS": attempt[0], "TSTEP": "2p", "TSTOP": f"{stop_time(run.cycles):.9g}", "MAXSTEP": attempt[1],
+        "SAVES": " ".join(saved_nodes(netlist)), "WAVE": WAVE, "FROM": f"{measured_from(run):.9g}",
+        "VCE": vce_lines(netlist.probes),
     }
 
 
@@ -738,7 +742,8 @@ def prepare(corner, out, spec_path=SPEC, netlist_path=None, pdk_root=None, open_
     return Setup(spec, bench, read_block(path, spec.cell), header, float(found["vdd"]), ngspice / ".spiceinit")
 
 
-FAILURES = (BenchError, design.DesignError, specification.SpecError, loopfile.SolutionError, spice.NetlistError, OSError)
+FAILURES = (BenchError, design.DesignError, specification.SpecError, loopfile.SolutionError, spice.NetlistError,
+            OSError)
 
 
 def main_steps(argv):
