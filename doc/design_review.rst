@@ -5,7 +5,8 @@ The architecture was read by three reviewers before any cell was drawn (findings
 second reading of the plan and the specification added S1 to S3. The review of the changed plan
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
 while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 and B7
-by closed-loop transistor runs. The review of the integrator plan added D1 to D5. Each
+by closed-loop transistor runs. The review of the integrator plan added D1 to D5. The closed-loop
+runs of the whole block on the schematic added B8 and B9. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -39,9 +40,10 @@ Findings
      - high
      - sg13_hv_nmos cascodes between the DAC collectors and the integrator nodes, clamps on both
        integrators, an overload testbench at +3 dBFS for 400 cycles.
-     - vce_overload row (not built); the delay testbench holds the DAC outputs at the integrator
-       common mode
-     - cascodes built; clamps and overload testbench not built yet
+     - vce_overload row; the overload testbench (``make overload``); the delay testbench holds the
+       DAC outputs at the integrator common mode
+     - cascodes and clamps built; the overload testbench is built and stops early (B8), so the row
+       stays pending
    * - R3
      - One 4096-point SNDR has a spread of about 1.3 dB, and the budget put the mean on the limit,
        so a third of single runs would miss 52 dB.
@@ -51,15 +53,18 @@ Findings
      - DT model statistics in doc/budget.md (100 seeds: 56.09 dB mean and 1.41 dB standard
        deviation for the ideal loop, 60.09 dB and 1.36 dB with spread zeros, and the mean against
        level that puts its peak at -4 dBFS), the sndr row
-     - statistics recorded; the sndr row is not built yet
+     - statistics recorded; the sndr testbench runs the schematic block at three corners beside
+       the DT model's spread (doc/budget.md, Closed loop of the block); the row in signoff waits
+       for the layout
    * - R4
      - Two accurate runs with different time steps give different bitstreams after a few hundred
        samples, so comparing SNDR cannot accept a time step.
      - medium
      - Integrator waveforms over the first 100 cycles, driven by a recorded bit pattern, are
        compared with a reference run.
-     - time-step study in doc/budget.md
-     - not built yet
+     - time-step study in doc/budget.md (Time step of the block)
+     - done: reltol 1e-4 with a 100 ps maximum step keeps x1, xc and x within 0.006 units of a
+       reltol 1e-5, 5 ps reference over 100 cycles
    * - R5
      - The plan's CI took 85 to 147 minutes on two cores.
      - high
@@ -67,8 +72,8 @@ Findings
        ``minutes`` set per testbench, a run-time estimate on tinsel_qdac.
      - CI time printed by .ci/run; the estimate in doc/budget.md
      - estimate made on the extracted tinsel_qdac: 20 to 27 core-minutes for the comparator and
-       DAC slices alone at reltol 1e-4, so the 8 core-minute sndr run is not reachable without
-       the tolerance study of R4 or a smaller comparator; still open
+       DAC slices alone at reltol 1e-4; the schematic block takes 31 to 34 core-minutes a run
+       at the tolerance that R4 accepted (doc/budget.md, Run time of the block); still open
    * - R6
      - The hrz branch was solved with DAC1's delay, although its edges come from another path.
      - high
@@ -303,6 +308,35 @@ Findings
        tests); ``tinsel design --parts history`` on the extraction (doc/sizing_qdac.md, Off time
        of the DAC outputs); the closed-loop transistor runs of doc/eld_study.md
      - fixed in the router
+   * - B8
+     - In the overload run (+3 dBFS) the first integrator leaves its window. At slow one base of
+       Gm2's input pair rises to vcc - 0.53 V while its collector falls to vcc - 1.32 V, because the
+       second integrator's node falls below its window and takes the cascode into triode. The
+       pair's base-collector junction is then forward biased by 0.79 V, and the transient of the
+       block stops with a time step too small during a clock edge, 68 ns to 313 ns into the run, under each
+       of 15 option sets at slow and the bench's 3 at fast. With testbench limiters holding x1
+       within 0.2 V and x2 within 0.4 V the same run goes on, and with x1 at 0.3 V it stops.
+     - high
+     - Open. The clamps of tinsel_int1 and tinsel_gm2 must hold both integrators inside the range in
+       which Gm2's pair and its cascodes stay out of saturation, on both sides of each node, while
+       staying off for 1.5 times the largest state. The overload bench is built and runs again once
+       they do.
+     - ``make overload`` (benches/sndr.sp with ``--overload``); the runs and attempts in
+       doc/budget.md (Overload of the block)
+     - open; the vce_overload row stays pending
+   * - B9
+     - HD3 of the schematic block at tt is -74.6 dBc, beyond the worst of 100 seeds of the DT model
+       (-76.4 dBc) for that corner with the schematic's earlier edges. Slow and fast lie inside
+       their spreads.
+     - low
+     - The first suspect is Gm2's static curve (2.8 % to 4.4 % from its line at the x1 window's
+       edge), which the DT model lacks. The repairs of the loop model give the DT model the measured
+       cells and compare this run again. HD3 keeps 6.6 dB to R3's allowance of -68 dBc at tt. At fast
+       it reads -67.3 dBc, above the allowance but inside the model's own spread (mean -68.8 dBc),
+       which points at the loop's coefficients at that corner rather than at the transistors.
+     - the sndr runs of runs/sndr_photodiode_400m.txt beside ``python -m tinsel.study block``
+       (doc/budget.md, Closed loop of the block)
+     - open; traced in the repairs of the loop model
 
    * - D1
      - The quantizer input window did not fit the preamplifier's VCE limit. At +-1.0 V differential
@@ -343,8 +377,10 @@ Findings
      - medium
      - The sndr run is held to 10 core-minutes, measured first on the schematic block; the
        inner-DAC-sign fault runs at one corner; the delay testbench drops to 60 core-seconds a run.
-     - the closed loop of the schematic block (next issue)
-     - open; the top cell tinsel_pd400 is not built yet
+     - the closed loop of the schematic block (doc/budget.md, Run time of the block)
+     - open: the schematic block already costs 178 to 192 core-seconds per microsecond, tinsel_qdac
+       alone 86; no tolerance or solver setting closes the gap, so fewer devices in the comparator
+       and DAC drive, or a sign-off that runs slow and fast at review, must be chosen
    * - D5
      - The windows might cover only 1.35 times the peak states in volts at fast, if the peaks were
        in DAC steps.

@@ -16,12 +16,13 @@ sign-off command passes. The first block is photodiode_400m, a second-order modu
 | tinsel_int1 | the first integrator: C1 on cap_cmim between the input nodes, sg13_hv_pmos loads, CMFB, clamps |
 | tinsel_gm2 | the second integrator: a degenerated npn13G2 pair cascoded into C2 and Rz, the resonator, loads, CMFB, clamps |
 | tinsel_bias | the load bias lines and common-mode references, mirrored from the ibias line |
+| tinsel_pd400 | the block: tinsel_bias, tinsel_int1, tinsel_gm2 and tinsel_qdac wired as the loop |
 
 `tinsel size` writes these netlists from the specification specs/photodiode_400m.toml and the
 loop file runs/loop_photodiode_400m.toml (doc/sizing_qdac.md and doc/sizing_integrators.md give
-the reasons). The loop filter is so far proved on the schematic cell by cell; its layout and the top
-cell tinsel_pd400 come in later issues. What is not met or not built yet is listed in
-signoff/pending, which CI prints.
+the reasons). The block runs in closed loop on the schematic at every corner (doc/budget.md, Closed
+loop of the block); the layout of the loop filter and of the top cell come in later issues. What is
+not met or not built yet is listed in signoff/pending, which CI prints.
 
 ## Use on a fresh machine
 
@@ -91,6 +92,15 @@ ideal testbench integrators (benches/closed_loop.sp, about 18 core-minutes for 4
 prints its SNDR from the same spectrum code. `python -m tinsel.closedloop skews FOLDER... --out FILE`
 fits the DAC edge skew by run length from finished runs in folders named after their corners
 (runs/loop_skews.txt holds those of the chosen loop, which the study's DT model takes).
+
+`python -m tinsel.sndr --corner CORNER --out FOLDER` runs the sndr testbench (benches/sndr.sp) on the
+block: a -4 dBFS sine of input current in bin 11 of 4096 points after 128 settling cycles, printing
+SNDR, HD2, HD3, the mean vcc current, the largest VCE of every npn13G2 and the peak states. One run
+on the schematic takes about 40 core-minutes. `make sndr` runs the three corners side by side and
+writes runs/sndr_photodiode_400m.txt, `make overload` runs the overload testbench (`--overload`) at
+slow and fast, and `make sndr-probe`, which CI runs, takes the first 20 cycles at tt.
+`python -m tinsel.sndr steps --bits benches/sndr_study_bits.txt --out FOLDER` is the time-step study
+that chose the bench's tolerances.
 
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of

@@ -286,3 +286,194 @@ The rc study (Wire resistance) now costs 106 core-seconds at tt, 9 s of them in 
 (`signoff sim signoff/study_rc.toml delay --corner tt --samples 0`, commit b781c73 with the bench's
 time-out in signoff/study_rc.toml also set to 5 minutes, 2026-12-20). It reads 264.5 ps (10.58 %,
 DAC1 falling), 1.257 V and 3.72 mA, as in the table of that section.
+
+## Closed loop of the block
+
+benches/sndr.sp runs tinsel_pd400 on the schematic with testbench sources only: vcc, ibias from an
+ideal 50 uA source fed from vcc, the CML clock with 30 ps edges (as in the delay testbench), 0.5 pF
+and 10 uA of photocurrent on each input, a differential input current of 0.631 times the 100 uA full
+scale in bin 11 (1.0742 MHz), and 1 pF on each bitstream output. The master latch starts from a low
+decision. In the operating point a 1 S testbench servo holds each integrator's differential voltage
+at zero, and it lets go at the first time step, so both integrators start empty. A first pass
+solves the operating point alone and hands every node to the run as a `.nodeset`, because Newton
+from the common-mode guesses alone failed the time-step study's deck. The bitstream is read 0.75 of
+a period after each sampling edge, and the 4096 decisions after 128 settling cycles go through
+spectrum.py, the DT model's own code. The run fails if it ends early, if a decision reads within
+50 mV of zero or while clkp is high, or if the netlist holds no npn13G2.
+
+| corner | SNDR | HD2 | HD3 | vcc current | largest VCE | peak x1 | peak xc | peak x | core-seconds | time points |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 59.95 dB | -76.0 dBc | -74.6 dBc | 5.807 mA | 1.285 V (comparator, master latch) | 2.39 | 3.62 | 3.63 | 1910 | 566,521 |
+| slow | 60.08 dB | -77.1 dBc | -80.2 dBc | 5.794 mA | 1.286 V (master latch) | 2.36 | 2.93 | 3.16 | 1883 | 559,695 |
+| fast | 58.61 dB | -70.4 dBc | -67.3 dBc | 5.790 mA | 1.334 V (slave latch) | 2.71 | 5.73 | 5.73 | 2025 | 560,683 |
+
+Runs: `make sndr` (`python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER`, one core each),
+tt and slow at commit ea9e914 and fast at commit 7dbe478, 2026-12-20, collected into
+runs/sndr_photodiode_400m.txt. All three ran with reltol 1e-4 and a 100 ps maximum step. At tt and slow the
+first option set of that commit (trtol 20, 250 ps) had stopped early and cost 42 and 5 core-seconds
+more. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts of a unit at tt) over
+the measured cycles. The states stay inside their windows (4.35 and 11.1 units), so each run also
+bounds MSA from below at -4 dBFS.
+
+The DT model of the same loop (the loop file), with the extraction's measured pulses moved earlier by
+the difference between the extracted and the schematic delay of each corner (111.7 ps, 127.8 ps and
+95.0 ps, doc/sizing_qdac.md) and no skew, because the schematic's rising and falling edges agree to
+0.01 ps, gives over 100 seeds:
+
+| corner | SNDR mean, sigma, least | HD2 mean, least, largest | HD3 mean, least, largest | peak x1 mean, least, greatest | peak xc | peak x |
+|---|---|---|---|---|---|---|
+| tt | 60.69, 1.09, 58.30 dB | -74.3, -81.0, -70.1 dBc | -80.3, -84.8, -76.4 dBc | 2.40, 2.28, 2.54 | 4.00, 3.55, 4.52 | 4.05, 3.58, 4.57 |
+| slow | 58.56, 1.36, 54.84 dB | -79.8, -87.1, -72.9 dBc | -84.1, -91.5, -76.5 dBc | 2.30, 2.18, 2.35 | 3.09, 2.87, 3.24 | 3.21, 3.11, 3.29 |
+| fast | 58.91, 1.16, 56.44 dB | -68.6, -78.3, -61.9 dBc | -68.8, -74.9, -63.9 dBc | 2.69, 2.50, 2.82 | 5.98, 5.15, 6.65 | 6.01, 5.19, 6.70 |
+
+Run: `python -m tinsel.study block --earlier tt=111.7,slow=127.8,fast=95`, commit 7422247,
+2026-12-20, the rows "ps earlier" without skew. Neither model nor transient has noise or jitter.
+
+Every SNDR lies inside the model's spread: tt 0.7 sigma below its mean, slow 1.1 sigma above, fast
+0.3 sigma below. HD2, the peak states at tt and fast and HD3 at slow and fast lie inside too. Two
+figures lie just outside:
+
+- HD3 at tt is -74.6 dBc against a worst of -76.4 dBc over the 100 seeds (design review B9). The first
+  suspect is Gm2's static curve, which the model lacks. HD3 at fast (-67.3 dBc) sits above the
+  -68 dBc allowance of design review R3, where the model's own mean is -68.8 dBc. A single run
+  reads HD3 loosely: the fast run of the same deck without the first pass (operating point from the
+  common-mode guesses, 2026-12-20) gave 58.28 dB, -67.0 dBc of HD2 and -75.4 dBc of HD3 with the same
+  peaks to 0.01 %.
+- The peak x1 at slow is 2.36 units against the model's greatest of 2.35. The step testbench
+  measured V1 at slow at 0.918 of its tt value against the kit's 0.909 (doc/sizing_photodiode_400m.md),
+  so the transistor's x1 in nominal units runs 1 % above the model's, more than the 0.5 % by which the
+  peak lies outside.
+
+The vcc current of each run agrees with the sum of the operating-point currents of tinsel_qdac and the
+loop filter's cells (runs/vce_photodiode_400m.txt and runs/cells_photodiode_400m.txt) plus the 50 uA of
+ibias within 0.05 % (5.809 mA, 5.796 mA and 5.792 mA); a test holds it to 2 %. Each peak state is
+checked inside the run against ngspice's own maximum and minimum of the same node difference divided
+by the volts per unit, to 0.1 %.
+
+## Time step of the block
+
+The sndr testbench takes its tolerances from a study of the block on the schematic at tt. The
+comparator follows a recorded pattern of 100 decisions (benches/sndr_study_bits.txt, the first 100 of a
+closed-loop run), so that every option set sees the same DAC currents. Its input is taken from two
+testbench sources at 50 mV either side of the second integrator's common mode, and the block keeps
+its input current, clock and load. Each set is compared with a reference run at reltol 1e-5 and a
+5 ps maximum step. A set is accepted when x1, xc and x at every sampling edge stay within 0.01 units
+of the reference (0.6 mV at C1, 0.4 mV at C2).
+
+| options | maximum step | core-seconds | per microsecond | time points | x1, xc, x at the edges (units) | largest over the run (units) | accepted |
+|---|---|---|---|---|---|---|---|
+| reltol=1e-5 chgtol=1e-16 | 5p | 231.2 | 914 | 69688 | reference | reference | |
+| reltol=1e-4 chgtol=1e-16 | 100p | 66.1 | 261 | 15610 | 0.0002, 0.0056, 0.0056 | 0.0002, 0.0057, 0.0068 | yes |
+| reltol=1e-4 chgtol=1e-16 | 25p | 74.2 | 293 | 21881 | 0.0002, 0.0049, 0.0049 | 0.0002, 0.0049, 0.0056 | yes |
+| reltol=1e-3 chgtol=1e-16 | 100p | 3.9 | | stopped early | | | no |
+| reltol=1e-3 chgtol=1e-16 method=gear | 100p | 5.0 | | stopped early | | | no |
+| reltol=1e-4 chgtol=1e-16 trtol=20 | 100p | 46.0 | 182 | 11736 | 0.0002, 0.0062, 0.0062 | 0.0004, 0.0063, 0.0076 | yes |
+| reltol=1e-4 chgtol=1e-16 trtol=20 | 250p | 34.0 | 134 | 10547 | 0.0002, 0.0063, 0.0062 | 0.0004, 0.0081, 0.0081 | yes |
+| reltol=1e-4 chgtol=1e-16 trtol=20 klu | 250p | 2.1 | | stopped early | | | no |
+
+Run: `python -m tinsel.sndr steps --bits benches/sndr_study_bits.txt --out build/sndr/steps`,
+commit 9c82878, 2026-12-20, one core. The core-seconds include the operating-point pass of each run.
+The xc error of about 0.005 units is the same with 100 ps and 25 ps, so it comes from reltol, not
+from the step. reltol 1e-3 stops within the first 10 ns with a time step too small during a clock
+edge. KLU stops at once: its operating point needs a `.nodeset` on ibias, and with the `.nodeset` on
+every node that the bench gives it, ngspice reports that it is out of memory.
+
+The sndr testbench runs reltol 1e-4 with a 100 ps maximum step and falls back to a 25 ps step if a
+run stops early. trtol 20 with a 250 ps step is accepted by the waveforms and costs about half as
+much, but in the sndr runs at commit ea9e914 it stopped early 257 ns into the run at tt and 32 ns into
+the run at slow, so it is not used.
+
+## Run time of the block
+
+One sndr run of the schematic block (4224 cycles, 10.56 us) costs 31 to 34 core-minutes at the
+accepted setting (Closed loop of the block). That is 178 to 192 core-seconds per microsecond against the 57
+that design review D4 allows the extracted block. The time was traced with probes (decks not
+committed): 250 ns copies (100 cycles) of an early tt deck of this bench, with the same options,
+input and operating-point guesses, each option set run beside a baseline on another core, because
+the CPU time of one deck moved by ±20 % from run to run on the shared machine while its Newton
+iterations did not.
+
+| deck, 250 ns at tt | core-seconds per microsecond | time points | Newton iterations | equations |
+|---|---|---|---|---|
+| the block, reltol 1e-4, 100 ps | 217 (median of 16 runs, 173 to 249) | 13376 | 55580 | 1124 |
+| tinsel_qdac alone, integrator nodes held by sources | 82 to 92 | 13462 | 54575 | 619 |
+| the loop filter alone, DAC currents from sources | 24 to 26 | 5037 | 13630 | 530 |
+| the block, trtol 20 | 114 to 172 | 10157 | 43356 | 1124 |
+| the block, trtol 20 and 250 ps | 139 to 178 | 8909 | 40786 | 1124 |
+| the block, KLU with a `.nodeset` on ibias, trtol 20 and 250 ps | 129 to 144 | 8912 | 40244 | 1124 |
+| the block, method=gear | 228 to 273 | 16918 | 67969 | 1124 |
+| the block, 25 ps | 302 | 19783 | 73904 | 1124 |
+
+The clock edges of the comparator set the time step. tinsel_qdac alone needs as many time points
+and iterations as the whole block, and the loop filter alone a quarter of the iterations. Three
+quarters of the time goes into evaluating the devices (42 npn13G2, 73 MOSFETs and 29 rppd
+resistors), a sixth into factoring the matrix. Every device is evaluated at every time point that
+the comparator forces, so the loop filter's 12 npn13G2 and 40 MOSFETs take more than half of the
+CPU although they set none of the steps. The default Sparse solver and `.options sparse` give the
+same iterations. KLU cuts the factoring time by a third, but its operating point fails without a
+`.nodeset` on ibias ("singular matrix" at the clock buffer), and with more than about 75
+`.nodeset` lines or with `uic` ngspice stops with "out of memory". Looser settings (reltol 1e-3,
+trtol 50, reltol 2e-4 or 3e-4 with trtol 20, the default chgtol) stop with a time step too small 4 ps
+to 7 ps into a clock edge, each naming tinsel_int1's CMFB follower. The probes ran on 2026-12-20 with one
+ngspice thread each, their core time taken from `/usr/bin/time`.
+
+Three corners of the extracted block would therefore cost far more than CI allows. tinsel_qdac
+alone costs 86 core-seconds per microsecond on the schematic, above the 57 allowed for the whole
+extracted block, and extraction raised its cost by about 2 times. Taking tinsel_qdac's share of each
+iteration (0.42 ms of 1.0 ms) twice and the rest once, the extracted block would need about 1.4 times
+the schematic's time per microsecond at the same time points, about 44 to 48 core-minutes a run, and
+more if the slower extracted edges add time points.
+
+| part of CI | minutes on 2 cores |
+|---|---|
+| the plan (design review D4): sndr at three corners in two rounds of 10 core-minutes | 20 |
+| sndr at three corners on the schematic, as measured (two rounds) | 64 to 68 |
+| sndr at three corners after extraction, estimated (two rounds) | 88 to 96 |
+
+No tolerance or solver setting closes that gap: the cheapest accepted set saves a third to a half and
+does not finish every run. The levers left are in the circuit and the flow, and they belong to the
+design review (D4 stays open): fewer devices in the comparator and the DAC drive (the step is set
+there), a comparator whose clock edges force fewer time points, or a sign-off configuration that
+runs the sndr row at tt in CI and the other corners at review, as the Monte Carlo configuration
+does.
+
+## Overload of the block
+
+The overload testbench is the sndr testbench with the input held at the peak of a +3 dBFS sine (1.41
+times full scale) for 400 cycles and then stopped at the 400th sampling edge (`python -m tinsel.sndr
+--overload`, `make overload`). It prints the largest VCE of the run, the peak states, and the cycles
+after the input stops until both states stay inside their windows (4.35 units of x1, 11.1 units of
+xc) and every later block of 32 decisions has a mean within 1/8 of full scale.
+
+It does not run to its end at slow or at fast (design review B8). As soon as the first integrator
+leaves its window, the second integrator's node falls below its own window, Gm2's cascode enters
+triode and the Gm2 input transistor on the high side saturates. At slow its base sits 0.53 V below
+vcc and its collector 1.32 V below vcc, a base-collector forward bias of 0.79 V, and the transient
+stops with a time step too small during a clock edge, naming that transistor, its CMFB follower or
+the first integrator's CMFB pair.
+
+| run | corner | option sets | where it stopped |
+|---|---|---|---|
+| input held at +1.41 full scale | slow, fast | both of the bench | 28 ns to 69 ns into the run |
+| the same with 60 ps clock edges | slow, fast | both of the bench | 48 ns to 100 ns |
+| a +3 dBFS sine, then zero | slow | the bench's three sets at the time, and 12 more: itl4 100, abstol 1e-10 with vntol 1e-5, trtol 20, trtol 1, gear with maxord 2, gear with itl4 100, gear with trtol 1, gmin 1e-15, xmu 0.4, abstol 1e-14 with vntol 1e-7, itl4 50 with xmu 0.4 and trtol 20, reltol 1e-5 | 68 ns to 313 ns |
+| a +3 dBFS sine, then zero | fast | the bench's three sets at the time | stopped early (times not kept) |
+| a +3 dBFS sine, with 60 ps clock edges | fast | both of the bench | 260 ns and 297 ns |
+| a +3 dBFS sine, with testbench limiters of x1 at 0.3 V and x2 at 0.6 V or 0.4 V | slow | the first | 182 ns and 286 ns, the pair saturated (0.71 V) |
+| a +3 dBFS sine, with limiters of x1 at 0.2 V and x2 at 0.4 V | slow | the first | ran to its 400 ns end |
+| a +3 dBFS sine, with 60 ps clock edges | slow | the first | ran to its end: largest VCE 1.24 V, peaks of 7.4 units (x1) and 26 units (xc) |
+
+The runs with 60 ps clock edges and with limiters are diagnostics of the cause, not figures of the
+block. The run at slow with a sine and 60 ps edges shows what the clamps allow: x1 reaches 7.4 units
+(0.45 V) and xc 26 units, far beyond their windows, and the largest VCE stays at 1.24 V. It read a
+recovery of zero cycles, because its sine had come back inside full scale when it stopped, so the
+bench now holds the sine's peak until the input stops. Lowering the
+first integrator's common mode by 0.14 V (a longer common-mode reference resistor) let the sine run
+go past 400 ns at slow, and by 0.08 V it did not, but the DAC1 cascodes keep only 31 mV of headroom at
+the window's bottom at slow, so the common mode cannot move that far. Runs: `python -m tinsel.sndr
+--overload --corner CORNER [--edge 60e-12]`, 2026-12-20, with the held input on the code of commit
+135aa21 and with the sine before it, and copies of their decks with the options and limiters above.
+
+The fix belongs to the loop filter's headroom plan: both integrators must be held inside the range
+in which Gm2's pair and cascodes stay out of saturation, on both sides of each node. The vce_overload
+row stays pending until the overload run ends.
