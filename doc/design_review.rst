@@ -317,10 +317,13 @@ Findings
        of 15 option sets at slow and the bench's 3 at fast. With testbench limiters holding x1
        within 0.2 V and x2 within 0.4 V the same run goes on, and with x1 at 0.3 V it stops.
      - high
-     - Open. The clamps of tinsel_int1 and tinsel_gm2 must hold both integrators inside the range in
-       which Gm2's pair and its cascodes stay out of saturation, on both sides of each node, while
-       staying off for 1.5 times the largest state. The overload bench is built and runs again once
-       they do.
+     - Open. Both integrators must stay inside the range in which Gm2's pair and its cascodes stay
+       out of saturation, on both sides of each node, while the clamps stay off for 1.5 times the
+       largest state. Runs rule out the small levers: no option set, 60 ps clock edges only for a
+       sine at slow, Gm2 cascodes four times wider not at all, and the first integrator's common mode
+       can fall by 31 mV only before the DAC1 cascodes leave saturation at slow. The pair's bases
+       must sit lower against its collectors, for example behind a level shift, or the x1 window and
+       the DAC1 cascodes must be planned again.
      - ``make overload`` (benches/sndr.sp with ``--overload``); the runs and attempts in
        doc/budget.md (Overload of the block)
      - open; the vce_overload row stays pending

@@ -462,6 +462,7 @@ the first integrator's CMFB pair.
 | a +3 dBFS sine, with testbench limiters of x1 at 0.3 V and x2 at 0.6 V or 0.4 V | slow | the first | 182 ns and 286 ns, the pair saturated (0.71 V) |
 | a +3 dBFS sine, with limiters of x1 at 0.2 V and x2 at 0.4 V | slow | the first | ran to its 400 ns end |
 | a +3 dBFS sine, with 60 ps clock edges | slow | the first | ran to its end: largest VCE 1.24 V, peaks of 7.4 units (x1) and 26 units (xc) |
+| input held at +1.41 full scale, Gm2's cascodes 2 and 4 times wider | slow, fast | both of the bench | 52 ns to 187 ns |
 
 The runs with 60 ps clock edges and with limiters are diagnostics of the cause, not figures of the
 block. The run at slow with a sine and 60 ps edges shows what the clamps allow: x1 reaches 7.4 units
@@ -470,7 +471,9 @@ recovery of zero cycles, because its sine had come back inside full scale when i
 bench now holds the sine's peak until the input stops. Lowering the
 first integrator's common mode by 0.14 V (a longer common-mode reference resistor) let the sine run
 go past 400 ns at slow, and by 0.08 V it did not, but the DAC1 cascodes keep only 31 mV of headroom at
-the window's bottom at slow, so the common mode cannot move that far. Runs: `python -m tinsel.sndr
+the window's bottom at slow, so the common mode cannot move that far. Gm2's cascodes two and four times
+wider, which lift the pair's collectors by a smaller overdrive, did not let the held-input run go on
+either. Runs: `python -m tinsel.sndr
 --overload --corner CORNER [--edge 60e-12]`, 2026-12-20, with the held input on the code of commit
 135aa21 and with the sine before it, and copies of their decks with the options and limiters above.
 
