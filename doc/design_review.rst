@@ -313,14 +313,15 @@ Findings
        Gm2's input pair rises to vcc - 0.53 V while its collector falls to vcc - 1.32 V, because the
        second integrator's node falls below its window and takes the cascode into triode. The
        pair's base-collector junction is then forward biased by 0.79 V, and the transient of the
-       block stops with a time step too small during a clock edge, 68 ns to 313 ns into the run, under each
-       of 15 option sets at slow and the bench's 3 at fast. With testbench limiters holding x1
-       within 0.2 V and x2 within 0.4 V the same run goes on, and with x1 at 0.3 V it stops.
+       block stops with a time step too small during a clock edge under every option set tried at
+       slow and fast: 28 ns to 100 ns into the run with the input held at 1.41 times full scale,
+       68 ns to 313 ns with a +3 dBFS sine (15 option sets at slow). With testbench limiters holding
+       x1 within 0.2 V and x2 within 0.4 V the sine run goes on, and with x1 at 0.3 V it stops.
      - high
      - Open. Both integrators must stay inside the range in which Gm2's pair and its cascodes stay
        out of saturation, on both sides of each node, while the clamps stay off for 1.5 times the
-       largest state. Runs rule out the small levers: no option set, 60 ps clock edges only for a
-       sine at slow, Gm2 cascodes four times wider not at all, and the first integrator's common mode
+       largest state. Runs rule out the small levers: no option set helps, 60 ps clock edges help only a
+       sine at slow, Gm2 cascodes four times wider do not help, and the first integrator's common mode
        can fall by 31 mV only before the DAC1 cascodes leave saturation at slow. The pair's bases
        must sit lower against its collectors, for example behind a level shift, or the x1 window and
        the DAC1 cascodes must be planned again.
