@@ -323,8 +323,10 @@ Findings
        largest state. Runs rule out the small levers: no option set helps, 60 ps clock edges help only a
        sine at slow, Gm2 cascodes four times wider do not help, and the first integrator's common mode
        can fall by 31 mV only before the DAC1 cascodes leave saturation at slow. The pair's bases
-       must sit lower against its collectors, for example behind a level shift, or the x1 window and
-       the DAC1 cascodes must be planned again.
+       must sit lower against its collectors, or the x1 window and the DAC1 cascodes must be planned
+       again. npn13G2 followers in front of the pair (a full Vbe of shift) let the overload run end
+       with a recovery of 20 cycles at slow and fast, but put 1.53 V to 1.64 V across the pair, so
+       a smaller shift or cascode gates below vcc must go with it.
      - ``make overload`` (benches/sndr.sp with ``--overload``); the runs and attempts in
        doc/budget.md (Overload of the block)
      - open; the vce_overload row stays pending

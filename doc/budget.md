@@ -463,6 +463,7 @@ the first integrator's CMFB pair.
 | a +3 dBFS sine, with limiters of x1 at 0.2 V and x2 at 0.4 V | slow | the first | ran to its 400 ns end |
 | a +3 dBFS sine, with 60 ps clock edges | slow | the first | ran to its end: largest VCE 1.24 V, peaks of 7.4 units (x1) and 26 units (xc) |
 | input held at +1.41 full scale, Gm2's cascodes 2 and 4 times wider | slow, fast | both of the bench | 52 ns to 187 ns |
+| input held at +1.41 full scale, Gm2's bases behind npn13G2 followers (20 uA, collectors 0.27 V below vcc) | slow, fast | the first | ran to its end: recovery in 20 and 21 cycles, but 1.53 V and 1.64 V of VCE on Gm2's pair |
 
 The runs with 60 ps clock edges and with limiters are diagnostics of the cause, not figures of the
 block. The run at slow with a sine and 60 ps edges shows what the clamps allow: x1 reaches 7.4 units
@@ -478,5 +479,8 @@ either. Runs: `python -m tinsel.sndr
 135aa21 and with the sine before it, and copies of their decks with the options and limiters above.
 
 The fix belongs to the loop filter's headroom plan: both integrators must be held inside the range
-in which Gm2's pair and cascodes stay out of saturation, on both sides of each node. The vce_overload
+in which Gm2's pair and cascodes stay out of saturation, on both sides of each node. The follower
+netlist shows that the loop recovers within about 20 cycles once the pair stays out of saturation,
+and that a full Vbe of level shift moves the stress to the pair's VCE on the other side, so the
+shift must be smaller or the cascode gates must move down with it. The vce_overload
 row stays pending until the overload run ends.
