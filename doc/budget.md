@@ -476,7 +476,8 @@ the window's bottom at slow, so the common mode cannot move that far. Gm2's casc
 wider, which lift the pair's collectors by a smaller overdrive, did not let the held-input run go on
 either. Runs: `python -m tinsel.sndr
 --overload --corner CORNER [--edge 60e-12]`, 2026-12-20, with the held input on the code of commit
-135aa21 and with the sine before it, and copies of their decks with the options and limiters above.
+135aa21 and with the sine before it, and copies of their decks and netlists with the options,
+limiters, cascodes and followers above (`--netlist FILE`; the copies are not committed).
 
 The fix belongs to the loop filter's headroom plan: both integrators must be held inside the range
 in which Gm2's pair and cascodes stay out of saturation, on both sides of each node. The follower
