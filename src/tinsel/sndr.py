@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tinsel import cellbench, delay, design, integrators, size, spectrum, spice
+from tinsel import cellbench, closedloop, delay, design, integrators, size, spectrum, spice
 from tinsel import solution as loopfile
 from tinsel import spec as specification
 
@@ -260,21 +260,10 @@ def fill(template, fields):
 # WAVEFORMS AND FIGURES
 
 def read_wave(path, columns=COLUMNS):
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} was not written")
     try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path.name} is garbled: {error}") from None
-    if data.shape[1:] != (len(columns) + 1,) or data.shape[0] < 2:
-        raise BenchError(f"{path.name} has {data.shape} values, {len(columns) + 1} columns expected")
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name} holds a value that is not finite")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise BenchError(f"{path.name} has time running backwards")
-    return time, dict(zip(columns, data[:, 1:].T))
+        return closedloop.read_wave(path, columns)
+    except closedloop.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
 def bitstream(time, columns, cycles):
@@ -554,8 +543,8 @@ def pattern_run(bits, bench, netlist, header, vdd, folder, spiceinit, setting, t
     time, columns = read_wave(folder / WAVE)
     followed = bitstream(time, columns, run.cycles)
     if not np.array_equal(followed, bits):
-        first = int(np.argmax(followed != bits))
-        raise BenchError(f"{tag}: decision {first} is {followed[first]:+d}, the pattern's is {bits[first]:+d}")
+        wrong = int(np.argmax(followed != bits))
+        raise BenchError(f"{tag}: decision {wrong} is {followed[wrong]:+d}, the pattern's is {bits[wrong]:+d}")
     return (time, columns), cpu
 
 
@@ -581,11 +570,10 @@ def study_table(rows, cycles):
     lines = ["| options | maximum step | core-seconds | per microsecond | time points | x1, xc, x at the edges (units) "
              "| largest over the run (units) | accepted |", "|---|---|---|---|---|---|---|---|"]
     for row in rows:
-        ended = row.ended
         lines.append(f"| {row.setting[0]} | {row.setting[1]} | {row.cpu:.1f} | {row.cpu / span:.0f} | "
                      + (f"{row.points} | " + ", ".join(f"{e:.4f}" for e in row.edge_errors) + " | "
                         + ", ".join(f"{e:.4f}" for e in row.wave_errors) + f" | {'yes' if row.accepted else 'no'} |"
-                        if ended else "stopped early | | | no |"))
+                        if row.ended else "stopped early | | | no |"))
     return "\n".join(lines)
 
 
