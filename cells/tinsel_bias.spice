@@ -1,5 +1,5 @@
 * written by tinsel size from specs/photodiode_400m.toml
-.subckt tinsel_bias vcc vss vbn vbp1 vbp2 vcm1 vcm2
+.subckt tinsel_bias vcc vss vbn vbp1 vbp2 vcm1 vcm2 vcas2
 
 * LOAD BIAS
 * vbn is the gate line of the ibias diode in tinsel_qdac.
@@ -12,4 +12,10 @@ XMP2 vbp2 vbp2 vcc vcc sg13_hv_pmos w=44u l=0.5u ng=2 m=1
 XRR2 vcc vcm2 vss rppd w=1u l=40.264u b=0 m=1
 XRR1 vcm2 vcm1 vss rppd w=1u l=6.362u b=0 m=1
 XMB3 vcm1 vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+
+* GM2 CASCODE GATES
+* A string of their own, so that the cascodes' gate capacitance does not move vcm2.
+XRR3 vcc vcas2 vss rppd w=1u l=25.524u b=0 m=1
+XMB4 vcas2 vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
+XCAS vcc vcas2 cap_cmim w=25.77u l=25.77u
 .ends tinsel_bias

@@ -1,17 +1,26 @@
 * written by tinsel size from specs/photodiode_400m.toml
-.subckt tinsel_gm2 vcc vss vbn vbp2 vcm2 x1p x1n x2p x2n
+.subckt tinsel_gm2 vcc vss vbn vbp2 vcm2 vcas2 x1p x1n x2p x2n
+
+* LEVEL SHIFT
+* Followers put Gm2's bases one Vbe below x1, so its pair stays out of saturation
+* when an overload drives x1 to its clamp.
+XQSA fs x1p sa vss npn13G2 Nx=1
+XQSB fs x1n sb vss npn13G2 Nx=1
+XRFS vcc fs vss rppd w=1u l=48.095u b=0 m=1
+XMSA sa vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
+XMSB sb vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 
 * TRANSCONDUCTOR
-XQGA ga x1p ea vss npn13G2 Nx=1
-XQGB gb x1n eb vss npn13G2 Nx=1
+XQGA ga sa ea vss npn13G2 Nx=1
+XQGB gb sb eb vss npn13G2 Nx=1
 XRE ea eb vss rppd w=2u l=8.325u b=0 m=1
 XMTA ea vbn vss vss sg13_hv_nmos w=24u l=1u ng=2 m=1
 XMTB eb vbn vss vss sg13_hv_nmos w=24u l=1u ng=2 m=1
 
 * CASCODES
-* Gates on vcc hold the pair's collectors about 1.1 V below vcc.
-XMGA x2n vcc ga vss sg13_hv_nmos w=48u l=0.45u ng=4 m=1
-XMGB x2p vcc gb vss sg13_hv_nmos w=48u l=0.45u ng=4 m=1
+* Gates on vcas2 hold the pair's collectors about 1.5 V below vcc.
+XMGA x2n vcas2 ga vss sg13_hv_nmos w=48u l=0.45u ng=4 m=1
+XMGB x2p vcas2 gb vss sg13_hv_nmos w=48u l=0.45u ng=4 m=1
 
 * INTEGRATING CAPACITOR AND RZ
 * DAC2 joins at x2p and x2n.

@@ -3,14 +3,14 @@
 
 * BIAS
 * ibias feeds the reference diode in tinsel_qdac; its gate line is vbn of the other cells.
-XBIAS vcc vss ibias vbp1 vbp2 vcm1 vcm2 tinsel_bias
+XBIAS vcc vss ibias vbp1 vbp2 vcm1 vcm2 vcas2 tinsel_bias
 
 * FIRST INTEGRATOR
 * The input currents enter at iinp and iinn, the nodes of C1.
 XINT1 vcc vss ibias vbp1 vcm1 iinp iinn tinsel_int1
 
 * SECOND INTEGRATOR
-XGM2 vcc vss ibias vbp2 vcm2 iinp iinn x2p x2n tinsel_gm2
+XGM2 vcc vss ibias vbp2 vcm2 vcas2 iinp iinn x2p x2n tinsel_gm2
 
 * QUANTIZER AND DACS
 * A decision with x2p above x2n sinks DAC1 from iinp and DAC2 from x2p.

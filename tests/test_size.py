@@ -50,8 +50,8 @@ def test_the_block_wires_the_loop_of_the_plan():
     assert calls["XQDAC"] == ["vcc", "vss", "ibias", "x2p", "x2n", "clkp", "clkn", "outp", "outn",
                               "iinp", "iinn", "x2p", "x2n", "tinsel_qdac"]
     assert calls["XINT1"][-3:] == ["iinp", "iinn", "tinsel_int1"]
-    assert calls["XGM2"][-5:] == ["iinp", "iinn", "x2p", "x2n", "tinsel_gm2"]
-    assert calls["XBIAS"] == ["vcc", "vss", "ibias", "vbp1", "vbp2", "vcm1", "vcm2", "tinsel_bias"]
+    assert calls["XGM2"][-6:] == ["vcas2", "iinp", "iinn", "x2p", "x2n", "tinsel_gm2"]
+    assert calls["XBIAS"] == ["vcc", "vss", "ibias", "vbp1", "vbp2", "vcm1", "vcm2", "vcas2", "tinsel_bias"]
     for name in ("XINT1", "XGM2"):
         assert calls[name][:3] == ["vcc", "vss", "ibias"]  # vbn is the gate line of the ibias diode
 

@@ -74,7 +74,7 @@ def block(tmp_path_factory):
 
 
 def test_the_block_s_netlist_gives_every_hbt_and_the_latch(block):
-    assert len(block.probes) == 42
+    assert len(block.probes) == 44
     assert block.masters == ("xdut.xqdac.xcmp.map", "xdut.xqdac.xcmp.man")
     assert block.nodes == {"x2p": "xdut.x2p", "x2n": "xdut.x2n", "za": "xdut.xgm2.za", "zb": "xdut.xgm2.zb"}
 
@@ -103,7 +103,7 @@ def test_the_template_is_filled_completely(block, tmp_path):
     assert f"tran 2p {sndr.stop_time(4224):.9g} 0 100p" in deck
     assert ".options reltol=1e-4 chgtol=1e-16\n" in deck
     assert "XDUT vcc vss ibias iinp iinn clkp clkn outp outn  tinsel_pd400" in deck
-    assert deck.count("meas tran vce_") == 42
+    assert deck.count("meas tran vce_") == 44
     assert "let d_vce_xdut_xqdac_xdac2c_xqb = v(xdut.xqdac.xdac2c.coln) - v(xdut.xqdac.xdac2c.tail)" in deck
     assert "Iref vcc ibias 50u" in deck
     assert "I = i_photo - 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * 1" in deck

@@ -22,9 +22,9 @@ Vvss vss 0 0
 Iref vcc vbn 50u
 XMREF vbn vbn vss vss sg13_hv_nmos w=4u l=1u ng=1 m=1
 
-XB vcc vss vbn vbp1 vbp2 vcm1 vcm2 tinsel_bias
+XB vcc vss vbn vbp1 vbp2 vcm1 vcm2 vcas2 tinsel_bias
 XI1 vcc vss vbn vbp1 vcm1 x1p x1n tinsel_int1
-XG2 vcc vss vbn vbp2 vcm2 x1p x1n x2p x2n tinsel_gm2
+XG2 vcc vss vbn vbp2 vcm2 vcas2 x1p x1n x2p x2n tinsel_gm2
 
 * INPUT AND DAC STAND-INS
 Cinp x1p 0 {c_in}

@@ -33,9 +33,9 @@ Btemp temp 0 V=temper
 + v(xdac1b.tail)={vdd-1.8} v(xdac1b.colp)={vdd-1.1-0.09*state} v(xdac1b.coln)={vdd-1.1+0.09*state}
 
 * CELLS
-XB vcc vss vbn vbp1 vbp2 vcm1 vcm2 tinsel_bias
+XB vcc vss vbn vbp1 vbp2 vcm1 vcm2 vcas2 tinsel_bias
 XI1 vcc vss vbn vbp1 vcm1 x1p x1n tinsel_int1
-XG2 vcc vss vbn vbp2 vcm2 x1p x1n x2p x2n tinsel_gm2
+XG2 vcc vss vbn vbp2 vcm2 vcas2 x1p x1n x2p x2n tinsel_gm2
 
 * DAC1 HELD IN ONE DECISION
 * State 1 drives drvp high, so both slices sink their current from x1p.

@@ -30,9 +30,9 @@ COEFFICIENT_AGREEMENT = 0.02  # at tt
 
 # bench instance: (cell, nets in the order of the cell's ports)
 HEADROOM_INSTANCES = {
-    "xb": ("tinsel_bias", ("vcc_bias", "vss", "vbn", "vbp1", "vbp2", "vcm1", "vcm2")),
+    "xb": ("tinsel_bias", ("vcc_bias", "vss", "vbn", "vbp1", "vbp2", "vcm1", "vcm2", "vcas2")),
     "xi1": ("tinsel_int1", ("vcc_int1", "vss", "vbn", "vbp1", "vcm1", "x1p", "x1n")),
-    "xg2": ("tinsel_gm2", ("vcc_gm2", "vss", "vbn", "vbp2", "vcm2", "x1p", "x1n", "x2p", "x2n")),
+    "xg2": ("tinsel_gm2", ("vcc_gm2", "vss", "vbn", "vbp2", "vcm2", "vcas2", "x1p", "x1n", "x2p", "x2n")),
     **{f"xdac1{letter}": ("tinsel_dac", ("vcc_dac", "vss", "vbn", "drvp", "drvn", "x1p", "x1n")) for letter in "ab"},
     **{f"xdac2{letter}": ("tinsel_dac", ("vcc_dac", "vss", "vbn", "drvp", "drvn", "x2p", "x2n")) for letter in "abc"},
 }

@@ -104,7 +104,19 @@ class IntegratorChoices:
                   "reference string and the loads' diodes")
     bleed_current: float = choice(
         3e-6, "uA", "each DAC slice's bleed on each output, which the loads also carry")
-    cascode_width: float = choice(48.0, "um", "Gm2 cascodes with their gates on vcc")
+    cascode_width: float = choice(48.0, "um", "Gm2 cascodes")
+    cascode2_gate_below_vcc: float = choice(
+        0.35, "V", "Gm2's cascode gates, on a tap of the common-mode reference string; with the level shift it "
+                   "keeps Gm2's pair out of saturation and under 1.4 V of VCE when an overload drives x1 to its "
+                   "clamp (design review B8)")
+    cascode2_gate_bypass: float = choice(
+        1e-12, "fF", "from vcc to the cascode gates' line, which x2's common mode would move through the "
+                     "cascodes' gate capacitance")
+    level_shift_current: float = choice(
+        20e-6, "uA", "each npn13G2 follower that shifts x1 down one Vbe to Gm2's bases")
+    level_shift_drop: float = choice(
+        0.5, "V", "below vcc at the level-shift followers' collectors, which keeps their VCE under 1.4 V with x1 "
+                  "on its clamp at fast and their base-collector junction off at the top of an overload")
     cascode_length: float = choice(0.45, "um", "Gm2 cascodes")
     clamp1_width: float = choice(16.0, "um", "first integrator clamps, gate and drain on vcc")
     clamp2_width: float = choice(40.0, "um", "Gm2 clamps, gate and drain on vcc, strong enough to hold a node "

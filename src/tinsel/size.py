@@ -327,14 +327,21 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain), 2)
     fingers = pmos_fingers(width, c.load2_overdrive_width / copies(c.load2_bias_current))
     cascode_fingers = tail_fingers(c.cascode_width)
-    return Cell("tinsel_gm2", ("vcc", "vss", "vbn", "vbp2", "vcm2", "x1p", "x1n", "x2p", "x2n"), (
+    wide = c.wide_resistor_width
+    shift_drop = integrators.rppd_length(c.level_shift_drop / (2 * c.level_shift_current), wide, sheet)
+    return Cell("tinsel_gm2", ("vcc", "vss", "vbn", "vbp2", "vcm2", "vcas2", "x1p", "x1n", "x2p", "x2n"), (
+        Group("LEVEL SHIFT", ("Followers put Gm2's bases one Vbe below x1, so its pair stays out of saturation",
+                              "when an overload drives x1 to its clamp."), (
+            hbt("XQSA", "fs", "x1p", "sa"), hbt("XQSB", "fs", "x1n", "sb"),
+            resistor("XRFS", "vcc", "fs", wide, shift_drop),
+            tail("XMSA", "sa", c.level_shift_current), tail("XMSB", "sb", c.level_shift_current))),
         Group("TRANSCONDUCTOR", (), (
-            hbt("XQGA", "ga", "x1p", "ea"), hbt("XQGB", "gb", "x1n", "eb"),
+            hbt("XQGA", "ga", "sa", "ea"), hbt("XQGB", "gb", "sb", "eb"),
             resistor("XRE", "ea", "eb", c.degeneration_width, values.degeneration_length),
             tail("XMTA", "ea", c.gm2_tail), tail("XMTB", "eb", c.gm2_tail))),
-        Group("CASCODES", ("Gates on vcc hold the pair's collectors about 1.1 V below vcc.",), (
-            nmos("XMGA", "x2n", "vcc", "ga", c.cascode_width, c.cascode_length, cascode_fingers),
-            nmos("XMGB", "x2p", "vcc", "gb", c.cascode_width, c.cascode_length, cascode_fingers))),
+        Group("CASCODES", ("Gates on vcas2 hold the pair's collectors about 1.5 V below vcc.",), (
+            nmos("XMGA", "x2n", "vcas2", "ga", c.cascode_width, c.cascode_length, cascode_fingers),
+            nmos("XMGB", "x2p", "vcas2", "gb", c.cascode_width, c.cascode_length, cascode_fingers))),
         Group("INTEGRATING CAPACITOR AND RZ", ("DAC2 joins at x2p and x2n.",), (
             resistor("XRZP", "x2p", "za", c.rz_width, values.rz_length),
             capacitor("XC2", "za", "zb", values.c2_side),
@@ -366,11 +373,11 @@ def unit_copies(name, drain, current, choices=CHOICES):
     return nmos(name, drain, "vbn", "vss", choices.reference_width * count, choices.tail_length, count)
 
 
-def bias(sheet, choices=integrators.INTEGRATOR_CHOICES):
+def bias(sheet, area, choices=integrators.INTEGRATOR_CHOICES):
     c = choices
     wide = c.wide_resistor_width
     string = c.bias_current * c.copy_gain
-    return Cell("tinsel_bias", ("vcc", "vss", "vbn", "vbp1", "vbp2", "vcm1", "vcm2"), (
+    return Cell("tinsel_bias", ("vcc", "vss", "vbn", "vbp1", "vbp2", "vcm1", "vcm2", "vcas2"), (
         Group("LOAD BIAS", ("vbn is the gate line of the ibias diode in tinsel_qdac.",), (
             tail("XMB1", "vbp1", c.bias_current), pmos("XMP1", "vbp1", "vbp1", "vcc", c.load1_overdrive_width,
                                                        c.load1_length),
@@ -382,6 +389,11 @@ def bias(sheet, choices=integrators.INTEGRATOR_CHOICES):
             resistor("XRR1", "vcm2", "vcm1", wide,
                      integrators.rppd_length((c.cm1_below_vcc - c.cm2_below_vcc) / string, wide, sheet)),
             tail("XMB3", "vcm1", c.bias_current))),
+        Group("GM2 CASCODE GATES", ("A string of their own, so that the cascodes' gate capacitance does not move vcm2.",), (
+            resistor("XRR3", "vcc", "vcas2", wide,
+                     integrators.rppd_length(c.cascode2_gate_below_vcc / string, wide, sheet)),
+            tail("XMB4", "vcas2", c.bias_current),
+            capacitor("XCAS", "vcc", "vcas2", integrators.cmim_side(c.cascode2_gate_bypass, area)))),
     ))
 
 
@@ -390,11 +402,12 @@ def block(name):
     resonator at the second's, and the second integrator's nodes at the comparator's input."""
     return Cell(name, ("vcc", "vss", "ibias", "iinp", "iinn", "clkp", "clkn", "outp", "outn"), (
         Group("BIAS", ("ibias feeds the reference diode in tinsel_qdac; its gate line is vbn of the other cells.",), (
-            Device("XBIAS", ("vcc", "vss", "ibias", "vbp1", "vbp2", "vcm1", "vcm2"), "tinsel_bias", ()),)),
+            Device("XBIAS", ("vcc", "vss", "ibias", "vbp1", "vbp2", "vcm1", "vcm2", "vcas2"), "tinsel_bias", ()),)),
         Group("FIRST INTEGRATOR", ("The input currents enter at iinp and iinn, the nodes of C1.",), (
             Device("XINT1", ("vcc", "vss", "ibias", "vbp1", "vcm1", "iinp", "iinn"), "tinsel_int1", ()),)),
         Group("SECOND INTEGRATOR", (), (
-            Device("XGM2", ("vcc", "vss", "ibias", "vbp2", "vcm2", "iinp", "iinn", "x2p", "x2n"), "tinsel_gm2", ()),)),
+            Device("XGM2", ("vcc", "vss", "ibias", "vbp2", "vcm2", "vcas2", "iinp", "iinn", "x2p", "x2n"),
+                   "tinsel_gm2", ()),)),
         Group("QUANTIZER AND DACS", ("A decision with x2p above x2n sinks DAC1 from iinp and DAC2 from x2p.",
                                      "The DAC1 pins (iinp iinn) and the DAC2 pins (x2p x2n) are the last four.",), (
             Device("XQDAC", ("vcc", "vss", "ibias", "x2p", "x2n", "clkp", "clkn", "outp", "outn",
@@ -455,7 +468,7 @@ def size(spec, solution, choices=CHOICES, integrator_choices=integrators.INTEGRA
                                           quantizer(spec.dac1_slices, solution.dac2_slices, choices),
                                           first_integrator(loop_filter, integrator_choices),
                                           second_integrator(loop_filter, integrator_choices),
-                                          bias(loop_filter.sheet, integrator_choices), block(spec.cell))}
+                                          bias(loop_filter.sheet, loop_filter.area, integrator_choices), block(spec.cell))}
     return Sizing(spec, solution, cells, computed, loop_filter)
 
 

@@ -47,9 +47,11 @@ STUDY_SETTINGS = (ATTEMPTS[0], ATTEMPTS[1],
                   ("reltol=1e-4 chgtol=1e-16 trtol=20 klu", "250p"))
 ACCEPTED_ERROR = 0.01  # units of x1, xc and x at the sampling edges, against the reference
 # Options of the operating-point pass, tried in turn. The opened block of the time-step study converged only
-# with a gmin below the default 1e-12.
+# with a gmin below the default 1e-12, and Newton's own iterations failed the block at tt with the level shift
+# in front of Gm2, where the gmin and source steps alone (noopiter) converged.
 FIRST_PASSES = ("reltol=1e-4 chgtol=1e-16 gmin=1e-15", "reltol=1e-4 chgtol=1e-16",
-                "reltol=1e-3 chgtol=1e-16 gmin=1e-15")
+                "reltol=1e-3 chgtol=1e-16 gmin=1e-15", "reltol=1e-4 chgtol=1e-16 noopiter",
+                "reltol=1e-4 chgtol=1e-16 gmin=1e-15 noopiter")
 FIRST_PASS_STOP = "1p"
 EMPTY = ROOT / "benches" / "empty.inc"
 RECOVERY_BLOCK = 32  # decisions whose mean must be near zero after an overload

@@ -124,7 +124,11 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 | bias current | 50 uA | each branch of tinsel_bias, a copy of ibias on a device equal to the reference diode |
 | copy gain | 1.05 | current of a bias copy over ibias, raised by its 2.2 V to 2.5 V of drain voltage; it sets the reference string and the loads' diodes |
 | bleed current | 3 uA | each DAC slice's bleed on each output, which the loads also carry |
-| cascode width | 48 um | Gm2 cascodes with their gates on vcc |
+| cascode width | 48 um | Gm2 cascodes |
+| cascode2 gate below vcc | 0.35 V | Gm2's cascode gates, on a tap of the common-mode reference string; with the level shift it keeps Gm2's pair out of saturation and under 1.4 V of VCE when an overload drives x1 to its clamp (design review B8) |
+| cascode2 gate bypass | 1000 fF | from vcc to the cascode gates' line, which x2's common mode would move through the cascodes' gate capacitance |
+| level shift current | 20 uA | each npn13G2 follower that shifts x1 down one Vbe to Gm2's bases |
+| level shift drop | 0.5 V | below vcc at the level-shift followers' collectors, which keeps their VCE under 1.4 V with x1 on its clamp at fast and their base-collector junction off at the top of an overload |
 | cascode length | 0.45 um | Gm2 cascodes |
 | clamp1 width | 16 um | first integrator clamps, gate and drain on vcc |
 | clamp2 width | 40 um | Gm2 clamps, gate and drain on vcc, strong enough to hold a node against Gm2's whole tail and DAC2 |
@@ -136,7 +140,7 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 
 ## VCE
 
-Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit 7577cb5 with uncommitted changes, 2026-12-20 (runs/vce_photodiode_400m.txt).
+Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit 4c528a2 with uncommitted changes, 2026-12-20 (runs/vce_photodiode_400m.txt).
 
 | device | tt + | tt - | slow + | slow - | fast + | fast - |
 |---|---|---|---|---|---|---|
@@ -167,35 +171,35 @@ The largest VCE is 1.20 V (XQPA, fast -) against 1.4 V: met.
 
 ## Loop filter on the schematic
 
-The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit 7577cb5 with uncommitted changes, 2026-12-20 (runs/cells_photodiode_400m.txt).
+The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit 4c528a2 with uncommitted changes, 2026-12-20 (runs/cells_photodiode_400m.txt).
 
 | figure | tt | slow | fast | bar | verdict |
 |---|---|---|---|---|---|
-| largest VCE, every node at both ends of its window, both decisions | 0.89 V (xg2.xqca, x1+x2+d-) | 0.88 V (xg2.xqca, x1-x2+d-) | 0.95 V (xi1.xqca, x1+x2+d-) | <= 1.4 V | met |
-| smallest Vds - Vdsat of a load or current source | 92 mV (xdac2a.xmcn, x1+x2+d+) | 14 mV (xdac2a.xmcn, x1+x2+d+) | 94 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
-| largest clamp current inside the windows | 13.2 nA (xg2.xmkn, x1+x2+d-) | 242.8 nA (xg2.xmkn, x1+x2+d-) | 0.2 nA (xg2.xmkn, x1+x2+d-) | <= 1 uA | met |
-| largest VCE in overload, loop open, nodes on their clamps | 1.28 V (xi1.xqca, overload+) | 1.13 V (xi1.xqca, overload+) | 1.38 V (xi1.xqca, overload+) | <= 1.4 V | met |
-| largest clamp current in overload | 337 uA (xg2.xmkp, overload+) | 308 uA (xg2.xmkp, overload+) | 323 uA (xg2.xmkp, overload+) |  |  |
-| V1, target 60 mV | 59.89 mV (-0.18 %) | 55.01 mV (x0.918, kit x0.909) | 65.66 mV (x1.096, kit x1.111) | within 2 % at tt | met |
-| Gm2, target 1.4724 mS | 1.473 mS (+0.05 %) | 1.306 mS (x0.887, kit x0.899) | 1.686 mS (x1.144, kit x1.122) | within 2 % at tt | met |
-| tz = Rz C2 / Ts, target 0.1253 | 0.1245 (-0.64 %) | 0.1482 (x1.190, kit x1.224) | 0.1037 (x0.833, kit x0.802) | within 2 % at tt | met |
-| dac2 (C2), target 1.6929 | 1.693 (+0.01 %) | 1.544 (x0.912, kit x0.909) | 1.872 (x1.106, kit x1.111) | within 2 % at tt | met |
-| resonator, target 8.0556 uS | 8.104 uS (+0.60 %) | 7.161 uS (x0.884, kit x0.899) | 9.402 uS (x1.160, kit x1.122) | within 2 % at tt | met |
-| Gm2 departure from its line at the x1 window edge | 3.08 % | 4.36 % | 2.83 % |  |  |
+| largest VCE, every node at both ends of its window, both decisions | 0.95 V (xg2.xqsb, x1+x2-d-) | 0.91 V (xg2.xqsa, x1-x2+d+) | 1.09 V (xg2.xqcb, rest) | <= 1.4 V | met |
+| smallest Vds - Vdsat of a load or current source | 104 mV (xdac1a.xmcn, x1+x2-d+) | 33 mV (xdac1a.xmcn, x1+x2-d+) | 77 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
+| largest clamp current inside the windows | 6.3 nA (xg2.xmkn, x1+x2+d-) | 103.2 nA (xg2.xmkn, x1+x2+d-) | 0.1 nA (xi1.xmkn, x1+x2-d-) | <= 1 uA | met |
+| largest VCE in overload, loop open, nodes on their clamps | 1.30 V (xg2.xqsa, overload+) | 1.08 V (xg2.xqsb, overload-) | 1.34 V (xg2.xqsa, overload+) | <= 1.4 V | met |
+| largest clamp current in overload | 384 uA (xg2.xmkp, overload+) | 373 uA (xg2.xmkp, overload+) | 360 uA (xg2.xmkp, overload+) |  |  |
+| V1, target 60 mV | 59.98 mV (-0.03 %) | 55.16 mV (x0.920, kit x0.909) | 65.71 mV (x1.096, kit x1.111) | within 2 % at tt | met |
+| Gm2, target 1.4724 mS | 1.473 mS (+0.05 %) | 1.304 mS (x0.885, kit x0.899) | 1.691 mS (x1.148, kit x1.122) | within 2 % at tt | met |
+| tz = Rz C2 / Ts, target 0.1253 | 0.1247 (-0.47 %) | 0.1484 (x1.190, kit x1.224) | 0.1041 (x0.835, kit x0.802) | within 2 % at tt | met |
+| dac2 (C2), target 1.6929 | 1.692 (-0.04 %) | 1.544 (x0.912, kit x0.909) | 1.869 (x1.105, kit x1.111) | within 2 % at tt | met |
+| resonator, target 8.0556 uS | 8.104 uS (+0.60 %) | 7.16 uS (x0.884, kit x0.899) | 9.402 uS (x1.160, kit x1.122) | within 2 % at tt | met |
+| Gm2 departure from its line at the x1 window edge | 2.36 % | 1.90 % | 3.19 % |  |  |
 | resonator departure at the xc window edge | 0.02 % | 0.02 % | 0.02 % |  |  |
-| k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9960, -1.8171, -0.2108 | -0.7398, -1.6541, -0.2289 | -1.3816, -2.0154, -0.1941 |  |  |
-| first integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0035 | 0.0046 | 0.0031 | <= 0.0113 | met |
-| second integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0131 | 0.0106 | 0.0167 |  |  |
-| tinsel_int1 CMFB loop gain, unity-gain frequency | 42.9 dB, 151 MHz | 41.4 dB, 125 MHz | 44.2 dB, 192 MHz |  |  |
-| tinsel_int1 CMFB phase margin | 61.2 deg | 62.6 deg | 58.7 deg | >= 45 deg | met |
-| tinsel_int1 CM current step, settled to 5 % | 1.34 ns | 1.66 ns | 2.03 ns | <= 2.5 ns | met |
-| tinsel_gm2 CMFB loop gain, unity-gain frequency | 23.3 dB, 228 MHz | 22.7 dB, 192 MHz | 22.5 dB, 216 MHz |  |  |
-| tinsel_gm2 CMFB phase margin | 73.5 deg | 76.4 deg | 72.0 deg | >= 45 deg | met |
-| tinsel_gm2 CM current step, settled to 5 % | 1.60 ns | 1.69 ns | 2.11 ns | <= 2.5 ns | met |
-| input-referred noise of tinsel_int1 with DAC1 in 6.25 MHz | -71.6 dBFS | -71.5 dBFS | -71.7 dBFS | <= -70 dBFS | met |
-| noise power at 5 MHz over the hand calculation | 1.22 | 1.25 | 1.21 | 0.71 to 1.41 at tt | met |
-| tinsel_int1 vcc current | 0.311 mA | 0.300 mA | 0.334 mA |  |  |
-| tinsel_gm2 vcc current | 0.905 mA | 0.893 mA | 0.919 mA |  |  |
-| tinsel_bias vcc current | 0.211 mA | 0.207 mA | 0.216 mA |  |  |
+| k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9968, -1.8164, -0.2110 | -0.7404, -1.6537, -0.2291 | -1.3849, -2.0137, -0.1947 |  |  |
+| first integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0023 | 0.0020 | 0.0027 | <= 0.0113 | met |
+| second integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0138 | 0.0112 | 0.0184 |  |  |
+| tinsel_int1 CMFB loop gain, unity-gain frequency | 43.0 dB, 152 MHz | 42.1 dB, 126 MHz | 44.3 dB, 194 MHz |  |  |
+| tinsel_int1 CMFB phase margin | 60.9 deg | 62.1 deg | 58.3 deg | >= 45 deg | met |
+| tinsel_int1 CM current step, settled to 5 % | 1.34 ns | 1.67 ns | 1.98 ns | <= 2.5 ns | met |
+| tinsel_gm2 CMFB loop gain, unity-gain frequency | 21.7 dB, 187 MHz | 21.9 dB, 175 MHz | 16.4 dB, 106 MHz |  |  |
+| tinsel_gm2 CMFB phase margin | 74.2 deg | 74.8 deg | 77.5 deg | >= 45 deg | met |
+| tinsel_gm2 CM current step, settled to 5 % | 2.13 ns | 2.11 ns | 6.11 ns | <= 2.5 ns | not met |
+| input-referred noise of tinsel_int1 with DAC1 in 6.25 MHz | -71.5 dBFS | -71.5 dBFS | -71.7 dBFS | <= -70 dBFS | met |
+| noise power at 5 MHz over the hand calculation | 1.22 | 1.23 | 1.22 | 0.71 to 1.41 at tt | met |
+| tinsel_int1 vcc current | 0.311 mA | 0.298 mA | 0.334 mA |  |  |
+| tinsel_gm2 vcc current | 0.934 mA | 0.917 mA | 0.952 mA |  |  |
+| tinsel_bias vcc current | 0.264 mA | 0.259 mA | 0.272 mA |  |  |
 | tinsel_qdac vcc current, largest operating point | 4.332 mA | 4.347 mA | 4.272 mA |  |  |
-| block vcc current (DAC tails and photocurrent through the loads) | 5.76 mA | 5.75 mA | 5.74 mA | <= 8 mA (target 6) | met |
+| block vcc current (DAC tails and photocurrent through the loads) | 5.84 mA | 5.82 mA | 5.83 mA | <= 8 mA (target 6) | met |
