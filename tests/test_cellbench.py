@@ -294,8 +294,6 @@ def committed_rows(sized):
     return {row.label: row for row in rows}
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: since the level shift and the cascode gate line of design review "
-                   "B8, tinsel_gm2's CMFB settles a common-mode step in 6.1 ns at fast against one period (B10)")
 def test_the_committed_record_meets_every_row(sized):
     rows = committed_rows(sized)
     assert [label for label, row in rows.items() if row.met is False] == []

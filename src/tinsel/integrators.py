@@ -46,6 +46,10 @@ class IntegratorChoices:
                        "testbench)")
     gm2_tail: float = choice(
         300e-6, "uA", "each of Gm2's two tails; 600 uA in all is 1.5 times the 382 uA of the x1 window edge")
+    gm2_tail_copy_gain: float = choice(
+        0.97, "", "current of Gm2's tails over their nominal with their drains about 1.1 V above vss behind the "
+                  "level shift (291 uA of 300 uA at tt, headroom testbench); the fixed loads carry it, so Gm2's "
+                  "CMFB stays near the middle of its range")
     resonator_tail: float = choice(
         10e-6, "uA", "each of the resonator's two tails, several times its signal current at the xc window edge")
     resonator_device_width: float = choice(4.0, "um", "resonator nmos, near weak inversion at 10 uA")

@@ -95,6 +95,7 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 | c1 node parasitic | 34 fF | device capacitance on each C1 node to ground, from the V1 step at tt (step testbench) |
 | c2 node parasitic | 190 fF | device capacitance on each C2 node to ground, from the ramp of the C2 step at tt (step testbench) |
 | gm2 tail | 300 uA | each of Gm2's two tails; 600 uA in all is 1.5 times the 382 uA of the x1 window edge |
+| gm2 tail copy gain | 0.97 | current of Gm2's tails over their nominal with their drains about 1.1 V above vss behind the level shift (291 uA of 300 uA at tt, headroom testbench); the fixed loads carry it, so Gm2's CMFB stays near the middle of its range |
 | resonator tail | 10 uA | each of the resonator's two tails, several times its signal current at the xc window edge |
 | resonator device width | 4 um | resonator nmos, near weak inversion at 10 uA |
 | resonator device length | 1 um | resonator nmos |
@@ -140,7 +141,7 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 
 ## VCE
 
-Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit 4c528a2 with uncommitted changes, 2026-12-20 (runs/vce_photodiode_400m.txt).
+Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit ee186d3 with uncommitted changes, 2026-12-20 (runs/vce_photodiode_400m.txt).
 
 | device | tt + | tt - | slow + | slow - | fast + | fast - |
 |---|---|---|---|---|---|---|
@@ -171,31 +172,31 @@ The largest VCE is 1.20 V (XQPA, fast -) against 1.4 V: met.
 
 ## Loop filter on the schematic
 
-The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit 4c528a2 with uncommitted changes, 2026-12-20 (runs/cells_photodiode_400m.txt).
+The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit ee186d3 with uncommitted changes, 2026-12-20 (runs/cells_photodiode_400m.txt).
 
 | figure | tt | slow | fast | bar | verdict |
 |---|---|---|---|---|---|
-| largest VCE, every node at both ends of its window, both decisions | 0.95 V (xg2.xqsb, x1+x2-d-) | 0.91 V (xg2.xqsa, x1-x2+d+) | 1.09 V (xg2.xqcb, rest) | <= 1.4 V | met |
-| smallest Vds - Vdsat of a load or current source | 104 mV (xdac1a.xmcn, x1+x2-d+) | 33 mV (xdac1a.xmcn, x1+x2-d+) | 77 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
-| largest clamp current inside the windows | 6.3 nA (xg2.xmkn, x1+x2+d-) | 103.2 nA (xg2.xmkn, x1+x2+d-) | 0.1 nA (xi1.xmkn, x1+x2-d-) | <= 1 uA | met |
-| largest VCE in overload, loop open, nodes on their clamps | 1.30 V (xg2.xqsa, overload+) | 1.08 V (xg2.xqsb, overload-) | 1.34 V (xg2.xqsa, overload+) | <= 1.4 V | met |
-| largest clamp current in overload | 384 uA (xg2.xmkp, overload+) | 373 uA (xg2.xmkp, overload+) | 360 uA (xg2.xmkp, overload+) |  |  |
+| largest VCE, every node at both ends of its window, both decisions | 0.95 V (xg2.xqsa, x1-x2+d+) | 0.91 V (xg2.xqsa, x1-x2+d+) | 1.07 V (xg2.xqga, x1-x2-d+) | <= 1.4 V | met |
+| smallest Vds - Vdsat of a load or current source | 93 mV (xdac2a.xmcn, x1+x2+d+) | 18 mV (xdac2a.xmcn, x1+x2+d+) | 91 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
+| largest clamp current inside the windows | 12.7 nA (xg2.xmkn, x1+x2+d-) | 212.0 nA (xg2.xmkn, x1+x2+d-) | 0.2 nA (xg2.xmkn, x1+x2+d-) | <= 1 uA | met |
+| largest VCE in overload, loop open, nodes on their clamps | 1.30 V (xg2.xqsa, overload+) | 1.07 V (xg2.xqsb, overload-) | 1.34 V (xg2.xqsa, overload+) | <= 1.4 V | met |
+| largest clamp current in overload | 393 uA (xg2.xmkp, overload+) | 382 uA (xg2.xmkn, overload-) | 369 uA (xg2.xmkp, overload+) |  |  |
 | V1, target 60 mV | 59.98 mV (-0.03 %) | 55.16 mV (x0.920, kit x0.909) | 65.71 mV (x1.096, kit x1.111) | within 2 % at tt | met |
 | Gm2, target 1.4724 mS | 1.473 mS (+0.05 %) | 1.304 mS (x0.885, kit x0.899) | 1.691 mS (x1.148, kit x1.122) | within 2 % at tt | met |
-| tz = Rz C2 / Ts, target 0.1253 | 0.1247 (-0.47 %) | 0.1484 (x1.190, kit x1.224) | 0.1041 (x0.835, kit x0.802) | within 2 % at tt | met |
-| dac2 (C2), target 1.6929 | 1.692 (-0.04 %) | 1.544 (x0.912, kit x0.909) | 1.869 (x1.105, kit x1.111) | within 2 % at tt | met |
+| tz = Rz C2 / Ts, target 0.1253 | 0.1245 (-0.68 %) | 0.1482 (x1.191, kit x1.224) | 0.1036 (x0.833, kit x0.802) | within 2 % at tt | met |
+| dac2 (C2), target 1.6929 | 1.694 (+0.08 %) | 1.545 (x0.912, kit x0.909) | 1.873 (x1.106, kit x1.111) | within 2 % at tt | met |
 | resonator, target 8.0556 uS | 8.104 uS (+0.60 %) | 7.16 uS (x0.884, kit x0.899) | 9.402 uS (x1.160, kit x1.122) | within 2 % at tt | met |
 | Gm2 departure from its line at the x1 window edge | 2.36 % | 1.90 % | 3.19 % |  |  |
 | resonator departure at the xc window edge | 0.02 % | 0.02 % | 0.02 % |  |  |
-| k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9968, -1.8164, -0.2110 | -0.7404, -1.6537, -0.2291 | -1.3849, -2.0137, -0.1947 |  |  |
+| k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9980, -1.8184, -0.2109 | -0.7412, -1.6552, -0.2290 | -1.3878, -2.0173, -0.1942 |  |  |
 | first integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0023 | 0.0020 | 0.0027 | <= 0.0113 | met |
-| second integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0138 | 0.0112 | 0.0184 |  |  |
-| tinsel_int1 CMFB loop gain, unity-gain frequency | 43.0 dB, 152 MHz | 42.1 dB, 126 MHz | 44.3 dB, 194 MHz |  |  |
-| tinsel_int1 CMFB phase margin | 60.9 deg | 62.1 deg | 58.3 deg | >= 45 deg | met |
-| tinsel_int1 CM current step, settled to 5 % | 1.34 ns | 1.67 ns | 1.98 ns | <= 2.5 ns | met |
-| tinsel_gm2 CMFB loop gain, unity-gain frequency | 21.7 dB, 187 MHz | 21.9 dB, 175 MHz | 16.4 dB, 106 MHz |  |  |
-| tinsel_gm2 CMFB phase margin | 74.2 deg | 74.8 deg | 77.5 deg | >= 45 deg | met |
-| tinsel_gm2 CM current step, settled to 5 % | 2.13 ns | 2.11 ns | 6.11 ns | <= 2.5 ns | not met |
+| second integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0129 | 0.0104 | 0.0165 |  |  |
+| tinsel_int1 CMFB loop gain, unity-gain frequency | 43.0 dB, 152 MHz | 42.1 dB, 126 MHz | 44.3 dB, 193 MHz |  |  |
+| tinsel_int1 CMFB phase margin | 60.9 deg | 62.1 deg | 58.4 deg | >= 45 deg | met |
+| tinsel_int1 CM current step, settled to 5 % | 1.34 ns | 1.67 ns | 1.97 ns | <= 2.5 ns | met |
+| tinsel_gm2 CMFB loop gain, unity-gain frequency | 23.5 dB, 234 MHz | 22.9 dB, 198 MHz | 22.2 dB, 211 MHz |  |  |
+| tinsel_gm2 CMFB phase margin | 71.9 deg | 74.3 deg | 71.1 deg | >= 45 deg | met |
+| tinsel_gm2 CM current step, settled to 5 % | 1.63 ns | 1.76 ns | 2.37 ns | <= 2.5 ns | met |
 | input-referred noise of tinsel_int1 with DAC1 in 6.25 MHz | -71.5 dBFS | -71.5 dBFS | -71.7 dBFS | <= -70 dBFS | met |
 | noise power at 5 MHz over the hand calculation | 1.22 | 1.23 | 1.22 | 0.71 to 1.41 at tt | met |
 | tinsel_int1 vcc current | 0.311 mA | 0.298 mA | 0.334 mA |  |  |
