@@ -6,7 +6,7 @@ second reading of the plan and the specification added S1 to S3. The review of t
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
 while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 and B7
 by closed-loop transistor runs. The review of the integrator plan added D1 to D5. The closed-loop
-runs of the whole block on the schematic added B8 and B9. Each
+runs of the whole block on the schematic added B8 to B10. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -42,8 +42,8 @@ Findings
        integrators, an overload testbench at +3 dBFS for 400 cycles.
      - vce_overload row; the overload testbench (``make overload``); the delay testbench holds the
        DAC outputs at the integrator common mode
-     - cascodes and clamps built; the overload testbench is built and stops early (B8), so the row
-       stays pending
+     - cascodes, clamps and the overload testbench built; the overload runs end at slow and fast
+       since the level shift of B8, and the row waits for the extraction
    * - R3
      - One 4096-point SNDR has a spread of about 1.3 dB, and the budget put the mean on the limit,
        so a third of single runs would miss 52 dB.
@@ -318,18 +318,15 @@ Findings
        68 ns to 313 ns with a +3 dBFS sine (15 option sets at slow). With testbench limiters holding
        x1 within 0.2 V and x2 within 0.4 V the sine run goes on, and with x1 at 0.3 V it stops.
      - high
-     - Open. Both integrators must stay inside the range in which Gm2's pair and its cascodes stay
-       out of saturation, on both sides of each node, while the clamps stay off for 1.5 times the
-       largest state. Runs rule out the small levers: no option set helps, 60 ps clock edges help only a
-       sine at slow, Gm2 cascodes four times wider do not help, and the first integrator's common mode
-       can fall by 31 mV only before the DAC1 cascodes leave saturation at slow. The pair's bases
-       must sit lower against its collectors, or the x1 window and the DAC1 cascodes must be planned
-       again. npn13G2 followers in front of the pair (a full Vbe of shift) let the overload run end
-       with a recovery of 20 cycles at slow and fast, but put 1.53 V to 1.64 V across the pair, so
-       a smaller shift or cascode gates below vcc must go with it.
-     - ``make overload`` (benches/sndr.sp with ``--overload``); the runs and attempts in
-       doc/budget.md (Overload of the block)
-     - open; the vce_overload row stays pending
+     - npn13G2 followers put Gm2's bases one Vbe below x1, and the cascodes take their gates from a
+       bypassed line 0.35 V below vcc, so the pair rests at 0.66 V to 0.88 V of VCE and stays out of
+       saturation and under 1.4 V in overload. The runs that traced the cause ruled out the smaller
+       levers: no option set helps, 60 ps clock edges help only a sine at slow, Gm2 cascodes four
+       times wider do not help, the first integrator's common mode can fall by 31 mV only, and the
+       followers alone put 1.53 V to 1.64 V across the pair.
+     - ``make overload`` at slow and fast (doc/budget.md, Overload of the block); the overload rows
+       of the cell record (``--cell-benches``)
+     - fixed in tinsel_gm2 and tinsel_bias; the vce_overload row waits for the extraction
    * - B9
      - HD3 of the schematic block at tt is -74.6 dBc, beyond the worst of 100 seeds of the DT model
        (-76.4 dBc) for that corner with the schematic's earlier edges. Slow and fast lie inside
@@ -343,6 +340,17 @@ Findings
      - the sndr runs of runs/sndr_photodiode_400m.txt beside ``python -m tinsel.study block``
        (doc/budget.md, Closed loop of the block)
      - open; traced in the repairs of the loop model
+   * - B10
+     - With the level shift of B8 first in place, Gm2's CMFB settled a common-mode current step to 5 %
+       in 6.1 ns at fast against one period (2.1 ns at tt and slow), its loop gain at fast down from
+       22.5 dB to 16.4 dB.
+     - medium
+     - Gm2's tails, their drains 0.8 V lower behind the level shift, carry 291 uA instead of 300 uA at
+       tt, and the controlled load fell from 29 uA to 19 uA at fast. The fixed loads are now sized for
+       the tails' current (copy gain 0.97), and the step settles in 1.6 ns to 2.4 ns.
+     - the CMFB rows of the cell record; tests/test_cellbench.py
+       (test_the_committed_record_meets_every_row)
+     - fixed in tinsel size
 
    * - D1
      - The quantizer input window did not fit the preamplifier's VCE limit. At +-1.0 V differential

@@ -14,8 +14,8 @@ sign-off command passes. The first block is photodiode_400m, a second-order modu
 | tinsel_dac | one 50 uA DAC slice: npn13G2 pair on an sg13_hv_nmos tail, sg13_hv_nmos cascodes with a 3 uA bleed on each source |
 | tinsel_qdac | the bias reference, tinsel_cmp, DAC1 (two slices) and DAC2 (three slices) |
 | tinsel_int1 | the first integrator: C1 on cap_cmim between the input nodes, sg13_hv_pmos loads, CMFB, clamps |
-| tinsel_gm2 | the second integrator: a degenerated npn13G2 pair cascoded into C2 and Rz, the resonator, loads, CMFB, clamps |
-| tinsel_bias | the load bias lines and common-mode references, mirrored from the ibias line |
+| tinsel_gm2 | the second integrator: followers that shift x1 one Vbe down, a degenerated npn13G2 pair cascoded into C2 and Rz, the resonator, loads, CMFB, clamps |
+| tinsel_bias | the load bias lines, the common-mode references and Gm2's cascode gate line, mirrored from the ibias line |
 | tinsel_pd400 | the block: tinsel_bias, tinsel_int1, tinsel_gm2 and tinsel_qdac wired as the loop |
 
 `tinsel size` writes these netlists from the specification specs/photodiode_400m.toml and the

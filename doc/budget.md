@@ -362,26 +362,27 @@ of the reference (0.6 mV at C1, 0.4 mV at C2).
 
 | options | maximum step | core-seconds | per microsecond | time points | x1, xc, x at the edges (units) | largest over the run (units) | accepted |
 |---|---|---|---|---|---|---|---|
-| reltol=1e-5 chgtol=1e-16 | 5p | 231.2 | 914 | 69688 | reference | reference | |
-| reltol=1e-4 chgtol=1e-16 | 100p | 66.1 | 261 | 15610 | 0.0002, 0.0056, 0.0056 | 0.0002, 0.0057, 0.0068 | yes |
-| reltol=1e-4 chgtol=1e-16 | 25p | 74.2 | 293 | 21881 | 0.0002, 0.0049, 0.0049 | 0.0002, 0.0049, 0.0056 | yes |
-| reltol=1e-3 chgtol=1e-16 | 100p | 3.9 | | stopped early | | | no |
-| reltol=1e-3 chgtol=1e-16 method=gear | 100p | 5.0 | | stopped early | | | no |
-| reltol=1e-4 chgtol=1e-16 trtol=20 | 100p | 46.0 | 182 | 11736 | 0.0002, 0.0062, 0.0062 | 0.0004, 0.0063, 0.0076 | yes |
-| reltol=1e-4 chgtol=1e-16 trtol=20 | 250p | 34.0 | 134 | 10547 | 0.0002, 0.0063, 0.0062 | 0.0004, 0.0081, 0.0081 | yes |
-| reltol=1e-4 chgtol=1e-16 trtol=20 klu | 250p | 2.1 | | stopped early | | | no |
+| reltol=1e-5 chgtol=1e-16 | 5p | 196.2 | 775 | 69673 | reference | reference | |
+| reltol=1e-4 chgtol=1e-16 | 100p | 61.9 | 245 | 15615 | 0.0000, 0.0003, 0.0003 | 0.0001, 0.0005, 0.0016 | yes |
+| reltol=1e-4 chgtol=1e-16 | 25p | 78.1 | 309 | 21894 | 0.0000, 0.0001, 0.0001 | 0.0001, 0.0003, 0.0013 | yes |
+| reltol=1e-3 chgtol=1e-16 | 100p | 11.0 | | stopped early | | | no |
+| reltol=1e-3 chgtol=1e-16 method=gear | 100p | 4.9 | | stopped early | | | no |
+| reltol=1e-4 chgtol=1e-16 trtol=20 | 100p | 49.3 | 195 | 11708 | 0.0000, 0.0006, 0.0006 | 0.0003, 0.0010, 0.0025 | yes |
+| reltol=1e-4 chgtol=1e-16 trtol=20 | 250p | 47.0 | 186 | 10558 | 0.0000, 0.0009, 0.0009 | 0.0003, 0.0025, 0.0029 | yes |
+| reltol=1e-4 chgtol=1e-16 trtol=20 klu | 250p | 2.9 | | stopped early | | | no |
 
 Run: `python -m tinsel.sndr steps --bits benches/sndr_study_bits.txt --out build/sndr/steps`,
-commit 9c82878, 2026-12-20, one core. The core-seconds include the operating-point pass of each run.
-The xc error of about 0.005 units is the same with 100 ps and 25 ps, so it comes from reltol, not
-from the step. reltol 1e-3 stops within the first 10 ns with a time step too small during a clock
-edge. KLU stops at once: its operating point needs a `.nodeset` on ibias, and with the `.nodeset` on
-every node that the bench gives it, ngspice reports that it is out of memory.
+commit 004636f, 2026-12-20, one core. The core-seconds include the operating-point pass of each run.
+reltol 1e-3 stops within the first 10 ns with a time step too small during a clock edge. KLU stops at
+once: its operating point needs a `.nodeset` on ibias, and with the `.nodeset` on every node that
+the bench gives it, ngspice reports that it is out of memory. The same study on the block before
+the level shift in front of Gm2 (commit 9c82878) accepted the same sets, with errors up to 0.0063
+units at the edges, ten times larger, which came from reltol rather than the step.
 
 The sndr testbench runs reltol 1e-4 with a 100 ps maximum step and falls back to a 25 ps step if a
-run stops early. trtol 20 with a 250 ps step is accepted by the waveforms and costs about half as
-much, but in the sndr runs at commit ea9e914 it stopped early 257 ns into the run at tt and 32 ns into
-the run at slow, so it is not used.
+run stops early. trtol 20 with a 250 ps step is accepted by the waveforms and costs a quarter less
+(half before the level shift), but in the sndr runs at commit ea9e914 it stopped early 257 ns into
+the run at tt and 32 ns into the run at slow, so it is not used.
 
 ## Run time of the block
 
@@ -445,12 +446,24 @@ times full scale) for 400 cycles and then stopped at the 400th sampling edge (`p
 after the input stops until both states stay inside their windows (4.35 units of x1, 11.1 units of
 xc) and every later block of 32 decisions has a mean within 1/8 of full scale.
 
-It does not run to its end at slow or at fast (design review B8). As soon as the first integrator
-leaves its window, the second integrator's node falls below its own window, Gm2's cascode enters
-triode and the Gm2 input transistor on the high side saturates. At slow its base sits 0.53 V below
-vcc and its collector 1.32 V below vcc, a base-collector forward bias of 0.79 V, and the transient
-stops with a time step too small during a clock edge, naming that transistor, its CMFB follower or
-the first integrator's CMFB pair.
+| corner | largest VCE | peak x1 | peak xc | recovery | core-seconds |
+|---|---|---|---|---|---|
+| slow | 1.294 V (comparator, master latch) | 12.4 units | 28.3 units | 20 cycles | 346 |
+| fast | 1.356 V (Gm2's pair, XQGB) | 13.0 units | 26.8 units | 21 cycles | 397 |
+
+Runs: `python -m tinsel.sndr --overload --corner CORNER` (as `make overload`), commit 004636f,
+2026-12-20, one core each, at the bench's first option set. In overload x1 runs to about three
+times its window and xc to two and a half times, held by the clamps, and every npn13G2 stays below
+1.4 V. The loop is back inside both windows with a settled bitstream 20 and 21 cycles after the input
+stops.
+
+Before the level shift in front of Gm2 (doc/sizing_integrators.md, Circuits) the run did not reach
+its end at slow or at fast (design review B8). As soon as the first integrator left its window, the
+second integrator's node fell below its own window, Gm2's cascode entered triode and the Gm2 input
+transistor on the high side saturated. At slow its base sat 0.53 V below vcc and its collector 1.32 V
+below vcc, a base-collector forward bias of 0.79 V, and the transient stopped with a time step too
+small during a clock edge, naming that transistor, its CMFB follower or the first integrator's CMFB
+pair. These runs traced the cause:
 
 | run | corner | option sets | where it stopped |
 |---|---|---|---|
@@ -479,9 +492,7 @@ either. Runs: `python -m tinsel.sndr
 135aa21 and with the sine before it, and copies of their decks and netlists with the options,
 limiters, cascodes and followers above (`--netlist FILE`; the copies are not committed).
 
-The fix belongs to the loop filter's headroom plan: both integrators must be held inside the range
-in which Gm2's pair and cascodes stay out of saturation, on both sides of each node. The follower
-netlist shows that the loop recovers within about 20 cycles once the pair stays out of saturation,
-and that a full Vbe of level shift moves the stress to the pair's VCE on the other side, so the
-shift must be smaller or the cascode gates must move down with it. The vce_overload
-row stays pending until the overload run ends.
+The followers alone, a full Vbe of shift, let the loop recover but moved the stress to the pair's VCE
+on the other side (1.53 V and 1.64 V). With the cascode gates 0.35 V below vcc as well, the pair's
+VCE in overload falls back under 1.4 V, and at rest the pair runs at 0.66 V to 0.88 V of VCE over the
+corners instead of about 0.3 V.
