@@ -72,7 +72,7 @@ Findings
        ``minutes`` set per testbench, a run-time estimate on tinsel_qdac.
      - CI time printed by .ci/run; the estimate in doc/budget.md
      - estimate made on the extracted tinsel_qdac: 20 to 27 core-minutes for the comparator and
-       DAC slices alone at reltol 1e-4; the schematic block takes 31 to 34 core-minutes a run
+       DAC slices alone at reltol 1e-4; the schematic block takes 35 to 39 core-minutes a run
        at the tolerance that R4 accepted (doc/budget.md, Run time of the block); still open
    * - R6
      - The hrz branch was solved with DAC1's delay, although its edges come from another path.
@@ -328,15 +328,17 @@ Findings
        of the cell record (``--cell-benches``)
      - fixed in tinsel_gm2 and tinsel_bias; the vce_overload row waits for the extraction
    * - B9
-     - HD3 of the schematic block at tt is -74.6 dBc, beyond the worst of 100 seeds of the DT model
-       (-76.4 dBc) for that corner with the schematic's earlier edges. Slow and fast lie inside
-       their spreads.
+     - HD3 of the schematic block is -72.0 dBc at tt and -70.9 dBc at slow, beyond the worst of 100
+       seeds of the DT model (-76.4 dBc and -76.5 dBc) for those corners with the schematic's earlier
+       edges. Before the level shift of B8 only tt lay outside (-74.6 dBc). The peak x1 at slow
+       and the peak xc at fast lie 2 % to 3 % outside the model's spread as well.
      - low
-     - The first suspect is Gm2's static curve (2.8 % to 4.4 % from its line at the x1 window's
-       edge), which the DT model lacks. The repairs of the loop model give the DT model the measured
-       cells and compare this run again. HD3 keeps 6.6 dB to R3's allowance of -68 dBc at tt. At fast
-       it reads -67.3 dBc, above the allowance but inside the model's own spread (mean -68.8 dBc),
-       which points at the loop's coefficients at that corner rather than at the transistors.
+     - Open. The suspects are the level-shift followers and Gm2's static curve (1.9 % to 3.2 % from
+       its line at the x1 window's edge), which the DT model lacks. The repairs of the loop model
+       give the DT model the measured cells and compare these runs again. HD3 keeps 2.9 dB to 4 dB
+       to R3's allowance of -68 dBc at tt and slow. At fast it reads -67.9 dBc, above the allowance
+       but inside the model's own spread (mean -68.8 dBc), which points at the loop's coefficients
+       at that corner rather than at the transistors.
      - the sndr runs of runs/sndr_photodiode_400m.txt beside ``python -m tinsel.study block``
        (doc/budget.md, Closed loop of the block)
      - open; traced in the repairs of the loop model
@@ -392,7 +394,7 @@ Findings
      - The sndr run is held to 10 core-minutes, measured first on the schematic block; the
        inner-DAC-sign fault runs at one corner; the delay testbench drops to 60 core-seconds a run.
      - the closed loop of the schematic block (doc/budget.md, Run time of the block)
-     - open: the schematic block already costs 178 to 192 core-seconds per microsecond, tinsel_qdac
+     - open: the schematic block already costs 200 to 223 core-seconds per microsecond, tinsel_qdac
        alone 86; no tolerance or solver setting closes the gap, so fewer devices in the comparator
        and DAC drive, or a sign-off that runs slow and fast at review, must be chosen
    * - D5

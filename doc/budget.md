@@ -303,17 +303,19 @@ spectrum.py, the DT model's own code. The run fails if it ends early, if a decis
 
 | corner | SNDR | HD2 | HD3 | vcc current | largest VCE | peak x1 | peak xc | peak x | core-seconds | time points |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 59.95 dB | -76.0 dBc | -74.6 dBc | 5.807 mA | 1.285 V (comparator, master latch) | 2.39 | 3.62 | 3.63 | 1910 | 566,521 |
-| slow | 60.08 dB | -77.1 dBc | -80.2 dBc | 5.794 mA | 1.286 V (master latch) | 2.36 | 2.93 | 3.16 | 1883 | 559,695 |
-| fast | 58.61 dB | -70.4 dBc | -67.3 dBc | 5.790 mA | 1.334 V (slave latch) | 2.71 | 5.73 | 5.73 | 2025 | 560,683 |
+| tt | 59.52 dB | -72.9 dBc | -72.0 dBc | 5.889 mA | 1.284 V (comparator, master latch) | 2.51 | 3.93 | 3.94 | 2178 | 565,652 |
+| slow | 58.00 dB | -75.7 dBc | -70.9 dBc | 5.870 mA | 1.286 V (master latch) | 2.42 | 3.09 | 3.26 | 2111 | 558,848 |
+| fast | 59.76 dB | -72.2 dBc | -67.9 dBc | 5.878 mA | 1.335 V (slave latch) | 2.54 | 5.04 | 5.04 | 2357 | 560,211 |
 
-Runs: `make sndr` (`python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER`, one core each),
-tt and slow at commit ea9e914 and fast at commit 7dbe478, 2026-12-20, collected into
-runs/sndr_photodiode_400m.txt. All three ran with reltol 1e-4 and a 100 ps maximum step. At tt and slow the
-first option set of that commit (trtol 20, 250 ps) had stopped early and cost 42 and 5 core-seconds
-more. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts of a unit at tt) over
-the measured cycles. The states stay inside their windows (4.35 and 11.1 units), so each run also
-bounds MSA from below at -4 dBFS.
+Runs: `python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER` (as `make sndr`), one core
+each, commit 004636f, 2026-12-20, collected into runs/sndr_photodiode_400m.txt, all at reltol 1e-4
+with a 100 ps maximum step. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts
+of a unit at tt) over the measured cycles. The states stay inside their windows (4.35 and 11.1 units),
+so each run also bounds MSA from below at -4 dBFS.
+
+The block before the level shift in front of Gm2 (design review B8) gave 59.95 dB, 60.08 dB and
+58.61 dB, HD3 of -74.6 dBc, -80.2 dBc and -67.3 dBc, and peak x1 of 2.39, 2.36 and 2.71 at tt, slow
+and fast (commits ea9e914 and 7dbe478).
 
 The DT model of the same loop (the loop file), with the extraction's measured pulses moved earlier by
 the difference between the extracted and the schematic delay of each corner (111.7 ps, 127.8 ps and
@@ -329,24 +331,27 @@ the difference between the extracted and the schematic delay of each corner (111
 Run: `python -m tinsel.study block --earlier tt=111.7,slow=127.8,fast=95`, commit 7422247,
 2026-12-20, the rows "ps earlier" without skew. Neither model nor transient has noise or jitter.
 
-Every SNDR lies inside the model's spread: tt 0.7 sigma below its mean, slow 1.1 sigma above, fast
-0.3 sigma below. HD2, the peak states at tt and fast and HD3 at slow and fast lie inside too. Two
-figures lie just outside:
+Every SNDR lies inside the model's spread: tt 1.1 sigma below its mean, slow 0.4 sigma below, fast
+0.7 sigma above. HD2 lies inside at every corner, and so do the peaks at tt. Four figures lie
+outside:
 
-- HD3 at tt is -74.6 dBc against a worst of -76.4 dBc over the 100 seeds (design review B9). The first
-  suspect is Gm2's static curve, which the model lacks. HD3 at fast (-67.3 dBc) sits above the
-  -68 dBc allowance of design review R3, where the model's own mean is -68.8 dBc. A single run
-  reads HD3 loosely: the fast run of the same deck without the first pass (operating point from the
-  common-mode guesses, 2026-12-20) gave 58.28 dB, -67.0 dBc of HD2 and -75.4 dBc of HD3 with the same
-  peaks to 0.01 %.
-- The peak x1 at slow is 2.36 units against the model's greatest of 2.35. The step testbench
-  measured V1 at slow at 0.918 of its tt value against the kit's 0.909 (doc/sizing_photodiode_400m.md),
-  so the transistor's x1 in nominal units runs 1 % above the model's, more than the 0.5 % by which the
-  peak lies outside.
+- HD3 at tt (-72.0 dBc) and at slow (-70.9 dBc) is larger than the worst of the 100 seeds (-76.4 dBc
+  and -76.5 dBc; design review B9). Before the level shift tt was outside by less (-74.6 dBc) and slow
+  inside, so the followers in front of Gm2 may add some. HD3 at fast (-67.9 dBc) lies inside the
+  model's spread but just above the -68 dBc allowance of design review R3, where the model's own
+  mean is -68.8 dBc. A single run reads HD3 loosely: the fast run before the level shift, repeated
+  with only the operating-point guesses changed, moved by 8 dB (-67.3 dBc and -75.4 dBc).
+- The peak x1 at slow is 2.42 units against the model's greatest of 2.35. The step testbench measured
+  V1 at slow at 0.920 of its tt value against the kit's 0.909 (doc/sizing_photodiode_400m.md), which
+  explains 1 % of the 3 %.
+- The peaks of xc and x at fast (5.04 units) lie below the model's least (5.15 and 5.19), 2 % low.
+
+The DT model takes the measured cells in the repairs of the loop model, which compare these runs
+again.
 
 The vcc current of each run agrees with the sum of the operating-point currents of tinsel_qdac and the
 loop filter's cells (runs/vce_photodiode_400m.txt and runs/cells_photodiode_400m.txt) plus the 50 uA of
-ibias within 0.05 % (5.809 mA, 5.796 mA and 5.792 mA); a test holds it to 2 %. Each peak state is
+ibias within 0.05 % (5.891 mA, 5.871 mA and 5.880 mA); a test holds it to 2 %. Each peak state is
 checked inside the run against ngspice's own maximum and minimum of the same node difference divided
 by the volts per unit, to 0.1 %.
 
@@ -386,8 +391,8 @@ the run at tt and 32 ns into the run at slow, so it is not used.
 
 ## Run time of the block
 
-One sndr run of the schematic block (4224 cycles, 10.56 us) costs 31 to 34 core-minutes at the
-accepted setting (Closed loop of the block). That is 178 to 192 core-seconds per microsecond against the 57
+One sndr run of the schematic block (4224 cycles, 10.56 us) costs 35 to 39 core-minutes at the
+accepted setting (Closed loop of the block). That is 200 to 223 core-seconds per microsecond against the 57
 that design review D4 allows the extracted block. The time was traced with probes (decks not
 committed): 250 ns copies (100 cycles) of an early tt deck of this bench, with the same options,
 input and operating-point guesses, each option set run beside a baseline on another core, because
@@ -422,14 +427,14 @@ Three corners of the extracted block would therefore cost far more than CI allow
 alone costs 86 core-seconds per microsecond on the schematic, above the 57 allowed for the whole
 extracted block, and extraction raised its cost by about 2 times. Taking tinsel_qdac's share of each
 iteration (0.42 ms of 1.0 ms) twice and the rest once, the extracted block would need about 1.4 times
-the schematic's time per microsecond at the same time points, about 44 to 48 core-minutes a run, and
+the schematic's time per microsecond at the same time points, about 49 to 55 core-minutes a run, and
 more if the slower extracted edges add time points.
 
 | part of CI | minutes on 2 cores |
 |---|---|
 | the plan (design review D4): sndr at three corners in two rounds of 10 core-minutes | 20 |
-| sndr at three corners on the schematic, as measured (two rounds) | 64 to 68 |
-| sndr at three corners after extraction, estimated (two rounds) | 88 to 96 |
+| sndr at three corners on the schematic, as measured (two rounds) | 72 to 79 |
+| sndr at three corners after extraction, estimated (two rounds) | 98 to 110 |
 
 No tolerance or solver setting closes that gap: the cheapest accepted set saves a third to a half and
 does not finish every run. The levers left are in the circuit and the flow, and they belong to the
