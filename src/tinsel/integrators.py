@@ -110,7 +110,7 @@ class IntegratorChoices:
         3e-6, "uA", "each DAC slice's bleed on each output, which the loads also carry")
     cascode_width: float = choice(48.0, "um", "Gm2 cascodes")
     cascode2_gate_below_vcc: float = choice(
-        0.35, "V", "Gm2's cascode gates, on a tap of the common-mode reference string; with the level shift it "
+        0.35, "V", "Gm2's cascode gates, on a string of their own in tinsel_bias; with the level shift it "
                    "keeps Gm2's pair out of saturation and under 1.4 V of VCE when an overload drives x1 to its "
                    "clamp (design review B8)")
     cascode2_gate_bypass: float = choice(

@@ -3,9 +3,7 @@ import hashlib
 import math
 import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, replace
 from datetime import date
@@ -31,8 +29,8 @@ WAVE = "sndr_wave.txt"
 COLUMNS = ("out", "clk", "x1", "xc", "x", "ivcc")
 INTEGRATOR_NODES = {"x2p": "x2p", "x2n": "x2n", "za": "xgm2.za", "zb": "xgm2.zb"}
 # Option sets tried in turn until a run ends: (options, maximum step), each accepted by the time-step study
-# (doc/budget.md, Time step of the block). trtol=20 with a 250 ps step is a third cheaper and was accepted
-# too, but it stopped early within 260 ns of the sndr run at tt and slow, so it is not among them.
+# (doc/budget.md, Time step of the block). trtol=20 with a 250 ps step is cheaper and was accepted too, but
+# it stopped early within 260 ns of the sndr run at tt and slow, so it is not among them.
 ATTEMPTS = (("reltol=1e-4 chgtol=1e-16", "100p"), ("reltol=1e-4 chgtol=1e-16", "25p"))
 CHEAPER = ("reltol=1e-4 chgtol=1e-16 trtol=20", "250p")
 PATTERN_PINS = ("qinp", "qinn")
@@ -399,23 +397,13 @@ def figures(time, columns, run, bench, vce):
 
 def run_deck(deck, timeout=TIMEOUT):
     """Runs ngspice on deck in its folder; returns the log text and the CPU seconds it took."""
-    log = deck.with_suffix(".out")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        with log.open("w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                  stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {timeout} s; see {log}") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {log}")
-    return log.read_text(), cpu
+        return closedloop.run_deck(deck, timeout)
+    except closedloop.BenchError as error:
+        raise BenchError(str(error)) from None
 
 
-def stopped_early(log_text):
-    return any(mark in log_text for mark in delay.ABORTED)
+stopped_early = closedloop.stopped_early
 
 
 def first_pass(run, bench, netlist, header, vdd, folder, pattern=None):

@@ -126,7 +126,7 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 | copy gain | 1.05 | current of a bias copy over ibias, raised by its 2.2 V to 2.5 V of drain voltage; it sets the reference string and the loads' diodes |
 | bleed current | 3 uA | each DAC slice's bleed on each output, which the loads also carry |
 | cascode width | 48 um | Gm2 cascodes |
-| cascode2 gate below vcc | 0.35 V | Gm2's cascode gates, on a tap of the common-mode reference string; with the level shift it keeps Gm2's pair out of saturation and under 1.4 V of VCE when an overload drives x1 to its clamp (design review B8) |
+| cascode2 gate below vcc | 0.35 V | Gm2's cascode gates, on a string of their own in tinsel_bias; with the level shift it keeps Gm2's pair out of saturation and under 1.4 V of VCE when an overload drives x1 to its clamp (design review B8) |
 | cascode2 gate bypass | 1000 fF | from vcc to the cascode gates' line, which x2's common mode would move through the cascodes' gate capacitance |
 | level shift current | 20 uA | each npn13G2 follower that shifts x1 down one Vbe to Gm2's bases |
 | level shift drop | 0.5 V | below vcc at the level-shift followers' collectors, which keeps their VCE under 1.4 V with x1 on its clamp at fast and their base-collector junction off at the top of an overload |
