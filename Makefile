@@ -10,7 +10,7 @@ DESIGN_CORNERS ?= tt,slow,fast
 JOBS ?= 2
 BENCH_CORE ?= 0
 
-.PHONY: demo check netlists records layout signoff venv clean runtime design benchmark sndr sndr-probe overload
+.PHONY: demo check netlists records layout signoff venv clean runtime design benchmark sndr sndr-probe overload startup
 
 demo: venv netlists layout signoff
 
@@ -63,6 +63,21 @@ overload: venv
 	  $(VENV)/bin/python -m tinsel.sndr --overload --corner $$corner --out build/sndr/overload_$$corner & \
 	done; \
 	wait
+
+# The start-up runs of the block at three corners and their record: ibias taken to zero for 200 ns and
+# brought back over 1 us (the vce_startup row's run) or in 5 ns, and the supply ramped from zero in 20 ns,
+# 200 ns, 500 ns and 1 us; about 80 core-minutes (doc/budget.md, Start-up of the block)
+STARTUP_CORNERS ?= tt slow fast
+STARTUP_RUNS = startup:--rise=1e-6 startup_step:--rise=5e-9 ramp_20ns:--ramp=20e-9 ramp_200ns:--ramp=200e-9 \
+  ramp_500ns:--ramp=500e-9 ramp_1us:--ramp=1e-6
+startup: venv
+	@mkdir -p build/startup
+	for run in $(STARTUP_RUNS); do for corner in $(STARTUP_CORNERS); do \
+	  echo "$(VENV)/bin/python -m tinsel.startup --name $${run%%:*} $${run#*:} --corner $$corner \
+	    --out build/startup/$${run%%:*}_$$corner > build/startup/$${run%%:*}_$$corner.txt 2>&1"; \
+	done; done | xargs -P $(JOBS) -I{} sh -c {}
+	$(VENV)/bin/python -m tinsel.sndr record $(foreach run,$(STARTUP_RUNS),$(STARTUP_CORNERS:%=build/startup/$(firstword $(subst :, ,$(run)))_%)) \
+	  --out runs/startup_photodiode_400m.txt
 
 # The first 20 cycles of the sndr testbench at tt, which CI runs (about 15 core-seconds)
 sndr-probe: venv

@@ -17,20 +17,18 @@
 
 * SUPPLIES AND REFERENCE
 * ibias is drawn from vcc, so the mean vcc current includes the bias reference.
-Vvcc vcc 0 {vdd}
+@SUPPLY@
 Vvss vss 0 0
-Iref vcc ibias 50u
+@IBIAS@
 
 * CML CLOCK, CLKP RISING IS THE SAMPLING EDGE, FIRST RISING EDGE AT TCLK + PERIOD
-Vclkp clkp 0 PULSE({vdd} {vdd-vswing} {tclk+0.5*period-0.5*edge} {edge} {edge} {0.5*period-edge} {period})
-Vclkn clkn 0 PULSE({vdd-vswing} {vdd} {tclk+0.5*period-0.5*edge} {edge} {edge} {0.5*period-edge} {period})
+@CLOCK@
 
 * FIRST DECISION AND EMPTY INTEGRATORS
-* The master latch, holding while clkp is high, starts from a low decision (x2p below x2n). In the
-* operating point a 1 S servo holds each integrator's differential voltage at zero, so the held DAC
+@INITIAL@
+* In the operating point a 1 S servo holds each integrator's differential voltage at zero, so the held DAC
 * current does not rail the nodes; the servos let go at the first time step and the common modes are the
 * cells' own.
-.ic v(@MASTER_P@)={vdd-0.3} v(@MASTER_N@)={vdd}
 Bservo1 iinp iinn I = (time < 1f ? 1 : 0) * v(iinp, iinn)
 Bservo2 @X2P@ @X2N@ I = (time < 1f ? 1 : 0) * v(@X2P@, @X2N@)
 * Newton's first guess: the integrator nodes at their common-mode references in the first pass, which
@@ -42,8 +40,8 @@ Bservo2 @X2P@ @X2N@ I = (time < 1f ? 1 : 0) * v(@X2P@, @X2N@)
 * Each source sinks the photocurrent and half of the differential signal, so a positive signal raises iinp
 * and its differential current into the block is amplitude x full_scale x sin. The overload run holds
 * the peak of its sine instead and stops it at t_off over about 20 ps.
-Binp iinp 0 I = i_photo - 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@
-Binn iinn 0 I = i_photo + 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@
+Binp iinp 0 I = (i_photo - 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@) * @INPUT_SCALE@
+Binn iinn 0 I = (i_photo + 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@) * @INPUT_SCALE@
 Cinp iinp 0 {c_in}
 Cinn iinn 0 {c_in}
 

@@ -6,7 +6,8 @@
 * when an overload drives x1 to its clamp.
 XQSA fs x1p sa vss npn13G2 Nx=1
 XQSB fs x1n sb vss npn13G2 Nx=1
-XRFS vcc fs vss rppd w=1u l=48.095u b=0 m=1
+XRFS vcc fs vss rppd w=1u l=17.341u b=0 m=1
+XRFT fs vss vss rppd w=1u l=127.414u b=0 m=1
 XMSA sa vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 XMSB sb vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 

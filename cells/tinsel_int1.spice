@@ -16,7 +16,8 @@ XQFR fc vcm1 fr vss npn13G2 Nx=1
 XMFP fp vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 XMFN fn vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 XMFR fr vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
-XRFC vcc fc vss rppd w=1u l=39.711u b=0 m=1
+XRFC vcc fc vss rppd w=1u l=20.276u b=0 m=1
+XRFD fc vss vss rppd w=1u l=148.695u b=0 m=1
 XRAP fp cm vss rppd w=1u l=57.768u b=0 m=1
 XRAN fn cm vss rppd w=1u l=57.768u b=0 m=1
 XQCA qx cm cea vss npn13G2 Nx=1

@@ -56,6 +56,52 @@ def test_the_block_wires_the_loop_of_the_plan():
         assert calls[name][:3] == ["vcc", "vss", "ibias"]  # vbn is the gate line of the ibias diode
 
 
+def resistors(text):
+    """{name: (plus, minus, length in um)} of the rppd in a cell's text."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].startswith("XR") and words[4] == "rppd":
+            length = float(re.search(r" l=([0-9.]+)u", line)[1])
+            found[words[0]] = (words[1], words[2], length)
+    return found
+
+
+@pytest.mark.parametrize("cell, pair, current, drop", [("tinsel_gm2", ("XRFS", "XRFT"), 40e-6, 0.56),
+                                                       ("tinsel_int1", ("XRFC", "XRFD"), 60e-6, 0.68)])
+def test_a_divided_collector_line_holds_its_drop_with_and_without_current(cell, pair, current, drop):
+    """By hand, from the written lengths: the divider's open-circuit level is 0.4 V below vcc, and its
+    Thevenin resistance adds the drop of the nominal tail current."""
+    sizing = size.size(spec.read(SPEC), solution.read(LOOP))
+    text = size.netlist_texts(sizing)[cell]
+    found = resistors(text)
+    (plus, middle, top), (middle_again, minus, bottom) = found[pair[0]], found[pair[1]]
+    assert (plus, middle, minus) == ("vcc", middle_again, "vss")
+    sheet, vcc = sizing.loop_filter.sheet, 3.3
+    upper = sheet * top / 1.006 + 2 * 35e-6 / 1e-6
+    lower = sheet * bottom / 1.006 + 2 * 35e-6 / 1e-6
+    assert vcc * upper / (upper + lower) == pytest.approx(0.4, abs=2e-3)
+    assert vcc * upper / (upper + lower) + current * upper * lower / (upper + lower) == pytest.approx(drop, abs=2e-3)
+
+
+def test_gm2_s_cmfb_line_stays_one_resistor():
+    text = size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP)))["tinsel_gm2"]
+    found = resistors(text)
+    assert found["XRFC"][:2] == ("vcc", "fc") and "XRFD" not in found
+
+
+def test_an_unbiased_drop_at_or_past_the_biased_drop_fails():
+    sizing = size.size(spec.read(SPEC), solution.read(LOOP))
+    choices = replace(size.integrators.INTEGRATOR_CHOICES, unbiased_drop=0.56)
+    with pytest.raises(size.SizeError, match="is not between 0 and the biased drop"):
+        size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, choices, True)
+    with pytest.raises(size.SizeError, match="is not between 0 and the biased drop"):
+        size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, replace(choices, unbiased_drop=0),
+                            True)
+    choices = replace(choices, unbiased_drop=0.5)
+    assert len(size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, choices, True)) == 2
+
+
 def test_the_top_cell_takes_the_specification_s_name(tmp_path):
     second = size.size(spec.read(SECOND), solution.read(loop_file(tmp_path, dac1=3, dac2=5, name="second.toml")))
     texts = size.netlist_texts(second)

@@ -106,8 +106,10 @@ def test_the_template_is_filled_completely(block, tmp_path):
     assert deck.count("meas tran vce_") == 44
     assert "let d_vce_xdut_xqdac_xdac2c_xqb = v(xdut.xqdac.xdac2c.coln) - v(xdut.xqdac.xdac2c.tail)" in deck
     assert "Iref vcc ibias 50u" in deck
-    assert "I = i_photo - 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * 1" in deck
+    assert "I = (i_photo - 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * 1) * 1" in deck
     assert ".param edge=3e-11" in deck and "{tclk+0.5*period-0.5*edge} {edge} {edge}" in deck
+    assert "Vvcc vcc 0 {vdd}\n" in deck and "Vclkp clkp 0 PULSE({vdd} {vdd-vswing} " in deck
+    assert "Rclkp" not in deck and "Vphase" not in deck
 
 
 def test_the_overload_deck_stops_its_input(block, tmp_path):
@@ -116,7 +118,7 @@ def test_the_overload_deck_stops_its_input(block, tmp_path):
     assert f".param t_off={sndr.edge_time(400):.9g}" in deck
     assert "tanh((time - t_off)" in deck
     assert ".param amplitude=1.41253754" in deck
-    assert "I = i_photo - 0.5 * amplitude * full_scale * 1 * 0.5 * (1 - tanh(" in deck
+    assert "I = (i_photo - 0.5 * amplitude * full_scale * 1 * 0.5 * (1 - tanh(" in deck
 
 
 # WAVEFORMS
@@ -380,7 +382,10 @@ def test_an_unfinished_or_garbled_run_fails(tmp_path):
     with pytest.raises(sndr.BenchError, match="given twice"):
         sndr.read_figures(run_folder(tmp_path / "b", lines=("sndr_db = 57.2", "sndr_db = 56.0")))
     with pytest.raises(sndr.BenchError, match="does not name the bench"):
-        sndr.read_figures(run_folder(tmp_path / "c", bench="noise"))
+        sndr.read_figures(run_folder(tmp_path / "c", bench="noise run"))
+    with pytest.raises(sndr.BenchError, match="does not name the bench"):
+        sndr.read_figures(run_folder(tmp_path / "d", bench="Ramp-20ns"))
+    assert sndr.read_figures(run_folder(tmp_path / "e", bench="ramp_20ns"))[:2] == ("ramp_20ns", "tt")
 
 
 def test_a_garbled_record_fails(tmp_path):
@@ -457,5 +462,5 @@ def test_the_block_current_is_the_sum_of_the_cells_operating_points(corner):
 
 def test_the_sum_of_the_operating_points_tells_a_factor_of_two_and_a_sign():
     total = operating_point_current_ma("tt")
-    assert 5.6 < total < 6.0
+    assert 5.8 < total < 6.3
     assert 2 * total != pytest.approx(total, rel=0.02) and -total != pytest.approx(total, rel=0.02)

@@ -275,3 +275,36 @@ def test_parse_number(text, value):
 def test_parse_number_refuses_garbled(text):
     with pytest.raises(spice.NetlistError, match="not a number"):
         spice.parse_number(text)
+
+
+def test_read_vce_reads_the_measures_of_one_suffix_in_either_order():
+    probes = [spice.Probe("xdut.xq1", "a", "b"), spice.Probe("xdut.xq2", "c", "d")]
+    for values in ([1.2, 1.6], [1.6, 1.2]):
+        log = make_log([("vce_xdut_xq1", 1.9), ("vce_xdut_xq2", 1.0),
+                        ("vce_xdut_xq1_bias_zero", values[0]), ("vce_xdut_xq2_bias_zero", values[1])])
+        worst = spice.read_vce(log, probes, "_bias_zero")
+        assert worst == (1.6, "xdut.xq2" if values[1] > values[0] else "xdut.xq1")
+        assert spice.read_vce(log, probes) == (1.9, "xdut.xq1")
+
+
+def test_read_vce_of_a_suffix_that_was_not_measured_fails():
+    probes = [spice.Probe("xdut.xq1", "a", "b")]
+    with pytest.raises(spice.NetlistError, match="vce_xdut_xq1_bias_rising"):
+        spice.read_vce(make_log([("vce_xdut_xq1", 1.0), ("vce_xdut_xq1_bias_zero", 1.1)]), probes, "_bias_rising")
+
+
+MIXED = """.subckt tinsel_qdac vcc vss inp
+XQ1 xcmp_map inp xcmp_tail vss npn13G2
+.ends tinsel_qdac
+.subckt tinsel_pd400 vcc vss inp
+XQDAC vcc vss inp tinsel_qdac
+.ends tinsel_pd400
+"""
+
+
+def test_inner_net_reaches_a_flat_extraction_inside_a_schematic():
+    subcircuits = spice.read_netlist(MIXED)
+    assert spice.inner_net(subcircuits, "tinsel_pd400", "xqdac.xcmp.map") == "xdut.xqdac.xcmp_map"
+    assert spice.inner_net(subcircuits, "tinsel_qdac", "xcmp.map") == "xdut.xcmp_map"
+    with pytest.raises(spice.NetlistError, match="net xqdac.xcmp.man is not in tinsel_pd400"):
+        spice.inner_net(subcircuits, "tinsel_pd400", "xqdac.xcmp.man")

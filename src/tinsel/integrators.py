@@ -119,8 +119,16 @@ class IntegratorChoices:
     level_shift_current: float = choice(
         20e-6, "uA", "each npn13G2 follower that shifts x1 down one Vbe to Gm2's bases")
     level_shift_drop: float = choice(
-        0.5, "V", "below vcc at the level-shift followers' collectors, which keeps their VCE under 1.4 V with x1 "
-                  "on its clamp at fast and their base-collector junction off at the top of an overload")
+        0.56, "V", "below vcc at the level-shift followers' collectors with their nominal tail current (0.59 V at "
+                   "tt, where the tails carry 17 % more), which keeps their VCE under 1.4 V with x1 on its clamp "
+                   "at fast and their base-collector junction off at the top of an overload")
+    cmfb1_follower_drop: float = choice(
+        0.68, "V", "below vcc at the first integrator's CMFB followers' collectors with their nominal tail current "
+                   "(0.72 V at tt), the level that follower drop gives without the divider")
+    unbiased_drop: float = choice(
+        0.4, "V", "below vcc with ibias absent, at the collector lines of the level shift and of the first "
+                  "integrator's CMFB followers, from a divider of rppd; it keeps their VCE under 1.4 V while the "
+                  "photocurrent holds x1 on its clamp (start-up testbench)")
     cascode_length: float = choice(0.45, "um", "Gm2 cascodes")
     clamp1_width: float = choice(16.0, "um", "first integrator clamps, gate and drain on vcc")
     clamp2_width: float = choice(40.0, "um", "Gm2 clamps, gate and drain on vcc, strong enough to hold a node "
@@ -187,6 +195,7 @@ class Values:
     rows: list  # (value, formula, inputs, result)
     sheet: float  # ohm per square of rppd at tt
     area: float  # F per um2 of cap_cmim at tt
+    vcc: float  # V, the specification's supply
 
 
 def emitter_resistance(current, choices):
@@ -266,4 +275,4 @@ def values(spec, solution, choices=INTEGRATOR_CHOICES, pdk_root=None):
     ]
     return Values(ts, i_dac1, i_dac2, c_in, spec.photocurrent_a, v1, v_unit, c1, c2, gm2, degeneration, rz, resonator,
                   resonator_degeneration, c1_side, c2_side, degeneration_length, rz_length, resonator_length, drawn,
-                  rows, sheet, area)
+                  rows, sheet, area, spec.vcc_v)

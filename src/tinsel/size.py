@@ -266,12 +266,30 @@ def feedback(choices, index):
                                                                      "diode_width", "averaging_capacitance")))
 
 
-def common_mode_feedback(nodes, reference, loop, area, sheet, choices):
+def collector_line(names, node, drop, current, values, choices, divided):
+    """Resistors that hold node drop below vcc while it carries current: one from vcc, or, where divided, a
+    divider from vcc to vss that also holds it choices.unbiased_drop below vcc (at the specification's vcc)
+    with no current at all."""
+    c, wide = choices, choices.wide_resistor_width
+    if not divided:
+        return (resistor(names[0], "vcc", node, wide, integrators.rppd_length(drop / current, wide, values.sheet)),)
+    ratio = c.unbiased_drop / values.vcc
+    if not 0 < c.unbiased_drop < drop:
+        raise SizeError(f"the drop with ibias absent, {c.unbiased_drop:g} V, is not between 0 and the biased "
+                        f"drop {drop:g} V")
+    parallel = (drop - c.unbiased_drop) / current
+    return (resistor(names[0], "vcc", node, wide, integrators.rppd_length(parallel / (1 - ratio), wide, values.sheet)),
+            resistor(names[1], node, "vss", wide, integrators.rppd_length(parallel / ratio, wide, values.sheet)))
+
+
+def common_mode_feedback(nodes, reference, loop, values, choices, divided=False):
     """Followers average the two nodes, a pair compares the average with a replica of the reference, and a
-    diode mirrors the pair's output into one controlled load on each node."""
+    diode mirrors the pair's output into one controlled load on each node. divided: the followers' collector
+    line keeps a drop with ibias absent (collector_line), cmfb1_follower_drop with their current."""
     c = choices
     p, n = nodes
     wide = c.wide_resistor_width
+    area, sheet = values.area, values.sheet
     averaging = integrators.rppd_length(loop.averaging, wide, sheet)
     shift = integrators.rppd_length(c.cmfb_collector_drop / (loop.tail / 2), wide, sheet)
     bypass = ()
@@ -282,8 +300,8 @@ def common_mode_feedback(nodes, reference, loop, area, sheet, choices):
         hbt("XQFP", "fc", p, "fp"), hbt("XQFN", "fc", n, "fn"), hbt("XQFR", "fc", reference, "fr"),
         tail("XMFP", "fp", c.follower_current), tail("XMFN", "fn", c.follower_current),
         tail("XMFR", "fr", c.follower_current),
-        resistor("XRFC", "vcc", "fc", wide,
-                 integrators.rppd_length(c.follower_drop / (3 * c.follower_current), wide, sheet)),
+        *collector_line(("XRFC", "XRFD"), "fc", c.cmfb1_follower_drop if divided else c.follower_drop,
+                        3 * c.follower_current, values, c, divided),
         resistor("XRAP", "fp", "cm", wide, averaging), resistor("XRAN", "fn", "cm", wide, averaging), *bypass,
         hbt("XQCA", "qx", "cm", "cea"), hbt("XQCB", "qy", "fr", "ceb"),
         resistor("XRSX", "cx", "qx", wide, shift), resistor("XRSY", "cy", "qy", wide, shift),
@@ -312,7 +330,7 @@ def first_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
             capacitor("XC1", "x1p", "x1n", values.c1_side),)),
         Group("LOADS", (), (pmos("XMLP", "x1p", "vbp1", "vcc", width, c.load1_length, fingers),
                             pmos("XMLN", "x1n", "vbp1", "vcc", width, c.load1_length, fingers))),
-        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, values.area, sheet, c),
+        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, values, c, divided=True),
         Group("CLAMPS", ("Each clamp starts to conduct about 0.3 V below the window's bottom.",), (
             nmos("XMKP", "vcc", "vcc", "x1p", c.clamp1_width, c.clamp_length),
             nmos("XMKN", "vcc", "vcc", "x1n", c.clamp1_width, c.clamp_length))),
@@ -328,12 +346,11 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     fingers = pmos_fingers(width, c.load2_overdrive_width / copies(c.load2_bias_current))
     cascode_fingers = tail_fingers(c.cascode_width)
     wide = c.wide_resistor_width
-    shift_drop = integrators.rppd_length(c.level_shift_drop / (2 * c.level_shift_current), wide, sheet)
     return Cell("tinsel_gm2", ("vcc", "vss", "vbn", "vbp2", "vcm2", "vcas2", "x1p", "x1n", "x2p", "x2n"), (
         Group("LEVEL SHIFT", ("Followers put Gm2's bases one Vbe below x1, so its pair stays out of saturation",
                               "when an overload drives x1 to its clamp."), (
             hbt("XQSA", "fs", "x1p", "sa"), hbt("XQSB", "fs", "x1n", "sb"),
-            resistor("XRFS", "vcc", "fs", wide, shift_drop),
+            *collector_line(("XRFS", "XRFT"), "fs", c.level_shift_drop, 2 * c.level_shift_current, values, c, True),
             tail("XMSA", "sa", c.level_shift_current), tail("XMSB", "sb", c.level_shift_current))),
         Group("TRANSCONDUCTOR", (), (
             hbt("XQGA", "ga", "sa", "ea"), hbt("XQGB", "gb", "sb", "eb"),
@@ -353,7 +370,7 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
             tail("XMRTA", "ra", c.resonator_tail), tail("XMRTB", "rb", c.resonator_tail))),
         Group("LOADS", (), (pmos("XMLP", "x2p", "vbp2", "vcc", width, c.load2_length, fingers),
                             pmos("XMLN", "x2n", "vbp2", "vcc", width, c.load2_length, fingers))),
-        common_mode_feedback(("x2p", "x2n"), "vcm2", loop, values.area, sheet, c),
+        common_mode_feedback(("x2p", "x2n"), "vcm2", loop, values, c),
         Group("CLAMPS", (), (nmos("XMKP", "vcc", "vcc", "x2p", c.clamp2_width, c.clamp_length),
                              nmos("XMKN", "vcc", "vcc", "x2n", c.clamp2_width, c.clamp_length))),
     ))

@@ -76,6 +76,9 @@ class Run:
     off: int = 0  # 0: the input runs to the end
     total: int = 0  # 0: settle + points
     edge: float = CLOCK_EDGE  # rise and fall time of the clock
+    clock_resistance: float = 0.0  # ohm in series with each clock source; 0: none
+    bias: tuple = ()  # (time, A) points of ibias; (): BIAS_CURRENT throughout
+    ramp: float = 0.0  # s of a linear supply ramp from zero, which ibias, the clock and the inputs follow; 0: none
 
     @property
     def cycles(self):
@@ -178,8 +181,9 @@ def saved_nodes(netlist):
     return sorted(nodes - {"outp", "outn", "iinp", "iinn", *netlist.nodes.values()})
 
 
-def vce_lines(probes):
-    """Control lines that print the largest VCE of every npn13G2 as 'vce_NAME = value', as .meas does."""
+def vce_lines(probes, spans=(("", None),)):
+    """Control lines that print the largest VCE of every npn13G2 as 'vce_NAME = value', as .meas does; each
+    (suffix, (start, stop)) of spans measures over that stretch only, and a span of None over the whole run."""
     if not probes:
         raise BenchError("the netlist has no npn13G2, so there is no VCE to measure")
 
@@ -188,20 +192,73 @@ def vce_lines(probes):
 
     lines = []
     for probe in probes:
-        lines += [f"let d_{probe.meas_name} = {v(probe.collector)} - {v(probe.emitter)}",
-                  f"meas tran {probe.meas_name} max d_{probe.meas_name}"]
+        lines.append(f"let d_{probe.meas_name} = {v(probe.collector)} - {v(probe.emitter)}")
+        for suffix, span in spans:
+            stretch = f" from={span[0]:.9g} to={span[1]:.9g}" if span else ""
+            lines.append(f"meas tran {probe.meas_name}{suffix} max d_{probe.meas_name}{stretch}")
     return "\n".join(lines)
+
+
+def clock_lines(edge, resistance):
+    """The CML clock pair, each side from its own source with resistance in series (none for 0)."""
+    lines = []
+    for name, high, low in (("clkp", "{vdd}", "{vdd-vswing}"), ("clkn", "{vdd-vswing}", "{vdd}")):
+        node = f"{name}_source" if resistance else name
+        lines.append(f"V{name} {node} 0 PULSE({high} {low} {{tclk+0.5*period-0.5*edge}} {{edge}} {{edge}} "
+                     f"{{0.5*period-edge}} {{period}})")
+        if resistance:
+            lines.append(f"R{name} {node} {name} {resistance:g}")
+    return "\n".join(lines)
+
+
+def bias_source(points, ramp=0.0):
+    """The ideal ibias source: BIAS_CURRENT, a PWL through points, or BIAS_CURRENT scaled by vcc over its value
+    during a supply ramp."""
+    if ramp and points:
+        raise BenchError("a run has either ibias points or a supply ramp, not both")
+    if ramp:
+        return f"Biref vcc ibias I = {BIAS_CURRENT:.9g} * v(vcc) / {{vdd}}"
+    if not points:
+        return f"Iref vcc ibias {BIAS_CURRENT * 1e6:g}u"
+    times = [time for time, _ in points]
+    if any(later <= earlier for earlier, later in zip(times, times[1:])) or times[0] < 0:
+        raise BenchError(f"the ibias points' times {times} do not rise from zero or later")
+    return "Iref vcc ibias PWL(" + " ".join(f"{time:.9g} {current:.9g}" for time, current in points) + ")"
+
+
+def supply_source(ramp):
+    return f"Vvcc vcc 0 PWL(0 0 {ramp:.9g} {{vdd}})" if ramp else "Vvcc vcc 0 {vdd}"
+
+
+def ramp_clock_lines(resistance):
+    """The clock during a supply ramp: both levels scale with vcc, the low one vswing below it at full vcc."""
+    lines = ["Vphase phase 0 PULSE(0 1 {tclk+0.5*period-0.5*edge} {edge} {edge} {0.5*period-edge} {period})"]
+    for name, low in (("clkp", "v(phase)"), ("clkn", "(1 - v(phase))")):
+        node = f"{name}_source" if resistance else name
+        lines.append(f"B{name} {node} 0 V = v(vcc) * (1 - vswing / {{vdd}} * {low})")
+        if resistance:
+            lines.append(f"R{name} {node} {name} {resistance:g}")
+    return "\n".join(lines)
+
+
+def initial_lines(netlist, ramp):
+    if ramp:
+        return "* The supply starts from zero, so no node has an initial condition."
+    return ("* The master latch, holding while clkp is high, starts from a low decision (x2p below x2n).\n"
+            f".ic v({netlist.masters[0]})={{vdd-0.3}} v({netlist.masters[1]})={{vdd}}")
 
 
 def deck_fields(run, bench, netlist, header, vdd, attempt=ATTEMPTS[0], pattern=None, nodesets=None):
     opened_input = pattern is not None
     return {
         "HEADER": str(header), "NETLIST": str(netlist.path), "VDD": f"{vdd:g}", "TCLK": f"{FIRST_EDGE:g}",
-        "EDGE": f"{run.edge:g}", "FULL_SCALE": f"{bench.full_scale:.9g}", "PHOTOCURRENT": f"{bench.photocurrent:.9g}",
+        "EDGE": f"{run.edge:g}", "SUPPLY": supply_source(run.ramp), "IBIAS": bias_source(run.bias, run.ramp),
+        "CLOCK": ramp_clock_lines(run.clock_resistance) if run.ramp else clock_lines(run.edge, run.clock_resistance),
+        "INITIAL": initial_lines(netlist, run.ramp), "INPUT_SCALE": "v(vcc) / {vdd}" if run.ramp else "1",
+        "FULL_SCALE": f"{bench.full_scale:.9g}", "PHOTOCURRENT": f"{bench.photocurrent:.9g}",
         "INPUT_CAPACITANCE": f"{bench.input_capacitance:.9g}", "AMPLITUDE": f"{run.amplitude:.9g}",
         "FREQUENCY": f"{run.frequency:.12g}", "TOFF": f"{edge_time(run.off) if run.off else 0:.9g}",
         "SHAPE": shape(run), "GATE": gate(run),
-        "MASTER_P": netlist.masters[0], "MASTER_N": netlist.masters[1],
         "CM1": f"{bench.common_modes[0]:g}", "CM2": f"{bench.common_modes[1]:g}",
         "NODESETS": str(nodesets or EMPTY),
         "PINS": " ".join(PATTERN_PINS) if opened_input else "",
@@ -443,18 +500,33 @@ class Outcome:
     vce_device: str
 
 
-def simulate(run, bench, netlist, header, vdd, folder, spiceinit, attempts=ATTEMPTS, tag="sndr"):
-    """Runs the deck with each option set in turn until a run ends; returns its Outcome."""
+def sndr_measure(run, bench, netlist):
+    """The figures of an sndr or overload run: (figures, bitstream, the device of the largest VCE)."""
+    def measure(time, columns, log_text):
+        vce = spice.read_vce(log_text, netlist.probes)
+        results, bits = figures(time, columns, run, bench, vce)
+        check_peaks(results, log_text, bench)
+        return results, bits, vce[1]
+    return measure
+
+
+def simulate(run, bench, netlist, header, vdd, folder, spiceinit, attempts=ATTEMPTS, tag="sndr", fields=None,
+             measure=None):
+    """Runs the deck with each option set in turn until a run ends; returns its Outcome. fields replace the
+    deck's own, and measure(time, columns, log text) gives (figures, bits, VCE device) in place of the sndr's."""
+    measure = measure or sndr_measure(run, bench, netlist)
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(spiceinit, folder / ".spiceinit")
     template = TEMPLATE.read_text()
-    nodesets, first = first_pass(run, bench, netlist, header, vdd, folder)
+    # A run from a supply at zero starts from all nodes at zero, which needs no first pass.
+    nodesets, first = (EMPTY, 0.0) if run.ramp else first_pass(run, bench, netlist, header, vdd, folder)
     cpu = [first]
     for index, attempt in enumerate(attempts):
         (folder / WAVE).unlink(missing_ok=True)
         deck = folder / f"{tag}_run{index}.sp"
-        deck.write_text(fill(template, deck_fields(run, bench, netlist, header, vdd, attempt, nodesets=nodesets)))
+        deck.write_text(fill(template, {**deck_fields(run, bench, netlist, header, vdd, attempt, nodesets=nodesets),
+                                        **(fields or {})}))
         log_text, seconds = run_deck(deck)
         cpu.append(seconds)
         if stopped_early(log_text):
@@ -464,12 +536,10 @@ def simulate(run, bench, netlist, header, vdd, folder, spiceinit, attempts=ATTEM
             raise BenchError(f"the run stopped at {time[-1]:.6g} s, {stop_time(run.cycles):.6g} s expected; "
                              f"see {deck.with_suffix('.out')}")
         try:
-            vce = spice.read_vce(log_text, netlist.probes)
+            results, bits, device = measure(time, columns, log_text)
         except spice.NetlistError as error:
             raise BenchError(f"{error}; see {deck.with_suffix('.out')}") from None
-        results, bits = figures(time, columns, run, bench, vce)
-        check_peaks(results, log_text, bench)
-        return Outcome(results, bits, attempt, cpu, vce[1])
+        return Outcome(results, bits, attempt, cpu, device)
     raise BenchError(f"every run stopped early ({len(attempts)} option sets); see {deck.with_suffix('.out')}")
 
 
@@ -622,7 +692,7 @@ def read_figures(folder):
         raise BenchError(f"{path} is missing; the run did not finish")
     first, *lines = path.read_text().splitlines()
     words = first.split()
-    if len(words) != 2 or words[0] not in ("sndr", "overload"):
+    if len(words) != 2 or not re.fullmatch(r"[a-z0-9_]+", words[0]):
         raise BenchError(f"{path}: the first line '{first}' does not name the bench and corner")
     values = {}
     for number, line in enumerate(lines, 2):

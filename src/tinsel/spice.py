@@ -268,22 +268,21 @@ def expand_multipliers(devices):
 # HBT PROBES
 
 def inner_net(subcircuits, top, path, instance="xdut"):
-    """ngspice name of a net inside top, in a hierarchical schematic (xcmp.map) or a flat extraction (xcmp_map)."""
+    """ngspice name of a net inside top, in a hierarchical schematic (xcmp.map), a flat extraction (xcmp_map) or
+    a schematic holding a flat extraction (xqdac.xcmp_map): the calls are followed while they lead to a
+    subcircuit, and the rest of the path is a net of the last one, its dots made underscores."""
     if top not in subcircuits:
         raise NetlistError(f"subcircuit {top} is not in the netlist")
-    *calls, net = path.lower().split(".")
-    cell = subcircuits[top]
-    for call in calls:
-        found = {item.name.lower(): item.model.lower() for item in cell.calls}.get(call)
+    parts = path.lower().split(".")
+    cell, depth = subcircuits[top], 0
+    while depth < len(parts) - 1:
+        found = {item.name.lower(): item.model.lower() for item in cell.calls}.get(parts[depth])
         if found is None or found not in subcircuits:
             break
-        cell = subcircuits[found]
-    else:
-        if net in {node.lower() for item in cell.instances for node in item.nodes}:
-            return f"{instance}.{path.lower()}"
-    flat = path.lower().replace(".", "_")
-    if flat in {node.lower() for item in subcircuits[top].instances for node in item.nodes}:
-        return f"{instance}.{flat}"
+        cell, depth = subcircuits[found], depth + 1
+    net = "_".join(parts[depth:])
+    if net in {node.lower() for item in cell.instances for node in item.nodes}:
+        return ".".join([instance, *parts[:depth], net])
     raise NetlistError(f"net {path} is not in {top}")
 
 
@@ -328,17 +327,19 @@ def vce_measures(probes, analysis="tran"):
     return [f".meas {analysis} {p.meas_name} max par('{v(p.collector)}-{v(p.emitter)}')" for p in probes]
 
 
-def read_vce(log_text, probes):
-    """Largest VCE over every analysis in a log; each probe must have been measured at least once."""
+def read_vce(log_text, probes, suffix=""):
+    """Largest VCE over every analysis in a log, of the measures named vce_PATH followed by suffix; each probe
+    must have been measured at least once."""
     values = {}
     pattern = re.compile(rf"^\s*(vce_\S+)\s*=\s*({NUMBER})", re.MULTILINE)
     for name, value in pattern.findall(log_text):
         values.setdefault(name.lower(), []).append(float(value))
-    missing = [p.meas_name for p in probes if p.meas_name not in values]
+    names = {p.path: p.meas_name + suffix for p in probes}
+    missing = [names[p.path] for p in probes if names[p.path] not in values]
     if missing:
         raise NetlistError(f"no VCE measured for {', '.join(missing[:5])}" + (" and more" if len(missing) > 5 else ""))
     failed = re.findall(r"^.*\b(vce_\S+)\b.*\bfailed", log_text, re.MULTILINE | re.IGNORECASE)
     if failed:
         raise NetlistError(f"VCE measure failed for {failed[0]}")
-    worst = max(((max(values[p.meas_name]), p.path) for p in probes))
+    worst = max(((max(values[names[p.path]]), p.path) for p in probes))
     return worst

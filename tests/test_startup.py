@@ -1,0 +1,169 @@
+import numpy as np
+import pytest
+
+from tinsel import sndr, spice, startup
+
+PERIOD = sndr.PERIOD
+BENCH = sndr.Bench(100e-6, 10e-6, 0.5e-12, 0.06, 0.04, (4.35, 11.085), (0.64, 0.55))
+
+
+@pytest.fixture(scope="module")
+def block(tmp_path_factory):
+    return sndr.read_block(sndr.schematic(tmp_path_factory.mktemp("block")))
+
+
+# TIMELINES
+
+def test_the_bias_run_is_the_limit_s_run():
+    line = startup.timeline()
+    times = [time for time, _ in line.bias]
+    currents = [current for _, current in line.bias]
+    assert currents == [50e-6, 50e-6, 0.0, 0.0, 50e-6]
+    assert times[1] == pytest.approx(sndr.edge_time(19) + 0.5 * PERIOD)
+    assert times[2] - times[1] == pytest.approx(5e-9)
+    assert times[3] - times[2] == pytest.approx(200e-9)
+    assert times[4] - times[3] == pytest.approx(1e-6)
+    assert line.stop - times[4] == pytest.approx(200 * PERIOD)
+    assert line.spans == {"bias_zero": (times[2], times[3]), "bias_rising": (times[3], times[4])}
+    assert line.ramp == 0
+
+
+def test_the_last_decision_is_read_before_the_stop():
+    for line in (startup.timeline(), startup.ramp_timeline(20e-9), startup.ramp_timeline(2e-6)):
+        cycles = startup.cycles_of(line)
+        reading = sndr.FIRST_EDGE + (cycles + sndr.SAMPLE_AFTER) * PERIOD
+        assert reading <= line.stop < reading + 2 * PERIOD
+        assert sndr.stop_time(cycles) <= line.stop + PERIOD
+
+
+@pytest.mark.parametrize("arguments", [{"fall": 0}, {"rise": -1e-9}, {"zero": -1e-9}, {"normal": 0},
+                                       {"after": startup.LAST - 1}])
+def test_a_bias_run_without_a_fall_rise_or_enough_cycles_fails(arguments):
+    with pytest.raises(sndr.BenchError, match="a start-up run needs"):
+        startup.timeline(**arguments)
+
+
+@pytest.mark.parametrize("ramp, after", [(0, 200), (20e-9, startup.LAST - 1)])
+def test_a_ramp_of_no_time_or_too_few_cycles_fails(ramp, after):
+    with pytest.raises(sndr.BenchError, match="a supply ramp needs"):
+        startup.ramp_timeline(ramp, after)
+
+
+# DECKS
+
+def deck_of(block, tmp_path, line):
+    run = startup.run_of(line)
+    fields = {**sndr.deck_fields(run, BENCH, block, tmp_path / "header.spice", 3.3), **startup.vce_fields(block, line)}
+    return sndr.fill(sndr.TEMPLATE.read_text(), fields)
+
+
+def test_the_bias_deck_steps_ibias_and_measures_each_stretch(block, tmp_path):
+    line = startup.timeline()
+    deck = deck_of(block, tmp_path, line)
+    assert "@" not in deck
+    assert "Iref vcc ibias PWL(0 5e-05 " in deck and " 1.25675e-06 5e-05)" in deck
+    assert "Vclkp clkp_source 0 PULSE(" in deck and "Rclkp clkp_source clkp 400" in deck
+    assert "Rclkn clkn_source clkn 400" in deck and ".param edge=5e-11" in deck
+    assert ".ic v(xdut.xqdac.xcmp.map)" in deck
+    assert deck.count("meas tran vce_") == 3 * 44
+    zero = line.spans["bias_zero"]
+    assert (f"meas tran vce_xdut_xgm2_xqsb_bias_zero max d_vce_xdut_xgm2_xqsb from={zero[0]:.9g} "
+            f"to={zero[1]:.9g}") in deck
+    assert ".param amplitude=0.501187234" in deck
+
+
+def test_the_ramp_deck_scales_the_bias_clock_and_inputs_with_vcc(block, tmp_path):
+    deck = deck_of(block, tmp_path, startup.ramp_timeline(20e-9))
+    assert "Vvcc vcc 0 PWL(0 0 2e-08 {vdd})" in deck
+    assert "Biref vcc ibias I = 5e-05 * v(vcc) / {vdd}" in deck
+    assert "Bclkp clkp_source 0 V = v(vcc) * (1 - vswing / {vdd} * v(phase))" in deck
+    assert "Bclkn clkn_source 0 V = v(vcc) * (1 - vswing / {vdd} * (1 - v(phase)))" in deck
+    assert ".ic " not in deck and "Iref" not in deck
+    assert deck.count(") * v(vcc) / {vdd}") == 2
+    assert deck.count("meas tran vce_") == 2 * 44
+
+
+def test_a_run_with_both_bias_points_and_a_ramp_fails():
+    with pytest.raises(sndr.BenchError, match="not both"):
+        sndr.bias_source(((0.0, 50e-6),), 20e-9)
+
+
+@pytest.mark.parametrize("points", [((0.0, 50e-6), (0.0, 0.0)), ((1e-9, 50e-6), (0.5e-9, 0.0)),
+                                    ((-1e-9, 50e-6), (1e-9, 0.0))])
+def test_ibias_points_out_of_order_fail(points):
+    with pytest.raises(sndr.BenchError, match="do not rise"):
+        sndr.bias_source(points)
+
+
+# FIGURES
+
+def wave(line, cycles, bad=None):
+    """Columns with a clean decision read at every reading time, except decision bad, read at 40 mV."""
+    time = np.linspace(0, line.stop, 20 * (cycles + 4))
+    phase = ((time - sndr.FIRST_EDGE) / PERIOD) % 1
+    clk = np.where(phase < 0.5, 0.3, -0.3)
+    out = 0.3 * np.ones_like(time)
+    if bad is not None:
+        reading = sndr.FIRST_EDGE + (bad + 1 + sndr.SAMPLE_AFTER) * PERIOD
+        out = np.where(np.abs(time - reading) < 0.2 * PERIOD, 0.04, out)
+    columns = {"out": out, "clk": clk, "x1": 0.1 * np.ones_like(time), "xc": 0.2 * np.ones_like(time),
+               "x": 0.3 * np.ones_like(time), "ivcc": -0.4e-3 * np.ones_like(time)}
+    return time, columns
+
+
+def vce_log(block, line, values):
+    rows = []
+    for index, probe in enumerate(block.probes):
+        rows.append(f"{probe.meas_name} = {values[''] if index == 7 else 0.5:.6e}")
+        for name in line.spans:
+            rows.append(f"{probe.meas_name}_{name} = {values[name] if index == 9 else 0.4:.6e}")
+    return "\n".join(rows)
+
+
+def test_the_figures_of_a_bias_run(block):
+    line = startup.timeline()
+    run = startup.run_of(line)
+    time, columns = wave(line, run.cycles)
+    log = vce_log(block, line, {"": 1.51, "bias_zero": 1.2, "bias_rising": 1.3})
+    results, _, where = startup.measure(run, BENCH, block, line)(time, columns, log)
+    assert results["vce_max_v"] == pytest.approx(1.51)
+    assert (results["vce_bias_zero_v"], results["vce_bias_rising_v"]) == (pytest.approx(1.2), pytest.approx(1.3))
+    assert "ivcc_bias_zero_ma" not in results
+    assert results["last_decisions"] == startup.LAST
+    assert results["last_peak_x1"] == pytest.approx(0.1 / BENCH.v1)
+    assert where.startswith(f"whole run at {block.probes[7].path}; bias zero at {block.probes[9].path}")
+
+
+def test_a_decision_read_near_zero_at_the_end_is_counted_out(block):
+    line = startup.timeline()
+    run = startup.run_of(line)
+    time, columns = wave(line, run.cycles, bad=run.cycles - 3)
+    assert startup.last_decisions(time, columns, run.cycles) == startup.LAST - 1
+    time, columns = wave(line, run.cycles, bad=run.cycles - startup.LAST - 1)
+    assert startup.last_decisions(time, columns, run.cycles) == startup.LAST
+
+
+def test_a_wave_that_ends_before_the_last_reading_fails():
+    line = startup.timeline()
+    run = startup.run_of(line)
+    time, columns = wave(line, run.cycles)
+    kept = time < line.stop - 2 * PERIOD
+    with pytest.raises(sndr.BenchError, match="before the last reading"):
+        startup.last_decisions(time[kept], {name: value[kept] for name, value in columns.items()}, run.cycles)
+
+
+def test_a_stretch_without_its_measures_fails(block):
+    line = startup.timeline()
+    run = startup.run_of(line)
+    time, columns = wave(line, run.cycles)
+    log = "\n".join(row for row in vce_log(block, line, {"": 1.0, "bias_zero": 1.0, "bias_rising": 1.0}).splitlines()
+                    if "_bias_rising" not in row)
+    with pytest.raises(spice.NetlistError, match="_bias_rising"):
+        startup.measure(run, BENCH, block, line)(time, columns, log)
+
+
+def test_the_signoff_bench_without_its_environment_fails(capsys):
+    assert startup.main_signoff({"SIGNOFF_DIR": "/tmp"}) == 2
+    assert "run this bench through signoff" in capsys.readouterr().err
+    assert startup.main_signoff({"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                                 "SIGNOFF_VDD": "three"}) == 2
