@@ -6,7 +6,7 @@ second reading of the plan and the specification added S1 to S3. The review of t
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
 while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 and B7
 by closed-loop transistor runs. The review of the integrator plan added D1 to D5. The closed-loop
-runs of the whole block on the schematic added B8 to B10. Each
+runs of the whole block on the schematic added B8 to B10, and its start-up run B11. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -352,6 +352,12 @@ Findings
        the tails' current (copy gain 0.97), and the step settles in 1.6 ns to 2.4 ns.
      - the CMFB rows of the cell record; tests/test_cellbench.py
        (test_the_committed_record_meets_every_row)
+     - fixed in tinsel size
+   * - B11
+     - ibias absent or rising after vcc: x1 on its clamp, follower collectors at vcc, 1.65 V to 1.78 V VCE.
+     - high
+     - Dividers hold those collector lines 0.4 V below vcc.
+     - vce_startup row
      - fixed in tinsel size
 
    * - D1

@@ -167,3 +167,17 @@ def test_the_signoff_bench_without_its_environment_fails(capsys):
     assert "run this bench through signoff" in capsys.readouterr().err
     assert startup.main_signoff({"SIGNOFF_DIR": "/tmp", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
                                  "SIGNOFF_VDD": "three"}) == 2
+
+
+# RECORD
+
+def test_the_start_up_record_was_made_on_the_written_cells(tmp_path):
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    digest, found = sndr.read_record(root / "runs" / "startup_photodiode_400m.txt")
+    assert digest == sndr.netlist_digest(sndr.schematic(tmp_path))
+    runs = ("startup", "startup_step", "ramp_20ns", "ramp_200ns", "ramp_500ns", "ramp_1us")
+    assert set(found) == {(corner, run) for corner in ("tt", "slow", "fast") for run in runs}
+    for figures in found.values():
+        assert figures["last_decisions"] == figures["last_of"] == startup.LAST

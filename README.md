@@ -102,6 +102,16 @@ slow and fast, and `make sndr-probe`, which CI runs, takes the first 20 cycles a
 `python -m tinsel.sndr steps --bits benches/sndr_study_bits.txt --out FOLDER` is the time-step study
 that chose the bench's tolerances.
 
+`python -m tinsel.startup --corner CORNER --out FOLDER` runs the start-up testbench on the same
+deck: vcc, the clock and the photocurrents with a -6 dBFS sine run throughout, while ibias is taken to
+zero for 200 ns and brought back linearly over 1 us (`--rise` sets another time). It prints the
+largest VCE of every npn13G2 over the whole run, at zero and while ibias rises, and the decisions and
+states of the last 100 cycles. `--ramp T` ramps vcc from zero over T
+instead, with ibias, the clock levels and the input currents in proportion to it. signoff runs the
+first of these at every corner as the startup bench (benches/startup.py, the vce_startup row), about
+7 core-minutes each. `make startup` runs it, the 5 ns return of ibias and ramps of 20 ns, 200 ns,
+500 ns and 1 us at three corners and writes runs/startup_photodiode_400m.txt (about 80 core-minutes).
+
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of
 the tables in doc/sizing_qdac.md. The `tinsel` command (in .venv/bin) runs the same decks as

@@ -303,13 +303,13 @@ spectrum.py, the DT model's own code. The run fails if it ends early, if a decis
 
 | corner | SNDR | HD2 | HD3 | vcc current | largest VCE | peak x1 | peak xc | peak x | core-seconds | time points |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 59.52 dB | -72.9 dBc | -72.0 dBc | 5.889 mA | 1.284 V (comparator, master latch) | 2.51 | 3.93 | 3.94 | 2178 | 565,652 |
-| slow | 58.00 dB | -75.7 dBc | -70.9 dBc | 5.870 mA | 1.286 V (master latch) | 2.42 | 3.09 | 3.26 | 2111 | 558,848 |
-| fast | 59.76 dB | -72.2 dBc | -67.9 dBc | 5.878 mA | 1.335 V (slave latch) | 2.54 | 5.04 | 5.04 | 2357 | 560,211 |
+| tt | 59.52 dB | -72.9 dBc | -72.0 dBc | 6.039 mA | 1.284 V (comparator, master latch) | 2.51 | 3.93 | 3.94 | 2521 | 565,597 |
+| slow | 58.00 dB | -75.7 dBc | -70.9 dBc | 5.989 mA | 1.286 V (master latch) | 2.42 | 3.09 | 3.26 | 2516 | 558,914 |
+| fast | 59.76 dB | -72.2 dBc | -67.9 dBc | 6.064 mA | 1.335 V (slave latch) | 2.54 | 5.04 | 5.04 | 3097 | 560,264 |
 
 Runs: `python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER` (as `make sndr`), one core
-each, commit 004636f, 2026-12-20, collected into runs/sndr_photodiode_400m.txt, all at reltol 1e-4
-with a 100 ps maximum step. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts
+each, commit 95412c0, 2026-12-21, collected into runs/sndr_photodiode_400m.txt, all at reltol 1e-4
+with a 100 ps maximum step. The core-seconds were taken on a machine shared with five other runs. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts
 of a unit at tt) over the measured cycles. The states stay inside their windows (4.35 and 11.1 units),
 so each run also bounds MSA from below at -4 dBFS.
 
@@ -351,7 +351,7 @@ again.
 
 The vcc current of each run agrees with the sum of the operating-point currents of tinsel_qdac and the
 loop filter's cells (runs/vce_photodiode_400m.txt and runs/cells_photodiode_400m.txt) plus the 50 uA of
-ibias within 0.05 % (5.891 mA, 5.871 mA and 5.880 mA); a test holds it to 2 %. Each peak state is
+ibias within 0.05 % (6.041 mA, 5.991 mA and 6.066 mA); a test holds it to 2 %. Each peak state is
 checked inside the run against ngspice's own maximum and minimum of the same node difference divided
 by the volts per unit, to 0.1 %.
 
@@ -443,6 +443,48 @@ there), a comparator whose clock edges force fewer time points, or a sign-off co
 runs the sndr row at tt in CI and the other corners at review, as the Monte Carlo configuration
 does.
 
+## Start-up of the block
+
+The start-up testbench is the sndr testbench (benches/sndr.sp) driven by `python -m tinsel.startup`:
+tinsel_pd400 on the schematic, vcc at the corner's value, the CML clock with 50 ps edges from 400 ohm
+on each side, 10 uA of photocurrent and 0.5 pF on each input with a -6 dBFS sine on top, and 1 pF on
+each output. ibias starts at 50 uA; after 20 cycles it falls to zero in 5 ns, stays there for 200 ns
+and comes back linearly over 1 us (the vce_startup row's run, which signoff runs as the startup
+bench) or in 5 ns. The ramp runs take vcc from zero to its value instead, with ibias, the clock's
+levels and the input currents in proportion to vcc. 200 cycles follow in every run. Each prints the
+largest VCE of every npn13G2 over the whole run and over the stretch at zero, while ibias rises or
+during the ramp.
+
+| run, largest VCE | tt | slow | fast |
+|---|---|---|---|
+| ibias at zero for 200 ns | 1.29 V (level shift, XQSB) | 1.27 V (XQSB) | 1.33 V (XQSB) |
+| ibias back over 1 us, whole run (the row) | 1.34 V (XQSB) | 1.32 V (XQSB) | 1.40 V (Gm2's pair, XQGB, as ibias rises) |
+| ibias back in 5 ns, whole run | 1.36 V (XQSB) | 1.35 V (XQSB) | 1.48 V (Gm2's CMFB pair, XQCA, 14 ns after ibias is back) |
+| vcc from zero in 20 ns | 1.78 V (comparator's preamplifier, XQPA) | 1.74 V (XQPA) | 1.84 V (XQPA) |
+| vcc from zero in 200 ns | 1.44 V (first integrator's CMFB pair, XQCA) | 1.42 V (XQCA) | 1.51 V (XQCA) |
+| vcc from zero in 500 ns | 1.41 V (XQCA) | 1.37 V (XQCA) | 1.48 V (XQCA) |
+| vcc from zero in 1 us | 1.44 V (XQCA) | 1.43 V (XQCA) | 1.497 V (XQCA) |
+| vcc from zero in 2 us | 1.45 V (XQCA) | stopped early | 1.501 V (XQCA) |
+| vcc from zero in 10 us | | | 1.53 V (XQCA) |
+
+Runs: `make startup`, that is `python -m tinsel.startup --name NAME [--rise T | --ramp T] --corner
+CORNER`, commit 95412c0, 2026-12-21, one core each at the bench's first option set, collected into
+runs/startup_photodiode_400m.txt (81 core-minutes in all); the 2 us and 10 us ramps with `python -m
+tinsel.startup --ramp 2e-6` and `--ramp 10e-6` on the same commit and date. The 2 us ramp at slow
+stopped with a time step too small 1.34 us into the run, at Gm2's CMFB pair, under both option sets
+of the bench, so it has no figure. Every other run ends with each of its last 100 decisions read
+clear of zero and both states inside their windows: the loop is back in normal operation.
+
+With ibias absent every tail and load is off, and the photocurrent pulls x1 onto its clamp, about
+1 V below vcc. The collector lines of the level shift and of the first integrator's CMFB followers
+are dividers that stay 0.4 V below vcc without current (doc/sizing_integrators.md, Circuits), which
+keeps those followers at 1.36 V or less in these runs. During a supply ramp the stress moves: a 20 ns ramp puts
+1.74 V to 1.84 V on the comparator's preamplifier as the loop starts, and every ramp of 200 ns or
+longer puts 1.37 V to 1.53 V on the first integrator's CMFB pair, the most at fast, where a slower ramp
+does not help (1.50 V at 2 us and 1.53 V at 10 us). So the row holds with vcc up and ibias absent,
+rising or given back at every corner, and for a supply ramp from zero only at 500 ns and 1 us of the
+ramps run (doc/sizing_integrators.md, Ports of the block).
+
 ## Overload of the block
 
 The overload testbench is the sndr testbench with the input held at the peak of a +3 dBFS sine (1.41
@@ -453,11 +495,11 @@ xc) and every later block of 32 decisions has a mean within 1/8 of full scale.
 
 | corner | largest VCE | peak x1 | peak xc | recovery | core-seconds |
 |---|---|---|---|---|---|
-| slow | 1.294 V (comparator, master latch) | 12.4 units | 28.3 units | 20 cycles | 346 |
-| fast | 1.356 V (Gm2's pair, XQGB) | 13.0 units | 26.8 units | 21 cycles | 397 |
+| slow | 1.294 V (comparator, master latch) | 12.4 units | 28.3 units | 20 cycles | 481 |
+| fast | 1.356 V (Gm2's pair, XQGB) | 13.0 units | 26.8 units | 21 cycles | 562 |
 
-Runs: `python -m tinsel.sndr --overload --corner CORNER` (as `make overload`), commit 004636f,
-2026-12-20, one core each, at the bench's first option set. In overload x1 runs to about three
+Runs: `python -m tinsel.sndr --overload --corner CORNER` (as `make overload`), commit 95412c0,
+2026-12-21, one core each on the shared machine, at the bench's first option set. In overload x1 runs to about three
 times its window and xc to two and a half times, held by the clamps, and every npn13G2 stays below
 1.4 V. The loop is back inside both windows with a settled bitstream 20 and 21 cycles after the input
 stops.

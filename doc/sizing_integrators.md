@@ -79,14 +79,18 @@ CMFB's controlled load the other 40 uA.
 The CMFB of both integrators reads the two nodes with npn followers, averages their emitters with
 rppd, and compares the average with a replica follower on the reference (vcm1 or vcm2) in a
 degenerated pair. The pair's output collector feeds a pmos diode whose gate line drives the
-controlled loads. The followers' collectors sit 0.62 V below vcc and the pair's collectors below
-resistors of 0.45 V, which keeps every HBT of the loop below 1.4 V of VCE with the nodes on their
-clamps. The first integrator's loop carries 80 uA in its pair, because 1 pF of input capacitance sits
+controlled loads. The followers' collectors sit 0.62 V below vcc in tinsel_gm2 and 0.68 V below it in
+tinsel_int1, and the pair's collectors below resistors of 0.45 V, which keeps every HBT of the loop
+below 1.4 V of VCE with the nodes on their clamps. In tinsel_int1 that collector line is a divider of
+rppd from vcc to vss, which holds it 0.4 V below vcc with no current at all: with ibias absent the
+loads are off, the photocurrent pulls x1 onto its clamp, and a plain resistor would leave the
+collectors at vcc and the followers at 1.7 V of VCE. The first integrator's loop carries 80 uA in its pair, because 1 pF of input capacitance sits
 on the common mode.
 
 tinsel_gm2 has split tails of 300 uA with the degeneration between the emitters, so no DC flows
 in it. Its bases sit one Vbe below x1, behind npn13G2 followers of 20 uA whose collectors share a
-resistor 0.5 V below vcc, and its cascodes take their gates from vcas2, 0.35 V below vcc. Before the
+line 0.56 V below vcc, a divider like the first integrator's CMFB line, and its cascodes take their
+gates from vcas2, 0.35 V below vcc. Before the
 shift, an overload that drove x1 to its clamp forward biased the pair's base-collector junction by
 0.79 V at slow and the transient stopped (design review B8). The followers alone moved the stress to
 the pair's VCE on the other side (1.53 V to 1.64 V), so the cascode gates came down with them; the
@@ -158,8 +162,9 @@ carry 3 % less (291 uA at tt), so the fixed loads are sized for that share. Size
 300 uA, they left Gm2's CMFB 11 uA off the middle of its range at fast, and it took 6.1 ns to settle
 there (design review B10).
 
-The block draws 5.8 mA at every corner: tinsel_qdac 4.3 mA, tinsel_int1 0.31 mA with DAC1 and the
-photocurrent through its loads, tinsel_gm2 0.93 mA with DAC2, and tinsel_bias 0.26 mA.
+The block draws 5.9 mA to 6.0 mA: tinsel_qdac 4.3 mA, tinsel_int1 0.35 mA to 0.42 mA with DAC1 and
+the photocurrent through its loads and its divider, tinsel_gm2 0.98 mA to 1.05 mA with DAC2, and
+tinsel_bias 0.26 mA.
 
 ## Common-mode feedback of Gm2
 
@@ -184,3 +189,16 @@ alone read the phase margin of this loop 7 to 10 degrees high (78 degrees where 
 injection gave 69), because the resistor and diode beside the break are not small against the
 collector at 200 MHz. A second break at the base of XQCA agreed with the double injection within
 0.5 degree at every corner on that sizing; it was not repeated on the drawn one.
+
+## Ports of the block
+
+tinsel_pd400:
+
+| port | direction | description |
+|---|---|---|
+| vcc | supply | 3.3 V, 2.97 V to 3.63 V over the corners. From zero, ramps of 500 ns and 1 us keep every npn13G2 under 1.5 V at tt, slow and fast; a 20 ns ramp puts up to 1.84 V on the comparator's preamplifier, and at fast ramps of 200 ns, 2 us and 10 us put 1.50 V to 1.53 V on the first integrator's CMFB pair (doc/budget.md, Start-up of the block) |
+| vss | supply | ground and substrate |
+| ibias | input | 50 uA, mirrored into every tail, load and reference. It may come up after vcc, and it may be taken away with vcc up, for instance to idle the block: with ibias at zero, rising or given back in 5 ns, every npn13G2 stays under 1.5 V |
+| iinp, iinn | input | the input currents, on the C1 nodes at vcc - 0.64 V; 100 uA differential full scale on 10 uA of photocurrent drawn from each |
+| clkp, clkn | input | CML clock at 400 MHz, vcc high and vcc - 0.3 V low, sampling on clkp rising |
+| outp, outn | output | bitstream at CML levels, outp high for a high decision, at most 1 pF each |

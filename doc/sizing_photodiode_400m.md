@@ -129,7 +129,9 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 | cascode2 gate below vcc | 0.35 V | Gm2's cascode gates, on a string of their own in tinsel_bias; with the level shift it keeps Gm2's pair out of saturation and under 1.4 V of VCE when an overload drives x1 to its clamp (design review B8) |
 | cascode2 gate bypass | 1000 fF | from vcc to the cascode gates' line, which x2's common mode would move through the cascodes' gate capacitance |
 | level shift current | 20 uA | each npn13G2 follower that shifts x1 down one Vbe to Gm2's bases |
-| level shift drop | 0.5 V | below vcc at the level-shift followers' collectors, which keeps their VCE under 1.4 V with x1 on its clamp at fast and their base-collector junction off at the top of an overload |
+| level shift drop | 0.56 V | below vcc at the level-shift followers' collectors with their nominal tail current (0.59 V at tt, where the tails carry 17 % more), which keeps their VCE under 1.4 V with x1 on its clamp at fast and their base-collector junction off at the top of an overload |
+| cmfb1 follower drop | 0.68 V | below vcc at the first integrator's CMFB followers' collectors with their nominal tail current (0.72 V at tt), the level that follower drop gives without the divider |
+| unbiased drop | 0.4 V | below vcc with ibias absent, at the collector lines of the level shift and of the first integrator's CMFB followers, from a divider of rppd; it keeps their VCE under 1.4 V while the photocurrent holds x1 on its clamp (start-up testbench) |
 | cascode length | 0.45 um | Gm2 cascodes |
 | clamp1 width | 16 um | first integrator clamps, gate and drain on vcc |
 | clamp2 width | 40 um | Gm2 clamps, gate and drain on vcc, strong enough to hold a node against Gm2's whole tail and DAC2 |
@@ -141,7 +143,7 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 
 ## VCE
 
-Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit ee186d3 with uncommitted changes, 2026-12-20 (runs/vce_photodiode_400m.txt).
+Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit 768fe12 with uncommitted changes, 2026-12-21 (runs/vce_photodiode_400m.txt).
 
 | device | tt + | tt - | slow + | slow - | fast + | fast - |
 |---|---|---|---|---|---|---|
@@ -172,16 +174,16 @@ The largest VCE is 1.20 V (XQPA, fast -) against 1.4 V: met.
 
 ## Loop filter on the schematic
 
-The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit ee186d3 with uncommitted changes, 2026-12-20 (runs/cells_photodiode_400m.txt).
+The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit 768fe12 with uncommitted changes, 2026-12-21 (runs/cells_photodiode_400m.txt).
 
 | figure | tt | slow | fast | bar | verdict |
 |---|---|---|---|---|---|
-| largest VCE, every node at both ends of its window, both decisions | 0.95 V (xg2.xqsa, x1-x2+d+) | 0.91 V (xg2.xqsa, x1-x2+d+) | 1.07 V (xg2.xqga, x1-x2-d+) | <= 1.4 V | met |
+| largest VCE, every node at both ends of its window, both decisions | 0.95 V (xg2.xqsa, x1-x2+d+) | 0.97 V (xg2.xqsa, x1-x2+d+) | 1.07 V (xg2.xqga, x1-x2-d+) | <= 1.4 V | met |
 | smallest Vds - Vdsat of a load or current source | 93 mV (xdac2a.xmcn, x1+x2+d+) | 18 mV (xdac2a.xmcn, x1+x2+d+) | 91 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
 | largest clamp current inside the windows | 12.7 nA (xg2.xmkn, x1+x2+d-) | 212.0 nA (xg2.xmkn, x1+x2+d-) | 0.2 nA (xg2.xmkn, x1+x2+d-) | <= 1 uA | met |
-| largest VCE in overload, loop open, nodes on their clamps | 1.30 V (xg2.xqsa, overload+) | 1.07 V (xg2.xqsb, overload-) | 1.34 V (xg2.xqsa, overload+) | <= 1.4 V | met |
+| largest VCE in overload, loop open, nodes on their clamps | 1.30 V (xg2.xqsa, overload+) | 1.24 V (xg2.xqsb, overload-) | 1.31 V (xi1.xqcb, overload+) | <= 1.4 V | met |
 | largest clamp current in overload | 393 uA (xg2.xmkp, overload+) | 382 uA (xg2.xmkn, overload-) | 369 uA (xg2.xmkp, overload+) |  |  |
-| V1, target 60 mV | 59.98 mV (-0.03 %) | 55.16 mV (x0.920, kit x0.909) | 65.71 mV (x1.096, kit x1.111) | within 2 % at tt | met |
+| V1, target 60 mV | 59.98 mV (-0.03 %) | 55.17 mV (x0.920, kit x0.909) | 65.71 mV (x1.096, kit x1.111) | within 2 % at tt | met |
 | Gm2, target 1.4724 mS | 1.473 mS (+0.05 %) | 1.304 mS (x0.885, kit x0.899) | 1.691 mS (x1.148, kit x1.122) | within 2 % at tt | met |
 | tz = Rz C2 / Ts, target 0.1253 | 0.1245 (-0.68 %) | 0.1482 (x1.191, kit x1.224) | 0.1036 (x0.833, kit x0.802) | within 2 % at tt | met |
 | dac2 (C2), target 1.6929 | 1.694 (+0.08 %) | 1.545 (x0.912, kit x0.909) | 1.873 (x1.106, kit x1.111) | within 2 % at tt | met |
@@ -191,16 +193,16 @@ The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias wit
 | k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9980, -1.8184, -0.2109 | -0.7412, -1.6552, -0.2290 | -1.3878, -2.0173, -0.1942 |  |  |
 | first integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0023 | 0.0020 | 0.0027 | <= 0.0113 | met |
 | second integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0129 | 0.0104 | 0.0165 |  |  |
-| tinsel_int1 CMFB loop gain, unity-gain frequency | 43.0 dB, 152 MHz | 42.1 dB, 126 MHz | 44.3 dB, 193 MHz |  |  |
-| tinsel_int1 CMFB phase margin | 60.9 deg | 62.1 deg | 58.4 deg | >= 45 deg | met |
-| tinsel_int1 CM current step, settled to 5 % | 1.34 ns | 1.67 ns | 1.97 ns | <= 2.5 ns | met |
+| tinsel_int1 CMFB loop gain, unity-gain frequency | 43.0 dB, 153 MHz | 42.1 dB, 126 MHz | 44.3 dB, 194 MHz |  |  |
+| tinsel_int1 CMFB phase margin | 60.7 deg | 61.9 deg | 58.2 deg | >= 45 deg | met |
+| tinsel_int1 CM current step, settled to 5 % | 1.33 ns | 1.66 ns | 1.97 ns | <= 2.5 ns | met |
 | tinsel_gm2 CMFB loop gain, unity-gain frequency | 23.5 dB, 234 MHz | 22.9 dB, 198 MHz | 22.2 dB, 211 MHz |  |  |
 | tinsel_gm2 CMFB phase margin | 71.9 deg | 74.3 deg | 71.1 deg | >= 45 deg | met |
 | tinsel_gm2 CM current step, settled to 5 % | 1.63 ns | 1.76 ns | 2.37 ns | <= 2.5 ns | met |
 | input-referred noise of tinsel_int1 with DAC1 in 6.25 MHz | -71.5 dBFS | -71.5 dBFS | -71.7 dBFS | <= -70 dBFS | met |
 | noise power at 5 MHz over the hand calculation | 1.22 | 1.23 | 1.22 | 0.71 to 1.41 at tt | met |
-| tinsel_int1 vcc current | 0.311 mA | 0.298 mA | 0.334 mA |  |  |
-| tinsel_gm2 vcc current | 0.934 mA | 0.917 mA | 0.952 mA |  |  |
+| tinsel_int1 vcc current | 0.378 mA | 0.351 mA | 0.418 mA |  |  |
+| tinsel_gm2 vcc current | 1.017 mA | 0.983 mA | 1.054 mA |  |  |
 | tinsel_bias vcc current | 0.264 mA | 0.259 mA | 0.272 mA |  |  |
 | tinsel_qdac vcc current, largest operating point | 4.332 mA | 4.347 mA | 4.272 mA |  |  |
-| block vcc current (DAC tails and photocurrent through the loads) | 5.84 mA | 5.82 mA | 5.83 mA | <= 8 mA (target 6) | met |
+| block vcc current (DAC tails and photocurrent through the loads) | 5.99 mA | 5.94 mA | 6.02 mA | <= 8 mA (target 6) | met |
