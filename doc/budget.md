@@ -472,7 +472,8 @@ CORNER`, commit 95412c0, 2026-12-21, one core each at the bench's first option s
 runs/startup_photodiode_400m.txt (81 core-minutes in all); the 2 us and 10 us ramps with `python -m
 tinsel.startup --ramp 2e-6` and `--ramp 10e-6` on the same commit and date. The 2 us ramp at slow
 stopped with a time step too small 1.34 us into the run, at Gm2's CMFB pair, under both option sets
-of the bench, so it has no figure. Every other run ends with each of its last 100 decisions read
+of the bench, so it has no figure of the bench; a copy of its deck with `method=gear` added, an option set
+that the time-step study did not judge, ran to its end with 1.43 V on XQCA. Every other run ends with each of its last 100 decisions read
 clear of zero and both states inside their windows: the loop is back in normal operation.
 
 With ibias absent every tail and load is off, and the photocurrent pulls x1 onto its clamp, about
