@@ -181,3 +181,14 @@ def test_the_start_up_record_was_made_on_the_written_cells(tmp_path):
     assert set(found) == {(corner, run) for corner in ("tt", "slow", "fast") for run in runs}
     for figures in found.values():
         assert figures["last_decisions"] == figures["last_of"] == startup.LAST
+
+
+def test_the_run_arguments_are_read_and_a_wrong_attempt_or_name_fails(capsys):
+    args = startup.parse(["--out", "folder", "--ramp", "2e-8", "--attempt", "1", "--name", "ramp_20ns"])
+    assert (args.corner, args.ramp, args.name) == ("tt", 2e-8, "ramp_20ns")
+    assert args.attempts == (sndr.ATTEMPTS[1],)
+    assert startup.parse(["--out", "folder"]).attempts == sndr.ATTEMPTS
+    for wrong in (["--attempt", str(len(sndr.ATTEMPTS))], ["--name", "Ramp-20ns"]):
+        with pytest.raises(SystemExit):
+            startup.parse(["--out", "folder", *wrong])
+    assert "--attempt 2: 0 to 1" in capsys.readouterr().err

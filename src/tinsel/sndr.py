@@ -652,25 +652,39 @@ def report(outcome):
     return "\n".join(lines)
 
 
-def parse(argv):
-    parser = argparse.ArgumentParser(prog="python -m tinsel.sndr",
-                                     description="Closed-loop run of the block: the sndr run (default) or the "
-                                     "overload run, on the written cells or on one netlist.")
+def run_parser(prog, description):
+    """A parser with the arguments of every closed-loop run of the block: corner, run folder, netlist,
+    specification and option set."""
+    parser = argparse.ArgumentParser(prog=prog, description=description)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", required=True, help="run folder")
     parser.add_argument("--netlist", help="one netlist holding the top cell (default: the cells of cells/)")
     parser.add_argument("--spec", default=str(SPEC))
+    parser.add_argument("--attempt", type=int, help="only this option set (0 is the accepted one)")
+    return parser
+
+
+def attempts_of(parser, args):
+    """The option sets that --attempt leaves; an index out of range is a usage error."""
+    if args.attempt is None:
+        return ATTEMPTS
+    if not 0 <= args.attempt < len(ATTEMPTS):
+        parser.error(f"--attempt {args.attempt}: 0 to {len(ATTEMPTS) - 1}")
+    return (ATTEMPTS[args.attempt],)
+
+
+def parse(argv):
+    parser = run_parser("python -m tinsel.sndr", "Closed-loop run of the block: the sndr run (default) or the "
+                        "overload run, on the written cells or on one netlist.")
     parser.add_argument("--overload", action="store_true", help=f"the peak of a +{OVERLOAD_RUN.level:g} dBFS sine for "
                         f"{OVERLOAD_RUN.off} cycles, then zero, {OVERLOAD_RUN.cycles} cycles in all")
     parser.add_argument("--cycles", type=int, help="a shorter run, for probes; no spectrum below "
                         f"{SNDR_RUN.cycles}")
-    parser.add_argument("--attempt", type=int, help="only this option set (0 is the accepted one)")
     parser.add_argument("--edge", type=float, help="clock rise and fall time, s (default: the run's)")
     args = parser.parse_args(argv)
     if args.cycles is not None and args.cycles < 2:
         parser.error(f"--cycles {args.cycles} is fewer than 2")
-    if args.attempt is not None and not 0 <= args.attempt < len(ATTEMPTS):
-        parser.error(f"--attempt {args.attempt}: 0 to {len(ATTEMPTS) - 1}")
+    args.attempts = attempts_of(parser, args)
     return args
 
 
@@ -827,7 +841,7 @@ def main(argv=None):
         run = replace(run, total=args.cycles)
     if args.edge:
         run = replace(run, edge=args.edge)
-    attempts = ATTEMPTS if args.attempt is None else (ATTEMPTS[args.attempt],)
+    attempts = args.attempts
     try:
         setup = prepare(args.corner, args.out, args.spec, args.netlist)
         outcome = simulate(run, setup.bench, setup.netlist, setup.header, setup.vdd, args.out, setup.spiceinit,

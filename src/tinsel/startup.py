@@ -7,7 +7,6 @@ npn13G2 over the whole run and over its stretches (at zero and rising, or the ra
 decisions and states, which show whether the loop came back.
 """
 
-import argparse
 import math
 import os
 import re
@@ -120,21 +119,16 @@ def report(outcome):
 
 
 def parse(argv):
-    parser = argparse.ArgumentParser(prog="python -m tinsel.startup",
-                                     description="Start-up run of the block: ibias taken to zero, held there and "
-                                     "brought back, with vcc, the clock and the photocurrents running.")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--out", required=True, help="run folder")
-    parser.add_argument("--netlist", help="one netlist holding the top cell (default: the cells of cells/)")
-    parser.add_argument("--spec", default=str(sndr.SPEC))
+    parser = sndr.run_parser("python -m tinsel.startup", "Start-up run of the block: ibias taken to zero, held "
+                             "there and brought back, with vcc, the clock and the photocurrents running.")
     parser.add_argument("--zero", type=float, default=ZERO, help="s held at zero")
     parser.add_argument("--rise", type=float, default=RISE, help="s of the linear rise")
     parser.add_argument("--ramp", type=float, help="s of a supply ramp from zero, in place of the ibias steps")
-    parser.add_argument("--attempt", type=int, help="only this option set (0 is the accepted one)")
     parser.add_argument("--name", default="startup", help="the run's name in its record (letters, digits and _)")
     args = parser.parse_args(argv)
     if not re.fullmatch(r"[a-z0-9_]+", args.name):
         parser.error(f"--name {args.name}: lower-case letters, digits and _ only")
+    args.attempts = sndr.attempts_of(parser, args)
     return args
 
 
@@ -144,14 +138,10 @@ def main(argv=None):
     if not argv and "SIGNOFF_DIR" in os.environ:
         return main_signoff(os.environ)
     args = parse(argv)
-    if args.attempt is not None and not 0 <= args.attempt < len(sndr.ATTEMPTS):
-        print(f"startup: --attempt {args.attempt}: 0 to {len(sndr.ATTEMPTS) - 1}", file=sys.stderr)
-        return 2
-    attempts = sndr.ATTEMPTS if args.attempt is None else (sndr.ATTEMPTS[args.attempt],)
     try:
         line = ramp_timeline(args.ramp) if args.ramp else timeline(zero=args.zero, rise=args.rise)
         setup = sndr.prepare(args.corner, args.out, args.spec, args.netlist)
-        outcome = simulate(setup, args.out, line, attempts)
+        outcome = simulate(setup, args.out, line, args.attempts)
     except sndr.FAILURES as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
