@@ -9,7 +9,6 @@ decisions and states, which show whether the loop came back.
 
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -126,7 +125,7 @@ def parse(argv):
     parser.add_argument("--ramp", type=float, help="s of a supply ramp from zero, in place of the ibias steps")
     parser.add_argument("--name", default="startup", help="the run's name in its record (letters, digits and _)")
     args = parser.parse_args(argv)
-    if not re.fullmatch(r"[a-z0-9_]+", args.name):
+    if not sndr.RUN_NAME.fullmatch(args.name):
         parser.error(f"--name {args.name}: lower-case letters, digits and _ only")
     args.attempts = sndr.attempts_of(parser, args)
     return args
