@@ -40,10 +40,15 @@ Bservo2 @X2P@ @X2N@ I = (time < 1f ? 1 : 0) * v(@X2P@, @X2N@)
 * Each source sinks the photocurrent and half of the differential signal, so a positive signal raises iinp
 * and its differential current into the block is amplitude x full_scale x sin. The overload run holds
 * the peak of its sine instead and stops it at t_off over about 20 ps.
-Binp iinp 0 I = (i_photo - 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@) * @INPUT_SCALE@
-Binn iinn 0 I = (i_photo + 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@) * @INPUT_SCALE@
+Binp iinp 0 I = (i_photo - 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@)
+Binn iinn 0 I = (i_photo + 0.5 * amplitude * full_scale * @SHAPE@ * @GATE@)
 Cinp iinp 0 {c_in}
 Cinn iinn 0 {c_in}
+* Each input's photodiode junction, cathode on the input, which holds it near ground while vcc is low; c_in
+* is its capacitance.
+Dinp 0 iinp photodiode
+Dinn 0 iinn photodiode
+.model photodiode D(is=1e-15)
 
 XDUT vcc vss ibias iinp iinn clkp clkn outp outn @PINS@ tinsel_pd400
 

@@ -78,7 +78,7 @@ class Run:
     edge: float = CLOCK_EDGE  # rise and fall time of the clock
     clock_resistance: float = 0.0  # ohm in series with each clock source; 0: none
     bias: tuple = ()  # (time, A) points of ibias; (): BIAS_CURRENT throughout
-    ramp: float = 0.0  # s of a linear supply ramp from zero, which ibias, the clock and the inputs follow; 0: none
+    ramp: float = 0.0  # s of a linear supply ramp from zero, which the clock follows, and ibias without points; 0: none
 
     @property
     def cycles(self):
@@ -212,13 +212,11 @@ def clock_lines(edge, resistance):
 
 
 def bias_source(points, ramp=0.0):
-    """The ideal ibias source: BIAS_CURRENT, a PWL through points, or BIAS_CURRENT scaled by vcc over its value
+    """The ideal ibias source: a PWL through points, or without points BIAS_CURRENT, scaled by vcc over its value
     during a supply ramp."""
-    if ramp and points:
-        raise BenchError("a run has either ibias points or a supply ramp, not both")
-    if ramp:
-        return f"Biref vcc ibias I = {BIAS_CURRENT:.9g} * v(vcc) / {{vdd}}"
     if not points:
+        if ramp:
+            return f"Biref vcc ibias I = {BIAS_CURRENT:.9g} * v(vcc) / {{vdd}}"
         return f"Iref vcc ibias {BIAS_CURRENT * 1e6:g}u"
     times = [time for time, _ in points]
     if any(later <= earlier for earlier, later in zip(times, times[1:])) or times[0] < 0:
@@ -241,9 +239,14 @@ def ramp_clock_lines(resistance):
     return "\n".join(lines)
 
 
-def initial_lines(netlist, ramp):
-    if ramp:
-        return "* The supply starts from zero, so no node has an initial condition."
+def holds_decision(run):
+    """Whether the run starts from a running block, whose master latch holds a decision: vcc up and ibias on."""
+    return not run.ramp and (not run.bias or run.bias[0][1] > 0)
+
+
+def initial_lines(netlist, run):
+    if not holds_decision(run):
+        return "* The block starts without a supply or without ibias, so no node has an initial condition."
     return ("* The master latch, holding while clkp is high, starts from a low decision (x2p below x2n).\n"
             f".ic v({netlist.masters[0]})={{vdd-0.3}} v({netlist.masters[1]})={{vdd}}")
 
@@ -254,7 +257,7 @@ def deck_fields(run, bench, netlist, header, vdd, attempt=ATTEMPTS[0], pattern=N
         "HEADER": str(header), "NETLIST": str(netlist.path), "VDD": f"{vdd:g}", "TCLK": f"{FIRST_EDGE:g}",
         "EDGE": f"{run.edge:g}", "SUPPLY": supply_source(run.ramp), "IBIAS": bias_source(run.bias, run.ramp),
         "CLOCK": ramp_clock_lines(run.clock_resistance) if run.ramp else clock_lines(run.edge, run.clock_resistance),
-        "INITIAL": initial_lines(netlist, run.ramp), "INPUT_SCALE": "v(vcc) / {vdd}" if run.ramp else "1",
+        "INITIAL": initial_lines(netlist, run),
         "FULL_SCALE": f"{bench.full_scale:.9g}", "PHOTOCURRENT": f"{bench.photocurrent:.9g}",
         "INPUT_CAPACITANCE": f"{bench.input_capacitance:.9g}", "AMPLITUDE": f"{run.amplitude:.9g}",
         "FREQUENCY": f"{run.frequency:.12g}", "TOFF": f"{edge_time(run.off) if run.off else 0:.9g}",
