@@ -38,8 +38,8 @@ XMRTA ra vbn vss vss sg13_hv_nmos w=0.8u l=1u ng=1 m=1
 XMRTB rb vbn vss vss sg13_hv_nmos w=0.8u l=1u ng=1 m=1
 
 * LOADS
-XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=144.57u l=0.5u ng=7 m=1
-XMLN x2n vbp2 vcc vcc sg13_hv_pmos w=144.57u l=0.5u ng=7 m=1
+XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=132u l=0.5u ng=6 m=1
+XMLN x2n vbp2 vcc vcc sg13_hv_pmos w=132u l=0.5u ng=6 m=1
 
 * COMMON-MODE FEEDBACK
 XQFP fc x2p fp vss npn13G2 Nx=1
@@ -48,7 +48,8 @@ XQFR fc vcm2 fr vss npn13G2 Nx=1
 XMFP fp vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 XMFN fn vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
 XMFR fr vbn vss vss sg13_hv_nmos w=1.6u l=1u ng=1 m=1
-XRFC vcc fc vss rppd w=1u l=39.711u b=0 m=1
+XRFC vcc fc vss rppd w=1u l=20.276u b=0 m=1
+XRFD fc vss vss rppd w=1u l=148.695u b=0 m=1
 XRAP fp cm vss rppd w=1u l=77.114u b=0 m=1
 XRAN fn cm vss rppd w=1u l=77.114u b=0 m=1
 XCAP cm fp cap_cmim w=8.11u l=8.11u

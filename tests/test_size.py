@@ -67,7 +67,13 @@ def resistors(text):
     return found
 
 
+def rppd_ohm(length, width, sheet):
+    """By hand: sheet squares over the width with its 0.006 um offset, and 35 ohm um at each end."""
+    return sheet * length / (width + 0.006) + 2 * 35e-6 / (width * 1e-6)
+
+
 @pytest.mark.parametrize("cell, pair, current, drop", [("tinsel_gm2", ("XRFS", "XRFT"), 40e-6, 0.56),
+                                                       ("tinsel_gm2", ("XRFC", "XRFD"), 60e-6, 0.68),
                                                        ("tinsel_int1", ("XRFC", "XRFD"), 60e-6, 0.68)])
 def test_a_divided_collector_line_holds_its_drop_with_and_without_current(cell, pair, current, drop):
     """By hand, from the written lengths: the divider's open-circuit level is 0.4 V below vcc, and its
@@ -78,28 +84,52 @@ def test_a_divided_collector_line_holds_its_drop_with_and_without_current(cell, 
     (plus, middle, top), (middle_again, minus, bottom) = found[pair[0]], found[pair[1]]
     assert (plus, middle, minus) == ("vcc", middle_again, "vss")
     sheet, vcc = sizing.loop_filter.sheet, 3.3
-    upper = sheet * top / 1.006 + 2 * 35e-6 / 1e-6
-    lower = sheet * bottom / 1.006 + 2 * 35e-6 / 1e-6
+    upper = rppd_ohm(top, 1.0, sheet)
+    lower = rppd_ohm(bottom, 1.0, sheet)
     assert vcc * upper / (upper + lower) == pytest.approx(0.4, abs=2e-3)
     assert vcc * upper / (upper + lower) + current * upper * lower / (upper + lower) == pytest.approx(drop, abs=2e-3)
 
 
-def test_gm2_s_cmfb_line_stays_one_resistor():
-    text = size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP)))["tinsel_gm2"]
-    found = resistors(text)
-    assert found["XRFC"][:2] == ("vcc", "fc") and "XRFD" not in found
+def test_the_first_integrator_s_cmfb_collectors_each_have_a_floor_to_vss():
+    """160 kohm from each pair collector to vss in the first integrator, none in Gm2."""
+    sizing = size.size(spec.read(SPEC), solution.read(LOOP))
+    texts = size.netlist_texts(sizing)
+    found = resistors(texts["tinsel_int1"])
+    for name, collector in (("XRPX", "qx"), ("XRPY", "qy")):
+        plus, minus, length = found[name]
+        assert (plus, minus) == (collector, "vss")
+        assert f"{name} {collector} vss vss rppd w=0.5u " in texts["tinsel_int1"]
+        assert rppd_ohm(length, 0.5, sizing.loop_filter.sheet) == pytest.approx(160e3, rel=1e-4)
+    assert "XRPX" not in resistors(texts["tinsel_gm2"]) and "XRPY" not in resistors(texts["tinsel_gm2"])
+
+
+def test_gm2_s_load_diode_has_a_floor_and_the_loads_carry_its_share():
+    """By hand: 240 kohm from vbp2 to vss; at vbp2 0.9 V below 3.3 V it adds 10 uA to the diode's 105 uA, and
+    the loads' width is the diode's 44 um scaled by their fixed current over the diode's 115 uA."""
+    sizing = size.size(spec.read(SPEC), solution.read(LOOP))
+    texts = size.netlist_texts(sizing)
+    plus, minus, length = resistors(texts["tinsel_bias"])["XRP2"]
+    assert (plus, minus) == ("vbp2", "vss")
+    assert rppd_ohm(length, 0.5, sizing.loop_filter.sheet) == pytest.approx(240e3, rel=1e-4)
+    c = size.integrators.INTEGRATOR_CHOICES
+    floor = (3.3 - 0.9) / 240e3
+    assert size.load2_floor(sizing.loop_filter, c) == pytest.approx(floor, rel=1e-9)
+    loads = re.search(r"^XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=([0-9.]+)u", texts["tinsel_gm2"], re.M)
+    without = re.search(r"^XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=([0-9.]+)u",
+                        size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP), integrator_choices=replace(
+                            c, load2_floor_resistance=1e30)))["tinsel_gm2"], re.M)
+    assert float(loads[1]) == pytest.approx(float(without[1]) * 105e-6 / (105e-6 + floor), abs=0.01)
 
 
 def test_an_unbiased_drop_at_or_past_the_biased_drop_fails():
     sizing = size.size(spec.read(SPEC), solution.read(LOOP))
     choices = replace(size.integrators.INTEGRATOR_CHOICES, unbiased_drop=0.56)
     with pytest.raises(size.SizeError, match="is not between 0 and the biased drop"):
-        size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, choices, True)
+        size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, choices)
     with pytest.raises(size.SizeError, match="is not between 0 and the biased drop"):
-        size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, replace(choices, unbiased_drop=0),
-                            True)
+        size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, replace(choices, unbiased_drop=0))
     choices = replace(choices, unbiased_drop=0.5)
-    assert len(size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, choices, True)) == 2
+    assert len(size.collector_line(("XRA", "XRB"), "fs", 0.56, 40e-6, sizing.loop_filter, choices)) == 2
 
 
 def test_the_top_cell_takes_the_specification_s_name(tmp_path):

@@ -61,9 +61,6 @@ class IntegratorChoices:
                      "testbench at tt)")
     follower_current: float = choice(
         20e-6, "uA", "each CMFB follower, well above the current its averaging resistors take at the window edge")
-    follower_drop: float = choice(
-        0.62, "V", "below vcc at the followers' collectors, which keeps their VCE between 0.5 V at the window's top "
-                   "and 1.4 V with the node on its clamp")
     cmfb_collector_drop: float = choice(
         0.45, "V", "across the resistor above each CMFB pair collector, which keeps its VCE below 1.4 V in "
                   "overload")
@@ -122,13 +119,27 @@ class IntegratorChoices:
         0.56, "V", "below vcc at the level-shift followers' collectors with their nominal tail current (0.59 V at "
                    "tt, where the tails carry 17 % more), which keeps their VCE under 1.4 V with x1 on its clamp "
                    "at fast and their base-collector junction off at the top of an overload")
-    cmfb1_follower_drop: float = choice(
-        0.68, "V", "below vcc at the first integrator's CMFB followers' collectors with their nominal tail current "
-                   "(0.72 V at tt), the level that follower drop gives without the divider")
+    cmfb_follower_drop: float = choice(
+        0.68, "V", "below vcc at the CMFB followers' collectors of both integrators with their nominal tail current "
+                   "(0.72 V at tt, where the tails carry 17 % more), which keeps their VCE between 0.5 V at the "
+                   "window's top and 1.4 V with the node on its clamp")
     unbiased_drop: float = choice(
-        0.4, "V", "below vcc with ibias absent, at the collector lines of the level shift and of the first "
-                  "integrator's CMFB followers, from a divider of rppd; it keeps their VCE under 1.4 V while the "
-                  "photocurrent holds x1 on its clamp (start-up testbench)")
+        0.4, "V", "below vcc with ibias absent, at the collector lines of the level shift and of both integrators' "
+                  "CMFB followers, from a divider of rppd; it keeps their VCE under 1.4 V while the nodes they "
+                  "follow sit away from their working levels (start-up testbench)")
+    cmfb1_floor_resistance: float = choice(
+        160e3, "kohm", "from each collector of the first integrator's CMFB pair to vss; with ibias absent about "
+                       "15 uA through each pmos diode holds both collectors more than a threshold below vcc, and "
+                       "the controlled loads give each of x1's nodes about 15 uA against its 10 uA of "
+                       "photocurrent, which keeps x1 off its clamp (power-up and idle runs)")
+    load2_floor_resistance: float = choice(
+        240e3, "kohm", "from Gm2's load gate line vbp2 to vss, about 10 uA that ibias does not set; with ibias "
+                       "absent it holds vbp2 near the loads' threshold, so the loads pull x2 up to vcc and come on "
+                       "with the tails when ibias returns instead of a threshold later (idle runs)")
+    load2_gate_below_vcc: float = choice(
+        0.9, "V", "vbp2 below vcc at the loads' working current (0.88 V at tt), which sets the floor's share of "
+                  "the load diode's current")
+    floor_resistor_width: float = choice(0.5, "um", "the floor resistors, narrow because they are long")
     cascode_length: float = choice(0.45, "um", "Gm2 cascodes")
     clamp1_width: float = choice(16.0, "um", "first integrator clamps, gate and drain on vcc")
     clamp2_width: float = choice(40.0, "um", "Gm2 clamps, gate and drain on vcc, strong enough to hold a node "

@@ -266,13 +266,10 @@ def feedback(choices, index):
                                                                      "diode_width", "averaging_capacitance")))
 
 
-def collector_line(names, node, drop, current, values, choices, divided):
-    """Resistors that hold node drop below vcc while it carries current: one from vcc, or, where divided, a
-    divider from vcc to vss that also holds it choices.unbiased_drop below vcc (at the specification's vcc)
-    with no current at all."""
+def collector_line(names, node, drop, current, values, choices):
+    """A divider of rppd from vcc to vss that holds node drop below vcc while it carries current, and
+    choices.unbiased_drop below vcc (at the specification's vcc) with no current at all."""
     c, wide = choices, choices.wide_resistor_width
-    if not divided:
-        return (resistor(names[0], "vcc", node, wide, integrators.rppd_length(drop / current, wide, values.sheet)),)
     ratio = c.unbiased_drop / values.vcc
     if not 0 < c.unbiased_drop < drop:
         raise SizeError(f"the drop with ibias absent, {c.unbiased_drop:g} V, is not between 0 and the biased "
@@ -282,10 +279,11 @@ def collector_line(names, node, drop, current, values, choices, divided):
             resistor(names[1], node, "vss", wide, integrators.rppd_length(parallel / ratio, wide, values.sheet)))
 
 
-def common_mode_feedback(nodes, reference, loop, values, choices, divided=False):
+def common_mode_feedback(nodes, reference, loop, values, choices, floor=0.0):
     """Followers average the two nodes, a pair compares the average with a replica of the reference, and a
-    diode mirrors the pair's output into one controlled load on each node. divided: the followers' collector
-    line keeps a drop with ibias absent (collector_line), cmfb1_follower_drop with their current."""
+    diode mirrors the pair's output into one controlled load on each node. The followers' collector line keeps
+    a drop with ibias absent (collector_line). floor: where above zero, the rppd resistance from each pair
+    collector to vss, whose current the diodes carry whatever ibias does."""
     c = choices
     p, n = nodes
     wide = c.wide_resistor_width
@@ -296,15 +294,19 @@ def common_mode_feedback(nodes, reference, loop, values, choices, divided=False)
     if loop.averaging_capacitance:
         side = integrators.cmim_side(loop.averaging_capacitance, area)
         bypass = (capacitor("XCAP", "cm", "fp", side), capacitor("XCAN", "cm", "fn", side))
+    floors = ()
+    if floor:
+        length = integrators.rppd_length(floor, c.floor_resistor_width, sheet)
+        floors = (resistor("XRPX", "qx", "vss", c.floor_resistor_width, length),
+                  resistor("XRPY", "qy", "vss", c.floor_resistor_width, length))
     return Group("COMMON-MODE FEEDBACK", (), (
         hbt("XQFP", "fc", p, "fp"), hbt("XQFN", "fc", n, "fn"), hbt("XQFR", "fc", reference, "fr"),
         tail("XMFP", "fp", c.follower_current), tail("XMFN", "fn", c.follower_current),
         tail("XMFR", "fr", c.follower_current),
-        *collector_line(("XRFC", "XRFD"), "fc", c.cmfb1_follower_drop if divided else c.follower_drop,
-                        3 * c.follower_current, values, c, divided),
+        *collector_line(("XRFC", "XRFD"), "fc", c.cmfb_follower_drop, 3 * c.follower_current, values, c),
         resistor("XRAP", "fp", "cm", wide, averaging), resistor("XRAN", "fn", "cm", wide, averaging), *bypass,
         hbt("XQCA", "qx", "cm", "cea"), hbt("XQCB", "qy", "fr", "ceb"),
-        resistor("XRSX", "cx", "qx", wide, shift), resistor("XRSY", "cy", "qy", wide, shift),
+        resistor("XRSX", "cx", "qx", wide, shift), resistor("XRSY", "cy", "qy", wide, shift), *floors,
         resistor("XRCD", "cea", "ceb", wide, integrators.rppd_length(loop.degeneration, wide, sheet)),
         tail("XMCA", "cea", loop.tail / 2), tail("XMCB", "ceb", loop.tail / 2),
         pmos("XMDX", "cx", "cx", "vcc", loop.diode, c.cmfb_diode_length),
@@ -330,7 +332,7 @@ def first_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
             capacitor("XC1", "x1p", "x1n", values.c1_side),)),
         Group("LOADS", (), (pmos("XMLP", "x1p", "vbp1", "vcc", width, c.load1_length, fingers),
                             pmos("XMLN", "x1n", "vbp1", "vcc", width, c.load1_length, fingers))),
-        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, values, c, divided=True),
+        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, values, c, c.cmfb1_floor_resistance),
         Group("CLAMPS", ("Each clamp starts to conduct about 0.3 V below the window's bottom.",), (
             nmos("XMKP", "vcc", "vcc", "x1p", c.clamp1_width, c.clamp_length),
             nmos("XMKN", "vcc", "vcc", "x1n", c.clamp1_width, c.clamp_length))),
@@ -342,7 +344,7 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     loop = feedback(c, 2)
     bleeds = values.i_dac2 / specification.SLICE_CURRENT * c.bleed_current
     fixed = c.gm2_tail * c.gm2_tail_copy_gain + values.i_dac2 / 2 + bleeds - loop.controlled
-    width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain), 2)
+    width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain + load2_floor(values, c)), 2)
     fingers = pmos_fingers(width, c.load2_overdrive_width / copies(c.load2_bias_current))
     cascode_fingers = tail_fingers(c.cascode_width)
     wide = c.wide_resistor_width
@@ -350,7 +352,7 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
         Group("LEVEL SHIFT", ("Followers put Gm2's bases one Vbe below x1, so its pair stays out of saturation",
                               "when an overload drives x1 to its clamp."), (
             hbt("XQSA", "fs", "x1p", "sa"), hbt("XQSB", "fs", "x1n", "sb"),
-            *collector_line(("XRFS", "XRFT"), "fs", c.level_shift_drop, 2 * c.level_shift_current, values, c, True),
+            *collector_line(("XRFS", "XRFT"), "fs", c.level_shift_drop, 2 * c.level_shift_current, values, c),
             tail("XMSA", "sa", c.level_shift_current), tail("XMSB", "sb", c.level_shift_current))),
         Group("TRANSCONDUCTOR", (), (
             hbt("XQGA", "ga", "sa", "ea"), hbt("XQGB", "gb", "sb", "eb"),
@@ -376,6 +378,12 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     ))
 
 
+def load2_floor(values, choices):
+    """The current of the floor resistor on vbp2 at the loads' working gate voltage, which Gm2's load diode
+    carries beside its copies of ibias."""
+    return (values.vcc - choices.load2_gate_below_vcc) / choices.load2_floor_resistance
+
+
 def copies(current, choices=CHOICES):
     """Whole copies of the reference current in current."""
     count = current / choices.reference_current
@@ -395,12 +403,15 @@ def bias(sheet, area, choices=integrators.INTEGRATOR_CHOICES):
     wide = c.wide_resistor_width
     string = c.bias_current * c.copy_gain
     return Cell("tinsel_bias", ("vcc", "vss", "vbn", "vbp1", "vbp2", "vcm1", "vcm2", "vcas2"), (
-        Group("LOAD BIAS", ("vbn is the gate line of the ibias diode in tinsel_qdac.",), (
+        Group("LOAD BIAS", ("vbn is the gate line of the ibias diode in tinsel_qdac. XRP2 keeps a floor current in",
+                            "Gm2's load diode with ibias absent."), (
             tail("XMB1", "vbp1", c.bias_current), pmos("XMP1", "vbp1", "vbp1", "vcc", c.load1_overdrive_width,
                                                        c.load1_length),
             unit_copies("XMB2", "vbp2", c.load2_bias_current),
             pmos("XMP2", "vbp2", "vbp2", "vcc", c.load2_overdrive_width, c.load2_length,
-                 copies(c.load2_bias_current)))),
+                 copies(c.load2_bias_current)),
+            resistor("XRP2", "vbp2", "vss", c.floor_resistor_width,
+                     integrators.rppd_length(c.load2_floor_resistance, c.floor_resistor_width, sheet)))),
         Group("COMMON-MODE REFERENCES", (), (
             resistor("XRR2", "vcc", "vcm2", wide, integrators.rppd_length(c.cm2_below_vcc / string, wide, sheet)),
             resistor("XRR1", "vcm2", "vcm1", wide,
