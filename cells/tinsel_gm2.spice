@@ -38,8 +38,8 @@ XMRTA ra vbn vss vss sg13_hv_nmos w=0.8u l=1u ng=1 m=1
 XMRTB rb vbn vss vss sg13_hv_nmos w=0.8u l=1u ng=1 m=1
 
 * LOADS
-XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=132u l=0.5u ng=6 m=1
-XMLN x2n vbp2 vcc vcc sg13_hv_pmos w=132u l=0.5u ng=6 m=1
+XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=144.57u l=0.5u ng=7 m=1
+XMLN x2n vbp2 vcc vcc sg13_hv_pmos w=144.57u l=0.5u ng=7 m=1
 
 * COMMON-MODE FEEDBACK
 XQFP fc x2p fp vss npn13G2 Nx=1

@@ -24,8 +24,8 @@ XQCA qx cm cea vss npn13G2 Nx=1
 XQCB qy fr ceb vss npn13G2 Nx=1
 XRSX cx qx vss rppd w=1u l=43.258u b=0 m=1
 XRSY cy qy vss rppd w=1u l=43.258u b=0 m=1
-XRPX qx vss vss rppd w=0.5u l=311.112u b=0 m=1
-XRPY qy vss vss rppd w=0.5u l=311.112u b=0 m=1
+XMFX cx vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 m=1
+XMFY cy vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 m=1
 XRCD cea ceb vss rppd w=1u l=1.664u b=0 m=1
 XMCA cea vbn vss vss sg13_hv_nmos w=3.2u l=1u ng=1 m=1
 XMCB ceb vbn vss vss sg13_hv_nmos w=3.2u l=1u ng=1 m=1

@@ -6,7 +6,8 @@ second reading of the plan and the specification added S1 to S3. The review of t
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
 while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 and B7
 by closed-loop transistor runs. The review of the integrator plan added D1 to D5. The closed-loop
-runs of the whole block on the schematic added B8 to B10, and its start-up run B11. Each
+runs of the whole block on the schematic added B8 to B10, its start-up run B11, and its power-up and
+idle runs B12. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -358,6 +359,13 @@ Findings
      - high
      - Dividers hold those collector lines 0.4 V below vcc.
      - vce_startup row
+     - fixed in tinsel size
+   * - B12
+     - Power-up or idle without ibias: x1 clamped, CMFB collectors at vcc; ibias back: x2 1.1 V below
+       vcc; up to 1.9 V VCE.
+     - high
+     - Load diodes precharged while ibias is absent; first CMFB pair floored; Gm2's follower line divided.
+     - vce_powerup, vce_idle rows
      - fixed in tinsel size
 
    * - D1

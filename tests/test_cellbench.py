@@ -47,6 +47,10 @@ def test_the_headroom_probes_cover_every_hbt_and_current_source(sized):
     assert "echo figure margin:xdac1a.xmcp $&margin" in lines  # DAC cascode
     assert "echo figure clamp:xi1.xmkp $&clamp" in lines and "margin:xi1.xmkp" not in lines
     assert "margin:xi1.xmdy" not in lines  # a diode
+    for switch in ("xb.xmiu", "xb.xmid", "xb.xmpc", "xb.xmpd"):  # the idle line's, off or at a rail at work
+        assert f"margin:{switch}" not in lines
+    assert "margin:xi1.xmfx" not in lines and "margin:xi1.xmfy" not in lines  # floors, gate on vcc, in triode
+    assert "echo figure margin:xb.xmb1 $&margin" in lines
     assert "echo figure supply:tinsel_gm2 $&supply" in lines
 
 

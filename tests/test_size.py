@@ -91,34 +91,23 @@ def test_a_divided_collector_line_holds_its_drop_with_and_without_current(cell, 
 
 
 def test_the_first_integrator_s_cmfb_collectors_each_have_a_floor_to_vss():
-    """160 kohm from each pair collector to vss in the first integrator, none in Gm2."""
-    sizing = size.size(spec.read(SPEC), solution.read(LOOP))
-    texts = size.netlist_texts(sizing)
-    found = resistors(texts["tinsel_int1"])
-    for name, collector in (("XRPX", "qx"), ("XRPY", "qy")):
-        plus, minus, length = found[name]
-        assert (plus, minus) == (collector, "vss")
-        assert f"{name} {collector} vss vss rppd w=0.5u " in texts["tinsel_int1"]
-        assert rppd_ohm(length, 0.5, sizing.loop_filter.sheet) == pytest.approx(160e3, rel=1e-4)
-    assert "XRPX" not in resistors(texts["tinsel_gm2"]) and "XRPY" not in resistors(texts["tinsel_gm2"])
+    """A long nmos with its gate on vcc from each diode of the pair to vss in the first integrator, none in Gm2."""
+    texts = size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP)))
+    for name, collector in (("XMFX", "cx"), ("XMFY", "cy")):
+        assert f"\n{name} {collector} vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 m=1\n" in texts["tinsel_int1"]
+        assert f"\n{name} " not in texts["tinsel_gm2"]
 
 
-def test_gm2_s_load_diode_has_a_floor_and_the_loads_carry_its_share():
-    """By hand: 240 kohm from vbp2 to vss; at vbp2 0.9 V below 3.3 V it adds 10 uA to the diode's 105 uA, and
-    the loads' width is the diode's 44 um scaled by their fixed current over the diode's 115 uA."""
-    sizing = size.size(spec.read(SPEC), solution.read(LOOP))
-    texts = size.netlist_texts(sizing)
-    plus, minus, length = resistors(texts["tinsel_bias"])["XRP2"]
-    assert (plus, minus) == ("vbp2", "vss")
-    assert rppd_ohm(length, 0.5, sizing.loop_filter.sheet) == pytest.approx(240e3, rel=1e-4)
-    c = size.integrators.INTEGRATOR_CHOICES
-    floor = (3.3 - 0.9) / 240e3
-    assert size.load2_floor(sizing.loop_filter, c) == pytest.approx(floor, rel=1e-9)
-    loads = re.search(r"^XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=([0-9.]+)u", texts["tinsel_gm2"], re.M)
-    without = re.search(r"^XMLP x2p vbp2 vcc vcc sg13_hv_pmos w=([0-9.]+)u",
-                        size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP), integrator_choices=replace(
-                            c, load2_floor_resistance=1e30)))["tinsel_gm2"], re.M)
-    assert float(loads[1]) == pytest.approx(float(without[1]) * 105e-6 / (105e-6 + floor), abs=0.01)
+def test_the_load_diodes_are_precharged_only_while_ibias_is_absent():
+    """The idle line: a long pmos from vcc with its gate on vss, and a copy of ibias to vss; the line drives
+    the gates of the nmos that draw from vbp1 (0.5/5 um) and vbp2 (0.5/20 um)."""
+    text = size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP)))["tinsel_bias"]
+    devices = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("XM")}
+    assert devices["XMIU"][:7] == ["idle", "vss", "vcc", "vcc", "sg13_hv_pmos", "w=0.5u", "l=20u"]
+    assert devices["XMID"][:5] == ["idle", "vbn", "vss", "vss", "sg13_hv_nmos"]
+    assert devices["XMID"][5:7] == devices["XMB1"][5:7]  # a copy of ibias on a device equal to the diode
+    assert devices["XMPD"][:7] == ["vbp1", "idle", "vss", "vss", "sg13_hv_nmos", "w=0.5u", "l=5u"]
+    assert devices["XMPC"][:7] == ["vbp2", "idle", "vss", "vss", "sg13_hv_nmos", "w=0.5u", "l=20u"]
 
 
 def test_an_unbiased_drop_at_or_past_the_biased_drop_fails():

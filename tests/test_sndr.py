@@ -106,7 +106,7 @@ def test_the_template_is_filled_completely(block, tmp_path):
     assert deck.count("meas tran vce_") == 44
     assert "let d_vce_xdut_xqdac_xdac2c_xqb = v(xdut.xqdac.xdac2c.coln) - v(xdut.xqdac.xdac2c.tail)" in deck
     assert "Iref vcc ibias 50u" in deck
-    assert "I = (i_photo - 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * 1) * 1" in deck
+    assert "I = (i_photo - 0.5 * amplitude * full_scale * sin(2 * pi * frequency * time) * 1)\n" in deck
     assert ".param edge=3e-11" in deck and "{tclk+0.5*period-0.5*edge} {edge} {edge}" in deck
     assert "Vvcc vcc 0 {vdd}\n" in deck and "Vclkp clkp 0 PULSE({vdd} {vdd-vswing} " in deck
     assert "Rclkp" not in deck and "Vphase" not in deck

@@ -53,6 +53,9 @@ Ist1n 0 x1n PULSE({held1*cm_step} {step1*cm_step} {tstep} 10p 10p 1 2)
 Ist2p 0 x2p PULSE({held2*cm_step} {step2*cm_step} {tstep} 10p 10p 1 2)
 Ist2n 0 x2n PULSE({held2*cm_step} {step2*cm_step} {tstep} 10p 10p 1 2)
 
+* Newton's first guess for the bias lines, at their levels at tt; without it the operating point of the cells
+* with the idle line in tinsel_bias does not converge.
+.nodeset v(vbn)=1.1 v(vbp1)={vdd-1.17} v(vbp2)={vdd-0.88} v(vcm1)={vdd-0.64} v(vcm2)={vdd-0.55} v(vcas2)={vdd-0.35}
 .options reltol=1e-4 itl1=1000 itl2=1000
 .control
 set num_threads=1

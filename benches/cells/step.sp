@@ -49,6 +49,9 @@ Gs2 x2p x2n f2 0 10u
 
 * The node shunts let the operating point converge; at 1 Gohm they leak 1/2000 of the first integrator's own
 * conductance.
+* Newton's first guess for the bias lines, at their levels at tt; without it the operating point of the cells
+* with the idle line in tinsel_bias does not converge.
+.nodeset v(vbn)=1.1 v(vbp1)={vdd-1.17} v(vbp2)={vdd-0.88} v(vcm1)={vdd-0.64} v(vcm2)={vdd-0.55} v(vcas2)={vdd-0.35}
 .options reltol=1e-5 rshunt=1e9
 .control
 set num_threads=1

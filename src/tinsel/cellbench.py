@@ -80,13 +80,19 @@ def open_loop(text):
     return "\n".join(lines) + "\n"
 
 
+IDLE_LINE = "idle"  # tinsel_bias's switch line, which ibias takes from vcc to vss
+
+
 def mos_margin_lines(subcircuits, instance, cell):
-    """Vds beyond Vdsat of every MOS that carries a set current (not a diode, not a clamp with its gate on vcc)."""
+    """Vds beyond Vdsat of every MOS that carries a set current (not a diode, not a clamp with its gate on vcc,
+    not a floor from a node to vss with its gate on vcc, not a switch on the idle line)."""
     lines = []
     for item in subcircuits[cell].devices:
         if item.kind not in ("nmos", "pmos"):
             continue
         nets = item.nets
+        if IDLE_LINE in (nets["d"], nets["g"]) or (nets["g"] == "vcc" and nets["s"] == "vss"):
+            continue
         model = "nsg13_hv_nmos" if item.kind == "nmos" else "nsg13_hv_pmos"
         path = f"{instance}.{item.name.lower()}"
         device = f"@n.{path}.{model}"

@@ -127,19 +127,27 @@ class IntegratorChoices:
         0.4, "V", "below vcc with ibias absent, at the collector lines of the level shift and of both integrators' "
                   "CMFB followers, from a divider of rppd; it keeps their VCE under 1.4 V while the nodes they "
                   "follow sit away from their working levels (start-up testbench)")
-    cmfb1_floor_resistance: float = choice(
-        160e3, "kohm", "from each collector of the first integrator's CMFB pair to vss; with ibias absent about "
-                       "15 uA through each pmos diode holds both collectors more than a threshold below vcc, and "
-                       "the controlled loads give each of x1's nodes about 15 uA against its 10 uA of "
-                       "photocurrent, which keeps x1 off its clamp (power-up and idle runs)")
-    load2_floor_resistance: float = choice(
-        240e3, "kohm", "from Gm2's load gate line vbp2 to vss, about 10 uA that ibias does not set; with ibias "
-                       "absent it holds vbp2 near the loads' threshold, so the loads pull x2 up to vcc and come on "
-                       "with the tails when ibias returns instead of a threshold later (idle runs)")
-    load2_gate_below_vcc: float = choice(
-        0.9, "V", "vbp2 below vcc at the loads' working current (0.88 V at tt), which sets the floor's share of "
-                  "the load diode's current")
-    floor_resistor_width: float = choice(0.5, "um", "the floor resistors, narrow because they are long")
+    cmfb1_floor_width: float = choice(0.5, "um", "the nmos from each diode of the first integrator's CMFB pair "
+                                                 "to vss, gate on vcc")
+    cmfb1_floor_length: float = choice(
+        40.0, "um", "long, for a few uA through each pmos diode whatever ibias does, which holds a collector whose "
+                    "device carries nothing a threshold below vcc instead of at vcc (idle and power-up runs); the "
+                    "fixed loads are sized as without it")
+    precharge_width: float = choice(0.5, "um", "the nmos that draw a current from each load diode while ibias "
+                                               "is absent")
+    precharge2_length: float = choice(
+        20.0, "um", "Gm2's precharge, a few uA with its gate on vcc: it holds vbp2 near the loads' "
+                    "threshold, so the loads pull x2 to vcc with ibias absent and come on with the tails when ibias "
+                    "returns, instead of a threshold later (idle runs)")
+    precharge1_length: float = choice(
+        5.0, "um", "the first integrator's precharge, a quarter of Gm2's length with its gate on vcc, so the fixed "
+                   "loads carry more than the 10 uA photocurrent with ibias absent and hold x1 off its clamp "
+                   "(power-up and idle runs)")
+    idle_pull_up_width: float = choice(0.5, "um", "the pmos, gate on vss, that holds the idle line at vcc while "
+                                                  "ibias is absent")
+    idle_pull_up_length: float = choice(
+        20.0, "um", "long, for a few uA, which the copy of ibias on the idle line overcomes at a few percent of "
+                    "ibias; the line then turns the precharge off, so it carries nothing at work")
     cascode_length: float = choice(0.45, "um", "Gm2 cascodes")
     clamp1_width: float = choice(16.0, "um", "first integrator clamps, gate and drain on vcc")
     clamp2_width: float = choice(40.0, "um", "Gm2 clamps, gate and drain on vcc, strong enough to hold a node "

@@ -279,11 +279,12 @@ def collector_line(names, node, drop, current, values, choices):
             resistor(names[1], node, "vss", wide, integrators.rppd_length(parallel / ratio, wide, values.sheet)))
 
 
-def common_mode_feedback(nodes, reference, loop, values, choices, floor=0.0):
+def common_mode_feedback(nodes, reference, loop, values, choices, floor=False):
     """Followers average the two nodes, a pair compares the average with a replica of the reference, and a
     diode mirrors the pair's output into one controlled load on each node. The followers' collector line keeps
-    a drop with ibias absent (collector_line). floor: where above zero, the rppd resistance from each pair
-    collector to vss, whose current the diodes carry whatever ibias does."""
+    a drop with ibias absent (collector_line). floor: a long nmos with its gate on vcc from each diode to vss,
+    whose current the diodes carry whatever ibias does; on the diodes rather than on the pair's collectors, its
+    capacitance sits on a low impedance, away from the loop's slow node."""
     c = choices
     p, n = nodes
     wide = c.wide_resistor_width
@@ -296,9 +297,8 @@ def common_mode_feedback(nodes, reference, loop, values, choices, floor=0.0):
         bypass = (capacitor("XCAP", "cm", "fp", side), capacitor("XCAN", "cm", "fn", side))
     floors = ()
     if floor:
-        length = integrators.rppd_length(floor, c.floor_resistor_width, sheet)
-        floors = (resistor("XRPX", "qx", "vss", c.floor_resistor_width, length),
-                  resistor("XRPY", "qy", "vss", c.floor_resistor_width, length))
+        floors = (nmos("XMFX", "cx", "vcc", "vss", c.cmfb1_floor_width, c.cmfb1_floor_length),
+                  nmos("XMFY", "cy", "vcc", "vss", c.cmfb1_floor_width, c.cmfb1_floor_length))
     return Group("COMMON-MODE FEEDBACK", (), (
         hbt("XQFP", "fc", p, "fp"), hbt("XQFN", "fc", n, "fn"), hbt("XQFR", "fc", reference, "fr"),
         tail("XMFP", "fp", c.follower_current), tail("XMFN", "fn", c.follower_current),
@@ -332,7 +332,7 @@ def first_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
             capacitor("XC1", "x1p", "x1n", values.c1_side),)),
         Group("LOADS", (), (pmos("XMLP", "x1p", "vbp1", "vcc", width, c.load1_length, fingers),
                             pmos("XMLN", "x1n", "vbp1", "vcc", width, c.load1_length, fingers))),
-        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, values, c, c.cmfb1_floor_resistance),
+        common_mode_feedback(("x1p", "x1n"), "vcm1", loop, values, c, floor=True),
         Group("CLAMPS", ("Each clamp starts to conduct about 0.3 V below the window's bottom.",), (
             nmos("XMKP", "vcc", "vcc", "x1p", c.clamp1_width, c.clamp_length),
             nmos("XMKN", "vcc", "vcc", "x1n", c.clamp1_width, c.clamp_length))),
@@ -344,7 +344,7 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     loop = feedback(c, 2)
     bleeds = values.i_dac2 / specification.SLICE_CURRENT * c.bleed_current
     fixed = c.gm2_tail * c.gm2_tail_copy_gain + values.i_dac2 / 2 + bleeds - loop.controlled
-    width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain + load2_floor(values, c)), 2)
+    width = round(c.load2_overdrive_width * fixed / (c.load2_bias_current * c.copy_gain), 2)
     fingers = pmos_fingers(width, c.load2_overdrive_width / copies(c.load2_bias_current))
     cascode_fingers = tail_fingers(c.cascode_width)
     wide = c.wide_resistor_width
@@ -378,12 +378,6 @@ def second_integrator(values, choices=integrators.INTEGRATOR_CHOICES):
     ))
 
 
-def load2_floor(values, choices):
-    """The current of the floor resistor on vbp2 at the loads' working gate voltage, which Gm2's load diode
-    carries beside its copies of ibias."""
-    return (values.vcc - choices.load2_gate_below_vcc) / choices.load2_floor_resistance
-
-
 def copies(current, choices=CHOICES):
     """Whole copies of the reference current in current."""
     count = current / choices.reference_current
@@ -403,15 +397,18 @@ def bias(sheet, area, choices=integrators.INTEGRATOR_CHOICES):
     wide = c.wide_resistor_width
     string = c.bias_current * c.copy_gain
     return Cell("tinsel_bias", ("vcc", "vss", "vbn", "vbp1", "vbp2", "vcm1", "vcm2", "vcas2"), (
-        Group("LOAD BIAS", ("vbn is the gate line of the ibias diode in tinsel_qdac. XRP2 keeps a floor current in",
-                            "Gm2's load diode with ibias absent."), (
+        Group("LOAD BIAS", ("vbn is the gate line of the ibias diode in tinsel_qdac. While ibias is absent the idle",
+                            "line sits at vcc, and XMPD and XMPC draw a current from the load diodes; a copy of ibias",
+                            "takes the line to vss."), (
             tail("XMB1", "vbp1", c.bias_current), pmos("XMP1", "vbp1", "vbp1", "vcc", c.load1_overdrive_width,
                                                        c.load1_length),
             unit_copies("XMB2", "vbp2", c.load2_bias_current),
             pmos("XMP2", "vbp2", "vbp2", "vcc", c.load2_overdrive_width, c.load2_length,
                  copies(c.load2_bias_current)),
-            resistor("XRP2", "vbp2", "vss", c.floor_resistor_width,
-                     integrators.rppd_length(c.load2_floor_resistance, c.floor_resistor_width, sheet)))),
+            pmos("XMIU", "idle", "vss", "vcc", c.idle_pull_up_width, c.idle_pull_up_length),
+            tail("XMID", "idle", c.bias_current),
+            nmos("XMPD", "vbp1", "idle", "vss", c.precharge_width, c.precharge1_length),
+            nmos("XMPC", "vbp2", "idle", "vss", c.precharge_width, c.precharge2_length))),
         Group("COMMON-MODE REFERENCES", (), (
             resistor("XRR2", "vcc", "vcm2", wide, integrators.rppd_length(c.cm2_below_vcc / string, wide, sheet)),
             resistor("XRR1", "vcm2", "vcm1", wide,

@@ -106,11 +106,14 @@ that chose the bench's tolerances.
 deck: vcc, the clock and the photocurrents with a -6 dBFS sine run throughout, while ibias is taken to
 zero for 200 ns and brought back linearly over 1 us (`--rise` sets another time). It prints the
 largest VCE of every npn13G2 over the whole run, at zero and while ibias rises, and the decisions and
-states of the last 100 cycles. `--ramp T` ramps vcc from zero over T
-instead, with ibias, the clock levels and the input currents in proportion to it. signoff runs the
-first of these at every corner as the startup bench (benches/startup.py, the vce_startup row), about
-7 core-minutes each. `make startup` runs it, the 5 ns return of ibias and ramps of 20 ns, 200 ns,
-500 ns and 1 us at three corners and writes runs/startup_photodiode_400m.txt (about 80 core-minutes).
+states of the last 100 cycles. `--powerup T` ramps vcc from zero over T with ibias at zero, which
+comes up `--zero` after vcc and over `--rise`; `--idle` starts with ibias at zero in the operating
+point and gives it back over `--rise`; `--ramp T` ramps vcc from zero over T with ibias and the clock
+levels in proportion to it. signoff runs the bias run, the power-up with a 2 us ramp and the two idle
+runs (1 us and 5 ns) at every corner as the startup, powerup and idle benches (benches/startup.py, the
+vce_startup, vce_powerup and vce_idle rows), about 35 core-minutes a corner. `make startup` runs
+these, the 5 ns return of ibias, ramps of 20 ns, 200 ns, 500 ns and 1 us, and at fast the power-up
+with a 10 us ramp, and writes runs/startup_photodiode_400m.txt (about 4 core-hours).
 
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of

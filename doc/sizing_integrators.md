@@ -74,22 +74,24 @@ tz, dac2 and the resonator come within 0.7 % of their targets at tt.
 tinsel_int1 carries the node's average current in its loads: half of DAC1, the 10 uA photocurrent,
 the resonator's tail and the DAC bleeds, 76 uA a node. A fixed load on vbp1 (l = 2 um, about
 0.45 V of overdrive, for low current noise and a high output resistance) carries 36 uA, and the
-CMFB's controlled load the other 40 uA.
+CMFB's controlled load the other 40 uA, of which the floor of the CMFB pair (below) carries a few uA.
 
 The CMFB of both integrators reads the two nodes with npn followers, averages their emitters with
 rppd, and compares the average with a replica follower on the reference (vcm1 or vcm2) in a
 degenerated pair. The pair's output collector feeds a pmos diode whose gate line drives the
-controlled loads. The followers' collectors sit 0.62 V below vcc in tinsel_gm2 and 0.68 V below it in
-tinsel_int1, and the pair's collectors below resistors of 0.45 V, which keeps every HBT of the loop
-below 1.4 V of VCE with the nodes on their clamps. In tinsel_int1 that collector line is a divider of
-rppd from vcc to vss, which holds it 0.4 V below vcc with no current at all: with ibias absent the
-loads are off, the photocurrent pulls x1 onto its clamp, and a plain resistor would leave the
-collectors at vcc and the followers at 1.7 V of VCE. The first integrator's loop carries 80 uA in its pair, because 1 pF of input capacitance sits
+controlled loads. The followers' collectors sit 0.68 V below vcc in both integrators, on a divider of
+rppd from vcc to vss that holds the line 0.4 V below vcc with no current at all, and the pair's
+collectors below resistors of 0.45 V, which keeps every HBT of the loop below 1.4 V of VCE with the
+nodes on their clamps. Each pmos diode of the first integrator's pair also has a floor to vss, an
+sg13_hv_nmos of 0.5/40 um with its gate on vcc, whose few uA the diode carries whatever ibias does, so
+a collector whose device carries nothing stays a threshold below vcc instead of at vcc. With ibias
+absent, the dividers, the floors and the precharge of the loads (below) keep x1 off its clamp and
+these collectors below vcc (doc/budget.md, Start-up of the block; design review B11 and B12). The first integrator's loop carries 80 uA in its pair, because 1 pF of input capacitance sits
 on the common mode.
 
 tinsel_gm2 has split tails of 300 uA with the degeneration between the emitters, so no DC flows
 in it. Its bases sit one Vbe below x1, behind npn13G2 followers of 20 uA whose collectors share a
-line 0.56 V below vcc, a divider like the first integrator's CMFB line, and its cascodes take their
+line 0.56 V below vcc, a divider like the CMFB lines, and its cascodes take their
 gates from vcas2, 0.35 V below vcc. Before the
 shift, an overload that drove x1 to its clamp forward biased the pair's base-collector junction by
 0.79 V at slow and the transient stopped (design review B8). The followers alone moved the stress to
@@ -104,6 +106,15 @@ tinsel_bias copies ibias on devices equal to the reference diode: once into the 
 (28/2 um), twice into the vbp2 diode (two fingers of 22/0.5 um), and once down the rppd string that
 makes vcm2 and vcm1. The copies run about 5 % high at their 2.2 V to 2.5 V of drain voltage, and the
 loads and the string are sized for that.
+
+An idle line in tinsel_bias turns a precharge of both load diodes on while ibias is absent. A long
+pmos (0.5/20 um, gate on vss) holds the line at vcc, and a copy of ibias takes it to vss once ibias
+passes a few percent of its value. While the line is high, an nmos of 0.5/5 um draws enough from the
+vbp1 diode that the first integrator's fixed loads carry more than the photocurrent and hold x1 off
+its clamp, and one of 0.5/20 um draws a few uA from the vbp2 diode and holds vbp2 near the loads'
+threshold: Gm2's loads pull x2 to vcc, and when ibias returns they come on with the tails instead of
+a threshold later, which would leave x2 far below vcc under the comparator's preamplifier. At work the
+line sits at vss and the precharge carries nothing.
 
 A clamp on each node is an sg13_hv_nmos with its gate and drain on vcc. It leaks 0.24 uA at most
 inside the windows (slow corner) and holds a node in overload, with the loop open and the decision
