@@ -68,7 +68,8 @@ overload: venv
 # brought back over 1 us (the vce_startup row's run) or in 5 ns, the power-up with a 2 us supply ramp and
 # ibias after it (vce_powerup), the idled block given ibias back over 1 us or in 5 ns (vce_idle), and the
 # supply ramped from zero with ibias following it in 20 ns, 200 ns, 500 ns and 1 us; at fast, the power-up
-# with a 10 us ramp. About 4 core-hours (doc/budget.md, Start-up of the block).
+# with a 10 us ramp, which starts first because it is the longest. About 4 core-hours (doc/budget.md,
+# Start-up of the block).
 STARTUP_CORNERS ?= tt slow fast
 STARTUP_RUNS = startup:--rise=1e-6 startup_step:--rise=5e-9 powerup_2us:--powerup=2e-6 idle:--idle \
   idle_step:--idle:--rise=5e-9 ramp_20ns:--ramp=20e-9 ramp_200ns:--ramp=200e-9 ramp_500ns:--ramp=500e-9 \
@@ -76,8 +77,9 @@ STARTUP_RUNS = startup:--rise=1e-6 startup_step:--rise=5e-9 powerup_2us:--poweru
 STARTUP_FAST_RUNS = powerup_10us:--powerup=1e-5
 startup: venv
 	@mkdir -p build/startup
-	{ for run in $(STARTUP_RUNS); do for corner in $(STARTUP_CORNERS); do echo "$$run $$corner"; done; done; \
-	  for run in $(STARTUP_FAST_RUNS); do echo "$$run fast"; done; } | while read run corner; do \
+	{ for run in $(STARTUP_FAST_RUNS); do echo "$$run fast"; done; \
+	  for run in $(STARTUP_RUNS); do for corner in $(STARTUP_CORNERS); do echo "$$run $$corner"; done; done; } | \
+	  while read run corner; do \
 	  echo "$(VENV)/bin/python -m tinsel.startup --name $${run%%:*} $$(echo $${run#*:} | tr : ' ') --corner $$corner \
 	    --out build/startup/$${run%%:*}_$$corner > build/startup/$${run%%:*}_$$corner.txt 2>&1"; \
 	done | xargs -P $(JOBS) -I{} sh -c {}
