@@ -102,7 +102,6 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 | resonator source resistance | 22.3 kohm | 1 / gm of each resonator nmos with its body effect, at tt (transconductors testbench) |
 | emitter extra | 36 ohm | npn13G2 emitter and base resistance seen by Gm2 at 300 uA, beside VT / I (transconductors testbench at tt) |
 | follower current | 20 uA | each CMFB follower, well above the current its averaging resistors take at the window edge |
-| follower drop | 0.62 V | below vcc at the followers' collectors, which keeps their VCE between 0.5 V at the window's top and 1.4 V with the node on its clamp |
 | cmfb collector drop | 0.45 V | across the resistor above each CMFB pair collector, which keeps its VCE below 1.4 V in overload |
 | cmfb diode length | 0.5 um | CMFB diodes and controlled loads, short for a high mirror pole |
 | cmfb1 tail | 80 uA | first integrator's CMFB pair, two tails of half this; with the 1 pF of input capacitance on the common mode it sets the loop's bandwidth |
@@ -130,8 +129,15 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 | cascode2 gate bypass | 1000 fF | from vcc to the cascode gates' line, which x2's common mode would move through the cascodes' gate capacitance |
 | level shift current | 20 uA | each npn13G2 follower that shifts x1 down one Vbe to Gm2's bases |
 | level shift drop | 0.56 V | below vcc at the level-shift followers' collectors with their nominal tail current (0.59 V at tt, where the tails carry 17 % more), which keeps their VCE under 1.4 V with x1 on its clamp at fast and their base-collector junction off at the top of an overload |
-| cmfb1 follower drop | 0.68 V | below vcc at the first integrator's CMFB followers' collectors with their nominal tail current (0.72 V at tt), the level that follower drop gives without the divider |
-| unbiased drop | 0.4 V | below vcc with ibias absent, at the collector lines of the level shift and of the first integrator's CMFB followers, from a divider of rppd; it keeps their VCE under 1.4 V while the photocurrent holds x1 on its clamp (start-up testbench) |
+| cmfb follower drop | 0.68 V | below vcc at the CMFB followers' collectors of both integrators with their nominal tail current (0.72 V at tt, where the tails carry 17 % more), which keeps their VCE between 0.5 V at the window's top and 1.4 V with the node on its clamp |
+| unbiased drop | 0.4 V | below vcc with ibias absent, at the collector lines of the level shift and of both integrators' CMFB followers, from a divider of rppd; it keeps their VCE under 1.4 V while the nodes they follow sit away from their working levels (start-up testbench) |
+| cmfb1 floor width | 0.5 um | the nmos from each diode of the first integrator's CMFB pair to vss, gate on vcc |
+| cmfb1 floor length | 40 um | long, for a few uA through each pmos diode whatever ibias does, which holds a collector whose device carries nothing a threshold below vcc instead of at vcc (idle and power-up runs); the fixed loads are sized as without it |
+| precharge width | 0.5 um | the nmos that draw a current from each load diode while ibias is absent |
+| precharge2 length | 20 um | Gm2's precharge, a few uA with its gate on vcc: it holds vbp2 near the loads' threshold, so the loads pull x2 to vcc with ibias absent and come on with the tails when ibias returns, instead of a threshold later (idle runs) |
+| precharge1 length | 5 um | the first integrator's precharge, a quarter of Gm2's length with its gate on vcc, so the fixed loads carry more than the 10 uA photocurrent with ibias absent and hold x1 off its clamp (power-up and idle runs) |
+| idle pull up width | 0.5 um | the pmos, gate on vss, that holds the idle line at vcc while ibias is absent |
+| idle pull up length | 20 um | long, for a few uA, which the copy of ibias on the idle line overcomes at a few percent of ibias; the line then turns the precharge off, so it carries nothing at work |
 | cascode length | 0.45 um | Gm2 cascodes |
 | clamp1 width | 16 um | first integrator clamps, gate and drain on vcc |
 | clamp2 width | 40 um | Gm2 clamps, gate and drain on vcc, strong enough to hold a node against Gm2's whole tail and DAC2 |
@@ -143,7 +149,7 @@ The loop of the drawn values (the capacitors and resistors on their grid, with t
 
 ## VCE
 
-Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit 768fe12 with uncommitted changes, 2026-12-21 (runs/vce_photodiode_400m.txt).
+Each npn13G2 at the operating points of benches/design (op.sp) in both decisions, the larger of the two clock phases with the DAC outputs at vcc, vcc - 0.6 V and vcc - 0.9 V, in volts. Run: `tinsel size specs/photodiode_400m.toml --operating-points`, from specs/photodiode_400m.toml, commit 3654409, 2026-12-21 (runs/vce_photodiode_400m.txt).
 
 | device | tt + | tt - | slow + | slow - | fast + | fast - |
 |---|---|---|---|---|---|---|
@@ -174,35 +180,35 @@ The largest VCE is 1.20 V (XQPA, fast -) against 1.4 V: met.
 
 ## Loop filter on the schematic
 
-The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit 768fe12 with uncommitted changes, 2026-12-21 (runs/cells_photodiode_400m.txt).
+The testbenches of benches/cells run tinsel_int1, tinsel_gm2 and tinsel_bias with the DAC slices at every corner (headroom.sp, step.sp, transconductors.sp, cmfb.sp, noise.sp). The coefficients at slow and fast are shown as their ratio to tt beside the ratio that the kit's rppd and cap_cmim factors give, which the loop study assumed. Run: `tinsel size specs/photodiode_400m.toml --cell-benches`, from specs/photodiode_400m.toml, commit 3654409, 2026-12-21 (runs/cells_photodiode_400m.txt).
 
 | figure | tt | slow | fast | bar | verdict |
 |---|---|---|---|---|---|
-| largest VCE, every node at both ends of its window, both decisions | 0.95 V (xg2.xqsa, x1-x2+d+) | 0.97 V (xg2.xqsa, x1-x2+d+) | 1.07 V (xg2.xqga, x1-x2-d+) | <= 1.4 V | met |
-| smallest Vds - Vdsat of a load or current source | 93 mV (xdac2a.xmcn, x1+x2+d+) | 18 mV (xdac2a.xmcn, x1+x2+d+) | 91 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
-| largest clamp current inside the windows | 12.7 nA (xg2.xmkn, x1+x2+d-) | 212.0 nA (xg2.xmkn, x1+x2+d-) | 0.2 nA (xg2.xmkn, x1+x2+d-) | <= 1 uA | met |
-| largest VCE in overload, loop open, nodes on their clamps | 1.30 V (xg2.xqsa, overload+) | 1.24 V (xg2.xqsb, overload-) | 1.31 V (xi1.xqcb, overload+) | <= 1.4 V | met |
-| largest clamp current in overload | 393 uA (xg2.xmkp, overload+) | 382 uA (xg2.xmkn, overload-) | 369 uA (xg2.xmkp, overload+) |  |  |
-| V1, target 60 mV | 59.98 mV (-0.03 %) | 55.17 mV (x0.920, kit x0.909) | 65.71 mV (x1.096, kit x1.111) | within 2 % at tt | met |
+| largest VCE, every node at both ends of its window, both decisions | 0.94 V (xg2.xqsa, x1-x2+d+) | 0.97 V (xg2.xqsa, x1-x2+d+) | 1.06 V (xg2.xqga, x1-x2-d+) | <= 1.4 V | met |
+| smallest Vds - Vdsat of a load or current source | 92 mV (xdac2a.xmcn, x1+x2+d+) | 17 mV (xdac2a.xmcn, x1+x2+d+) | 92 mV (xg2.xmln, x1-x2-d+) | >= 0 V | met |
+| largest clamp current inside the windows | 12.8 nA (xg2.xmkn, x1+x2+d-) | 214.3 nA (xg2.xmkn, x1+x2+d-) | 0.2 nA (xg2.xmkn, x1+x2+d-) | <= 1 uA | met |
+| largest VCE in overload, loop open, nodes on their clamps | 1.30 V (xg2.xqsa, overload+) | 1.22 V (xg2.xqsb, overload-) | 1.32 V (xi1.xqcb, overload+) | <= 1.4 V | met |
+| largest clamp current in overload | 393 uA (xg2.xmkp, overload+) | 383 uA (xg2.xmkn, overload-) | 369 uA (xg2.xmkp, overload+) |  |  |
+| V1, target 60 mV | 59.98 mV (-0.03 %) | 55.16 mV (x0.920, kit x0.909) | 65.71 mV (x1.095, kit x1.111) | within 2 % at tt | met |
 | Gm2, target 1.4724 mS | 1.473 mS (+0.05 %) | 1.304 mS (x0.885, kit x0.899) | 1.691 mS (x1.148, kit x1.122) | within 2 % at tt | met |
 | tz = Rz C2 / Ts, target 0.1253 | 0.1245 (-0.68 %) | 0.1482 (x1.191, kit x1.224) | 0.1036 (x0.833, kit x0.802) | within 2 % at tt | met |
 | dac2 (C2), target 1.6929 | 1.694 (+0.08 %) | 1.545 (x0.912, kit x0.909) | 1.873 (x1.106, kit x1.111) | within 2 % at tt | met |
 | resonator, target 8.0556 uS | 8.104 uS (+0.60 %) | 7.16 uS (x0.884, kit x0.899) | 9.402 uS (x1.160, kit x1.122) | within 2 % at tt | met |
 | Gm2 departure from its line at the x1 window edge | 2.36 % | 1.90 % | 3.19 % |  |  |
 | resonator departure at the xc window edge | 0.02 % | 0.02 % | 0.02 % |  |  |
-| k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9980, -1.8184, -0.2109 | -0.7412, -1.6552, -0.2290 | -1.3878, -2.0173, -0.1942 |  |  |
-| first integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0023 | 0.0020 | 0.0027 | <= 0.0113 | met |
+| k2, k1, k0 from the measured V1, Gm2, dac2 and tz (loop file: -0.9971, -1.8178, -0.2121) | -0.9980, -1.8184, -0.2108 | -0.7412, -1.6553, -0.2290 | -1.3877, -2.0173, -0.1942 |  |  |
+| first integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0023 | 0.0020 | 0.0028 | <= 0.0113 | met |
 | second integrator's leak pole, omega Ts (spread zero 0.0567) | 0.0129 | 0.0104 | 0.0165 |  |  |
-| tinsel_int1 CMFB loop gain, unity-gain frequency | 43.0 dB, 153 MHz | 42.1 dB, 126 MHz | 44.3 dB, 194 MHz |  |  |
-| tinsel_int1 CMFB phase margin | 60.7 deg | 61.9 deg | 58.2 deg | >= 45 deg | met |
-| tinsel_int1 CM current step, settled to 5 % | 1.33 ns | 1.66 ns | 1.97 ns | <= 2.5 ns | met |
-| tinsel_gm2 CMFB loop gain, unity-gain frequency | 23.5 dB, 234 MHz | 22.9 dB, 198 MHz | 22.2 dB, 211 MHz |  |  |
-| tinsel_gm2 CMFB phase margin | 71.9 deg | 74.3 deg | 71.1 deg | >= 45 deg | met |
-| tinsel_gm2 CM current step, settled to 5 % | 1.63 ns | 1.76 ns | 2.37 ns | <= 2.5 ns | met |
+| tinsel_int1 CMFB loop gain, unity-gain frequency | 42.6 dB, 150 MHz | 41.8 dB, 125 MHz | 43.6 dB, 188 MHz |  |  |
+| tinsel_int1 CMFB phase margin | 60.8 deg | 61.5 deg | 59.0 deg | >= 45 deg | met |
+| tinsel_int1 CM current step, settled to 5 % | 1.39 ns | 1.68 ns | 1.87 ns | <= 2.5 ns | met |
+| tinsel_gm2 CMFB loop gain, unity-gain frequency | 23.5 dB, 235 MHz | 22.9 dB, 199 MHz | 22.3 dB, 213 MHz |  |  |
+| tinsel_gm2 CMFB phase margin | 71.7 deg | 74.1 deg | 70.9 deg | >= 45 deg | met |
+| tinsel_gm2 CM current step, settled to 5 % | 1.61 ns | 1.73 ns | 2.32 ns | <= 2.5 ns | met |
 | input-referred noise of tinsel_int1 with DAC1 in 6.25 MHz | -71.5 dBFS | -71.5 dBFS | -71.7 dBFS | <= -70 dBFS | met |
 | noise power at 5 MHz over the hand calculation | 1.22 | 1.23 | 1.22 | 0.71 to 1.41 at tt | met |
-| tinsel_int1 vcc current | 0.378 mA | 0.351 mA | 0.418 mA |  |  |
-| tinsel_gm2 vcc current | 1.017 mA | 0.983 mA | 1.054 mA |  |  |
-| tinsel_bias vcc current | 0.264 mA | 0.259 mA | 0.272 mA |  |  |
+| tinsel_int1 vcc current | 0.386 mA | 0.356 mA | 0.432 mA |  |  |
+| tinsel_gm2 vcc current | 1.084 mA | 1.037 mA | 1.138 mA |  |  |
+| tinsel_bias vcc current | 0.267 mA | 0.261 mA | 0.276 mA |  |  |
 | tinsel_qdac vcc current, largest operating point | 4.332 mA | 4.347 mA | 4.272 mA |  |  |
-| block vcc current (DAC tails and photocurrent through the loads) | 5.99 mA | 5.94 mA | 6.02 mA | <= 8 mA (target 6) | met |
+| block vcc current (DAC tails and photocurrent through the loads) | 6.07 mA | 6.00 mA | 6.12 mA | <= 8 mA (target 6) | met |
