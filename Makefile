@@ -68,7 +68,7 @@ overload: venv
 # brought back over 1 us (the vce_startup row's run) or in 5 ns, the power-up with a 2 us supply ramp and
 # ibias after it (vce_powerup), the idled block given ibias back over 1 us or in 5 ns (vce_idle), and the
 # supply ramped from zero with ibias following it in 20 ns, 200 ns, 500 ns and 1 us; at fast, the power-up
-# with a 10 us ramp, which starts first because it is the longest. About 4 core-hours (doc/budget.md,
+# with a 10 us ramp, which starts first because it is the longest. About 200 core-minutes (doc/budget.md,
 # Start-up of the block).
 STARTUP_CORNERS ?= tt slow fast
 STARTUP_RUNS = startup:--rise=1e-6 startup_step:--rise=5e-9 powerup_2us:--powerup=2e-6 idle:--idle \

@@ -230,7 +230,8 @@ def outcome(vce, device):
 
 @pytest.mark.parametrize("first, second, worst", [(1.2, 1.3, "step"), (1.3, 1.2, "rise")])
 def test_the_idle_bench_prints_the_larger_vce_of_its_runs_in_either_order(first, second, worst):
-    text = startup.bench_report([("rise", outcome(first, "whole run at a")), ("step", outcome(second, "whole run at b"))])
+    text = startup.bench_report([("rise", outcome(first, "whole run at a")),
+                                 ("step", outcome(second, "whole run at b"))])
     lines = text.splitlines()
     assert lines[0] == f"vce_max_v = {max(first, second):g}"
     assert lines[1] == f"* largest VCE of the runs: {worst}"
@@ -252,8 +253,10 @@ def test_the_start_up_record_was_made_on_the_written_cells(tmp_path):
     root = Path(__file__).resolve().parents[1]
     digest, found = sndr.read_record(root / "runs" / "startup_photodiode_400m.txt")
     assert digest == sndr.netlist_digest(sndr.schematic(tmp_path))
-    runs = ("startup", "startup_step", "ramp_20ns", "ramp_200ns", "ramp_500ns", "ramp_1us")
-    assert set(found) == {(corner, run) for corner in ("tt", "slow", "fast") for run in runs}
+    runs = ("startup", "startup_step", "powerup_2us", "idle", "idle_step", "ramp_20ns", "ramp_200ns", "ramp_500ns",
+            "ramp_1us")
+    everywhere = {(corner, run) for corner in ("tt", "slow", "fast") for run in runs}
+    assert set(found) == everywhere | {("fast", "powerup_10us")}
     for figures in found.values():
         assert figures["last_decisions"] == figures["last_of"] == startup.LAST
 

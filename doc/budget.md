@@ -446,45 +446,49 @@ does.
 ## Start-up of the block
 
 The start-up testbench is the sndr testbench (benches/sndr.sp) driven by `python -m tinsel.startup`:
-tinsel_pd400 on the schematic, vcc at the corner's value, the CML clock with 50 ps edges from 400 ohm
-on each side, 10 uA of photocurrent and 0.5 pF on each input with a -6 dBFS sine on top, and 1 pF on
-each output. ibias starts at 50 uA; after 20 cycles it falls to zero in 5 ns, stays there for 200 ns
-and comes back linearly over 1 us (the vce_startup row's run, which signoff runs as the startup
-bench) or in 5 ns. The ramp runs take vcc from zero to its value instead, with ibias, the clock's
-levels and the input currents in proportion to vcc. 200 cycles follow in every run. Each prints the
-largest VCE of every npn13G2 over the whole run and over the stretch at zero, while ibias rises or
-during the ramp.
+tinsel_pd400 on the schematic, the CML clock with 50 ps edges from 400 ohm on each side, 10 uA of
+photocurrent drawn from each input from the start with 0.5 pF and a photodiode junction to ground
+and a -6 dBFS sine on top, and 1 pF on each output. Each run ends with 200 cycles at full bias and
+prints the largest VCE of every npn13G2 over the whole run and over each of its stretches.
+
+- The bias run (the vce_startup row, signoff's startup bench): vcc at its value and ibias at 50 uA;
+  after 100 cycles, while the sine draws more from iinn than from iinp, ibias falls to zero in 5 ns,
+  stays there for 200 ns and comes back linearly over 1 us, or in 5 ns.
+- The power-up (vce_powerup, the powerup bench): vcc ramped from zero over 2 us, or 10 us, with the
+  clock's levels following it; ibias at zero until 200 ns after vcc is up, then rising linearly to
+  50 uA over 1 us.
+- The idle runs (vce_idle, the idle bench): vcc at its value and ibias at zero in the operating
+  point; after 20 cycles ibias rises linearly to 50 uA over 1 us, or in 5 ns.
+- The ramps: vcc from zero with ibias and the clock's levels in proportion to vcc.
 
 | run, largest VCE | tt | slow | fast |
 |---|---|---|---|
-| ibias at zero for 200 ns | 1.29 V (level shift, XQSB) | 1.27 V (XQSB) | 1.33 V (XQSB) |
-| ibias back over 1 us, whole run (the row) | 1.34 V (XQSB) | 1.32 V (XQSB) | 1.40 V (Gm2's pair, XQGB, as ibias rises) |
-| ibias back in 5 ns, whole run | 1.36 V (XQSB) | 1.35 V (XQSB) | 1.48 V (Gm2's CMFB pair, XQCA, 14 ns after ibias is back) |
-| vcc from zero in 20 ns | 1.78 V (comparator's preamplifier, XQPA) | 1.74 V (XQPA) | 1.84 V (XQPA) |
-| vcc from zero in 200 ns | 1.44 V (first integrator's CMFB pair, XQCA) | 1.42 V (XQCA) | 1.51 V (XQCA) |
-| vcc from zero in 500 ns | 1.41 V (XQCA) | 1.37 V (XQCA) | 1.48 V (XQCA) |
-| vcc from zero in 1 us | 1.44 V (XQCA) | 1.43 V (XQCA) | 1.497 V (XQCA) |
-| vcc from zero in 2 us | 1.45 V (XQCA) | stopped early | 1.501 V (XQCA) |
-| vcc from zero in 10 us | | | 1.53 V (XQCA) |
+| ibias away for 200 ns, back over 1 us (vce_startup) | 1.29 V (level shift, XQSA) | 1.33 V (Gm2's pair, XQGB) | 1.32 V (comparator's slave latch, XQSH) |
+| ibias away for 200 ns, back in 5 ns | 1.29 V (Gm2's pair, XQGB) | 1.26 V (level shift, XQSB) | 1.32 V (comparator's slave latch, XQSH) |
+| power-up, 2 us ramp (vce_powerup) | 1.25 V (comparator's master latch, XQMB) | 1.25 V (comparator's master latch, XQMB) | 1.30 V (Gm2's CMFB pair, XQCA) |
+| power-up, 10 us ramp |  |  | 1.30 V (Gm2's CMFB pair, XQCA) |
+| idle, ibias back over 1 us (vce_idle) | 1.30 V (level shift, XQSB) | 1.33 V (level shift, XQSB) | 1.27 V (Gm2's CMFB pair, XQCA) |
+| idle, ibias back in 5 ns (vce_idle) | 1.27 V (Gm2's CMFB pair, XQCB) | 1.29 V (Gm2's CMFB pair, XQCA) | 1.34 V (Gm2's CMFB pair, XQCB) |
+| vcc and ibias from zero in 20 ns | 1.93 V (first integrator's CMFB pair, XQCA) | 1.81 V (first integrator's CMFB pair, XQCA) | 1.95 V (first integrator's CMFB pair, XQCA) |
+| vcc and ibias from zero in 200 ns | 1.37 V (first integrator's CMFB pair, XQCB) | 1.31 V (level shift, XQSB) | 1.48 V (comparator's preamplifier, XQPB) |
+| vcc and ibias from zero in 500 ns | 1.33 V (level shift, XQSB) | 1.30 V (level shift, XQSB) | 1.42 V (Gm2's CMFB pair, XQCB) |
+| vcc and ibias from zero in 1 us | 1.31 V (level shift, XQSB) | 1.29 V (level shift, XQSA) | 1.42 V (Gm2's CMFB pair, XQCB) |
 
-Runs: `make startup`, that is `python -m tinsel.startup --name NAME [--rise T | --ramp T] --corner
-CORNER`, commit 95412c0, 2026-12-21, one core each at the bench's first option set, collected into
-runs/startup_photodiode_400m.txt (81 core-minutes in all); the 2 us and 10 us ramps with `python -m
-tinsel.startup --ramp 2e-6` and `--ramp 10e-6` on the same commit and date. The 2 us ramp at slow
-stopped with a time step too small 1.34 us into the run, at Gm2's CMFB pair, under both option sets
-of the bench, so it has no figure of the bench; a copy of its deck with `method=gear` added, an option set
-that the time-step study did not judge, ran to its end with 1.43 V on XQCA. Every other run ends with each of its last 100 decisions read
-clear of zero and both states inside their windows: the loop is back in normal operation.
+Runs: `make startup`, that is `python -m tinsel.startup --name NAME [--rise T] [--powerup T |
+--idle | --ramp T] --corner CORNER`, on the cells of commit 3654409, 2026-12-21, one core each at the
+bench's first option set, collected into runs/startup_photodiode_400m.txt (199 core-minutes in
+all). Every run ends with each of its last 100 decisions read clear of zero and both states inside
+their windows: the loop is back in normal operation.
 
-With ibias absent every tail and load is off, and the photocurrent pulls x1 onto its clamp, about
-1 V below vcc. The collector lines of the level shift and of the first integrator's CMFB followers
-are dividers that stay 0.4 V below vcc without current (doc/sizing_integrators.md, Circuits), which
-keeps those followers at 1.36 V or less in these runs. During a supply ramp the stress moves: a 20 ns ramp puts
-1.74 V to 1.84 V on the comparator's preamplifier as the loop starts, and every ramp of 200 ns or
-longer puts 1.37 V to 1.53 V on the first integrator's CMFB pair, the most at fast, where a slower ramp
-does not help (1.50 V at 2 us and 1.53 V at 10 us). So the row holds with vcc up and ibias absent,
-rising or given back at every corner, and for a supply ramp from zero only at 500 ns and 1 us of the
-ramps run (doc/sizing_integrators.md, Ports of the block).
+With ibias absent every tail is off. The idle line of tinsel_bias then precharges both load diodes
+(doc/sizing_integrators.md, Circuits): the first integrator's fixed loads outrun the photocurrent and
+Gm2's loads pull x2 up, so x1 and x2 sit near vcc instead of x1 on its clamp, and when ibias returns
+Gm2's loads come on with its tails, which keeps x2 near its working level under the comparator's
+preamplifier. The dividers on the follower lines and the floors on the first integrator's CMFB
+diodes keep the collectors of devices that carry nothing below vcc. So the
+bias, power-up and idle rows hold at every corner with 0.16 V or more to spare, as do the power-up
+with a 10 us ramp at fast and the ramps of 200 ns to 1 us. A 20 ns ramp with ibias following vcc
+puts 1.81 V to 1.95 V on the first integrator's CMFB pair (XQCA) while the supply rises.
 
 ## Overload of the block
 
@@ -496,11 +500,11 @@ xc) and every later block of 32 decisions has a mean within 1/8 of full scale.
 
 | corner | largest VCE | peak x1 | peak xc | recovery | core-seconds |
 |---|---|---|---|---|---|
-| slow | 1.294 V (comparator, master latch) | 12.4 units | 28.3 units | 20 cycles | 481 |
-| fast | 1.356 V (Gm2's pair, XQGB) | 13.0 units | 26.8 units | 21 cycles | 562 |
+| slow | 1.283 V (comparator, master latch) | 12.5 units | 28.3 units | 20 cycles | 626 |
+| fast | 1.345 V (Gm2's pair, XQGB) | 13.1 units | 26.8 units | 21 cycles | 712 |
 
-Runs: `python -m tinsel.sndr --overload --corner CORNER` (as `make overload`), commit 95412c0,
-2026-12-21, one core each on the shared machine, at the bench's first option set. In overload x1 runs to about three
+Runs: `python -m tinsel.sndr --overload --corner CORNER` (as `make overload`), commit beace56 (the
+cells of 3654409), 2026-12-21, one core each on the shared machine, at the bench's first option set. In overload x1 runs to about three
 times its window and xc to two and a half times, held by the clamps, and every npn13G2 stays below
 1.4 V. The loop is back inside both windows with a settled bitstream 20 and 21 cycles after the input
 stops.

@@ -173,9 +173,9 @@ carry 3 % less (291 uA at tt), so the fixed loads are sized for that share. Size
 300 uA, they left Gm2's CMFB 11 uA off the middle of its range at fast, and it took 6.1 ns to settle
 there (design review B10).
 
-The block draws 5.9 mA to 6.0 mA: tinsel_qdac 4.3 mA, tinsel_int1 0.35 mA to 0.42 mA with DAC1 and
-the photocurrent through its loads and its divider, tinsel_gm2 0.98 mA to 1.05 mA with DAC2, and
-tinsel_bias 0.26 mA.
+The block draws 5.9 mA to 6.0 mA: tinsel_qdac 4.3 mA, tinsel_int1 0.36 mA to 0.43 mA with DAC1 and
+the photocurrent through its loads and its divider, tinsel_gm2 1.04 mA to 1.14 mA with DAC2 and its two
+dividers, and tinsel_bias 0.26 mA to 0.28 mA (runs/cells_photodiode_400m.txt).
 
 ## Common-mode feedback of Gm2
 
@@ -207,9 +207,9 @@ tinsel_pd400:
 
 | port | direction | description |
 |---|---|---|
-| vcc | supply | 3.3 V, 2.97 V to 3.63 V over the corners. From zero, ramps of 500 ns and 1 us keep every npn13G2 under 1.5 V at tt, slow and fast; a 20 ns ramp puts up to 1.84 V on the comparator's preamplifier, and at fast ramps of 200 ns, 2 us and 10 us put 1.50 V to 1.53 V on the first integrator's CMFB pair (doc/budget.md, Start-up of the block) |
+| vcc | supply | 3.3 V, 2.97 V to 3.63 V over the corners. With ibias at zero until 200 ns after vcc is up, ramps of 2 us and (at fast) 10 us keep every npn13G2 under 1.31 V; with ibias rising in proportion to vcc, ramps of 200 ns to 1 us keep them under 1.48 V at tt, slow and fast, and a 20 ns ramp puts up to 1.95 V on the first integrator's CMFB pair (doc/budget.md, Start-up of the block) |
 | vss | supply | ground and substrate |
-| ibias | input | 50 uA, mirrored into every tail, load and reference. It may come up after vcc, and it may be taken away with vcc up, for instance to idle the block: with ibias at zero, rising or given back in 5 ns, every npn13G2 stays under 1.5 V |
+| ibias | input | 50 uA, mirrored into every tail, load and reference. It may come up after vcc, and it may be taken away with vcc up, for instance to idle the block: while it is absent an idle line precharges the load diodes. Brought up over 1 us 200 ns after vcc, given back to an idled block over 1 us or in 5 ns, or taken away for 200 ns and brought back, it leaves every npn13G2 under 1.34 V at tt, slow and fast |
 | iinp, iinn | input | the input currents, on the C1 nodes at vcc - 0.64 V; 100 uA differential full scale on 10 uA of photocurrent drawn from each |
 | clkp, clkn | input | CML clock at 400 MHz, vcc high and vcc - 0.3 V low, sampling on clkp rising |
 | outp, outn | output | bitstream at CML levels, outp high for a high decision, at most 1 pF each |
