@@ -309,7 +309,12 @@ spectrum.py, the DT model's own code. The run fails if it ends early, if a decis
 
 Runs: `python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER` (as `make sndr`), one core
 each, commit 95412c0, 2026-12-21, collected into runs/sndr_photodiode_400m.txt, all at reltol 1e-4
-with a 100 ps maximum step. The core-seconds were taken on a machine shared with five other runs. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts
+with a 100 ps maximum step. They are runs of the cells before the precharge and the floors of commit
+3654409. On those cells `make sndr` has not finished: on 2026-12-21, on a machine shared with other
+runs, each corner ran past the bench's limit of 3600 s of one ngspice run, with 86 % to 97 % of the
+run done at the last look; run again with only sign-off beside it, the runs kept a pace of about
+0.16 us of the 10.56 us a minute, about 66 minutes a run, and were stopped. So
+runs/sndr_photodiode_400m.txt does not match the cells. The core-seconds were taken on a machine shared with five other runs. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts
 of a unit at tt) over the measured cycles. The states stay inside their windows (4.35 and 11.1 units),
 so each run also bounds MSA from below at -4 dBFS.
 

@@ -173,7 +173,7 @@ carry 3 % less (291 uA at tt), so the fixed loads are sized for that share. Size
 300 uA, they left Gm2's CMFB 11 uA off the middle of its range at fast, and it took 6.1 ns to settle
 there (design review B10).
 
-The block draws 5.9 mA to 6.0 mA: tinsel_qdac 4.3 mA, tinsel_int1 0.36 mA to 0.43 mA with DAC1 and
+At the operating points the block draws 6.05 mA to 6.17 mA with ibias: tinsel_qdac 4.3 mA, tinsel_int1 0.36 mA to 0.43 mA with DAC1 and
 the photocurrent through its loads and its divider, tinsel_gm2 1.04 mA to 1.14 mA with DAC2 and its two
 dividers, and tinsel_bias 0.26 mA to 0.28 mA (runs/cells_photodiode_400m.txt).
 
