@@ -90,11 +90,11 @@ def test_a_divided_collector_line_holds_its_drop_with_and_without_current(cell, 
     assert vcc * upper / (upper + lower) + current * upper * lower / (upper + lower) == pytest.approx(drop, abs=2e-3)
 
 
-def test_the_first_integrator_s_cmfb_collectors_each_have_a_floor_to_vss():
+def test_the_first_integrator_s_cmfb_diodes_each_have_a_floor_to_vss():
     """A long nmos with its gate on vcc from each diode of the pair to vss in the first integrator, none in Gm2."""
     texts = size.netlist_texts(size.size(spec.read(SPEC), solution.read(LOOP)))
-    for name, collector in (("XMFX", "cx"), ("XMFY", "cy")):
-        assert f"\n{name} {collector} vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 m=1\n" in texts["tinsel_int1"]
+    for name, diode in (("XMFX", "cx"), ("XMFY", "cy")):
+        assert f"\n{name} {diode} vcc vss vss sg13_hv_nmos w=0.5u l=40u ng=1 m=1\n" in texts["tinsel_int1"]
         assert f"\n{name} " not in texts["tinsel_gm2"]
 
 
