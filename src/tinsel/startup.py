@@ -10,7 +10,6 @@ came back.
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
