@@ -55,7 +55,6 @@ EMPTY = ROOT / "benches" / "empty.inc"
 RECOVERY_BLOCK = 32  # decisions whose mean must be near zero after an overload
 RECOVERY_MEAN = 0.125  # largest |mean| of such a block, in full scale
 OUTPUT_LEVEL = 0.05  # V; a bitstream output nearer zero than this at its reading time is not a decision
-TIMEOUT = 3600  # s of one ngspice run
 
 
 class BenchError(RuntimeError):
@@ -455,10 +454,12 @@ def figures(time, columns, run, bench, vce):
 
 # RUNS
 
-def run_deck(deck, timeout=TIMEOUT):
-    """Runs ngspice on deck in its folder; returns the log text and the CPU seconds it took."""
+def run_deck(deck):
+    """Runs ngspice on deck in its folder; returns the log text and the CPU seconds it took. No clock limits
+    the run: its length is set by the deck's stop time and ngspice's own stop on a step below its least, and a
+    wall-clock limit would pass or fail the same run by the machine's load."""
     try:
-        return closedloop.run_deck(deck, timeout)
+        return closedloop.run_deck(deck)
     except closedloop.BenchError as error:
         raise BenchError(str(error)) from None
 
