@@ -67,14 +67,14 @@ overload: venv
 # The start-up runs of the block and their record: at three corners, ibias taken to zero for 200 ns and
 # brought back over 1 us (the vce_startup row's run) or in 5 ns, the power-up with a 2 us supply ramp and
 # ibias after it (vce_powerup), the idled block given ibias back over 1 us or in 5 ns (vce_idle), and the
-# supply ramped from zero with ibias following it in 20 ns, 200 ns, 500 ns and 1 us; at fast, the power-up
-# with a 10 us ramp, which starts first because it is the longest. About 200 core-minutes (doc/budget.md,
-# Start-up of the block).
+# supply ramped from zero with ibias following it in 20 ns, 200 ns, 500 ns, 1 us and 2 us; at fast, the
+# power-up and the ramp with ibias following over 10 us, which start first because they are the longest.
+# About 290 core-minutes (doc/budget.md, Start-up of the block).
 STARTUP_CORNERS ?= tt slow fast
 STARTUP_RUNS = startup:--rise=1e-6 startup_step:--rise=5e-9 powerup_2us:--powerup=2e-6 idle:--idle \
   idle_step:--idle:--rise=5e-9 ramp_20ns:--ramp=20e-9 ramp_200ns:--ramp=200e-9 ramp_500ns:--ramp=500e-9 \
-  ramp_1us:--ramp=1e-6
-STARTUP_FAST_RUNS = powerup_10us:--powerup=1e-5
+  ramp_1us:--ramp=1e-6 ramp_2us:--ramp=2e-6
+STARTUP_FAST_RUNS = powerup_10us:--powerup=1e-5 ramp_10us:--ramp=1e-5
 startup: venv
 	@mkdir -p build/startup
 	{ for run in $(STARTUP_FAST_RUNS); do echo "$$run fast"; done; \

@@ -254,9 +254,9 @@ def test_the_start_up_record_was_made_on_the_written_cells(tmp_path):
     digest, found = sndr.read_record(root / "runs" / "startup_photodiode_400m.txt")
     assert digest == sndr.netlist_digest(sndr.schematic(tmp_path))
     runs = ("startup", "startup_step", "powerup_2us", "idle", "idle_step", "ramp_20ns", "ramp_200ns", "ramp_500ns",
-            "ramp_1us")
+            "ramp_1us", "ramp_2us")
     everywhere = {(corner, run) for corner in ("tt", "slow", "fast") for run in runs}
-    assert set(found) == everywhere | {("fast", "powerup_10us")}
+    assert set(found) == everywhere | {("fast", "powerup_10us"), ("fast", "ramp_10us")}
     for figures in found.values():
         assert figures["last_decisions"] == figures["last_of"] == startup.LAST
 
