@@ -6,8 +6,8 @@ second reading of the plan and the specification added S1 to S3. The review of t
 added C1 to C4, and the review of the built central cells added B1 and B2. B3 and B4 were found
 while the delay figures were traced to their causes, B5 by the wire resistance study, and B6 and B7
 by closed-loop transistor runs. The review of the integrator plan added D1 to D5. The closed-loop
-runs of the whole block on the schematic added B8 to B10, its start-up run B11, and its power-up and
-idle runs B12. Each
+runs of the whole block on the schematic added B8 to B10, its start-up run B11, its power-up and
+idle runs B12, and its supply ramps with ibias following vcc B13. Each
 finding is kept here with the test or run that covers it and its state in the tree. A finding whose
 part is not built yet stays open, and the part's own pending row in signoff/pending keeps it
 visible.
@@ -366,6 +366,13 @@ Findings
      - high
      - Load diodes precharged while ibias is absent; first CMFB pair floored; Gm2's follower line divided.
      - vce_powerup, vce_idle rows
+     - fixed in tinsel size
+   * - B13
+     - Supply ramps of 200 ns to 10 us with ibias following vcc, at fast: first integrator's CMFB pair
+       at 1.48 V to 1.53 V VCE, its collector floating up while its tail is in triode.
+     - low
+     - B12's floors on the first integrator's CMFB diodes hold it: at most 1.48 V.
+     - make startup ramp runs (runs/startup_photodiode_400m.txt)
      - fixed in tinsel size
 
    * - D1

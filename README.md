@@ -112,8 +112,9 @@ point and gives it back over `--rise`; `--ramp T` ramps vcc from zero over T wit
 levels in proportion to it. signoff runs the bias run, the power-up with a 2 us ramp and the two idle
 runs (1 us and 5 ns) at every corner as the startup, powerup and idle benches (benches/startup.py, the
 vce_startup, vce_powerup and vce_idle rows), 31 to 36 core-minutes a corner. `make startup` runs
-these, the 5 ns return of ibias, ramps of 20 ns, 200 ns, 500 ns and 1 us, and at fast the power-up
-with a 10 us ramp, and writes runs/startup_photodiode_400m.txt (about 200 core-minutes).
+these, the 5 ns return of ibias, ramps of 20 ns, 200 ns, 500 ns, 1 us and 2 us, and at fast the
+power-up and the ramp with ibias following over 10 us, and writes runs/startup_photodiode_400m.txt
+(about 290 core-minutes).
 
 `make design` runs the design decks of tinsel_qdac on the schematic at tt, slow and fast (about
 25 core-minutes, `JOBS=N` runs N decks at a time) and writes build/design/report.md, the source of

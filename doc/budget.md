@@ -478,11 +478,14 @@ prints the largest VCE of every npn13G2 over the whole run and over each of its 
 | vcc and ibias from zero in 200 ns | 1.37 V (first integrator's CMFB pair, XQCB) | 1.31 V (level shift, XQSB) | 1.48 V (comparator's preamplifier, XQPB) |
 | vcc and ibias from zero in 500 ns | 1.33 V (level shift, XQSB) | 1.30 V (level shift, XQSB) | 1.42 V (Gm2's CMFB pair, XQCB) |
 | vcc and ibias from zero in 1 us | 1.31 V (level shift, XQSB) | 1.29 V (level shift, XQSA) | 1.42 V (Gm2's CMFB pair, XQCB) |
+| vcc and ibias from zero in 2 us | 1.33 V (level shift, XQSB) | 1.29 V (level shift, XQSB) | 1.41 V (Gm2's CMFB pair, XQCB) |
+| vcc and ibias from zero in 10 us |  |  | 1.38 V (Gm2's CMFB pair, XQCB) |
 
 Runs: `make startup`, that is `python -m tinsel.startup --name NAME [--rise T] [--powerup T |
 --idle | --ramp T] --corner CORNER`, on the cells of commit 3654409, 2026-12-21, one core each at the
-bench's first option set, collected into runs/startup_photodiode_400m.txt (199 core-minutes in
-all). Every run ends with each of its last 100 decisions read clear of zero and both states inside
+bench's first option set, collected into runs/startup_photodiode_400m.txt at commit 314877a (199
+core-minutes for the runs of 20 ns to 1 us ramps and before; the 2 us ramps took 9 to 10 core-minutes
+each and the 10 us ramp 37). Every run ends with each of its last 100 decisions read clear of zero and both states inside
 their windows: the loop is back in normal operation.
 
 With ibias absent every tail is off. The idle line of tinsel_bias then precharges both load diodes
@@ -492,7 +495,7 @@ Gm2's loads come on with its tails, which keeps x2 near its working level under 
 preamplifier. The dividers on the follower lines and the floors on the first integrator's CMFB
 diodes keep the collectors of devices that carry nothing below vcc. So the
 bias, power-up and idle rows hold at every corner with 0.16 V or more to spare, as do the power-up
-with a 10 us ramp at fast and the ramps of 200 ns to 1 us. A 20 ns ramp with ibias following vcc
+with a 10 us ramp at fast and the ramps of 200 ns to 2 us, and of 10 us at fast. A 20 ns ramp with ibias following vcc
 puts 1.81 V to 1.95 V on the first integrator's CMFB pair (XQCA) while the supply rises.
 
 ## Overload of the block
