@@ -96,7 +96,7 @@ fits the DAC edge skew by run length from finished runs in folders named after t
 `python -m tinsel.sndr --corner CORNER --out FOLDER` runs the sndr testbench (benches/sndr.sp) on the
 block: a -4 dBFS sine of input current in bin 11 of 4096 points after 128 settling cycles, printing
 SNDR, HD2, HD3, the mean vcc current, the largest VCE of every npn13G2 and the peak states. One run
-on the schematic takes about 40 core-minutes. `make sndr` runs the three corners side by side and
+on the schematic takes about 50 to 57 core-minutes. `make sndr` runs the three corners side by side and
 writes runs/sndr_photodiode_400m.txt, `make overload` runs the overload testbench (`--overload`) at
 slow and fast, and `make sndr-probe`, which CI runs, takes the first 20 cycles at tt.
 `python -m tinsel.sndr steps --bits benches/sndr_study_bits.txt --out FOLDER` is the time-step study

@@ -303,19 +303,16 @@ spectrum.py, the DT model's own code. The run fails if it ends early, if a decis
 
 | corner | SNDR | HD2 | HD3 | vcc current | largest VCE | peak x1 | peak xc | peak x | core-seconds | time points |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 59.52 dB | -72.9 dBc | -72.0 dBc | 6.039 mA | 1.284 V (comparator, master latch) | 2.51 | 3.93 | 3.94 | 2521 | 565,597 |
-| slow | 58.00 dB | -75.7 dBc | -70.9 dBc | 5.989 mA | 1.286 V (master latch) | 2.42 | 3.09 | 3.26 | 2516 | 558,914 |
-| fast | 59.76 dB | -72.2 dBc | -67.9 dBc | 6.064 mA | 1.335 V (slave latch) | 2.54 | 5.04 | 5.04 | 3097 | 560,264 |
+| tt | 60.21 dB | -68.9 dBc | -71.2 dBc | 6.117 mA | 1.284 V (comparator, master latch) | 2.49 | 3.91 | 3.92 | 3084 | 565,849 |
+| slow | 58.02 dB | -72.4 dBc | -77.5 dBc | 6.049 mA | 1.286 V (master latch) | 2.41 | 3.04 | 3.23 | 3019 | 559,654 |
+| fast | 57.89 dB | -67.3 dBc | -67.1 dBc | 6.167 mA | 1.335 V (slave latch) | 2.67 | 5.17 | 5.18 | 3400 | 559,590 |
 
-Runs: `python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER` (as `make sndr`), one core
-each, commit 95412c0, 2026-12-21, collected into runs/sndr_photodiode_400m.txt, all at reltol 1e-4
-with a 100 ps maximum step. They are runs of the cells before the precharge and the floors of commit
-3654409. On those cells `make sndr` has not finished: on 2026-12-21, on a machine shared with other
-runs, each corner ran past the bench's limit of 3600 s of one ngspice run, with 86 % to 97 % of the
-run done at the last look; run again with only sign-off beside it, the runs kept a pace of about
-0.16 us of the 10.56 us a minute, about 66 minutes a run, and were stopped. So
-runs/sndr_photodiode_400m.txt does not match the cells. The core-seconds were taken on a machine shared with five other runs. Peaks are in units (60 mV of differential x1, 40 mV of xc and x, the volts
-of a unit at tt) over the measured cycles. The states stay inside their windows (4.35 and 11.1 units),
+Runs: `make sndr`, that is `python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER`, one
+core each, on the cells of commit 3654409 (code of commit 99a9809), 2026-12-21, collected into
+runs/sndr_photodiode_400m.txt at commit 4e7c50a, all at reltol 1e-4 with a 100 ps maximum step. The
+three runs shared the 8-core machine with four start-up runs for their first 40 minutes. Peaks are
+in units (60 mV of differential x1, 40 mV of xc and x, the volts of a unit at tt) over the measured
+cycles. The states stay inside their windows (4.35 and 11.1 units),
 so each run also bounds MSA from below at -4 dBFS.
 
 The block before the level shift in front of Gm2 (design review B8) gave 59.95 dB, 60.08 dB and
@@ -336,27 +333,28 @@ the difference between the extracted and the schematic delay of each corner (111
 Run: `python -m tinsel.study block --earlier tt=111.7,slow=127.8,fast=95`, commit 7422247,
 2026-12-20, the rows "ps earlier" without skew. Neither model nor transient has noise or jitter.
 
-Every SNDR lies inside the model's spread: tt 1.1 sigma below its mean, slow 0.4 sigma below, fast
-0.7 sigma above. HD2 lies inside at every corner, and so do the peaks at tt. Four figures lie
-outside:
+Every SNDR lies inside the model's spread: tt 0.4 sigma below its mean, slow 0.4 sigma below, fast
+0.9 sigma below. HD2 at fast, HD3 at slow and fast, the peaks at tt and the peak xc at every corner
+lie inside too. Five figures lie outside:
 
-- HD3 at tt (-72.0 dBc) and at slow (-70.9 dBc) is larger than the worst of the 100 seeds (-76.4 dBc
-  and -76.5 dBc; design review B9). Before the level shift tt was outside by less (-74.6 dBc) and slow
-  inside, so the followers in front of Gm2 may add some. HD3 at fast (-67.9 dBc) lies inside the
-  model's spread but just above the -68 dBc allowance of design review R3, where the model's own
-  mean is -68.8 dBc. A single run reads HD3 loosely: the fast run before the level shift, repeated
-  with only the operating-point guesses changed, moved by 8 dB (-67.3 dBc and -75.4 dBc).
-- The peak x1 at slow is 2.42 units against the model's greatest of 2.35. The step testbench measured
+- HD2 at tt (-68.9 dBc) and at slow (-72.4 dBc) is larger than the worst of the 100 seeds (-70.1 dBc
+  and -72.9 dBc).
+- HD3 at tt (-71.2 dBc) is larger than the worst of the seeds (-76.4 dBc; design review B9). HD3 at
+  fast (-67.1 dBc) lies inside the model's spread but above the -68 dBc allowance of design review R3,
+  where the model's own mean is -68.8 dBc. A single run reads HD2 and HD3 loosely: the fast run before
+  the level shift, repeated with only the operating-point guesses changed, moved HD3 by 8 dB (-67.3 dBc
+  and -75.4 dBc).
+- The peak x1 at slow is 2.41 units against the model's greatest of 2.35. The step testbench measured
   V1 at slow at 0.920 of its tt value against the kit's 0.909 (doc/sizing_photodiode_400m.md), which
   explains 1 % of the 3 %.
-- The peaks of xc and x at fast (5.04 units) lie below the model's least (5.15 and 5.19), 2 % low.
+- The peak x at fast (5.18 units) lies just below the model's least (5.19).
 
 The DT model takes the measured cells in the repairs of the loop model, which compare these runs
 again.
 
 The vcc current of each run agrees with the sum of the operating-point currents of tinsel_qdac and the
 loop filter's cells (runs/vce_photodiode_400m.txt and runs/cells_photodiode_400m.txt) plus the 50 uA of
-ibias within 0.05 % (6.041 mA, 5.991 mA and 6.066 mA); a test holds it to 2 %. Each peak state is
+ibias within 0.05 % (6.119 mA, 6.050 mA and 6.169 mA); a test holds it to 2 %. Each peak state is
 checked inside the run against ngspice's own maximum and minimum of the same node difference divided
 by the volts per unit, to 0.1 %.
 
@@ -396,9 +394,10 @@ the run at tt and 32 ns into the run at slow, so it is not used.
 
 ## Run time of the block
 
-One sndr run of the schematic block (4224 cycles, 10.56 us) costs 35 to 39 core-minutes at the
-accepted setting (Closed loop of the block). That is 200 to 223 core-seconds per microsecond against the 57
-that design review D4 allows the extracted block. The time was traced with probes (decks not
+One sndr run of the schematic block (4224 cycles, 10.56 us) costs 50 to 57 core-minutes at the
+accepted setting (Closed loop of the block). That is 286 to 322 core-seconds per microsecond against
+the 57 that design review D4 allows the extracted block. The trace below was taken on earlier cells,
+whose runs cost 200 to 223 core-seconds per microsecond. The time was traced with probes (decks not
 committed): 250 ns copies (100 cycles) of an early tt deck of this bench, with the same options,
 input and operating-point guesses, each option set run beside a baseline on another core, because
 the CPU time of one deck moved by ±20 % from run to run on the shared machine while its Newton
@@ -432,14 +431,14 @@ Three corners of the extracted block would therefore cost far more than CI allow
 alone costs 86 core-seconds per microsecond on the schematic, above the 57 allowed for the whole
 extracted block, and extraction raised its cost by about 2 times. Taking tinsel_qdac's share of each
 iteration (0.42 ms of 1.0 ms) twice and the rest once, the extracted block would need about 1.4 times
-the schematic's time per microsecond at the same time points, about 49 to 55 core-minutes a run, and
+the schematic's time per microsecond at the same time points, about 70 to 79 core-minutes a run, and
 more if the slower extracted edges add time points.
 
 | part of CI | minutes on 2 cores |
 |---|---|
 | the plan (design review D4): sndr at three corners in two rounds of 10 core-minutes | 20 |
-| sndr at three corners on the schematic, as measured (two rounds) | 72 to 79 |
-| sndr at three corners after extraction, estimated (two rounds) | 98 to 110 |
+| sndr at three corners on the schematic, as measured (two rounds) | 101 to 113 |
+| sndr at three corners after extraction, estimated (two rounds) | 141 to 159 |
 
 No tolerance or solver setting closes that gap: the cheapest accepted set saves a third to a half and
 does not finish every run. The levers left are in the circuit and the flow, and they belong to the
