@@ -398,16 +398,13 @@ def main_skews(argv):
 
 # RUNS
 
-def run_deck(deck, timeout=None):
+def run_deck(deck):
     """Runs ngspice on deck in its folder; returns the log text and the CPU seconds it took."""
     log = deck.with_suffix(".out")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        with log.open("w") as stream:
-            run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream,
-                                 stderr=subprocess.STDOUT, env={**os.environ, "PDK": "ihp-sg13g2"}, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran past {timeout} s; see {log}") from None
+    with log.open("w") as stream:
+        run = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
+                             env={**os.environ, "PDK": "ihp-sg13g2"})
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
     if run.returncode != 0:
