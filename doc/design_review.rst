@@ -415,7 +415,7 @@ Findings
      - The sndr run is held to 10 core-minutes, measured first on the schematic block; the
        inner-DAC-sign fault runs at one corner; the delay testbench drops to 60 core-seconds a run.
      - the closed loop of the schematic block (doc/budget.md, Run time of the block)
-     - open: the schematic block already costs 200 to 223 core-seconds per microsecond, tinsel_qdac
+     - open: the schematic block already costs 286 to 322 core-seconds per microsecond, tinsel_qdac
        alone 86; no tolerance or solver setting closes the gap, so fewer devices in the comparator
        and DAC drive, or a sign-off that runs slow and fast at review, must be chosen
    * - D5
