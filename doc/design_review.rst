@@ -371,7 +371,7 @@ Findings
      - Supply ramps of 200 ns to 10 us with ibias following vcc, at fast: first integrator's CMFB pair
        at 1.48 V to 1.53 V VCE, its collector floating up while its tail is in triode.
      - low
-     - B12's floors on the first integrator's CMFB diodes hold it: at most 1.48 V.
+     - B12's floors on the first integrator's CMFB diodes hold it: 1.483 V at most.
      - make startup ramp runs (runs/startup_photodiode_400m.txt)
      - fixed in tinsel size
 

@@ -207,7 +207,7 @@ tinsel_pd400:
 
 | port | direction | description |
 |---|---|---|
-| vcc | supply | 3.3 V, 2.97 V to 3.63 V over the corners. With ibias at zero until 200 ns after vcc is up, ramps of 2 us and (at fast) 10 us keep every npn13G2 under 1.31 V; with ibias rising in proportion to vcc, ramps of 200 ns to 2 us keep them under 1.48 V at tt, slow and fast, and so does one of 10 us at fast, and a 20 ns ramp puts up to 1.95 V on the first integrator's CMFB pair (doc/budget.md, Start-up of the block) |
+| vcc | supply | 3.3 V, 2.97 V to 3.63 V over the corners. With ibias at zero until 200 ns after vcc is up, ramps of 2 us and (at fast) 10 us keep every npn13G2 under 1.31 V; with ibias rising in proportion to vcc, ramps of 200 ns to 2 us keep them under 1.49 V at tt, slow and fast, and so does one of 10 us at fast, and a 20 ns ramp puts up to 1.95 V on the first integrator's CMFB pair (doc/budget.md, Start-up of the block) |
 | vss | supply | ground and substrate |
 | ibias | input | 50 uA, mirrored into every tail, load and reference. It may come up after vcc, and it may be taken away with vcc up, for instance to idle the block: while it is absent an idle line precharges the load diodes. Brought up over 1 us 200 ns after vcc, given back to an idled block over 1 us or in 5 ns, or taken away for 200 ns and brought back, it leaves every npn13G2 under 1.34 V at tt, slow and fast |
 | iinp, iinn | input | the input currents, on the C1 nodes at vcc - 0.64 V; 100 uA differential full scale on 10 uA of photocurrent drawn from each |
