@@ -439,8 +439,8 @@ more if the slower extracted edges add time points.
 | the plan (design review D4): sndr at three corners in two rounds of 10 core-minutes | 20 |
 | sndr at three corners on the schematic, as measured (two rounds) | 101 to 113 |
 | sndr at three corners after extraction, estimated (two rounds) | 141 to 159 |
-| signoff's startup, powerup and idle benches at three corners, as measured | 51 |
-| `.ci/run` whole, with no sndr bench, as measured | 67 |
+| signoff's startup, powerup and idle benches at three corners, as measured | 44 to 51 |
+| `.ci/run` whole, with no sndr bench, as measured | 57 to 67 |
 
 No tolerance or solver setting closes that gap: the cheapest accepted set saves a third to a half and
 does not finish every run. The levers left are in the circuit and the flow, and they belong to the
@@ -449,14 +449,15 @@ there), a comparator whose clock edges force fewer time points, or a sign-off co
 runs the sndr row at tt in CI and the other corners at review, as the Monte Carlo configuration
 does.
 
-The last two rows: `.ci/run` on a clean clone of commit 4a5b90a with an empty HOME, on two cores of
-the 8-core machine (`taskset -c 0,1`) with nothing else running, 2026-12-21. Its spec group took
-56 minutes: the nine start-up runs took 508 to 721 s each, 92 core-minutes, and 51 minutes from the
-first to the last because the ninth ran alone; the delay bench took 5. The tests, the netlists and
-records and the layouts took the first 10 minutes. On this machine that is 7 minutes over the hour
-that CI allows, before any sndr bench is added. The project's CI took 0.64 and 0.71 of the time here
-in its last two passing runs (1110 s against 29 minutes at commit 8a3efae, 382 s against 9 minutes at
-commit 768fe12).
+The last two rows: `.ci/run` on clean clones of commits 4a5b90a and 579e9fa, which differ in
+documents and in an argument that no caller passed, with an empty HOME, on two cores of the 8-core machine (`taskset -c 0,1`) with nothing
+else running, 2026-12-21. The two runs took 67 and 57 minutes, their spec groups 56 and 48. The nine
+start-up runs took 92 and 78 core-minutes (380 s to 721 s each; the same run took up to 1.4 times
+as long in one as in the other), and 51 and 44 minutes from the first to the last, because the ninth ran alone. The
+delay bench took 5 minutes, and the tests, the netlists and records and the layouts the first 10. On
+this machine that is up to 7 minutes over the hour that CI allows, before any sndr bench is added.
+The project's CI took 0.64 and 0.71 of the time here in its last two passing runs (1110 s against 29
+minutes at commit 8a3efae, 382 s against 9 minutes at commit 768fe12).
 
 ## Start-up of the block
 
