@@ -310,10 +310,10 @@ spectrum.py, the DT model's own code. The run fails if it ends early, if a decis
 Runs: `make sndr`, that is `python -m tinsel.sndr --corner CORNER --out build/sndr/sndr_CORNER`, one
 core each, on the cells of commit 3654409 (code of commit 99a9809), 2026-12-21, collected into
 runs/sndr_photodiode_400m.txt at commit 4e7c50a, all at reltol 1e-4 with a 100 ps maximum step. The
-three runs shared the 8-core machine with four start-up runs for their first 40 minutes. Peaks are
-in units (60 mV of differential x1, 40 mV of xc and x, the volts of a unit at tt) over the measured
-cycles. The states stay inside their windows (4.35 and 11.1 units),
-so each run also bounds MSA from below at -4 dBFS.
+three runs shared the 8-core machine with four start-up runs, three of them for their first 10
+minutes and one for their first 40. Peaks are in units (60 mV of differential x1, 40 mV of xc and x,
+the volts of a unit at tt) over the measured cycles. The states stay inside their windows (4.35 and
+11.1 units), so each run also bounds MSA from below at -4 dBFS.
 
 The block before the level shift in front of Gm2 (design review B8) gave 59.95 dB, 60.08 dB and
 58.61 dB, HD3 of -74.6 dBc, -80.2 dBc and -67.3 dBc, and peak x1 of 2.39, 2.36 and 2.71 at tt, slow
@@ -334,8 +334,7 @@ Run: `python -m tinsel.study block --earlier tt=111.7,slow=127.8,fast=95`, commi
 2026-12-20, the rows "ps earlier" without skew. Neither model nor transient has noise or jitter.
 
 Every SNDR lies inside the model's spread: tt 0.4 sigma below its mean, slow 0.4 sigma below, fast
-0.9 sigma below. HD2 at fast, HD3 at slow and fast, the peaks at tt and the peak xc at every corner
-lie inside too. Five figures lie outside:
+0.9 sigma below. Five figures lie outside the model's spread, and every other lies inside:
 
 - HD2 at tt (-68.9 dBc) and at slow (-72.4 dBc) is larger than the worst of the 100 seeds (-70.1 dBc
   and -72.9 dBc).
@@ -450,14 +449,15 @@ runs the sndr row at tt in CI and the other corners at review, as the Monte Carl
 does.
 
 The last two rows: `.ci/run` on clean clones of commits 4a5b90a and 579e9fa, which differ in
-documents and in an argument that no caller passed, with an empty HOME, on two cores of the 8-core machine (`taskset -c 0,1`) with nothing
-else running, 2026-12-21. The two runs took 67 and 57 minutes, their spec groups 56 and 48. The nine
-start-up runs took 92 and 78 core-minutes (380 s to 721 s each; the same run took up to 1.4 times
-as long in one as in the other), and 51 and 44 minutes from the first to the last, because the ninth ran alone. The
-delay bench took 5 minutes, and the tests, the netlists and records and the layouts the first 10. On
-this machine that is up to 7 minutes over the hour that CI allows, before any sndr bench is added.
-The project's CI took 0.64 and 0.71 of the time here in its last two passing runs (1110 s against 29
-minutes at commit 8a3efae, 382 s against 9 minutes at commit 768fe12).
+documents and in an argument that no caller passed, with an empty HOME, on two cores of the 8-core
+machine (`taskset -c 0,1`) with nothing else running, 2026-12-21. The two runs took 67 and 57
+minutes, their spec groups 56 and 48. The nine start-up runs took 92 and 78 core-minutes (380 s to
+721 s each; the same run took up to 1.4 times as long in one as in the other), and 51 and 44 minutes
+from the first to the last, because the ninth ran alone. The delay bench took 5 minutes, and the
+tests, the netlists and records and the layouts the first 10. On this machine that is up to 7
+minutes over the hour that CI allows, before any sndr bench is added. The project's CI took 0.64 and
+0.71 of the time here in its last two passing runs (1110 s against 29 minutes at commit 8a3efae,
+382 s against 9 minutes at commit 768fe12).
 
 ## Start-up of the block
 
@@ -492,22 +492,23 @@ prints the largest VCE of every npn13G2 over the whole run and over each of its 
 | vcc and ibias from zero in 2 us | 1.33 V (level shift, XQSB) | 1.29 V (level shift, XQSB) | 1.41 V (Gm2's CMFB pair, XQCB) |
 | vcc and ibias from zero in 10 us |  |  | 1.38 V (Gm2's CMFB pair, XQCB) |
 
-Runs: `make startup`, that is `python -m tinsel.startup --name NAME [--rise T] [--powerup T |
---idle | --ramp T] --corner CORNER`, on the cells of commit 3654409, 2026-12-21, one core each at the
-bench's first option set, collected into runs/startup_photodiode_400m.txt at commit 314877a (199
-core-minutes for the runs of 20 ns to 1 us ramps and before; the 2 us ramps took 9 to 10 core-minutes
-each and the 10 us ramp 37). Every run ends with each of its last 100 decisions read clear of zero and both states inside
-their windows: the loop is back in normal operation.
+Runs: `make startup`, that is `python -m tinsel.startup --name NAME [--rise T]
+[--powerup T | --idle | --ramp T] --corner CORNER`, on the cells of commit 3654409, 2026-12-21, one
+core each at the bench's first option set, collected into runs/startup_photodiode_400m.txt at commit
+314877a (199 core-minutes for the runs of 20 ns to 1 us ramps and before; the 2 us ramps took 9 to
+10 core-minutes each and the 10 us ramp 37). Every run ends with each of its last 100 decisions read
+clear of zero and both states inside their windows: the loop is back in normal operation.
 
 With ibias absent every tail is off. The idle line of tinsel_bias then precharges both load diodes
-(doc/sizing_integrators.md, Circuits): the first integrator's fixed loads outrun the photocurrent and
-Gm2's loads pull x2 up, so x1 and x2 sit near vcc instead of x1 on its clamp, and when ibias returns
-Gm2's loads come on with its tails, which keeps x2 near its working level under the comparator's
-preamplifier. The dividers on the follower lines and the floors on the first integrator's CMFB
-diodes keep the collectors of devices that carry nothing below vcc. So the
-bias, power-up and idle rows hold at every corner with 0.16 V or more to spare, as do the power-up
-with a 10 us ramp at fast and the ramps of 200 ns to 2 us, and of 10 us at fast. A 20 ns ramp with ibias following vcc
-puts 1.81 V to 1.95 V on the first integrator's CMFB pair (XQCA) while the supply rises.
+(doc/sizing_integrators.md, Circuits): the first integrator's fixed loads outrun the photocurrent
+and Gm2's loads pull x2 up, so x1 and x2 sit near vcc instead of x1 on its clamp, and when ibias
+returns Gm2's loads come on with its tails, which keeps x2 near its working level under the
+comparator's preamplifier. The dividers on the follower lines and the floors on the first
+integrator's CMFB diodes keep the collectors of devices that carry nothing below vcc. So the bias,
+power-up and idle rows hold at every corner with 0.16 V or more to spare, as do the power-up with a
+10 us ramp at fast and the ramps of 200 ns to 2 us, and of 10 us at fast. A 20 ns ramp with ibias
+following vcc puts 1.81 V to 1.95 V on the first integrator's CMFB pair (XQCA) while the supply
+rises.
 
 ## Overload of the block
 
